@@ -1,0 +1,73 @@
+# ==============================================================================
+# Makefile  build, benches, tests and sign-off of fulcrum-strobe
+# ==============================================================================
+
+CORNER  ?= tt
+DECK    ?=
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTEST  ?= python3 -m pytest
+
+.PHONY: all loop behav bench osc dtc pfd cp odiv rtl synth test signoff check lock plots clean
+
+# closed loop at one corner, figures on stdout
+all: loop
+
+loop:
+	tclsh scripts/loop.tcl $(CORNER)
+
+# behavioural closed loop (development deck)
+behav:
+	$(MAKE) -s loop_logic_vvp VVP_DIR=build/sim/loop_behav/$(CORNER) K_PRESET=5182
+	tclsh scripts/run_deck.tcl bench/loop_behav.sp $(CORNER) build/sim/loop_behav/$(CORNER)
+
+# ------------------------------------------------------------------------------
+# block benches
+# ------------------------------------------------------------------------------
+bench:
+	@test -n "$(DECK)" || { echo "make bench DECK=bench/NAME.sp [CORNER=tt]"; exit 2; }
+	tclsh scripts/run_deck.tcl $(DECK) $(CORNER)
+
+osc dtc pfd cp odiv:
+	tclsh scripts/run_deck.tcl bench/$@.sp $(CORNER)
+
+# ------------------------------------------------------------------------------
+# logic
+# ------------------------------------------------------------------------------
+include rtl/rtl.mk
+
+rtl: loop_logic_vvp synth
+
+synth:
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p \
+	    "read_slang $(RTL_SOURCES) --top loop_logic; synth -top loop_logic; check -assert; stat" \
+	    > /dev/null
+
+# ------------------------------------------------------------------------------
+# tests and sign-off
+# ------------------------------------------------------------------------------
+test:
+	$(PYTEST) -q tests
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "== pending"; cat signoff/pending
+
+check: rtl test signoff
+
+# ------------------------------------------------------------------------------
+# housekeeping
+# ------------------------------------------------------------------------------
+# copies of the locked files (development only, CI compares them)
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+plots:
+	python3 -m fulcrum.plots lock build/loop/$(CORNER)/loop/lock/wave.txt doc/plots/loop_lock_$(CORNER).png
+
+clean:
+	rm -rf build

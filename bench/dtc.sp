@@ -1,0 +1,132 @@
+dtc testbench: delay over code at 50 MHz
+* ==============================================================================
+* dtc.sp  DTC delay, LSB, INL, slope and power
+* ==============================================================================
+.include ../spice/dtc.spice
+
+* ------------------------------------------------------------------------------
+* supplies and bias
+* ------------------------------------------------------------------------------
+vsup   vdd    0      {vdd}
+vdut   vddd   0      {vdd}
+iref   vdd    ibias  10u
+xmref  ibias  ibias  0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------------------
+* stimulus
+* ------------------------------------------------------------------------------
+* in is high for 7.5 ns between its 50 % points
+vclk   clk    0      pulse(0 {vdd} 1n 40p 40p 7.46n 20n)
+xbin   in     clk    vdd 0 sg13g2_buf_2
+
+* The first six periods alternate codes 0 and 127 while the sink bias
+* settles to its periodic level. The code steps 12 ns into each period.
+vcs6  cs6 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 352n 0 352.04n {vdd})
+vcs5  cs5 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 292n 0 292.04n {vdd} 352n {vdd} 352.04n 0 412n 0 412.04n {vdd})
+vcs4  cs4 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 252n 0 252.04n {vdd} 292n {vdd} 292.04n 0 312n 0 312.04n {vdd} 352n {vdd} 352.04n 0 392n 0 392.04n {vdd} 412n {vdd} 412.04n 0 432n 0 432.04n {vdd})
+vcs3  cs3 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 212n 0 212.04n {vdd} 252n {vdd} 252.04n 0 272n 0 272.04n {vdd} 292n {vdd} 292.04n 0 332n 0 332.04n {vdd} 352n {vdd} 352.04n 0 452n 0 452.04n {vdd})
+vcs2  cs2 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 192n 0 192.04n {vdd} 212n {vdd} 212.04n 0 232n 0 232.04n {vdd} 252n {vdd} 252.04n 0 272n 0 272.04n {vdd} 292n {vdd} 292.04n 0 332n 0 332.04n {vdd} 352n {vdd} 352.04n 0 452n 0 452.04n {vdd})
+vcs1  cs1 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 152n 0 152.04n {vdd} 192n {vdd} 192.04n 0 232n 0 232.04n {vdd} 252n {vdd} 252.04n 0 272n 0 272.04n {vdd} 292n {vdd} 292.04n 0 332n 0 332.04n {vdd} 352n {vdd} 352.04n 0 472n 0 472.04n {vdd})
+vcs0  cs0 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 132n 0 132.04n {vdd} 152n {vdd} 152.04n 0 172n 0 172.04n {vdd} 192n {vdd} 192.04n 0 232n 0 232.04n {vdd} 252n {vdd} 252.04n 0 272n 0 272.04n {vdd} 292n {vdd} 292.04n 0 332n 0 332.04n {vdd} 352n {vdd} 352.04n 0 372n 0 372.04n {vdd} 392n {vdd} 392.04n 0 452n 0 452.04n {vdd} 472n {vdd} 472.04n 0 492n 0 492.04n {vdd})
+xbc6   code6  cs6    vdd 0 sg13g2_buf_1
+xbc5   code5  cs5    vdd 0 sg13g2_buf_1
+xbc4   code4  cs4    vdd 0 sg13g2_buf_1
+xbc3   code3  cs3    vdd 0 sg13g2_buf_1
+xbc2   code2  cs2    vdd 0 sg13g2_buf_1
+xbc1   code1  cs1    vdd 0 sg13g2_buf_1
+xbc0   code0  cs0    vdd 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* device and load
+* ------------------------------------------------------------------------------
+xdtc   vddd 0 ibias in code6 code5 code4 code3 code2 code1 code0 out dtc
+cpfd   out    0      15f
+cwire  out    0      10f
+
+.options method=trap
+.tran 5p 520n 0 25p
+
+.control
+run
+compose codes values 0 1 2 3 4 8 15 16 31 32 48 63 64 65 80 96 112 125 126 127
+let count = length(codes)
+let skip = 6
+let half = v(vdd)[0] / 2
+let delays = vector(count)
+let falls = vector(count)
+
+* delay per code
+let k = 0
+while k < count
+  let edge = k + skip + 1
+  let rise = -1
+  let fall = -1
+  meas tran rise trig v(in) val=$&half rise=$&edge targ v(out) val=$&half rise=$&edge
+  meas tran fall trig v(in) val=$&half fall=$&edge targ v(out) val=$&half fall=$&edge
+  let delays[k] = rise
+  let falls[k] = fall
+  let k = k + 1
+end
+
+* out must fire while in is high and follow in down
+if vecmin(delays) <= 0 or vecmax(delays) >= 7.5e-9
+  echo "error: out did not fire while in was high"
+end
+if vecmin(falls) <= 0 or vecmax(falls) >= 2e-9
+  echo "error: out did not return low after in fell"
+end
+
+* ramp slope at the trip point, codes 0 and 127
+let first = skip + 1
+let last = skip + count
+meas tran trip0 when v(xdtc.trip)=$&half rise=$&first
+meas tran trip127 when v(xdtc.trip)=$&half rise=$&last
+let early = trip0 - 50e-12
+let late = trip0 + 50e-12
+meas tran ramp0a find v(xdtc.ramp) at=$&early
+meas tran ramp0b find v(xdtc.ramp) at=$&late
+let early = trip127 - 50e-12
+let late = trip127 + 50e-12
+meas tran ramp127a find v(xdtc.ramp) at=$&early
+meas tran ramp127b find v(xdtc.ramp) at=$&late
+let slope0 = (ramp0a - ramp0b) / 100e-12
+let slope127 = (ramp127a - ramp127b) / 100e-12
+
+* supply power over the measured periods
+let start = skip * 20e-9
+meas tran idut avg i(vdut) from=$&start to=520n
+
+* figures
+let t0_ps = delays[0] * 1e12
+let lsb_ps = (delays[count-1] - delays[0]) / 127 * 1e12
+let range_ns = (delays[count-1] - delays[0]) * 1e9
+let deviation = (delays * 1e12 - t0_ps - codes * lsb_ps) / lsb_ps
+let inl_lsb = vecmax(abs(deviation))
+let slope_v_per_ns = slope0 * 1e-9
+if slope127 < slope0
+  let slope_v_per_ns = slope127 * 1e-9
+end
+let power_mw = -idut * v(vdd)[0] * 1e3
+let t127_ns = delays[count-1] * 1e9
+let release_ps = vecmax(falls) * 1e12
+echo "t0_ps = $&t0_ps"
+echo "lsb_ps = $&lsb_ps"
+echo "range_ns = $&range_ns"
+echo "inl_lsb = $&inl_lsb"
+echo "slope_v_per_ns = $&slope_v_per_ns"
+echo "power_mw = $&power_mw"
+echo "t127_ns = $&t127_ns"
+echo "release_ps = $&release_ps"
+
+* delay and deviation per code, for the phase model
+let k = 0
+while k < count
+  let c = codes[k]
+  let d = delays[k] * 1e12
+  let e = deviation[k]
+  echo "delay_$&c = $&d"
+  echo "inl_$&c = $&e"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,65 @@
+* fulcrum-strobe settling run, behavioural oscillator and dividers
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/bench/settle_cosim.inc
+
+* ------------------------------------------------------------------------------
+* supplies
+* ------------------------------------------------------------------------------
+vdd      vdd   0  {vdd}
+vss      vss   0  0
+
+* ------------------------------------------------------------------------------
+* reference: 50 MHz generator behind 50 ohm and a receiver buffer
+* ------------------------------------------------------------------------------
+vrefgen  refgen  0  pulse(0 {vdd} @REF_DELAY@ 50p 50p 9.95n 20n)
+rrefgen  refgen  refpad  50
+xrefrx   ref refpad vdd vss sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* register bits that stay put through the run
+* ------------------------------------------------------------------------------
+* PFD held in reset until the preset phase error is in place
+vpfdrst  pfd_reset 0  pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
+vlogrst  rst_n     0  pwl(0 0 4n 0 4.05n {vdd})
+
+@STATIC_BITS@
+
+* ------------------------------------------------------------------------------
+* transistor blocks
+* ------------------------------------------------------------------------------
+* The ring is behavioural here, so vring only sees a small wire load.
+xbias  vdd vss bias_enable vctrl ibias vring vcobias
+cvring vring 0 20f
+xdtc   vdd vss ibias reload code6 code5 code4 code3 code2 code1 code0 fbdtc dtc
+xpfd   vdd vss ref fbdtc pfd_reset limit up upb dn dnb wide pfd
+xbbpd  vdd vss ref fbdtc bbq bbpd
+xcp    vdd vss ibias up upb dn dnb pump_enable pre1 pre0 icp2 icp1 icp0 vctrl cp
+xlf    vctrl vss lf
+
+* ------------------------------------------------------------------------------
+* behavioural oscillator and dividers, fitted to the oscillator bench
+* ------------------------------------------------------------------------------
+* phase counts ckp periods; the reload window opens at the rise target and
+* closes at the fall target, like the counter's 3-period reload pulse
+bckp    fckp   0  v = pwl(v(vctrl), @FIT@) / 2
+bphase  0  phase  i = v(fckp) * 1n
+cphase  phase  0  1n
+breload reloadb 0 v = {vdd} * 0.5 * (1 + tanh(200 * (v(phase) - v(rise))))
++ * 0.5 * (1 - tanh(200 * (v(phase) - v(fall))))
+xrldbuf reload reloadb vdd vss sg13g2_buf_2
+xckdbuf ckdiv  reloadb vdd vss sg13g2_buf_1
+* ckvco is only observed, for the frequency figure
+bckvco  ckvco  0  v = {vdd} * 0.5 * (1 + sin(4 * pi * v(phase)))
+
+xlogic vdd vss ckdiv rst_n rise fall code6 code5 code4 code3 code2 code1 code0
++ settle_logic_cosim
+
+.ic v(vctrl)=@VCTRL@ v(xlf.vzero)=@VCTRL@ v(phase)=0
+.options method=trap
+
+.control
+tran @STEP@ @STOP@ 0 @STEP@
+wrdata @DATA@ v(ref) v(fbdtc) v(ckvco) v(vctrl)
+.endc
+.end

@@ -1,0 +1,115 @@
+==============================================
+fulcrum-strobe design review record
+==============================================
+
+1. Scope
+========
+
+The plan of fulcrum-strobe was read against the specification before any design work, by readers who had no part in it and were given only the specification and the plan. Each finding below names a concrete failing case that was recomputed. The plan carries every fix listed here, and no limit was eased to make a case pass.
+
+A second set of cases was found later by reading the plan and the specification without simulation. They are entered in section 3 with the state of the design that they bear on.
+
+2. Findings on the first plan
+=============================
+
+The following table gives each finding, its severity, the fix taken into the plan, and the test or run that covers it. A covering test that does not exist yet is marked as not built, and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR1
+     - R1 of 8 kΩ, C1 of 40 pF and pump steps of 2:1 by band give 1.93 MHz and 55° nominally, but 4.0 MHz at twice the gain and 47° at half of it.
+     - high
+     - R1 = 16 kΩ, C1 = 50 pF, C2 = 1.25 pF, I_cp 10 to 40 µA in 8 steps of 22 %, picked from the K_vco measured after band search.
+     - Model rows loop_bandwidth_min, loop_bandwidth_max and phase_margin at every corner, and a model sweep of I_cp · K_vco from 0.75 to 1.25 times nominal. Not built.
+   * - DR2
+     - LMS stepped by sign(e) · sign(r − ½) drifts to the bound at F = 1/256 and sets lms_fail.
+     - high
+     - Step by sign(e) · sign(r_k − r_k−1). Below min(F, 1 − F) = 1/64, train on N_int + ½, scale, and hold LMS.
+     - Model and logic-bench sweep over eight fractions, two LSB sizes and ±5 ps offset. Not built.
+   * - DR3
+     - At 8 + 0 the residue never moves, so the bbpd gives no dither, a bbpd lock test never passes and K drifts.
+     - high
+     - LMS updates are gated on residue activity and lms_fail cannot set while gated. Lock detection no longer uses the bbpd.
+     - Logic-bench cases at 8 + 0 and 7 + 1/65536 with ±5 ps offset and 0 or 3 ps noise. Not built.
+   * - DR4
+     - A modulator that updates on ckdiv loads n one reload after the code that was computed with it, so at 7 + 31/32 one edge in 32 is 2.43 ns off and the code changes inside the DTC ramp.
+     - high
+     - The code for an edge is K times the residue of the count ending at that edge, from the modulator update that set its n. Every register of the path changes on the falling edge of ckdiv, after the DTC has fired.
+     - The RTL in the transistor closed loop at 7 + 31/32 (row lock_typical), the RTL-against-reference test in ``tests/test_modulator.py``, and the phase check of the reference model. The planted one-cycle misalignment is not built yet.
+   * - DR5
+     - ckdiv reaches 12 ns in band search, so logic timed at 20 ns passes paths that fail, and a K readback through per-bit synchronisers tears across 64.
+     - medium
+     - The counter divides by 9 while the loop is open, the logic is constrained at 12.5 ns, and K returns through the configuration handshake.
+     - Rows logic_setup and logic_hold, the top of the band union printed by the oscillator bench, and a logic-bench readback of K. Only the oscillator figure is built.
+   * - DR6
+     - A 3-bit N_int cannot hold 8, so 800 MHz and the power run cannot be set.
+     - medium
+     - N_int has 4 bits and the register block refuses channels outside 6.4 to 8.0.
+     - The 4-bit N_int of the modulator RTL and its test at N_int = 8. The refusal of bad channels needs the register block, which is not built.
+   * - DR7
+     - A reference absent at reset or lost in band search freezes band 8 and the loop never locks, and sync held in reload stops ckdiv.
+     - high
+     - A hold entered before track restarts from band search, acquire times out into a new search, and sync releases after at most 16 ckp periods.
+     - Logic-bench cases with the reference late, stopping in search, in acquire and during sync. The sync cap is in the counter and its bench. The logic is not built.
+   * - DR8
+     - A K of 132 bounces at 126 and never stays 256 updates at the bound, so an unreachable gain is not flagged.
+     - high
+     - lms_fail sets when K stays within 1 LSB of a bound for 256 updates.
+     - Logic-bench unreachable-gain cases at 7 + 31/32 and 6 + 1/4. Not built.
+   * - DR9
+     - DN stays high from the last feedback edge until hold is declared, so the held vctrl moves by 71 to 118 mV.
+     - medium
+     - In track the PFD caps UP and DN at 2 ns (port lim).
+     - The PFD bench shows the cap. The model relock run with a held-vctrl step of at most 10 mV is not built.
+   * - DR10
+     - The kit flip-flops make a 0.3 to 0.5 ns reset pulse, so with 3 % pump mismatch the lock point sits 9 to 12 ps from zero skew and a bbpd-based lock test fails.
+     - high
+     - Reset pulse stated as 0.3 to 0.6 ns, lock judged by the PFD's wide flag, LMS updates in balanced pairs, ±15 ps of bbpd offset tolerated.
+     - The PFD bench prints the reset pulse and the wide threshold at every corner. Model cold start, relock and LMS runs with ±12 ps offsets are not built.
+
+3. Cases found later on the plan
+================================
+
+These cases were found by reading the plan, not by simulation. Each was recomputed on the plan's numbers and holds. None can be run yet, because the logic that each bears on (hold, LMS, sequencer and register block) is not built, so each rule below is part of that logic's description and each case stands in ``signoff/pending`` until its run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule for the part that is not built
+     - Covering test or run
+   * - P1
+     - After a 10 ms reference outage at 125 °C the allowed 1 nA of pump leakage moves the held vctrl by 0.195 V (59 MHz). With pulses capped at 2 ns the loop recovers 0.8 mV a cycle, about 5 µs, and the lock window adds 2.56 µs, so relock takes about 7.6 µs.
+     - high
+     - In hold, vctrl is tied to the preset ladder at the tap nearest the held frequency, and on return the cap on UP and DN is lifted until wide clears. The relock row is run after a 100 ms outage.
+     - Model relock after a 100 ms outage with the leakage measured by the pump bench at the slow corner.
+   * - P2
+     - At 7 + 1/64 the residue falls once in 64 cycles, so one balanced LMS pair completes every 1.28 µs and K moves at most 9 LSB before 40 µs, while a single preset is up to 12.5 LSB off.
+     - high
+     - K is trained on a half-integer channel first for every fractional channel, scaled, and LMS then continues where it is enabled. 7 + 1/64 joins the cold-start channels.
+     - Model cold start at 7 + 1/64 with t_lsb of 27 and 36 ps.
+   * - P3
+     - Status returns to the registers through synchronisers clocked by ref, so while ref is stopped the registers show lock = 1 and ref_lost = 0.
+     - high
+     - lock and ref_lost leave the ckdiv domain as ports of their own.
+     - Logic bench checks both ports while ref is stopped.
+   * - P4
+     - At 7 + 1/1024 with a 21.5 ps LSB, training on 7 + ½ ends at K = 124, and scaling asks for 133 against a bound of 126. LMS is then held, so lms_fail never sets while a 150 ps sawtooth remains below the wide threshold.
+     - high
+     - lms_fail sets when the scaled K exceeds its bound, and training does not end while K is at a bound.
+     - Logic-bench unreachable-gain case at 7 + 1/1024.
+   * - P5
+     - A write of channel 6.4 while tracking 7 + 31/32 needs vctrl near 0.08 V in the present band. Track leaves only for hold, so the loop stays unlocked with acquire_fail clear.
+     - high
+     - Track returns to band search after 10 µs without lock, counting towards acquire_fail, and at once on a channel write.
+     - Logic-bench cases for a channel write in track and for drift out of the vctrl window.

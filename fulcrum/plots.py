@@ -1,0 +1,61 @@
+# ==============================================================================
+# plots.py  plots for the datasheet
+# ==============================================================================
+
+import argparse
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from fulcrum.measure import MeasureError, nearest_errors, read_wrdata, rising
+
+
+def lock_transient(data, output, vdd, columns=("ref", "fbdtc", "ckvco", "vctrl"), title=None):
+    time, signals = read_wrdata(data, list(columns))
+    level = vdd / 2.0
+    t_ref = rising(time, signals["ref"], level)
+    t_fb = rising(time, signals["fbdtc"], level)
+    if t_ref.size == 0 or t_fb.size == 0:
+        raise MeasureError("no reference or feedback edges to plot")
+    errors = nearest_errors(t_ref, t_fb)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=100)
+    top.plot(time * 1e6, signals["vctrl"], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(t_ref * 1e6, errors * 1e12, ".-", markersize=3, linewidth=0.6)
+    bottom.axhline(100, color="tab:red", linewidth=0.6, linestyle="--")
+    bottom.axhline(-100, color="tab:red", linewidth=0.6, linestyle="--")
+    bottom.set_ylabel("t_fb - t_ref (ps)")
+    bottom.set_xlabel("time (µs)")
+    bottom.grid(True, alpha=0.3)
+    if title:
+        top.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m fulcrum.plots")
+    commands = parser.add_subparsers(dest="command", required=True)
+    lock = commands.add_parser("lock", help="vctrl and PFD phase error against time")
+    lock.add_argument("data", help="wrdata file with ref, fbdtc, ckvco and vctrl")
+    lock.add_argument("output", help="PNG file")
+    lock.add_argument("--vdd", type=float, required=True)
+    lock.add_argument("--title", default=None)
+    options = parser.parse_args(argv)
+    try:
+        lock_transient(options.data, options.output, options.vdd, title=options.title)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
