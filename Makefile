@@ -7,7 +7,7 @@ DECK    ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST  ?= python3 -m pytest
 
-.PHONY: all loop behav bench osc dtc pfd cp odiv rtl synth test signoff check lock plots clean
+.PHONY: all loop loop-full behav bench osc dtc pfd cp odiv rtl synth test signoff check lock plots clean
 
 # closed loop at one corner, figures on stdout
 all: loop
@@ -71,3 +71,7 @@ plots:
 
 clean:
 	rm -rf build
+
+# whole 3 us closed loop on transistors, far longer than CI allows
+loop-full:
+	tclsh scripts/loop.tcl $(CORNER) --full

@@ -3,14 +3,18 @@ dtc testbench: delay over code at 50 MHz
 * dtc.sp  DTC delay, LSB, INL, slope and power
 * ==============================================================================
 .include ../spice/dtc.spice
+.include ../spice/vcobias.spice
 
 * ------------------------------------------------------------------------------
 * supplies and bias
 * ------------------------------------------------------------------------------
 vsup   vdd    0      {vdd}
 vdut   vddd   0      {vdd}
-iref   vdd    ibias  10u
-xmref  ibias  ibias  0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The DTC is biased by its own vcobias, as in the loop, because the LSB
+* follows the bias current and an ideal 10 uA gave an LSB 7 % long at tt.
+vbctrl bias_vctrl 0   0.6
+xbias  vdd 0 vdd bias_vctrl ibias bias_vring vcobias
+rbring bias_vring 0   700
 
 * ------------------------------------------------------------------------------
 * stimulus

@@ -12,7 +12,7 @@ vss      vss   0  0
 * ------------------------------------------------------------------------------
 * reference: 50 MHz generator behind 50 ohm and a receiver buffer
 * ------------------------------------------------------------------------------
-vrefgen  refgen  0  pulse(0 {vdd} @REF_DELAY@ 50p 50p 9.95n 20n)
+vrefgen  refgen  0  pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 rrefgen  refgen  refpad  50
 xrefrx   ref refpad vdd vss sg13g2_buf_2
 
@@ -59,7 +59,20 @@ xlogic vdd vss ckdiv rst_n rise fall code6 code5 code4 code3 code2 code1 code0
 .options method=trap
 
 .control
+* Feedback edges before the release do not depend on the reference, so the
+* run stops there, places the reference edge @PHASE@ after the next feedback
+* edge, and goes on.
+stop when time > @RELEASE@
 tran @STEP@ @STOP@ 0 @STEP@
+meas tran feedback_last when v(fbdtc)=@HALF@ rise=last
+let reference_edge = feedback_last + @TREF@ + @PHASE@
+while reference_edge lt @RELEASE@ + 2n
+  let reference_edge = reference_edge + @TREF@
+end
+let reference_delay = reference_edge - 25p - @TREF@ * floor((reference_edge - 2n) / @TREF@)
+alter @vrefgen[pulse] = [ 0 @VDD@ $&reference_delay 50p 50p 9.95n 20n ]
+delete all
+resume
 wrdata @DATA@ v(ref) v(fbdtc) v(ckvco) v(vctrl)
 .endc
 .end

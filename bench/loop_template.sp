@@ -13,7 +13,7 @@ vss      vss   0  0
 * ------------------------------------------------------------------------------
 * reference: 50 MHz generator behind 50 ohm and a receiver buffer
 * ------------------------------------------------------------------------------
-vrefgen  refgen  0  pulse(0 {vdd} @REF_DELAY@ 50p 50p 9.95n 20n)
+vrefgen  refgen  0  pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
 rrefgen  refgen  refpad  50
 xrefrx   ref refpad vdd vss sg13g2_buf_2
 
@@ -40,7 +40,20 @@ cload ckfwd 0 0.5p
 .options method=trap
 
 .control
+* Feedback edges before the release do not depend on the reference, so the
+* run stops there, places the reference edge @PHASE@ after the next feedback
+* edge, and goes on.
+stop when time > @RELEASE@
 tran @STEP@ @STOP@ 0 @STEP@
+meas tran feedback_last when v(xcore.fbdtc)=@HALF@ rise=last
+let reference_edge = feedback_last + @TREF@ + @PHASE@
+while reference_edge lt @RELEASE@ + 2n
+  let reference_edge = reference_edge + @TREF@
+end
+let reference_delay = reference_edge - 25p - @TREF@ * floor((reference_edge - 2n) / @TREF@)
+alter @vrefgen[pulse] = [ 0 @VDD@ $&reference_delay 50p 50p 9.95n 20n ]
+delete all
+resume
 wrdata @DATA@ v(ref) v(xcore.fbdtc) v(xcore.ckvco) v(vctrl)
 .endc
 .end

@@ -1,5 +1,5 @@
 # ==============================================================================
-# loopruns.py  alignment and short-run checks of the closed loop
+# loopruns.py  short-run checks of the closed loop
 # ==============================================================================
 
 import argparse
@@ -10,14 +10,6 @@ import numpy as np
 from fulcrum.measure import F_REF, MeasureError, channel_frequency, read_wrdata, rising
 
 COLUMNS = ("ref", "fbdtc", "ckvco", "vctrl")
-
-
-def edges(data, signal, vdd, columns=COLUMNS):
-    """Rising crossings of one signal of a wrdata file, at vdd/2."""
-    time, signals = read_wrdata(data, list(columns))
-    if signal not in signals:
-        raise MeasureError(f"no column {signal} (columns: {', '.join(columns)})")
-    return rising(time, signals[signal], vdd / 2.0)
 
 
 def short_run(time, ref, fbdtc, ckvco, vctrl, vdd, f_channel, release, cycles):
@@ -80,11 +72,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fulcrum.loopruns")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    edge = commands.add_parser("edges", help="rising crossings of one signal, one a line")
-    edge.add_argument("data")
-    edge.add_argument("--signal", required=True)
-    edge.add_argument("--vdd", type=float, required=True)
-
     short = commands.add_parser("short", help="count and correction sign of a short run")
     short.add_argument("data")
     short.add_argument("--vdd", type=float, required=True)
@@ -98,10 +85,6 @@ def main(argv=None):
     try:
         if not (np.isfinite(options.vdd) and options.vdd > 0):
             raise MeasureError("--vdd must be a positive number")
-        if options.command == "edges":
-            for moment in edges(options.data, options.signal, options.vdd):
-                print(f"{moment:.6e}")
-            return 0
         if options.cycles < 2:
             raise MeasureError("--cycles must be at least 2")
         time, signals = read_wrdata(options.data, list(COLUMNS))

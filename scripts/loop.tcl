@@ -47,7 +47,7 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
     set vdd     $::env(SIGNOFF_VDD)
 } else {
     set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
-    set folder [file join $root build loop $corner]
+    set folder [file join $root build loop [expr {$full ? "$corner-full" : $corner}]]
     file mkdir $folder
     set header  [file join $folder header.spice]
     set netlist [file join $folder cells.spice]
@@ -171,55 +171,41 @@ proc static_lines {band} {
     return [join $lines \n]
 }
 
-# One run of a template: the logic's .vvp is copied beside the deck.
-proc loop_run {name template vvp step ref_delay stop} {
-    global root header netlist band vctrl release_s fit folder logic_folder
+# One run of a template, with the logic's .vvp copied beside the deck. The
+# PFD is held in reset until the release; the deck then places the reference
+# phase_error_s after the next feedback edge.
+proc loop_run {name template vvp step duration} {
+    global root header netlist band vctrl release_s fit folder logic_folder vdd phase_error_s ref_hz
     set map [list \
         @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @REF_DELAY@ [format %.6e $ref_delay] \
         @RELEASE@ [format %.6e $release_s] @RELEASE_END@ [format %.6e [expr {$release_s + 50e-12}]] \
         @STATIC_BITS@ [static_lines $band] @VCTRL@ [format %.5f $vctrl] @FIT@ [join $fit ", "] \
-        @STEP@ [format %.4e $step] @STOP@ [format %.6e $stop] @DATA@ wave.txt]
+        @STEP@ [format %.4e $step] @STOP@ [format %.6e [expr {$release_s + $duration}]] \
+        @HALF@ [expr {$vdd / 2.0}] @VDD@ $vdd @TREF@ [format %.6e [expr {1.0 / $ref_hz}]] \
+        @PHASE@ [format %.4e $phase_error_s] @DATA@ wave.txt]
     set stage_folder [file join $folder $name]
     file mkdir $stage_folder
     file copy -force [file join $logic_folder $vvp] $stage_folder
     run_stage $stage_folder [string map $map [read_file [file join $root bench $template]]]
 }
 
-# The PFD is held in reset until the release, so the feedback edges before it
-# do not depend on the reference. A first run up to the release finds them,
-# and the reference is then placed phase_error_s after the next one.
-proc aligned_run {name template vvp step duration} {
-    global release_s phase_error_s vdd
-    set align [loop_run $name.align $template $vvp $step 2e-9 $release_s]
-    set edges [loopruns edges [file join $align wave.txt] --signal fbdtc --vdd $vdd]
-    if {[llength $edges] < 3} { fail "$name: [llength $edges] feedback edges before the release" }
-    set last [lindex $edges end]
-    set period [expr {$last - [lindex $edges end-1]}]
-    set next [expr {$last + $period}]
-    while {$next < $release_s + 2e-9} { set next [expr {$next + $period}] }
-    set ref_edge [expr {$next + $phase_error_s}]
-    set ref_delay [expr {$ref_edge - 20e-9 * floor(($ref_edge - 2e-9) / 20e-9)}]
-    loop_run $name $template $vvp $step $ref_delay [expr {$release_s + $duration}]
-}
-
 set lock_args [list --vdd $vdd --n-int $channel_int --frac $channel_frac --f-ref $ref_hz]
 set transistor_step [expr {$t_ckp / 2.0 / 50}]
 
 if {$full} {
-    set run [aligned_run full loop_template.sp loop_logic.vvp $transistor_step $settle_s]
+    set run [loop_run full loop_template.sp loop_logic.vvp $transistor_step $settle_s]
     puts [measure lock [file join $run wave.txt] {*}$lock_args]
     puts "full_cpu_s = [format %.0f [cpu_seconds $run]]"
     set plot_run $run
     set plot_title "every block on transistors, $corner, 7 + 31/32"
 } else {
     # settling run: behavioural oscillator and dividers
-    set settle [aligned_run settle loop_settle_template.sp settle_logic.vvp 50e-12 $settle_s]
+    set settle [loop_run settle loop_settle_template.sp settle_logic.vvp 100e-12 $settle_s]
     puts [measure lock [file join $settle wave.txt] {*}$lock_args]
     puts "settle_cpu_s = [format %.0f [cpu_seconds $settle]]"
 
     # ten reference cycles on transistors alone
-    set short [aligned_run short loop_template.sp loop_logic.vvp $transistor_step \
+    set short [loop_run short loop_template.sp loop_logic.vvp $transistor_step \
         [expr {($short_cycles + 0.5) / $ref_hz}]]
     set checks [loopruns short [file join $short wave.txt] --vdd $vdd --n-int $channel_int \
         --frac $channel_frac --f-ref $ref_hz \
@@ -237,6 +223,7 @@ puts "band = $band"
 puts "vctrl_preset_v = [format %.4f $vctrl]"
 puts "k_preset = [format %.3f [expr {$k_preset / 64.0}]]"
 if {[catch {exec python3 -m fulcrum.plots lock [file join $plot_run wave.txt] \
-        [file join $folder loop_lock_$corner.png] --vdd $vdd --title $plot_title} message]} {
+        [file join $folder loop_lock_$corner.png] --vdd $vdd --title $plot_title \
+        --start $release_s} message]} {
     fail "lock plot: $message"
 }

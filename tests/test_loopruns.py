@@ -12,7 +12,7 @@ import pytest
 from fulcrum import loopruns
 from fulcrum.measure import MeasureError
 
-from test_measure import EDGE, VDD, clock, square, write_pairs
+from test_measure import VDD, clock, square, write_pairs
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -106,20 +106,6 @@ def test_worst_deviation_is_found_in_either_order():
 
 
 # ------------------------------------------------------------------------------
-# Edges for the alignment
-# ------------------------------------------------------------------------------
-
-def test_edges_are_rising_crossings(tmp_path):
-    time = np.arange(0.0, 100e-9, STEP)
-    rises = np.array([10e-9, 30e-9, 50e-9])
-    fb = square(time, rises, rises + 3e-9)
-    ref = clock(time, T_REF, 5e-9)
-    write_pairs(tmp_path / "wave.txt", time, [ref, fb, ref, ref])
-    found = loopruns.edges(tmp_path / "wave.txt", "fbdtc", VDD)
-    assert np.allclose(found, rises, atol=1e-12)
-
-
-# ------------------------------------------------------------------------------
 # Garbled input
 # ------------------------------------------------------------------------------
 
@@ -149,15 +135,17 @@ def test_cli_missing_file_fails(tmp_path):
 
 def test_cli_garbled_file_fails(tmp_path):
     (tmp_path / "wave.txt").write_text("0 0 0 0 0 0 0 0\n1e-9 x 1e-9 0 1e-9 0 1e-9 0\n")
-    result = run_cli("edges", tmp_path / "wave.txt", "--signal", "fbdtc", "--vdd", VDD)
+    result = run_cli("short", tmp_path / "wave.txt", "--vdd", VDD, "--n-int", N_INT,
+                     "--frac", FRAC, "--release", RELEASE)
     assert result.returncode != 0 and result.stdout == ""
 
 
-def test_cli_unknown_signal_fails(tmp_path):
+def test_cli_too_few_columns_fails(tmp_path):
     time = np.arange(0.0, 10e-9, STEP)
-    write_pairs(tmp_path / "wave.txt", time, [time * 0] * 4)
-    result = run_cli("edges", tmp_path / "wave.txt", "--signal", "ckp", "--vdd", VDD)
-    assert result.returncode != 0
+    write_pairs(tmp_path / "wave.txt", time, [time * 0] * 3)
+    result = run_cli("short", tmp_path / "wave.txt", "--vdd", VDD, "--n-int", N_INT,
+                     "--frac", FRAC, "--release", RELEASE)
+    assert result.returncode != 0 and result.stdout == ""
 
 
 def test_cli_prints_figures(tmp_path):

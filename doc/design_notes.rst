@@ -1,0 +1,247 @@
+==================================
+fulcrum-strobe design notes
+==================================
+
+Each note below records a design failure met while building the blocks and the closed loop, with its cause and its fix. Figures are from schematic runs at the corner named.
+
+1. Ring oscillator and bias
+===========================
+
+With L = 0.26 µm in the ring stages, the ring needed vring of 0.9 to 1.0 V to
+reach 800 MHz at the current the bank loading requires. That leaves the PMOS
+current source in vcobias almost no drain voltage at the slow corner
+(1.14 V supply). The stages were moved to the kit minimum of 0.13 µm, which
+brings vring to 0.75 to 0.8 V at every corner. Flicker noise of the ring is
+therefore higher than with the doubled length, and the jitter estimate must
+use the 0.13 µm devices.
+
+The first constant-gm core (K = 4, L = 1 µm, 10 µA) ran in weak inversion.
+Its I·R product rose about 2:1 from slow and cold to fast and hot, which is
+the PTAT behaviour of a weak-inversion core. The core was moved to moderate
+inversion (K = 8, L = 2.3 µm, 21 µA per branch), where the temperature slopes
+of the weak- and strong-inversion terms largely cancel. The remaining spread
+is process-driven and is listed as open in the bias figures.
+
+The bank alone gave a 2.5:1 span at fixed vctrl, so band 15 reached about
+1.78 GHz at the fast corner and the divide-by-2 would have had to work near
+2 GHz. A fixed 41 fF cap_cmim was added on every ring node and the floor
+current was raised to keep the centre, which brings the fast band top to
+about 1.5 GHz while the slow corner still reaches 880 MHz.
+
+In the V-to-I path, the control NMOS fell into triode at vctrl = 0.9 V
+because the diode-connected PMOS took 0.65 V of the supply. The PMOS diode
+was widened to 16 µm so its source-gate voltage drops, and the 8:1 copy into
+vring was kept.
+
+With en low, the ring stopped but its AC-coupled slicers sat at their trip
+points. They drew about 90 µA and left ckvco at mid-supply, which downstream
+TSPC and divider stages would also burn current on. A small inverter senses
+vring and clamps the slicer inputs, so a stopped ring gives ckvco high and
+ckvcob low. About 20 µA still flows through the two feedback resistors in
+that state.
+
+The first bench computed its figures with let inside the sweep, and every
+figure came out empty. Vectors made with let belong to the plot that is
+current, and each new tran or op hides them. The bench now creates all of
+its results in the constants plot before the first run.
+
+At the slow corner band 0 runs near 300 MHz, and three periods plus the wait
+for the first edge no longer fitted in a 10 ns level, so the window check
+failed. The levels were lengthened to 12 ns, and the bench times two periods
+where three do not fit in a level.
+
+At slow_cold the ring stays at its DC operating point for about 10 ns before
+the oscillation grows, and the slicer bias then settles with its 4 ns time
+constant. Measured from 10 ns, the first level read up to 30 % high and five
+bands looked non-monotonic in vctrl. The first level is now measured from
+20 ns, which costs about 10 % more CPU time per corner.
+
+With eight simulations sharing the machine, the bench took up to 203 s of CPU
+time at the fast corner, above its 3 minute budget. The sweep now uses the
+KLU solver and drives the static enable and band inputs through resistors
+instead of kit buffers, which removes a sixth of the transistors from every
+run.
+
+2. Charge pump and loop filter
+==============================
+
+The first cascode gate bias used narrow diodes fed with a share of the DAC current. At code 7 they sat in strong inversion, so vcn reached 0.78 V and vcp fell to 0.19 V. Both output cascodes then ran in triode and the mismatch reached 7 % at typical. The diodes were widened (XPCB and XPCN 4/1, XNCB 1/1) until the source devices held about 0.12 V (PMOS) and 0.15 V (NMOS) of drain-source voltage at the slow corner.
+
+With output devices of 64/1 (PMOS) and 16/1 (NMOS) the stacks were in moderate inversion at 40 µA. At the slow corner (1.14 V, 125 °C) the PMOS cascode lost saturation above vctrl = 0.8 V and the mismatch at code 7 reached 3.2 %. The PMOS source and cascode were widened to 256/0.5, which brings them into weak inversion, so both fit in the 0.24 V left at vctrl = 0.9 V.
+
+The sink current still fell by 2 to 3 % between vctrl = 0.5 and 0.3 V at every corner, whatever the cascode length. A single lv NMOS in weak inversion changes its current by 26 to 56 % between Vds = 0.15 and 0.55 V, even at L = 2 µm, so a cascode gains only about 30. The PMOS bias is now taken from a replica of the sink whose drain is held at vctrl by a small complementary amplifier (XRA and XRB) and a pass device (XNR). The source current then follows the sink over the whole window, and the worst mismatch fell to 0.3 % at typical and 1.0 % at slow.
+
+With en low the first netlist leaked 121 nA at 125 °C. The off output stacks (256 µm and 96 µm wide) reached vctrl through whichever vctrl switch the pump inputs left closed. The enable is now merged into the switch drive with one nand2 and one nor2 per side, which opens both vctrl switches and steers both stacks into the dummy. The dummy buffer stays powered with en low, so the open switches see almost no drain-source voltage.
+
+The preset switches then left 2 nA at 0.3 V. The current was proportional to PMOS width and independent of length, so it is gate tunnelling from an off PMOS gate at vdd into its drain (about 0.1 nA per µm of width per volt at 125 °C), not subthreshold conduction. The three tap switches now feed a common node behind one switch pair whose PMOS is only 4 µm wide, and that node is tied to the dummy while pre is 00. The slow corner leakage is 0.64 nA, of which the up switch (XMPUP) causes half.
+
+The reference copy of ibias gave 10.9 µA at typical and 11.5 µA at fast instead of 10 µA. Its drain sat near 0.7 V while the vcobias diode sits at its own Vgs of about 0.28 V. XMREF is now cascoded by XMRC, whose gate comes from two stacked diodes at the current density of XMREF, which holds its drain near its Vgs. The code 0 current is now 10.3 µA at typical and 10.6 µA at fast.
+
+The first preset ladder gave 0.735 V for the 0.75 V level and needed 700 ns to settle within 2 mV into 50 pF. The head PMOS had about 145 Ω and the foot NMOS about 90 Ω, and the tap switches added about 1.5 kΩ. The units were cut to 400 Ω, the head and foot were widened to equal drops, and the tap and output switches were widened on the NMOS side, which gives levels within 3 mV at typical and settling within 0.5 µs.
+
+The first sweep deck lost its loop variables, because a vector made by let belongs to the current plot and disappears when the next analysis opens a new plot. The deck also printed a whole waveform where a power figure was expected, because {vdd} inside a control block is not the deck parameter. Loop counters are now foreach variables, results from earlier sweeps are read through their plot names (dc1 to dc8), and supply voltages are measured from the node.
+
+The absolute pump current is still high at fast_hot_low (ff, 1.14 V, 125 °C), where code 0 gives 12.1 µA and code 4 gives 24.6 µA. At that corner the gate of XN1 sits at only 0.1 V, so XN1 runs with less drain-source voltage than XMNS and the mirror gains about 15 %. Lengthening XN1, XNP, XNCP and XMNS to 2 µm reduced code 0 only to 11.7 µA in a trial, so the fix is not yet in the netlist.
+
+3. Phase detector and sampling flip-flop
+========================================
+
+The first PFD took UP and DN from the Q outputs of the kit flops and delayed the reset through a nand2, a dlygate4sd1 and an and3. Its reset pulse was 0.60 ns at tt, 0.84 ns at slow and 0.43 ns at fast, because the reset-to-Q path of sg13g2_dfrbp_1 alone takes about 0.3 ns at tt and the whole loop spreads by a factor of 1.93 from fast to slow. No gate delay could then fit the 0.3 to 0.6 ns window. UP and DN are now gated by the reset itself, so each pulse ends when the reset is asserted and the flop's own reset-to-Q time drops out of the width. The remaining delay is an rppd and cap_cmim RC, which spreads less over corners than gates do. The flops still see a complete reset, because reset_n is held until both flops have cleared.
+
+The wide flag was set in a cycle with zero phase error. Its sample clock passed copies of the reset gates but nothing for the flop's reset-to-Q time, so it sampled UP before the reset had cleared it. The flag now samples the gated outputs, whose end follows the reset directly, and its clock passes copies of the set detector, the RC and the reset driver before the 0.5 ns margin.
+
+The margin of five dlygate4sd1 cells put the wide threshold at 0.35 ns at fast and 0.71 ns at slow. Three rppd and cap_cmim stages with inverters replaced it, but the spread stayed about the same (0.37 to 0.73 ns), because the inverters and the switching threshold still follow the corner. A single long RC was not used, because it would swallow the 0.3 ns pulse of a zero-error cycle and leave the flag at its old value.
+
+The lim cap was 1.25 ns at tt with three dlygate4sd3 cells. Five cells give about 1.9 ns.
+
+The first bisection in the testbench moved its bounds by the measured voltage instead of by a 0 or 1. In the ngspice control language, > and < inside a let redirect output to a file, so `let hit = v > 0.6` wrote a file named 0.6 and copied the voltage. The testbenches use gt and lt.
+
+At slow the first version of the widths testbench lost the fb edge of the −100 ps case, because the edge reached the flop while reset_n was still low after rst had been released 0.4 ns earlier. rst is now released 1 ns before the first edge. Values measured in one run are kept in shell variables, because every tran opens a new plot and the vectors of the previous one are out of scope.
+
+Each run with alterparam and reset took about 8 s, of which a reparse of the PDK models took about 4 s and the operating point, where gmin stepping fails and source stepping is needed, about 3 s. The testbenches change sources with alter and start every run from uic with rst held high for 2 ns, so the delay chains flush their start-up pulse before the first edge.
+
+The bbpd as a bare sg13g2_dfrbp_1 needed d about 80 ps ahead of ck at tt. Its decision also moves by 15 to 30 ps with the previous state of q, because the slave node is connected to the master as the clock rises. A buf_1 and a 5 fF cap_cmim in the clock path bring the mean of the two decision points to within a few picoseconds of zero skew at tt, slow and fast. The hysteresis remains.
+
+4. Divide-by-2 and feedback counter
+===================================
+
+The first counter gave every period one ckp period too long (8 for n = 7 at tt
+in the fbdiv_count testbench). The clear that holds the counter at 13 was ended
+by a NOR decode of the ripple timer that also sets the reload length. When the
+timer stepped from one to two, bit 0 fell before bit 1 rose, so the decode read
+zero for about 250 ps and cleared the counter a second time. The clear now ends
+on a flip-flop of its own (started), which sets on the first ckp edge of reload.
+The timer still reaches the clear through its all-ones decode for the 16-period
+cap, which cannot glitch, because the ripple of an up counter only passes
+through lower values.
+
+In the first prescaler the loaded ckp output came through the transmission gate
+path and the light ckpb output through two inverters, and ckpb switched 33 ps
+ahead of ckp at tt and 52 ps ahead at slow (div2_tran). The paths were swapped,
+so ckp is now driven through two inverters with a wider first stage, and ckpb
+falls within 5 ps of the rising ckp edge at tt, slow and fast.
+
+5. Digital-to-time converter
+============================
+
+The first sink was a 64 µm mirror of the ibias diode, gated by a series switch. At each ramp start the sink drain rose from ground, and the change of gate charge kicked the ibias node up by 78 mV, which decayed over several nanoseconds. The ramp current fell by a factor of about 2.6 between the earliest and the latest trip points, and the INL was 7.9 LSB at tt. The sink is now a degenerated copy of a local replica, and ibias only drives the gate of one 2 µm copy transistor.
+
+With the local replica, the sink still dropped out of saturation once the ramp ran past the trip point, at a time set by the code. The charge this moved on nbias depended on the previous codes, and in a development run two consecutive periods at code 127 read up to 116 ps apart, part of it from the start-up settling described below. The sink length was halved to 0.5 µm to reduce its gate charge, and after the trip point the sink current is dumped to vdd through a second switch, so the sink changes state at the same times in every period. In a development run of the final circuit at tt, code 127 after codes 126, 0 and 127 and code 0 after codes 127 and 0 each spread by less than 2.5 ps.
+
+The remaining gate charge sets a periodic ripple on nbias, and its mean takes about six periods to settle after the DC operating point. The testbench therefore alternates codes 0 and 127 for six periods before it measures anything. The LSB that the testbench reports is for a DTC running at 50 MHz with in high for 7.5 ns. A different reload period or duty will shift the LSB slightly.
+
+The uncascoded 10 µA copy had its drain at vdd minus a PMOS Vsg, up to 0.3 V above the ibias diode (0.39 to 0.48 V over corners). In weak inversion this changed the copy by several percent, and the range spread between fast and slow (3.40 to 4.54 ns) did not fit the window. The copy is now cascoded with a gate from two stacked diodes like the ibias diode, the PMOS mirror is longer and wider, and the ramp switch was widened to give the sink more drain voltage. The loop has an all-off state, which a leak of under 0.5 µA into the cascode gate removes.
+
+At slow_cold the INL was 2.0 LSB. The code-0 start level sat only 70 mV above the trip point, inside the transition region of the skewed inverter, while the MSB plate was still settling. The ramp now starts with the DAC step instead of with the reset release, and the fixed capacitance was raised to 1.0 pF. The INL at slow_cold is now 0.48 LSB, at the cost of a longer t0.
+
+The range at fast_hot_low is 3.38 ns, below the 3.5 ns limit, and stays unmet. The LSB equals the unit capacitance times vdd divided by the sink current. Capacitor and supply corners alone give 0.855 of typical at fast_hot_low and 1.045 at slow and slow_cold, which is a ratio of 1.22 against the window's 1.31. In a DC check with in held high, the sink current still varies by −5 % to +3 % around typical over the corners, which is enough to exceed the window. Centering the range for tt, slow and fast leaves fast_hot_low short. A step or current derived from the reference clock and a capacitor, instead of from vdd and ibias, would remove the passive and supply terms.
+
+The ramp noise limit of 0.5 ps rms is unmet by estimate. The slope at the trip point cannot exceed the span of start levels divided by the range, which is about 0.6 V over 4 ns. The reported slope is 0.12 to 0.17 V/ns. A hand estimate for code 127 at 25 °C, with kT/C on 2.1 pF (44 µV) and the degenerated sink noise integrated over the ramp (about 100 µV), gives 0.8 ps rms before the comparator's own noise is added. Meeting 0.5 ps would need about 5 pF of ramp capacitance, and recharging it at 50 MHz alone takes 0.36 mW. No transient noise simulation was run.
+
+The testbench drives ibias from an ideal 10 µA. In the loop the LSB scales inversely with the vcobias current, whose I·R may vary by ±15 % over corners, so the range in the loop will spread further than the testbench shows.
+
+6. Output divider and forwarded-clock buffer
+============================================
+
+The first duty sweep ran for more than ten minutes before it was stopped. The
+``.tran`` line gave a 5 ps print step and no maximum step, and ngspice then
+limits every step to the print step. Both are now 25 ps, which is 50 steps per
+800 MHz period. The sweep still takes about 2.5 to 3 minutes of CPU at one
+corner, because the kit flip-flops dominate the device count and each PSP
+evaluation is expensive.
+
+With a kit ``sg13g2_or2_2`` combining the rise and fall flip-flops, the
+forwarded duty at tt was 51.9 % for M = 2 and 50.5 % for M = 7. The high phase
+was about 45 ps too long for every M, because the falling output of the OR
+waits for the series PMOS of its NOR. The OR was replaced by a transistor-level
+NAND on the flip-flops' Q_N outputs.
+
+A NAND sized 2 µm PMOS and 3 µm NMOS driving ckbuf directly overshot to 48.0 %
+for M = 2. Q_N falls about 22 ps later than it rises, and the NAND's slow
+falling edge lengthened ckbuf's own fall delay. The NAND is now balanced and is
+followed by an inverter of equal PMOS and NMOS width, which takes back the
+22 ps, and by an inverter that gives ckbuf equal rise and fall edges.
+
+The first ckbuf had its fall delay 8 ps longer than its rise at tt and 11 ps
+longer at slow. The last NMOS was widened from 24 µm to 28 µm. Widening the
+NAND PMOS on ``in`` from 1.5 µm to 2.5 µm instead swung the skew to +25 ps, so
+the buffer is sensitive to the edges that drive it and is trimmed with the
+divider's own output stage in front of it.
+
+At the slow corner the divisor register never loaded and the output stopped.
+The pseudo-NMOS pull-up of the reload generator (0.3 µm by 0.5 µm) gave only
+12.5 µA at ss and 125 °C, so the load strobe reached the register's multiplexer
+after its setup window. Both pull-ups now have L = 0.25 µm, which gives 23 µA at
+slow and keeps the ratioed low level below 50 mV.
+
+A slow sample with mismatch failed again the same way, and the divider output
+stayed high through the M = 2 step of the duty sweep. The strobe went through
+an inverter and a kit NOR2 after the reload node, which took 360 ps at slow,
+and the multiplexer output settled inside the flip-flop's setup time. The
+strobe is now its own pseudo-NMOS node, a copy of the reload NOR with the
+synchronised mld as a fourth input, and it drives the select pins through one
+inverter. The counter clock buffer was raised from ``sg13g2_buf_2`` to
+``sg13g2_buf_4``. The same sample then loaded at the first reload, with the
+multiplexer output settled 260 ps before the next clock edge.
+
+7. Modulator and DTC code path
+==============================
+
+The Icarus testbench first printed unknown n and code after reset. Its
+rst_n was declared with an initial value of 0, which gives the
+asynchronous-reset flops no falling edge, so they never cleared. The
+testbench now starts rst_n high and pulses it low at 1 ns. Under d_cosim
+the same flops do clear, because the Icarus shim writes 0 to every input
+at start, which is an edge from x.
+
+The first version of the cosim_logic deck reported every edge as a
+mismatch although the printed words agreed with the reference. The deck
+resamples the decoded words with linearize, and the interpolation leaves
+a residue of about 1e-11, so an exact comparison failed. The words are
+now rounded before they are compared.
+
+A deliberate one-edge slip in a copy of loop_logic.sv (the code taken
+from the stepped accumulator) gave 40 mismatches in cosim_logic, yet
+run_deck.tcl passed the run. Its error pattern uses ``\b``, which is a
+backspace in Tcl regular expressions rather than a word boundary, so the
+deck's own error line was never matched. The deck now ends ngspice with
+exit status 1 on any mismatch, which the runner does catch.
+
+The count that follows reset always lasts N_int ckp periods with code 0
+at both of its edges, while the modulator's sequence needs N_int + F.
+The feedback edge therefore steps early by F times T_ckp once (2.43 ns
+at 7 + 31/32), after which every reference period is exact. A
+closed-loop run must release rst_n at least two ckdiv cycles before the
+PFD and count this step in its preset phase error.
+
+8. Behavioural closed loop
+==========================
+
+The first closed-loop run did not settle (lock_phase_ps 217,
+lock_freq_ppm 169). Once every 32 reference cycles fbdtc showed an extra
+rising edge 5 ns after the real one. The code changes as ``in`` falls, and
+when it dropped from 78 to 0 the discharging ramp crossed the new, lower
+threshold and fired the DTC again. The DTC output is now gated by ``in``.
+
+The first shell line that ran the measurement from the deck failed.
+ngspice strips quotes, expands braces, treats brackets and ``$(`` as its
+own syntax and read ``2>&1`` as a redirect to a file named ``1``. The line
+now uses none of these.
+
+A check after that line then failed the fast run although the figures were
+in the log. It looked for them in a file written through ngspice's own
+``>&``, but under ``-o`` both streams of a shell command already go to the
+log, so the file stayed empty. The check and the file were removed. An
+``error:`` line from the measurement now fails the run through the runner,
+which was tried with a missing data file.
+
+9. Closed loop
+==============
+
+A first 5 ns piece of the closed loop with every block on transistors took 19 s of transient CPU for 258 time points, about 65 ms a point with some 1,000 PSP devices, and its operating point another 65 s. The 3 µs run at 50 points per oscillator cycle needs about 120,000 points, so it would take about two hours a corner. The loop bench therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and dividers fitted to the oscillator bench at that corner, and ten reference cycles on transistors alone. The whole transistor run stays a make target (``make loop-full``).
+
+The first behavioural counter of the settling run moved its fall target 1 ns after its rise target through a ``#1`` delay in the Icarus model. Under d_cosim that stalled the simulation, and 2 ns of transient did not finish in five minutes. The fall target is now formed on the analog side from the rise target through a matched 1 ns line.
+
+The first settling run at tt held the phase within 40 to 70 ps except once every 32 reference cycles, when it stepped to −130 ps and recovered over six cycles, and the frequency figure read 121 ppm. The period is that of the modulator at 7 + 31/32, and the size matches a DTC gain 7 % off. The DTC bench had measured the LSB with an ideal 10 µA bias (32.1 ps at tt), while in the loop the DTC is biased by vcobias and its LSB is 29.9 ps. The DTC bench is now biased by vcobias, so the K preset that the loop takes from it matches the loop.
+
+The deck runner first matched ngspice's error lines with ``\b``, which Tcl reads as a backspace, so ``Error:`` lines did not fail a run. The pattern now uses ``\y``.
