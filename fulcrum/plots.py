@@ -14,6 +14,14 @@ import numpy as np
 from fulcrum.measure import MeasureError, nearest_errors, read_wrdata, rising
 
 
+def save(figure, axes, title, output):
+    if title:
+        axes.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def lock_transient(data, output, vdd, columns=("ref", "fbdtc", "ckvco", "vctrl"), title=None, start=0.0):
     time, signals = read_wrdata(data, list(columns))
     level = vdd / 2.0
@@ -36,11 +44,7 @@ def lock_transient(data, output, vdd, columns=("ref", "fbdtc", "ckvco", "vctrl")
     bottom.set_ylabel("t_fb - t_ref (ps)")
     bottom.set_xlabel("time (µs)")
     bottom.grid(True, alpha=0.3)
-    if title:
-        top.set_title(title, fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    save(figure, top, title, output)
 
 
 def tuning_curves(table, output, title=None):
@@ -61,11 +65,7 @@ def tuning_curves(table, output, title=None):
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
     axes.grid(True, alpha=0.3)
-    if title:
-        axes.set_title(title, fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    save(figure, axes, title, output)
 
 
 def main(argv=None):
