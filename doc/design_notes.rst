@@ -245,3 +245,5 @@ The first behavioural counter of the settling run moved its fall target 1 ns aft
 The first settling run at tt held the phase within 40 to 70 ps except once every 32 reference cycles, when it stepped to −130 ps and recovered over six cycles, and the frequency figure read 121 ppm. The period is that of the modulator at 7 + 31/32, and the size matches a DTC gain 7 % off. The DTC bench had measured the LSB with an ideal 10 µA bias (32.1 ps at tt), while in the loop the DTC is biased by vcobias and its LSB is 29.9 ps. The DTC bench is now biased by vcobias, so the K preset that the loop takes from it matches the loop.
 
 The deck runner first matched ngspice's error lines with ``\b``, which Tcl reads as a backspace, so ``Error:`` lines did not fail a run. The pattern now uses ``\y``.
+
+In the first sign-off run the ten reference cycles on transistors ran at tt but stopped at slow and fast before the first time point, because ngspice found no operating point for the whole core (gmin and source stepping both failed). The PFD bench had met the same trouble with kit flip-flops and starts from ``uic``. This is not mended yet. The settling runs at those corners locked, and the lock rows at slow and fast stand in the pending list with their figures.
