@@ -238,7 +238,7 @@ which was tried with a missing data file.
 9. Closed loop
 ==============
 
-A first 5 ns piece of the closed loop with every block on transistors took 19 s of transient CPU for 258 time points, about 65 ms a point with some 1,000 PSP devices, and its operating point another 65 s. The 3 µs run at 50 points per oscillator cycle needs about 120,000 points, so it would take about two hours a corner. The loop bench therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and dividers fitted to the oscillator bench at that corner, and ten reference cycles on transistors alone. The whole transistor run stays a make target (``make loop-full``).
+A first 5 ns piece of the closed loop with every block on transistors took 19 s of transient CPU for 258 time points, about 65 ms a point with some 1,000 PSP devices, and its operating point another 65 s. The 3 µs run at 50 points per oscillator cycle needs about 120,000 points, so it would take about two hours a corner. A 60 ns piece of the final core later took 521 s, about 220 ms a point with the machine shared, which puts the whole run at several hours. The loop bench therefore runs the two runs that the specification allows in its place: a settling run with a behavioural oscillator and dividers fitted to the oscillator bench at that corner, and ten reference cycles on transistors alone. The whole transistor run stays a make target (``make loop-full``).
 
 The first behavioural counter of the settling run moved its fall target 1 ns after its rise target through a ``#1`` delay in the Icarus model. Under d_cosim that stalled the simulation, and 2 ns of transient did not finish in five minutes. The fall target is now formed on the analog side from the rise target through a matched 1 ns line.
 
@@ -246,4 +246,6 @@ The first settling run at tt held the phase within 40 to 70 ps except once every
 
 The deck runner first matched ngspice's error lines with ``\b``, which Tcl reads as a backspace, so ``Error:`` lines did not fail a run. The pattern now uses ``\y``.
 
-In the first sign-off run the ten reference cycles on transistors ran at tt but stopped at slow and fast before the first time point, because ngspice found no operating point for the whole core (gmin and source stepping both failed). The PFD bench had met the same trouble with kit flip-flops and starts from ``uic``. This is not mended yet. The settling runs at those corners locked, and the lock rows at slow and fast stand in the pending list with their figures.
+In the first sign-off run the ten reference cycles on transistors ran at tt but stopped at slow and fast before the first time point, because ngspice found no operating point for the whole core (gmin and source stepping both failed). The PFD bench had met the same trouble with kit flip-flops and starts from ``uic``. A trial at slow that skipped the operating point (``uic``, with the loop filter's plates preset) held vctrl at its preset but gave no feedback edge in 80 ns, so a power-up from zero needs its own look at the counter, the DTC and the ring's start. This is not mended yet. The settling runs at those corners locked, and the lock rows at slow and fast stand in the pending list with their figures.
+
+The loop decks move the reference pulse at the release with ``alter``. The new pulse keeps a 20 ns period from a delay under 22 ns, so when it is in its high phase at the release, ref rises at once. In the settling run at tt this gave one spurious reference edge at the release, seen as the first point of ``doc/plots/loop_lock_tt.png`` (about −3.4 ns), before the intended 0.5 ns error. The lock window at the end of the run is not touched by it. Starting the moved pulse at the intended edge itself (a delay past the release) will remove it, and this is not done yet.

@@ -5,7 +5,7 @@
 # usage: tclsh scripts/loop.tcl ?CORNER? ?--full?
 # Under signoff the corner, models and cells come from SIGNOFF_* variables.
 #
-# A 3 us run with every block on transistors takes about two hours of CPU,
+# A 3 us run with every block on transistors takes several hours of CPU,
 # so the bench runs the two that stand in for it: the settling run with a
 # behavioural oscillator and dividers fitted at this corner, and ten
 # reference cycles on transistors alone, started near lock. --full runs the
