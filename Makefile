@@ -67,7 +67,11 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 plots:
-	python3 -m fulcrum.plots lock build/loop/$(CORNER)/loop/lock/wave.txt doc/plots/loop_lock_$(CORNER).png
+	python3 -m fulcrum.plots lock build/loop/$(CORNER)/settle/wave.txt doc/plots/loop_lock_$(CORNER).png \
+	    --vdd $$(awk '/^.param vdd=/ {sub(/.*=/, ""); print}' build/loop/$(CORNER)/header.spice) --start 60e-9 \
+	    --title "settling run (behavioural oscillator and dividers), $(CORNER), 7 + 31/32"
+	python3 -m fulcrum.plots tuning build/loop/$(CORNER)/osc/osc_table.txt doc/plots/ring_tuning_$(CORNER).png \
+	    --title "ring tuning curves, $(CORNER) (bench/osc.sp, schematic)"
 
 clean:
 	rm -rf build
