@@ -113,3 +113,98 @@ These cases were found by reading the plan, not by simulation. Each was recomput
      - high
      - Track returns to band search after 10 µs without lock, counting towards acquire_fail, and at once on a channel write.
      - Logic-bench cases for a channel write in track and for drift out of the vctrl window.
+
+4. Findings on the first closed loop
+====================================
+
+The netlists, benches and runs of the first closed loop on transistors were read against the specification in the same way. The table below gives each finding with the repair taken and the bench figure that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L1
+     - Switch charge of the pump moves its lock point from +2 to −74 ps at tt and to −127 ps at slow between vctrl 0.3 and 0.9 V (−1.67 fC and −2.83 fC net a cycle at 0.9 V), against the ±15 ps that sign-sign LMS tolerates.
+     - high
+     - Cancel the switch charge in the pump.
+     - Pump bench lock point over 0.3 to 0.9 V at every corner (``bench/cp_tran.sp``).
+   * - L2
+     - The DTC sink collapses while ``in`` is low and nbias recovers over about 25 ns, so one N = 7 among N = 8 moves the next delay by +10.6 ps at tt and LMS settles 0.4 % off.
+     - medium
+     - Start every ramp from the same bias state.
+     - DTC bench with an N = 7 and 8 sequence, delay spread at a fixed code within 2 ps (``bench/dtc_memory.sp``).
+   * - L3
+     - The ten-cycle transistor run finds no operating point at slow and fast, even with the ring stopped and the logic static.
+     - high
+     - Closed-loop decks start from ramped supplies and enables with ``uic``, and every divider starts counting by itself.
+     - Lock rows at slow and fast, divider benches from a ``uic`` ramp.
+   * - L4
+     - The ten-cycle run is released while the DTC delay still drifts by 140 to 160 ps, its preset vctrl is 0.7 % off frequency, and its count check allows half a VCO period.
+     - medium
+     - Release after the DTC has settled, preset vctrl from the run's own free-running core, and a per-period check within 0.1 VCO period at two channels.
+     - Loop bench.
+   * - L5
+     - A 20-cycle lock window holds no N = 7 edge of the 32-cycle pattern at 7 + 31/32.
+     - medium
+     - Lock figures over whole modulator periods, at least 64 reference cycles.
+     - Rows lock_every_corner and lock_frequency.
+   * - L6
+     - Preset taps 75 mV apart between 0.43 and 0.71 V leave a 0.19 V step when a vctrl held at 0.9 V is tied at slow, about 5 µs of relock.
+     - medium
+     - A 4-bit ladder whose taps at k/16 of vdd span the whole compliance window.
+     - Model relock after a 100 ms outage at every corner, pump preset bench.
+   * - L7
+     - The constant-gm core sits at 0.80 V at slow and leaves its PMOS mirror 0.34 V, in or near triode, so I·R is 16 % low.
+     - low
+     - Give the mirror headroom.
+     - Bias I·R at every corner and crossing (``bench/osc.sp``).
+   * - L8
+     - The duty bench is driven by ideal pulses, not by the ring's output stage, and ckvco and ckvcob are loaded unequally.
+     - low
+     - Drive the output divider bench from the ring and its bias, and load both ring outputs equally.
+     - Output divider bench with mismatch (rows duty_min and duty_max).
+
+5. Findings on the changed plan
+===============================
+
+The plan was read once more after its logic and verification sections took the fixes above, working cases by hand. Each finding was recomputed and the plan carries its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - Q1
+     - Training K on N_int + ½ moves the oscillator up to 50 MHz off the channel (750 MHz for 7 + 31/32) while lock is already declared. With an unreachable gain it stays there, and the move back happens in track with the pulses capped, which takes 3.1 µs of slewing with cycle slips.
+     - high
+     - Train on the channel where min(F, 1 − F) ≥ 1/8, else at N_int + 1/8 or N_int + 7/8, whichever is nearer (at most 12.5 MHz away). The lock port and status wait for the programmed channel, and the move to it is an acquire with the cap off.
+     - Logic bench, lock port low while training at 7 + 31/32, 7 + 1/64, 7 + 1/1024 and 6.4. Row cold_start.
+   * - Q2
+     - At F = ½ the residue alternates faster than the loop responds, so a balanced sign-sign pair moves K only when the pattern exceeds the bbpd offset. K stalls 1.3 to 2.2 LSB off at 12 to 15 ps of offset, an 18.5 ps rms sawtooth at 7 + 1/1024 after scaling.
+     - high
+     - A zero-mean pseudo-random code dither of at least ±1 LSB while K trains.
+     - Logic bench, noiseless bbpd offsets of ±15 ps at both LSB limits, K within 1 LSB.
+   * - Q3
+     - The CPU figures of the verification plan add up to 194 CPU-minutes and the measured costs to at least 223, against the 150 stated.
+     - high
+     - The budget is kept from measured figures, the runs of a bench go side by side, and each bench's CPU is printed.
+     - CI wall time and the CPU of every bench in the README.
+   * - Q4
+     - A fixed 128-cycle lock window restarted at sync makes relock 5.22 µs after any wide in the first window, and a residue held through hold offsets the first edge after sync by up to one prescaled period.
+     - high
+     - Lock after 128 consecutive clean cycles, restarted at any wide. Sync clears the accumulator and the code. The hold tie leaves the frequency within 5 % of the channel.
+     - Model relock after 1 µs, 1 ms and 100 ms outages at every corner, logic-bench relock after a wide in the first lock cycles.
+   * - Q5
+     - A rule that lms_fail cannot set while LMS is gated cancels the scaled-K check on the gated channel 7 + 1/1024, so a 146 ps sawtooth is not flagged.
+     - medium
+     - The scaled-K check runs once at scaling whatever the gate, and the gate suspends only the 256-update dwell rule.
+     - Logic-bench case at 7 + 1/1024, and a clear flag at 8 + 0.
