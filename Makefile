@@ -7,7 +7,7 @@ DECK    ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST  ?= python3 -m pytest
 
-.PHONY: all loop loop-full behav bench osc dtc pfd cp odiv rtl synth test signoff check lock plots clean
+.PHONY: all loop loop-full behav bench osc dtc pfd cp odiv rtl synth logic-reset test signoff check lock plots clean
 
 # closed loop at one corner, figures on stdout
 all: loop
@@ -40,8 +40,15 @@ rtl: loop_logic_vvp synth
 synth:
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p \
+	    "read_slang $(FULCRUM_SOURCES) --top fulcrum_logic; synth -top fulcrum_logic; check -assert; stat" \
+	    > /dev/null
+	TMPDIR=/tmp yosys -q -l build/rtl/synth_loop_logic.log -p \
 	    "read_slang $(RTL_SOURCES) --top loop_logic; synth -top loop_logic; check -assert; stat" \
 	    > /dev/null
+
+# reset test of the whole logic in Icarus
+logic-reset:
+	tclsh scripts/logic_reset.tcl
 
 # ------------------------------------------------------------------------------
 # tests and sign-off
@@ -68,7 +75,8 @@ lock:
 
 plots:
 	python3 -m fulcrum.plots lock build/loop/$(CORNER)/settle/wave.txt doc/plots/loop_lock_$(CORNER).png \
-	    --vdd $$(awk '/^.param vdd=/ {sub(/.*=/, ""); print}' build/loop/$(CORNER)/header.spice) --start 60e-9 \
+	    --vdd $$(awk '/^.param vdd=/ {sub(/.*=/, ""); print}' build/loop/$(CORNER)/header.spice) \
+	    --columns ref,fbdtc,ckvco,vctrl,reload \
 	    --title "settling run (behavioural oscillator and dividers), $(CORNER), 7 + 31/32"
 	python3 -m fulcrum.plots tuning build/loop/$(CORNER)/osc/osc_table.txt doc/plots/ring_tuning_$(CORNER).png \
 	    --title "ring tuning curves, $(CORNER) (bench/osc.sp, schematic)"

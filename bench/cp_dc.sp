@@ -16,12 +16,16 @@ xmb   ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * ------------------------------------------------------------------------------
 vhi   hi  0 {vdd}
 ven   ens 0 {vdd}
+vp3   p3s 0 0
+vp2   p2s 0 0
 vp1   p1s 0 0
 vp0   p0s 0 0
 vc2   c2s 0 0
 vc1   c1s 0 0
 vc0   c0s 0 0
 xben  en   ens vdd 0 sg13g2_buf_2
+xbp3  pre3 p3s vdd 0 sg13g2_buf_2
+xbp2  pre2 p2s vdd 0 sg13g2_buf_2
 xbp1  pre1 p1s vdd 0 sg13g2_buf_2
 xbp0  pre0 p0s vdd 0 sg13g2_buf_2
 xbc2  icp2 c2s vdd 0 sg13g2_buf_2
@@ -36,8 +40,8 @@ xblo  off  0   vdd 0 sg13g2_buf_2
 vvc   vc  0 0.6
 vmup  vc  vcup 0
 vmdn  vc  vcdn 0
-xup   vdd 0 ibias on off off on  en pre1 pre0 icp2 icp1 icp0 vcup cp
-xdn   vdd 0 ibias off on on  off en pre1 pre0 icp2 icp1 icp0 vcdn cp
+xup   vdd 0 ibias on off off on  en pre3 pre2 pre1 pre0 icp2 icp1 icp0 vcup cp
+xdn   vdd 0 ibias off on on  off en pre3 pre2 pre1 pre0 icp2 icp1 icp0 vcdn cp
 
 .control
 op
@@ -61,6 +65,8 @@ foreach code 0 1 2 3 4 5 6 7
   meas dc idn_mid find idn at=0.6
   let iu = iup_mid * 1e6
   let id = idn_mid * 1e6
+  echo icp_up_{$code}_ua = $&iu
+  echo icp_dn_{$code}_ua = $&id
   echo icp_up_code{$code}_ua = $&iu
   echo icp_dn_code{$code}_ua = $&id
   echo mismatch_code{$code}_pct = $&mmax

@@ -25,7 +25,7 @@ xben   en   ens vdd 0 sg13g2_buf_2
 * Idle pump at code 7, vctrl held at 0.6 V
 * ------------------------------------------------------------------------------
 vq6    vq6  0 0.6
-xcp6   vddp 0 ibias off on off on en off off on on on vq6 cp
+xcp6   vddp 0 ibias off on off on en off off off off on on on vq6 cp
 
 .control
 op

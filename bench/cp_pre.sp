@@ -1,61 +1,110 @@
-cp_pre  preset levels and settling into 50 pF
+cp_pre  hold ladder levels, settling through the loop filter and power
 * ==============================================================================
-* cp_pre.sp  preset levels and settling
+* cp_pre.sp  hold ladder levels, settling and power
 * ==============================================================================
 .include ../spice/cp.spice
+.include ../spice/lf.spice
+
+.csparam vsup={vdd}
+.options klu
 
 * ------------------------------------------------------------------------------
-* Supply and bias
+* Supplies and bias
 * ------------------------------------------------------------------------------
 vdd    vdd  0 {vdd}
+vddp   vddp 0 {vdd}
 vddd   vddd 0 {vdd}
 iref   vdd  ibias 10u
 xmb    ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
-* Controls through kit buffers
+* Controls through kit buffers, code 6 then 10 then 6
 * ------------------------------------------------------------------------------
 vhi    hi   0 {vdd}
 xbhi   on   hi  vddd 0 sg13g2_buf_2
 xblo   off  0   vddd 0 sg13g2_buf_2
-vpre1  p1s  0 pwl(0 0 1.1u 0 1.11u {vdd} 3.5u {vdd})
-vpre0  p0s  0 pwl(0 0 0.1u 0 0.11u {vdd} 1.1u {vdd} 1.11u 0 2.1u 0 2.11u {vdd} 3.5u {vdd})
+vp3    p3s  0 dc 0 pwl(0 0 0.1u 0 0.11u {vdd} 12u {vdd} 12.01u 0)
+vp2    p2s  0 dc {vdd} pwl(0 {vdd} 0.1u {vdd} 0.11u 0 12u 0 12.01u {vdd})
+vp1    p1s  0 dc {vdd}
+vp0    p0s  0 dc 0
+xbp3   pre3 p3s vddd 0 sg13g2_buf_2
+xbp2   pre2 p2s vddd 0 sg13g2_buf_2
 xbp1   pre1 p1s vddd 0 sg13g2_buf_2
 xbp0   pre0 p0s vddd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-* Disabled pump presetting 50 pF
+* Disabled pump holding the loop filter
 * ------------------------------------------------------------------------------
-xcpp   vdd  0 ibias off on off on off pre1 pre0 on off off vpre cp
-cpre   vpre 0 50p
-.ic v(vpre)=0.9
+xcpp   vddp 0 ibias off on off on off pre3 pre2 pre1 pre0 on off off vpre cp
+xlf    vpre 0 lf
 
 .control
-tran 1n 3.1u 0 2n
-* levels and settling to 2 mV
-meas tran pre45 avg v(vpre) from=1.05u to=1.1u
-meas tran pre60 avg v(vpre) from=2.05u to=2.1u
-meas tran pre75 avg v(vpre) from=3.05u to=3.1u
-let l45 = pre45 + 0.002
-let h60 = pre60 - 0.002
-let h75 = pre75 - 0.002
-meas tran t45 when v(vpre)=$&l45 fall=1
-meas tran t60 when v(vpre)=$&h60 rise=1
-meas tran t75 when v(vpre)=$&h75 rise=1
-let settle45 = (t45 - 0.1u) * 1e9
-let settle60 = (t60 - 1.1u) * 1e9
-let settle75 = (t75 - 2.1u) * 1e9
-echo pre_045_v = $&pre45
-echo pre_060_v = $&pre60
-echo pre_075_v = $&pre75
-echo pre_settle_045_ns = $&settle45
-echo pre_settle_060_ns = $&settle60
-echo pre_settle_075_ns = $&settle75
+* tap levels and ladder power, code 0 first
+set codes = ( 0 4 5 6 7 8 9 10 11 12 13 )
+let worst = 0
+let power = 0
+let pidle = 0
+let tap6 = 0
+let tap10 = 0
+foreach k $codes
+  let b3 = floor($k / 8) * vsup
+  let b2 = (floor($k / 4) % 2) * vsup
+  let b1 = (floor($k / 2) % 2) * vsup
+  let b0 = ($k % 2) * vsup
+  alter vp3 dc = $&b3
+  alter vp2 dc = $&b2
+  alter vp1 dc = $&b1
+  alter vp0 dc = $&b0
+  op
+  if $k eq 0
+    let const.pidle = -i(vddp) * v(vddp)
+  else
+    let level = v(vpre)
+    let error = abs(level - $k / 16 * v(vdd)) * 1e3
+    let ladder = (-i(vddp) * v(vddp) - const.pidle) * 1e6
+    echo pre_{$k}_v = $&level
+    if error gt const.worst
+      let const.worst = error
+    end
+    if ladder gt const.power
+      let const.power = ladder
+    end
+    if $k eq 6
+      let const.tap6 = level
+    end
+    if $k eq 10
+      let const.tap10 = level
+    end
+  end
+end
+echo pre_tap_error_mv = $&const.worst
+echo preset_power_uw = $&const.power
 
-* ladder current while presetting
-meas tran ilad avg i(vdd) from=2.5u to=3.1u
-meas tran vsup avg v(vdd) from=2.5u to=3.1u
-let pwr = -ilad * vsup * 1e6
-echo preset_power_uw = $&pwr
+* settling of both filter nodes from code 6 to 10 and back
+alter vp3 dc = 0
+alter vp2 dc = $&vsup
+alter vp1 dc = $&vsup
+alter vp0 dc = 0
+tran 2n 24u 0 5n
+let rise_target = const.tap10 - 0.002
+let fall_target = const.tap6 + 0.002
+meas tran trz when v(xlf.vzero)=$&rise_target cross=last from=0.1u to=12u
+meas tran tfz when v(xlf.vzero)=$&fall_target cross=last from=12u to=24u
+meas tran trc when v(vpre)=$&rise_target cross=last from=0.1u to=12u
+meas tran tfc when v(vpre)=$&fall_target cross=last from=12u to=24u
+meas tran endrise avg v(xlf.vzero) from=11.9u to=12u
+meas tran endfall avg v(xlf.vzero) from=23.9u to=24u
+let settle_up = (trz - 0.1u) * 1e9
+let settle_down = (tfz - 12u) * 1e9
+let settle_vctrl_up = (trc - 0.1u) * 1e9
+let settle_vctrl_down = (tfc - 12u) * 1e9
+let settle = max(settle_up, settle_down)
+let residue = max(abs(endrise - const.tap10), abs(endfall - const.tap6)) * 1e3
+echo pre_settle_up_ns = $&settle_up
+echo pre_settle_down_ns = $&settle_down
+echo pre_settle_vctrl_up_ns = $&settle_vctrl_up
+echo pre_settle_vctrl_down_ns = $&settle_vctrl_down
+echo pre_settle_ns = $&settle
+echo pre_settle_residue_mv = $&residue
 .endc
 .end

@@ -1,10 +1,12 @@
-cp_tran  charge per reference cycle and power at lock
+cp_tran  charge per cycle, lock point and power at lock
 * ==============================================================================
-* cp_tran.sp  charge per cycle and power at lock
+* cp_tran.sp  charge per cycle and lock point over vctrl
 * ==============================================================================
 .include ../spice/cp.spice
 
 .param tref=20n tpulse=0.4n tedge=40p
+.csparam vsup={vdd}
+.options klu
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -16,53 +18,105 @@ iref   vdd  ibias 10u
 xmb    ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
-* Pump drive, up and dn together at lock
+* Pump drive, UP and DN together as at lock
 * ------------------------------------------------------------------------------
-vups   ups  0 pulse(0 {vdd} 5n {tedge} {tedge} {tpulse} {tref})
-vupbs  upbs 0 pulse({vdd} 0 5n {tedge} {tedge} {tpulse} {tref})
+* The dc values hold the inputs for the current readings after the transient.
+vups   ups  0 dc 0      pulse(0 {vdd} 5n {tedge} {tedge} {tpulse} {tref})
+vupbs  upbs 0 dc {vdd}  pulse({vdd} 0 5n {tedge} {tedge} {tpulse} {tref})
+vdns   dns  0 dc 0      pulse(0 {vdd} 5n {tedge} {tedge} {tpulse} {tref})
+vdnbs  dnbs 0 dc {vdd}  pulse({vdd} 0 5n {tedge} {tedge} {tpulse} {tref})
+
+.subckt drive ups upbs dns dnbs up upb dn dnb vddd
 xbup   up   ups  vddd 0 sg13g2_buf_2
 xbupb  upb  upbs vddd 0 sg13g2_buf_2
-xbdn   dn   ups  vddd 0 sg13g2_buf_2
-xbdnb  dnb  upbs vddd 0 sg13g2_buf_2
+xbdn   dn   dns  vddd 0 sg13g2_buf_2
+xbdnb  dnb  dnbs vddd 0 sg13g2_buf_2
+.ends drive
 
 * ------------------------------------------------------------------------------
-* Static controls
+* Static controls, code 4
 * ------------------------------------------------------------------------------
 vhi    hi   0 {vdd}
+vc2    c2s  0 {vdd}
+vc1    c1s  0 0
+vc0    c0s  0 0
 xbhi   on   hi  vddd 0 sg13g2_buf_2
 xblo   off  0   vddd 0 sg13g2_buf_2
+xbc2   icp2 c2s vddd 0 sg13g2_buf_2
+xbc1   icp1 c1s vddd 0 sg13g2_buf_2
+xbc0   icp0 c0s vddd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-* Pumps held at 0.3, 0.6 and 0.9 V, code 4
+* Pumps held at 0.3 to 0.9 V, each with its own drivers
 * ------------------------------------------------------------------------------
 vq3    vq3  0 0.3
+vq4    vq4  0 0.4
+vq5    vq5  0 0.5
 vq6    vq6  0 0.6 ac 1
+vq7    vq7  0 0.7
+vq8    vq8  0 0.8
 vq9    vq9  0 0.9
-xcp3   vdd  0 ibias up upb dn dnb on off off on off off vq3 cp
-xcp6   vddp 0 ibias up upb dn dnb on off off on off off vq6 cp
-xcp9   vdd  0 ibias up upb dn dnb on off off on off off vq9 cp
+xd3    ups upbs dns dnbs up3 upb3 dn3 dnb3 vddd drive
+xd4    ups upbs dns dnbs up4 upb4 dn4 dnb4 vddd drive
+xd5    ups upbs dns dnbs up5 upb5 dn5 dnb5 vddd drive
+xd6    ups upbs dns dnbs up6 upb6 dn6 dnb6 vddd drive
+xd7    ups upbs dns dnbs up7 upb7 dn7 dnb7 vddd drive
+xd8    ups upbs dns dnbs up8 upb8 dn8 dnb8 vddd drive
+xd9    ups upbs dns dnbs up9 upb9 dn9 dnb9 vddd drive
+xcp3   vdd  0 ibias up3 upb3 dn3 dnb3 on off off off off icp2 icp1 icp0 vq3 cp
+xcp4   vdd  0 ibias up4 upb4 dn4 dnb4 on off off off off icp2 icp1 icp0 vq4 cp
+xcp5   vdd  0 ibias up5 upb5 dn5 dnb5 on off off off off icp2 icp1 icp0 vq5 cp
+xcp6   vddp 0 ibias up6 upb6 dn6 dnb6 on off off off off icp2 icp1 icp0 vq6 cp
+xcp7   vdd  0 ibias up7 upb7 dn7 dnb7 on off off off off icp2 icp1 icp0 vq7 cp
+xcp8   vdd  0 ibias up8 upb8 dn8 dnb8 on off off off off icp2 icp1 icp0 vq8 cp
+xcp9   vdd  0 ibias up9 upb9 dn9 dnb9 on off off off off icp2 icp1 icp0 vq9 cp
 
 .control
-tran 10p 125n 0 20p
+tran 10p 105n 0 20p
 
-* net charge into vctrl over one reference cycle at lock
-meas tran q3 integ i(vq3) from=104n to=124n
-meas tran q6 integ i(vq6) from=104n to=124n
-meas tran q9 integ i(vq9) from=104n to=124n
-let qc3 = q3 * 1e15
-let qc6 = q6 * 1e15
-let qc9 = q9 * 1e15
-echo qcycle_030_fc = $&qc3
-echo qcycle_060_fc = $&qc6
-echo qcycle_090_fc = $&qc9
+* net charge into vctrl over the last reference cycle
+foreach k 3 4 5 6 7 8 9
+  meas tran q$k integ i(vq$k) from=84n to=104n
+  let qc = q$k * 1e15
+  echo qcycle_0{$k}0_fc = $&qc
+end
 
 * pump power while pulsing
-meas tran ipump avg i(vddp) from=104n to=124n
-meas tran vsup avg v(vddp) from=104n to=124n
-let pwr = -ipump * vsup * 1e6
+meas tran ipump avg i(vddp) from=84n to=104n
+meas tran vpump avg v(vddp) from=84n to=104n
+let pwr = -ipump * vpump * 1e6
 echo power_code4_uw = $&pwr
 
-* capacitance the pump adds to vctrl
+* UP alone, then DN alone
+alter vups dc = $&vsup
+alter vupbs dc = 0
+op
+alter vups dc = 0
+alter vupbs dc = $&vsup
+alter vdns dc = $&vsup
+alter vdnbs dc = 0
+op
+
+* Lock point, the UP width minus the DN width that gives zero net charge
+let lpmin = 1e9
+let lpmax = -1e9
+foreach k 3 4 5 6 7 8 9
+  let icp = (op1.vq{$k}#branch - op2.vq{$k}#branch) / 2
+  let lp = -tran1.q{$k} / icp * 1e12
+  echo lock_point_0{$k}0_ps = $&lp
+  if lp lt lpmin
+    let lpmin = lp
+  end
+  if lp gt lpmax
+    let lpmax = lp
+  end
+end
+echo lock_point_min_ps = $&lpmin
+echo lock_point_max_ps = $&lpmax
+
+* capacitance the idle pump adds to vctrl
+alter vdns dc = 0
+alter vdnbs dc = $&vsup
 ac lin 1 1meg 1meg
 let cvc = imag(i(vq6)) / (2 * pi * 1e6) * 1e15
 let cvcabs = abs(cvc)

@@ -23,8 +23,8 @@ rbring bias_vring 0   700
 vclk   clk    0      pulse(0 {vdd} 1n 40p 40p 7.46n 20n)
 xbin   in     clk    vdd 0 sg13g2_buf_2
 
-* The first six periods alternate codes 0 and 127 while the sink bias
-* settles to its periodic level. The code steps 12 ns into each period.
+* The first six periods alternate codes 0 and 127 while the bias settles
+* after the operating point. The code steps 12 ns into each period.
 vcs6  cs6 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 352n 0 352.04n {vdd})
 vcs5  cs5 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 292n 0 292.04n {vdd} 352n {vdd} 352.04n 0 412n 0 412.04n {vdd})
 vcs4  cs4 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 252n 0 252.04n {vdd} 292n {vdd} 292.04n 0 312n 0 312.04n {vdd} 352n {vdd} 352.04n 0 392n 0 392.04n {vdd} 412n {vdd} 412.04n 0 432n 0 432.04n {vdd})

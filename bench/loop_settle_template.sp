@@ -1,4 +1,7 @@
 * fulcrum-strobe settling run, behavioural oscillator and dividers
+* ==============================================================================
+* loop_settle_template.sp  settling run with a behavioural oscillator
+* ==============================================================================
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/bench/settle_cosim.inc
@@ -6,35 +9,39 @@
 * ------------------------------------------------------------------------------
 * supplies
 * ------------------------------------------------------------------------------
-vdd      vdd   0  {vdd}
+* Started from a supply ramp with uic, like the transistor runs.
+vdd      vdd   0  pwl(0 0 @RAMP@ {vdd})
 vss      vss   0  0
 
 * ------------------------------------------------------------------------------
 * reference: 50 MHz generator behind 50 ohm and a receiver buffer
 * ------------------------------------------------------------------------------
-vrefgen  refgen  0  pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
+* The generator stays low until the release, where its first edge is placed.
+vrefgen  refgen  0  pulse(0 {vdd} 1 50p 50p 9.95n 20n)
 rrefgen  refgen  refpad  50
 xrefrx   ref refpad vdd vss sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-* register bits that stay put through the run
+* register bits
 * ------------------------------------------------------------------------------
-* PFD held in reset until the preset phase error is in place
-vpfdrst  pfd_reset 0  pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
-vlogrst  rst_n     0  pwl(0 0 4n 0 4.05n {vdd})
+* PFD held in reset until the release, logic until the DTC has settled
+vpfdrst  pfd_reset 0  pwl(0 0 @RAMP@ {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
+vlogrst  rst_n     0  pwl(0 0 @LOGIC_START@ 0 @LOGIC_START_END@ {vdd})
+vcntrst  start_n   0  pwl(0 0 4n 0 4.05n {vdd})
 
 @STATIC_BITS@
 
 * ------------------------------------------------------------------------------
 * transistor blocks
 * ------------------------------------------------------------------------------
-* The ring is behavioural here, so vring only sees a small wire load.
+* The ring is behavioural here, so a resistor draws its supply current from
+* vring, as in the DTC bench, and keeps the bias where the core has it.
 xbias  vdd vss bias_enable vctrl ibias vring vcobias
-cvring vring 0 20f
+rring  vring 0 700
 xdtc   vdd vss ibias reload code6 code5 code4 code3 code2 code1 code0 fbdtc dtc
 xpfd   vdd vss ref fbdtc pfd_reset limit up upb dn dnb wide pfd
 xbbpd  vdd vss ref fbdtc bbq bbpd
-xcp    vdd vss ibias up upb dn dnb pump_enable pre1 pre0 icp2 icp1 icp0 vctrl cp
+@PUMP@
 xlf    vctrl vss lf
 
 * ------------------------------------------------------------------------------
@@ -52,27 +59,34 @@ xckdbuf ckdiv  reloadb vdd vss sg13g2_buf_1
 * ckvco is only observed, for the frequency figure
 bckvco  ckvco  0  v = {vdd} * 0.5 * (1 + sin(4 * pi * v(phase)))
 
-xlogic vdd vss ckdiv rst_n rise fall code6 code5 code4 code3 code2 code1 code0
+xlogic vdd vss ckdiv start_n rst_n rise fall code6 code5 code4 code3 code2 code1 code0
 + settle_logic_cosim
 
-.ic v(vctrl)=@VCTRL@ v(xlf.vzero)=@VCTRL@ v(phase)=0
-.options method=trap
+* Preset voltages: the filter at vctrl, with the inner plate of every
+* cap_cmim (a node of its own behind 55 mohm, which uic would start at zero),
+* and the bias and DTC at their DC point.
+@IC@
+.ic v(phase)=0
+.options method=trap klu
 
 .control
-* Feedback edges before the release do not depend on the reference, so the
-* run stops there, places the reference edge @PHASE@ after the next feedback
-* edge, and goes on.
-stop when time > @RELEASE@
-tran @STEP@ @STOP@ 0 @STEP@
-meas tran feedback_last when v(fbdtc)=@HALF@ rise=last
-let reference_edge = feedback_last + @TREF@ + @PHASE@
-while reference_edge lt @RELEASE@ + 2n
-  let reference_edge = reference_edge + @TREF@
+if @FREE_RUN@
+  tran @STEP@ @STOP@ 0 @STEP@ uic
+else
+* The run stops at the release, places the first reference edge @PHASE@
+* after the next feedback edge, and goes on.
+  stop when time > @RELEASE@
+  tran @STEP@ @STOP@ 0 @STEP@ uic
+  meas tran feedback_last when v(fbdtc)=@HALF@ rise=last
+  let reference_edge = feedback_last + @TREF@ + @PHASE@
+  while reference_edge lt @RELEASE@ + 2n
+    let reference_edge = reference_edge + @TREF@
+  end
+  let reference_delay = reference_edge - 25p
+  alter @vrefgen[pulse] = [ 0 @VDD@ $&reference_delay 50p 50p 9.95n 20n ]
+  delete all
+  resume
 end
-let reference_delay = reference_edge - 25p - @TREF@ * floor((reference_edge - 2n) / @TREF@)
-alter @vrefgen[pulse] = [ 0 @VDD@ $&reference_delay 50p 50p 9.95n 20n ]
-delete all
-resume
-wrdata @DATA@ v(ref) v(fbdtc) v(ckvco) v(vctrl)
+wrdata @DATA@ v(ref) v(fbdtc) v(ckvco) v(vctrl) v(reload)
 .endc
 .end

@@ -1,50 +1,74 @@
-odiv and ckbuf duty cycle for M from 2 to 7 at 800 MHz
+odiv and ckbuf duty cycle for M from 2 to 7, driven by the ring at 800 MHz
 * ==============================================================================
 * odiv.sp  forwarded clock duty over every divisor
 * ==============================================================================
+.include ../spice/vcobias.spice
+.include ../spice/ring.spice
+.include ../spice/div2.spice
 .include ../spice/odiv.spice
 .include ../spice/ckbuf.spice
 
-.param period = 1.25n
-.param edge   = 40p
-.param load   = 0.5p
+.param shift = 5n
+.param load  = 0.5p
 .csparam vhalf  = {vdd/2}
 .csparam supply = {vdd}
-.csparam tin    = {period}
 .csparam link   = {load}
+
+.options method=trap klu
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 vbench bench 0 {vdd}
+vosc   vosc  0 {vdd}
 vdiv   vdiv  0 {vdd}
 vbuf   vbuf  0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Ring clocks through kit buffers
+* Oscillator, with the loads it has in the core
 * ------------------------------------------------------------------------------
-vck  ck_source  0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
-vckb ckb_source 0 pulse({vdd} 0 0 {edge} {edge} {period/2-edge} {period})
-xck  ck  ck_source  bench 0 sg13g2_buf_2
-xckb ckb ckb_source bench 0 sg13g2_buf_2
+* Static enable, band and vctrl come through resistors. The control block
+* sets band and vctrl for 800 MHz before the duty run.
+ven    enset  0      {vdd}
+vb3    b3set  0      0
+vb2    b2set  0      0
+vb1    b1set  0      0
+vb0    b0set  0      0
+vctl   ctlset 0      0.6
+ren    enset  en     1k
+rb3    b3set  bnd3   1k
+rb2    b2set  bnd2   1k
+rb1    b1set  bnd1   1k
+rb0    b0set  bnd0   1k
+rctl   ctlset vctrl  100
+cctl   vctrl  0      1.25p
+
+xbias  vosc 0 en vctrl ibias vring vcobias
+xring  vring vosc 0 bnd3 bnd2 bnd1 bnd0 ck ckb ring
+xdiv2  vosc 0 ck ckp ckpb div2
+xdummy ckb_dummy ckb vosc 0 sg13g2_inv_2
+cckp   ckp   0 20f
+cckpb  ckpb  0 2f
 
 * ------------------------------------------------------------------------------
 * Divisor steps
 * ------------------------------------------------------------------------------
 * Each step holds m, pulses mld long enough for one reload of the old M, and
-* leaves room for two periods of the new M.
+* leaves room for two periods of the new M. Every time is shifted by 5 ns for
+* the ring's start.
 * M            2      3      4      5      6      7
 * start (ns)   0      22.5   40     61.25  86.25  115
-vm2  m2_source  0 pwl(0 0 40n 0 40.05n {vdd})
-vm1  m1_source  0 pwl(0 {vdd} 40n {vdd} 40.05n 0 86.25n 0 86.3n {vdd})
-vm0  m0_source  0 pwl(0 0 22.5n 0 22.55n {vdd} 40n {vdd} 40.05n 0 61.25n 0 61.3n {vdd}
-+                     86.25n {vdd} 86.3n 0 115n 0 115.05n {vdd})
-vmld mld_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 15.5n {vdd} 15.55n 0
-+                     23n 0 23.05n {vdd} 30.5n {vdd} 30.55n 0
-+                     40.5n 0 40.55n {vdd} 49.25n {vdd} 49.3n 0
-+                     61.75n 0 61.8n {vdd} 71.75n {vdd} 71.8n 0
-+                     86.75n 0 86.8n {vdd} 98n {vdd} 98.05n 0
-+                     115.5n 0 115.55n {vdd} 128n {vdd} 128.05n 0)
+vm2  m2_source  0 pwl(0 0 {shift+40n} 0 {shift+40.05n} {vdd})
+vm1  m1_source  0 pwl(0 {vdd} {shift+40n} {vdd} {shift+40.05n} 0 {shift+86.25n} 0 {shift+86.3n} {vdd})
+vm0  m0_source  0 pwl(0 0 {shift+22.5n} 0 {shift+22.55n} {vdd} {shift+40n} {vdd} {shift+40.05n} 0
++                     {shift+61.25n} 0 {shift+61.3n} {vdd} {shift+86.25n} {vdd} {shift+86.3n} 0
++                     {shift+115n} 0 {shift+115.05n} {vdd})
+vmld mld_source 0 pwl(0 0 {shift+0.5n} 0 {shift+0.55n} {vdd} {shift+15.5n} {vdd} {shift+15.55n} 0
++                     {shift+23n} 0 {shift+23.05n} {vdd} {shift+30.5n} {vdd} {shift+30.55n} 0
++                     {shift+40.5n} 0 {shift+40.55n} {vdd} {shift+49.25n} {vdd} {shift+49.3n} 0
++                     {shift+61.75n} 0 {shift+61.8n} {vdd} {shift+71.75n} {vdd} {shift+71.8n} 0
++                     {shift+86.75n} 0 {shift+86.8n} {vdd} {shift+98n} {vdd} {shift+98.05n} 0
++                     {shift+115.5n} 0 {shift+115.55n} {vdd} {shift+128n} {vdd} {shift+128.05n} 0)
 voe  oe_source  0 {vdd}
 xm2  m2  m2_source  bench 0 sg13g2_buf_1
 xm1  m1  m1_source  bench 0 sg13g2_buf_1
@@ -59,22 +83,104 @@ xodiv  vdiv 0 ck ckb m2 m1 m0 mld divided odiv
 xckbuf vbuf 0 divided oe forwarded ckbuf
 cload  forwarded 0 {load}
 
-.options method=trap
-.tran 25p 147.5n 0 25p
-
 .control
-run
+set num_threads=1
+
+* search results live in the constants plot, seen from every run
+setplot const
+let half = vhalf
+let target = 800
+let band = 8
+let vctrl_v = 0.6
+let found_mhz = 0
+let slope_mhz_per_v = 0
+let moved_mhz = 0
+let step_v = 0.15
+
+* ------------------------------------------------------------------------------
+* Band and vctrl for 800 MHz
+* ------------------------------------------------------------------------------
+* Each short run at vctrl 0.6 V predicts the band for 800 MHz from a ring
+* period proportional to 27.5 - band, which fits the 15 bank units against the
+* fixed load of each node. Two periods are timed from 8 ns, once the ring runs.
+
+let run = 0
+let moving = 1
+while moving
+  let b3 = supply*floor(band/8)
+  let b2 = supply*(floor(band/4) - 2*floor(band/8))
+  let b1 = supply*(floor(band/2) - 2*floor(band/4))
+  let b0 = supply*(band - 2*floor(band/2))
+  alter vb3 dc=$&b3
+  alter vb2 dc=$&b2
+  alter vb1 dc=$&b1
+  alter vb0 dc=$&b0
+  tran 25p 15n 0 25p
+  meas tran tstart when v(ck)=$&half rise=1 td=8n
+  meas tran tstop when v(ck)=$&half rise=3 td=8n
+  let found_mhz = 2/(tstop - tstart)/1e6
+  setplot const
+  destroy all
+  let next = floor(27.5 - (27.5 - band)*found_mhz/target + 0.5)
+  let next = max(0, min(15, next))
+  let run = run + 1
+  let moving = 0
+  if next ne band and run lt 4
+    let band = next
+    let moving = 1
+  end
+end
+
+* one more level at this band gives the slope, then vctrl is interpolated
+if found_mhz gt target
+  let step_v = -0.15
+end
+let vnext = 0.6 + step_v
+alter vctl dc=$&vnext
+tran 25p 15n 0 25p
+meas tran tstart when v(ck)=$&half rise=1 td=8n
+meas tran tstop when v(ck)=$&half rise=3 td=8n
+let moved_mhz = 2/(tstop - tstart)/1e6
+setplot const
+destroy all
+let slope_mhz_per_v = (moved_mhz - found_mhz)/step_v
+if slope_mhz_per_v le 0
+  echo error: the ring did not speed up with vctrl
+end
+let vctrl_v = 0.6 + (target - found_mhz)/slope_mhz_per_v
+let vctrl_v = max(0.3, min(0.9, vctrl_v))
+alter vctl dc=$&vctrl_v
+
+* ------------------------------------------------------------------------------
+* Duty run
+* ------------------------------------------------------------------------------
+tran 25p 152.5n 0 25p
+
+* ring frequency, duty and output skew while M = 2 is in force
+meas tran ring_a when v(ck)=$&half rise=1 td=13n
+meas tran ring_b when v(ck)=$&half rise=9 td=13n
+let tin = (ring_b - ring_a)/8
+let early = ring_a - tin/2
+meas tran ring_fall when v(ck)=$&half fall=1 td=$&ring_a
+meas tran ringb_fall when v(ckb)=$&half fall=1 td=$&early
+let fcheck_mhz = 1/tin/1e6
+let ring_duty_pct = 100*(ring_fall - ring_a)/tin
+let ring_skew_ps = 1e12*(ringb_fall - ring_a)
+if abs(fcheck_mhz - target) > 20
+  echo error: the ring runs at $&fcheck_mhz MHz in the duty run
+end
 
 * duty and ratio for each M, one period after the change
 let duty = vector(6)
 let ratio_error = vector(6)
 compose settled values 16.25n 31.25n 50n 72.5n 98.75n 128.75n
+let settled = settled + 5e-9
 let k = 0
 while k < 6
   let start = settled[k]
-  meas tran rise_first  when v(forwarded)=$&vhalf rise=1 td=$&start
-  meas tran fall_first  when v(forwarded)=$&vhalf fall=1 td=$&rise_first
-  meas tran rise_second when v(forwarded)=$&vhalf rise=1 td=$&fall_first
+  meas tran rise_first  when v(forwarded)=$&half rise=1 td=$&start
+  meas tran fall_first  when v(forwarded)=$&half fall=1 td=$&rise_first
+  meas tran rise_second when v(forwarded)=$&half rise=1 td=$&fall_first
   let duty[k] = 100*(fall_first - rise_first)/(rise_second - rise_first)
   let ratio_error[k] = abs((rise_second - rise_first)/tin - (k + 2))
   let k = k + 1
@@ -90,25 +196,29 @@ let duty_max_pct = vecmax(duty)
 let ratio_error_max = vecmax(ratio_error)
 
 * ckbuf edge delays at M = 2
-meas tran in_rise  when v(divided)=$&vhalf rise=1 td=16.25n
-meas tran out_rise when v(forwarded)=$&vhalf rise=1 td=$&in_rise
-meas tran in_fall  when v(divided)=$&vhalf fall=1 td=16.25n
-meas tran out_fall when v(forwarded)=$&vhalf fall=1 td=$&in_fall
+meas tran in_rise  when v(divided)=$&half rise=1 td=21.25n
+meas tran out_rise when v(forwarded)=$&half rise=1 td=$&in_rise
+meas tran in_fall  when v(divided)=$&half fall=1 td=21.25n
+meas tran out_fall when v(forwarded)=$&half fall=1 td=$&in_fall
 let ckbuf_rise_ps = 1e12*(out_rise - in_rise)
 let ckbuf_fall_ps = 1e12*(out_fall - in_fall)
 let ckbuf_skew_ps = ckbuf_rise_ps - ckbuf_fall_ps
 
-* power at M = 2, 400 MHz forwarded
-meas tran divider_current avg i(vdiv) from=16.25n to=21.25n
-meas tran buffer_current  avg i(vbuf) from=16.25n to=21.25n
+* power at M = 2, about 400 MHz forwarded
+meas tran divider_current avg i(vdiv) from=21.25n to=26.25n
+meas tran buffer_current  avg i(vbuf) from=21.25n to=26.25n
 let odiv_power_mw  = -1e3*supply*divider_current
 let ckbuf_total_mw = -1e3*supply*buffer_current
 let load_power_mw  = 1e3*link*supply*supply/(2*tin)
 let ckbuf_power_mw = ckbuf_total_mw - load_power_mw
 
+let band_used = band
+let vctrl_used_v = vctrl_v
+let search_runs = run + 1
 print duty_m2_pct duty_m3_pct duty_m4_pct duty_m5_pct duty_m6_pct duty_m7_pct
 print duty_min_pct duty_max_pct ratio_error_max
 print ckbuf_rise_ps ckbuf_fall_ps ckbuf_skew_ps
 print odiv_power_mw ckbuf_power_mw load_power_mw ckbuf_total_mw
+print band_used vctrl_used_v fcheck_mhz ring_duty_pct ring_skew_ps search_runs
 .endc
 .end

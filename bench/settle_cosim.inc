@@ -3,20 +3,20 @@
 * ==============================================================================
 * Needs settle_logic.vvp in the run folder (make settle_logic_vvp VVP_DIR=...).
 
-.subckt settle_logic_cosim vdd vss ckdiv rst_n rise fall
+.subckt settle_logic_cosim vdd vss ckdiv start_n rst_n rise fall
 + code6 code5 code4 code3 code2 code1 code0
 
 * ------------------------------------------------------------------------------
 * inputs
 * ------------------------------------------------------------------------------
-ain [%vd(rst_n vss) %vd(ckdiv vss)] [drst_n dckdiv] logic_in
+ain [%vd(start_n vss) %vd(rst_n vss) %vd(ckdiv vss)] [dstart_n drst_n dckdiv] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=1p fall_delay=1p
 
 * ------------------------------------------------------------------------------
 * logic
 * ------------------------------------------------------------------------------
-alogic [drst_n dckdiv]
+alogic [dstart_n drst_n dckdiv]
 + [dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0
 + dn3 dn2 dn1 dn0 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
 + settle_logic

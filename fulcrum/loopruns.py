@@ -1,5 +1,5 @@
 # ==============================================================================
-# loopruns.py  short-run checks of the closed loop
+# loopruns.py  checks of the closed-loop transistor runs
 # ==============================================================================
 
 import argparse
@@ -9,94 +9,270 @@ import numpy as np
 
 from fulcrum.measure import F_REF, MeasureError, channel_frequency, read_wrdata, rising
 
-COLUMNS = ("ref", "fbdtc", "ckvco", "vctrl")
+COLUMNS = ("ref", "fbdtc", "ckvco", "vctrl", "reload",
+           "n3", "n2", "n1", "n0",
+           "code6", "code5", "code4", "code3", "code2", "code1", "code0")
+
+COUNT_TOLERANCE = 0.1
+DRIFT_CYCLES = 3
+DRIFT_LIMIT_PS = 2.0
 
 
-def short_run(time, ref, fbdtc, ckvco, vctrl, vdd, f_channel, release, cycles):
-    """Count and correction sign of a few reference cycles started near lock.
+# ------------------------------------------------------------------------------
+# Free-running core and preset
+# ------------------------------------------------------------------------------
 
-    Count: every feedback period, in oscillator periods, is 2 (N_int + F)
-    within a quarter of a prescaled period, because the DTC makes the
-    feedback edges evenly spaced while the counter alternates N.
-    Sign: vctrl moves the way that removes the first phase error (feedback
-    early means a fast oscillator, so vctrl must fall).
+def free_frequency(t_vco, start, stop):
+    """Mean oscillator frequency over [start, stop] and the change between its halves."""
+    if not stop > start:
+        raise MeasureError("the free-running window is empty")
+    middle = 0.5 * (start + stop)
+
+    def mean(first, last):
+        inside = t_vco[(t_vco >= first) & (t_vco <= last)]
+        if inside.size < 3:
+            raise MeasureError("fewer than three oscillator edges in the free-running window")
+        return (inside.size - 1) / (inside[-1] - inside[0])
+
+    whole = mean(start, stop)
+    change = mean(middle, stop) / mean(start, middle) - 1.0
+    return whole, change
+
+
+def preset_vctrl(fit, vctrl, measured, target):
+    """vctrl that puts the core on target, with the bench curve scaled to the core.
+
+    fit holds (vctrl, frequency) points of the band from the oscillator
+    bench. The core runs at measured with vctrl applied, and its curve is
+    taken as the bench curve times measured / fit(vctrl).
+    """
+    points = np.asarray(fit, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 2:
+        raise MeasureError("the band fit needs at least two (vctrl, frequency) points")
+    points = points[np.argsort(points[:, 0])]
+    if np.any(np.diff(points[:, 1]) <= 0):
+        raise MeasureError("the band fit does not rise with vctrl")
+    if not (np.isfinite(measured) and measured > 0 and np.isfinite(target) and target > 0):
+        raise MeasureError("frequencies must be positive numbers")
+
+    scale = measured / np.interp(vctrl, points[:, 0], points[:, 1])
+    wanted = target / scale
+    if not points[0, 1] <= wanted <= points[-1, 1]:
+        raise MeasureError(
+            f"{target / 1e6:.3f} MHz is outside the band once scaled by {scale:.4f}")
+    return float(np.interp(wanted, points[:, 1], points[:, 0]))
+
+
+# ------------------------------------------------------------------------------
+# DTC settling before the logic starts
+# ------------------------------------------------------------------------------
+
+def dtc_drift(t_reload, t_fb, stop, cycles=DRIFT_CYCLES):
+    """Largest change of the reload-to-fbdtc delay over the last cycles before stop.
+
+    The logic is held in reset until stop, so every edge has code 0 and the
+    delay moves only while the DTC is still settling.
+    """
+    delays = []
+    for edge in t_reload[t_reload < stop]:
+        following = t_fb[t_fb > edge]
+        if following.size and following[0] < stop:
+            delays.append(following[0] - edge)
+    delays = np.array(delays)
+    if delays.size < cycles + 1:
+        raise MeasureError(
+            f"{delays.size} DTC edges before the logic starts, {cycles + 1} needed")
+    recent = delays[-(cycles + 1):]
+    return float(np.max(np.abs(np.diff(recent)))), float(recent[-1])
+
+
+# ------------------------------------------------------------------------------
+# Count and sign after the release
+# ------------------------------------------------------------------------------
+
+def word(time, bits, moment, level):
+    """Unsigned word of bit waveforms (MSB first) sampled at moment."""
+    value = 0
+    for bit in bits:
+        value = 2 * value + int(np.interp(moment, time, bit) > level)
+    return value
+
+
+def count_check(time, signals, vdd, t_lsb, t_pair):
+    """Deviation of every feedback period from its count and codes, in VCO periods.
+
+    The period that ends at feedback edge k lasts n ckp periods, with n as
+    loaded at reload k - 1, plus (code_k - code_(k-1)) LSB, with each code
+    as applied at its own reload.
     """
     level = vdd / 2.0
-    t_ref = rising(time, ref, level)
-    t_fb = rising(time, fbdtc, level)
-    t_vco = rising(time, ckvco, level)
+    t_vco = rising(time, signals["ckvco"], level)
+    t_reload = rising(time, signals["reload"], level)
+    n_bits = [signals[f"n{bit}"] for bit in (3, 2, 1, 0)]
+    code_bits = [signals[f"code{bit}"] for bit in range(6, -1, -1)]
+
+    loads = []
+    for edge in t_pair:
+        before = t_reload[t_reload < edge]
+        if before.size == 0:
+            raise MeasureError("a feedback edge has no reload edge before it")
+        moment = before[-1]
+        loads.append((word(time, n_bits, moment, level), word(time, code_bits, moment, level)))
+
+    deviations = []
+    for k in range(1, len(t_pair)):
+        start, stop = t_pair[k - 1], t_pair[k]
+        inside = t_vco[(t_vco >= start) & (t_vco <= stop)]
+        if inside.size < 2:
+            raise MeasureError("fewer than two oscillator edges in a feedback period")
+        t_vco_period = (inside[-1] - inside[0]) / (inside.size - 1)
+        n_count = loads[k - 1][0]
+        expected = 2 * n_count * t_vco_period + (loads[k][1] - loads[k - 1][1]) * t_lsb
+        deviations.append((stop - start - expected) / t_vco_period)
+    return np.array(deviations), loads
+
+
+def short_run(time, signals, vdd, release, cycles, t_lsb):
+    """Count, first error and correction sign of a few reference cycles from lock."""
+    level = vdd / 2.0
+    t_ref = rising(time, signals["ref"], level)
+    t_fb = rising(time, signals["fbdtc"], level)
 
     t_ref = t_ref[t_ref > release]
     if t_ref.size < cycles + 1:
         raise MeasureError(f"{t_ref.size} reference edges after the release, {cycles + 1} needed")
     t_ref = t_ref[:cycles + 1]
 
-    # The feedback edges are taken in order from the one nearest the first
+    # Feedback edges are taken in order from the one nearest the first
     # reference edge, so a miscounting divider cannot re-pair them.
-    first = int(np.argmin(np.abs(t_fb - t_ref[0]))) if t_fb.size else 0
+    if t_fb.size == 0:
+        raise MeasureError("no feedback edges")
+    first = int(np.argmin(np.abs(t_fb - t_ref[0])))
     t_pair = t_fb[first:first + cycles + 1]
     if t_pair.size < cycles + 1:
         raise MeasureError(f"{t_pair.size} feedback edges from the first paired one, {cycles + 1} needed")
     errors = t_pair - t_ref
 
-    expected = 2.0 * f_channel / (2.0 * F_REF)
-    deviations = []
-    for start, stop in zip(t_pair[:-1], t_pair[1:]):
-        inside = t_vco[(t_vco >= start) & (t_vco <= stop)]
-        if inside.size < 2:
-            raise MeasureError("fewer than two oscillator edges in a feedback period")
-        vco_period = (inside[-1] - inside[0]) / (inside.size - 1)
-        deviations.append((stop - start) / vco_period - expected)
-    deviations = np.array(deviations)
+    deviations, loads = count_check(time, signals, vdd, t_lsb, t_pair)
+    worst = int(np.argmax(np.abs(deviations)))
 
     def vctrl_at(moment):
-        return float(np.interp(moment, time, vctrl))
+        return float(np.interp(moment, time, signals["vctrl"]))
 
     # Both samples sit 5 ns before a reference edge, between pump pulses.
-    start_level = vctrl_at(t_ref[0] - 5e-9)
-    end_level = vctrl_at(t_ref[-1] - 5e-9)
-    change = end_level - start_level
+    # Feedback late means a slow oscillator, so vctrl must rise.
+    change = vctrl_at(t_ref[-1] - 5e-9) - vctrl_at(t_ref[0] - 5e-9)
     sign_ok = errors[0] != 0 and change != 0 and np.sign(change) == np.sign(errors[0])
 
     return {
-        "short_count_errors": int(np.sum(np.abs(deviations) > 0.5)),
-        "short_period_dev_max": float(np.max(np.abs(deviations))),
-        "short_first_error_ps": float(errors[0] * 1e12),
-        "short_last_error_ps": float(errors[-1] * 1e12),
-        "short_dvctrl_mv": float(change * 1e3),
-        "short_sign_ok": int(sign_ok),
+        "count_errors": int(np.sum(np.abs(deviations) > COUNT_TOLERANCE)),
+        "count_dev_max": float(deviations[worst]),
+        "count_codes_moved": int(np.sum(np.diff([code for _, code in loads]) != 0)),
+        "first_error_ps": float(errors[0] * 1e12),
+        "last_error_ps": float(errors[-1] * 1e12),
+        "dvctrl_mv": float(change * 1e3),
+        "sign_ok": int(sign_ok),
     }
 
 
-def main(argv=None):
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def _positive(name, value):
+    if not (np.isfinite(value) and value > 0):
+        raise MeasureError(f"--{name} must be a positive number")
+
+
+def _columns(text):
+    return [name.strip() for name in text.split(",")]
+
+
+def _free(options):
+    _positive("vdd", options.vdd)
+    time, signals = read_wrdata(options.data, _columns(options.columns))
+    level = options.vdd / 2.0
+    t_vco = rising(time, signals["ckvco"], level)
+    frequency, change = free_frequency(t_vco, options.start, options.stop)
+    figures = {"free_mhz": frequency / 1e6, "free_change_ppm": change * 1e6}
+    if options.fit is not None:
+        values = [float(value) for value in options.fit.replace(",", " ").split()]
+        if len(values) % 2:
+            raise MeasureError("--fit needs vctrl, frequency pairs")
+        target = channel_frequency(options.n_int, options.frac, options.f_ref)
+        figures["vctrl_preset_v"] = preset_vctrl(
+            np.reshape(values, (-1, 2)), options.vctrl, frequency, target)
+    if options.logic_start is not None:
+        t_reload = rising(time, signals["reload"], level)
+        t_fb = rising(time, signals["fbdtc"], level)
+        drift, delay = dtc_drift(t_reload, t_fb, options.logic_start, options.drift_cycles)
+        figures["dtc_drift_ps"] = drift * 1e12
+        figures["dtc_delay_ns"] = delay * 1e9
+    return figures
+
+
+def _short(options):
+    _positive("vdd", options.vdd)
+    _positive("lsb", options.lsb)
+    if options.cycles < 2:
+        raise MeasureError("--cycles must be at least 2")
+    time, signals = read_wrdata(options.data, list(COLUMNS))
+    figures = short_run(time, signals, options.vdd, options.release, options.cycles,
+                        options.lsb)
+    level = options.vdd / 2.0
+    drift, delay = dtc_drift(rising(time, signals["reload"], level),
+                             rising(time, signals["fbdtc"], level),
+                             options.logic_start, options.drift_cycles)
+    figures["dtc_drift_ps"] = drift * 1e12
+    figures["dtc_delay_ns"] = delay * 1e9
+    return figures
+
+
+def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m fulcrum.loopruns")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    short = commands.add_parser("short", help="count and correction sign of a short run")
+    free = commands.add_parser("free", help="free-running frequency, preset and DTC drift")
+    free.add_argument("data")
+    free.add_argument("--columns", default=",".join(COLUMNS))
+    free.add_argument("--vdd", type=float, required=True)
+    free.add_argument("--start", type=float, required=True, help="window start in s")
+    free.add_argument("--stop", type=float, required=True, help="window end in s")
+    free.add_argument("--logic-start", type=float, help="rst_n release in s, for the DTC drift")
+    free.add_argument("--drift-cycles", type=int, default=DRIFT_CYCLES)
+    free.add_argument("--fit", help="band points 'vctrl,Hz, vctrl,Hz, ...'")
+    free.add_argument("--vctrl", type=float, help="vctrl of the run in V")
+    free.add_argument("--n-int", type=int)
+    free.add_argument("--frac", type=int)
+    free.add_argument("--f-ref", type=float, default=F_REF)
+
+    short = commands.add_parser("short", help="count, first error and sign of a short run")
     short.add_argument("data")
     short.add_argument("--vdd", type=float, required=True)
-    short.add_argument("--n-int", type=int, required=True)
-    short.add_argument("--frac", type=int, required=True)
-    short.add_argument("--f-ref", type=float, default=F_REF)
     short.add_argument("--release", type=float, required=True, help="PFD release in s")
+    short.add_argument("--logic-start", type=float, required=True, help="rst_n release in s")
+    short.add_argument("--lsb", type=float, required=True, help="DTC LSB in s")
     short.add_argument("--cycles", type=int, default=10)
+    short.add_argument("--drift-cycles", type=int, default=DRIFT_CYCLES)
+    return parser
 
-    options = parser.parse_args(argv)
+
+def main(argv=None):
+    options = _parser().parse_args(argv)
     try:
-        if not (np.isfinite(options.vdd) and options.vdd > 0):
-            raise MeasureError("--vdd must be a positive number")
-        if options.cycles < 2:
-            raise MeasureError("--cycles must be at least 2")
-        time, signals = read_wrdata(options.data, list(COLUMNS))
-        figures = short_run(time, signals["ref"], signals["fbdtc"], signals["ckvco"],
-                            signals["vctrl"], options.vdd,
-                            channel_frequency(options.n_int, options.frac, options.f_ref),
-                            options.release, options.cycles)
+        if options.command == "free":
+            if options.fit is not None and None in (options.vctrl, options.n_int, options.frac):
+                raise MeasureError("--fit needs --vctrl, --n-int and --frac")
+            figures = _free(options)
+        else:
+            figures = _short(options)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    prefix = "" if options.command == "free" else "short_"
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+        text = f"{value}" if isinstance(value, int) else f"{value:.4f}"
+        print(f"{prefix}{name} = {text}")
     return 0
 
 

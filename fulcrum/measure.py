@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 
 F_REF = 50e6
 FRAC_BITS = 16
-LOCK_CYCLES = 20
+LOCK_CYCLES = 64
 
 
 class MeasureError(Exception):
@@ -72,6 +73,21 @@ def channel_frequency(n_int, frac, f_ref=F_REF):
     if not 0 <= frac < 2**FRAC_BITS:
         raise MeasureError(f"fraction {frac} outside 0 to {2**FRAC_BITS - 1}")
     return 2.0 * (n_int + frac / 2**FRAC_BITS) * f_ref
+
+
+def modulator_period(frac):
+    """Reference cycles after which the first-order modulator repeats."""
+    if not 0 <= frac < 2**FRAC_BITS:
+        raise MeasureError(f"fraction {frac} outside 0 to {2**FRAC_BITS - 1}")
+    return 2**FRAC_BITS // math.gcd(frac, 2**FRAC_BITS)
+
+
+def lock_cycles(frac, minimum=LOCK_CYCLES):
+    """Whole modulator periods that cover at least minimum reference cycles."""
+    if minimum < 1:
+        raise MeasureError("the lock window needs at least one cycle")
+    period = modulator_period(frac)
+    return period * -(-minimum // period)
 
 
 def nearest_errors(t_ref, t_fb):
@@ -202,8 +218,9 @@ def _parser():
     lock.add_argument("--n-int", type=int, required=True, help="integer part N_int")
     lock.add_argument("--frac", type=int, required=True, help="fraction F in units of 2^-16")
     lock.add_argument("--f-ref", type=float, default=F_REF, help="reference in Hz")
-    lock.add_argument("--cycles", type=int, default=LOCK_CYCLES,
-                      help="reference cycles at the end of the run")
+    lock.add_argument("--min-cycles", type=int, default=LOCK_CYCLES,
+                      help="fewest reference cycles in the window, which is rounded "
+                           "up to whole modulator periods (default: 64)")
     return parser
 
 
@@ -214,13 +231,14 @@ def _lock(options):
             raise MeasureError(f"--columns must name {needed}")
     if not (np.isfinite(options.vdd) and options.vdd > 0):
         raise MeasureError("--vdd must be a positive number")
-    if options.cycles < 1:
-        raise MeasureError("--cycles must be at least 1")
 
     f_channel = channel_frequency(options.n_int, options.frac, options.f_ref)
+    cycles = lock_cycles(options.frac, options.min_cycles)
     time, signals = read_wrdata(options.data, names, options.single_scale)
-    return lock_figures(time, signals["ref"], signals["fbdtc"], signals["ckvco"],
-                        options.vdd, f_channel, options.cycles)
+    figures = lock_figures(time, signals["ref"], signals["fbdtc"], signals["ckvco"],
+                           options.vdd, f_channel, cycles)
+    figures["lock_cycles"] = cycles
+    return figures
 
 
 def main(argv=None):
@@ -231,7 +249,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     return 0
 
 

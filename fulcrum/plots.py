@@ -78,6 +78,8 @@ def main(argv=None):
     lock.add_argument("--title", default=None)
     lock.add_argument("--start", type=float, default=0.0,
                       help="plot phase errors of reference edges after this time (s)")
+    lock.add_argument("--columns", default="ref,fbdtc,ckvco,vctrl",
+                      help="signal names in file order (default: ref,fbdtc,ckvco,vctrl)")
     tuning = commands.add_parser("tuning", help="tuning curves of every band")
     tuning.add_argument("table", help="osc_table.txt of the oscillator bench")
     tuning.add_argument("output", help="PNG file")
@@ -87,8 +89,12 @@ def main(argv=None):
         if options.command == "tuning":
             tuning_curves(options.table, options.output, title=options.title)
             return 0
-        lock_transient(options.data, options.output, options.vdd, title=options.title,
-                       start=options.start)
+        columns = tuple(name.strip() for name in options.columns.split(","))
+        for needed in ("ref", "fbdtc", "vctrl"):
+            if needed not in columns:
+                raise MeasureError(f"--columns must name {needed}")
+        lock_transient(options.data, options.output, options.vdd, columns=columns,
+                       title=options.title, start=options.start)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

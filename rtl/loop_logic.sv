@@ -29,6 +29,7 @@ module loop_logic #(
         .ckdiv  (ckdiv),
         .rst_n  (rst_n),
         .enable (1'b1),
+        .align  (1'b0),
         .n_int  (N_INT),
         .frac   (FRAC),
         .n      (n),
@@ -42,6 +43,8 @@ module loop_logic #(
         .ckdiv   (ckdiv),
         .rst_n   (rst_n),
         .enable  (1'b1),
+        .align   (1'b0),
+        .dither  (2'd0),
         .gain    (K_PRESET),
         .residue (acc),
         .code    (code)

@@ -7,6 +7,7 @@ module modulator (
     input  logic        ckdiv,
     input  logic        rst_n,
     input  logic        enable,
+    input  logic        align,
     input  logic [3:0]  n_int,
     input  logic [15:0] frac,
     output logic [3:0]  n,
@@ -23,9 +24,15 @@ module modulator (
     assign n = n_int + {3'b000, carry};
 
     // accumulator
+    // align leaves the state one step past a zero residue: the edge that the
+    // counter aligns to ref has residue 0, and the count it starts already
+    // closes with residue F, so no step appears after a sync.
     always_ff @(negedge ckdiv or negedge rst_n) begin
         if (!rst_n) begin
             acc   <= '0;
+            carry <= 1'b0;
+        end else if (align) begin
+            acc   <= frac;
             carry <= 1'b0;
         end else if (enable) begin
             acc   <= sum[15:0];

@@ -4,31 +4,33 @@
 # ==============================================================================
 # usage: tclsh scripts/loop.tcl ?CORNER? ?--full?
 # Under signoff the corner, models and cells come from SIGNOFF_* variables.
-#
-# A 3 us run with every block on transistors takes several hours of CPU,
-# so the bench runs the two that stand in for it: the settling run with a
-# behavioural oscillator and dividers fitted at this corner, and ten
-# reference cycles on transistors alone, started near lock. --full runs the
-# whole transistor loop for 3 us instead.
+# --full runs the whole 3 us loop on transistors, several hours of CPU.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts corners.tcl]
 source [file join $root scripts spice.tcl]
 
 # ------------------------------------------------------------------------------
-# channel and run settings
+# channels and run settings
 # ------------------------------------------------------------------------------
-set channel_int    7
-set channel_frac   63488
+# lock: 7 + 31/32, moving code: 7 + 1/2
+set channels       {lock {7 63488} moving {7 32768}}
 set ref_hz         50e6
 set phase_error_s  0.5e-9
-set settle_s       3e-6
+set ramp_s         2e-9
+set free_stop_s    100e-9
+set logic_start_s  260e-9
+set release_s      325e-9
+set settle_s       3.2e-6
+set full_s         3e-6
 set short_cycles   10
-set release_s      60e-9
+set drift_limit_ps 3.0
+set lock_cycles    64
 set icp_code       4
 set m_divide       2
 
 proc fail {message} {
+    catch stop_ngspice
     puts stderr "loop: $message"
     exit 1
 }
@@ -56,48 +58,118 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
     set vdd [dict get [corner_values $corner] vdd]
 }
 
-proc run_stage {stage_folder text} {
-    file mkdir $stage_folder
-    write_file [file join $stage_folder run.sp] $text
-    if {[catch {run_ngspice $stage_folder run.sp run.log} message]} { fail $message }
-    return $stage_folder
-}
-
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
 proc bench_stage {name deck} {
     global folder header netlist root
+    set stage_folder [file join $folder $name]
+    file mkdir $stage_folder
     set body [deck_body [file join $root bench $deck] $root]
-    run_stage [file join $folder $name] \
+    write_file [file join $stage_folder run.sp] \
         "* fulcrum-strobe $name stage\n.include $header\n.include $netlist\n$body\n"
+    return [list $stage_folder run.sp run.log]
 }
 
-proc figure {stage_folder name} {
-    foreach line [split [figures [file join $stage_folder run.log]] \n] {
-        if {[regexp "^$name = (\\S+)$" $line -> value]} { return $value }
+proc run_together {runs} {
+    if {[catch {run_ngspice_parallel $runs} message]} { fail $message }
+}
+
+proc wait_for {handles} {
+    if {[catch {wait_ngspice $handles} message]} { fail $message }
+}
+
+proc figure {text name} {
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> value]
+                && [string is double -strict $value]} {
+            return $value
+        }
     }
-    fail "stage [file tail $stage_folder] printed no $name"
+    fail "no figure $name"
 }
 
-proc measure {args} {
-    if {[catch {exec python3 -m fulcrum.measure {*}$args} result]} {
-        fail "measurement [lindex $args 0]: $result"
+proc python {module args} {
+    if {[catch {exec python3 -m fulcrum.$module {*}$args} result]} {
+        fail "$module [lindex $args 0]: $result"
     }
     return $result
 }
 
-proc loopruns {args} {
-    if {[catch {exec python3 -m fulcrum.loopruns {*}$args} result]} {
-        fail "loop check [lindex $args 0]: $result"
-    }
-    return $result
+proc channel_hz {channel} {
+    lassign [dict get $::channels $channel] n_int frac
+    return [expr {2.0 * ($n_int + $frac / 65536.0) * $::ref_hz}]
 }
 
-set f_vco [expr {2.0 * ($channel_int + $channel_frac / 65536.0) * $ref_hz}]
-set t_ckp [expr {2.0 / $f_vco}]
+proc cpu_line {name stage_folder} {
+    puts "${name}_cpu_s = [format %.0f [cpu_seconds $stage_folder]]"
+}
+
+# Port list of a subcircuit, continuation lines joined.
+proc subckt_ports {path name} {
+    set text [read_file $path]
+    regsub -all {\n\+} $text " " text
+    if {![regexp -line "^\\.subckt\\s+$name\\s+(.*)\$" $text -> ports]} {
+        fail "no subcircuit $name in $path"
+    }
+    return [string trim $ports]
+}
+
+proc wrapped {words} {
+    set lines {}
+    set line ""
+    foreach word $words {
+        if {[string length "$line $word"] > 78} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $word"
+    }
+    lappend lines $line
+    return [string trim [join $lines \n]]
+}
+
+# DC point of the bias and the DTC alone, which the whole core lacks at slow
+# and fast. Its node voltages are the preset of both blocks in every run,
+# because from zero the DTC sink bias takes some 300 ns to settle (1 pF
+# behind about 25 kohm, pulled low while ibias starts).
+proc bias_stage {} {
+    global folder header netlist
+    set stage_folder [file join $folder bias]
+    file mkdir $stage_folder
+    write_file [file join $stage_folder run.sp] [join [list \
+        "* fulcrum-strobe bias stage" ".include $header" ".include $netlist" \
+        "vsup  vdd   0  {vdd}" "vctl  vctrl 0  0.6" \
+        "xbias vdd 0 vdd vctrl ibias vring vcobias" "rring vring 0  700" \
+        "xin   in vdd 0 sg13g2_tielo" \
+        "xdtc  vdd 0 ibias in 0 0 0 0 0 0 0 out dtc" \
+        ".control" "op" "print all" ".endc" ".end"] \n]\n
+    return [list $stage_folder run.sp run.log]
+}
 
 # ------------------------------------------------------------------------------
-# oscillator: band, vctrl and the band's tuning curve
+# oscillator, DTC and bias stages, side by side
 # ------------------------------------------------------------------------------
-set osc [bench_stage osc osc.sp]
+set osc_run [bench_stage osc osc.sp]
+set dtc_run [bench_stage dtc dtc.sp]
+set bias_run [bias_stage]
+run_together [list $osc_run $dtc_run $bias_run]
+set osc [lindex $osc_run 0]
+set dtc [lindex $dtc_run 0]
+cpu_line osc $osc
+cpu_line dtc $dtc
+set bias_nodes {}
+foreach line [split [read_file [file join [lindex $bias_run 0] run.log]] \n] {
+    if {[regexp {^\s*(?:v\()?((?:xbias|xdtc)\.[^\s)]+|ibias)\)?\s*=\s*(\S+)\s*$} $line -> node value]
+            && [string is double -strict $value]} {
+        lappend bias_nodes $node $value
+    }
+}
+if {[llength $bias_nodes] < 20 || ![dict exists $bias_nodes xdtc.nbias]} {
+    fail "the bias stage printed no operating point"
+}
+puts "nbias_dc_v = [format %.4f [dict get $bias_nodes xdtc.nbias]]"
+
 set table [file join $osc osc_table.txt]
 if {![file readable $table]} { fail "the oscillator stage wrote no osc_table.txt" }
 set rows [dict create]
@@ -111,119 +183,247 @@ foreach line [split [read_file $table] \n] {
     lassign $line band vctrl mhz
     dict lappend rows [expr {int($band)}] [list $vctrl [expr {$mhz * 1e6}]]
 }
-set best {}
-dict for {band points} $rows {
-    set points [lsort -real -index 0 $points]
-    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-        lassign $low v0 f0
-        lassign $high v1 f1
-        if {$f_vco < min($f0, $f1) || $f_vco > max($f0, $f1) || $f1 == $f0} continue
-        set vctrl [expr {$v0 + ($f_vco - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
-        set distance [expr {abs($vctrl - 0.6)}]
-        if {$best eq "" || $distance < [lindex $best 2]} {
-            set best [list $band $vctrl $distance]
+
+# Band whose vctrl for the channel lies nearest 0.6 V, that vctrl, and the
+# band's points as a pwl list.
+proc band_fit {f_vco} {
+    set best {}
+    dict for {band points} $::rows {
+        set points [lsort -real -index 0 $points]
+        foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+            lassign $low v0 f0
+            lassign $high v1 f1
+            if {$f_vco < min($f0, $f1) || $f_vco > max($f0, $f1) || $f1 == $f0} continue
+            set vctrl [expr {$v0 + ($f_vco - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+            set distance [expr {abs($vctrl - 0.6)}]
+            if {$best eq "" || $distance < [lindex $best 2]} {
+                set best [list $band $vctrl $distance]
+            }
         }
     }
-}
-if {$best eq ""} {
-    fail "no band reaches [format %.3f [expr {$f_vco / 1e6}]] MHz within the vctrl window"
-}
-lassign $best band vctrl
-set fit {}
-foreach point [lsort -real -index 0 [dict get $rows $band]] {
-    lappend fit [format %.4f [lindex $point 0]] [format %.6e [lindex $point 1]]
-}
-
-# ------------------------------------------------------------------------------
-# DTC gain: K = T_ckp / t_lsb
-# ------------------------------------------------------------------------------
-set dtc [bench_stage dtc dtc.sp]
-set lsb_ps [figure $dtc lsb_ps]
-if {$lsb_ps <= 0} { fail "DTC LSB of $lsb_ps ps" }
-set k_preset [expr {round(64.0 * $t_ckp / ($lsb_ps * 1e-12))}]
-if {$k_preset > 126 * 64} { fail "K of [expr {$k_preset / 64.0}] is beyond its bound of 126" }
-
-# ------------------------------------------------------------------------------
-# logic for the runs
-# ------------------------------------------------------------------------------
-set logic_folder [file join $folder logic]
-foreach target {loop_logic_vvp settle_logic_vvp} {
-    if {[catch {exec make -s -C $root $target VVP_DIR=$logic_folder \
-            N_INT=$channel_int FRAC=$channel_frac K_PRESET=$k_preset 2>@1} message]} {
-        fail "logic build: $message"
+    if {$best eq ""} {
+        fail "no band reaches [format %.3f [expr {$f_vco / 1e6}]] MHz within the vctrl window"
     }
+    lassign $best band vctrl
+    set fit {}
+    foreach point [lsort -real -index 0 [dict get $::rows $band]] {
+        lappend fit [format %.4f [lindex $point 0]] [format %.6e [lindex $point 1]]
+    }
+    return [list $band $vctrl $fit]
+}
+
+set lsb_ps [figure [figures [file join $dtc run.log]] lsb_ps]
+if {$lsb_ps <= 0} { fail "DTC LSB of $lsb_ps ps" }
+
+# ------------------------------------------------------------------------------
+# logic and preset of each channel
+# ------------------------------------------------------------------------------
+dict for {channel setting} $channels {
+    lassign $setting n_int frac
+    set f_vco [channel_hz $channel]
+    set t_ckp [expr {2.0 / $f_vco}]
+    set k_preset [expr {round(64.0 * $t_ckp / ($lsb_ps * 1e-12))}]
+    if {$k_preset > 126 * 64} { fail "K of [expr {$k_preset / 64.0}] is beyond its bound of 126" }
+    set logic [file join $folder logic_$channel]
+    foreach target {loop_logic_vvp settle_logic_vvp} {
+        if {[catch {exec make -s -C $root $target VVP_DIR=$logic \
+                N_INT=$n_int FRAC=$frac K_PRESET=$k_preset 2>@1} message]} {
+            fail "logic build: $message"
+        }
+    }
+    lassign [band_fit $f_vco] band vctrl fit
+    dict set plan $channel [dict create n_int $n_int frac $frac f_vco $f_vco t_ckp $t_ckp \
+        k_preset $k_preset logic $logic band $band vctrl $vctrl fit $fit]
 }
 
 # ------------------------------------------------------------------------------
 # closed-loop decks
 # ------------------------------------------------------------------------------
+# Register bits that stay put. High bits ramp with the supply, and every
+# preset bit is low, which leaves vctrl free.
 proc static_lines {band} {
-    set levels [dict create bias_enable 1 pump_enable 1 limit 1 pre1 0 pre0 0 sync 0 mld 1 oe 1]
+    set levels [dict create bias_enable 1 pump_enable 1 limit 1 sync 0 mld 1 oe 1]
     foreach {prefix value count} [list icp $::icp_code 3 bnd $band 4 m $::m_divide 3] {
         for {set bit 0} {$bit < $count} {incr bit} {
             dict set levels $prefix$bit [expr {($value >> $bit) & 1}]
         }
     }
+    foreach port [subckt_ports [file join $::root spice fulcrum_core.spice] fulcrum_core] {
+        if {[regexp {^pre\d+$} $port]} { dict set levels $port 0 }
+    }
     set lines {}
     dict for {net level} $levels {
-        lappend lines [format "v%-12s %-12s 0  %s" $net $net [expr {$level ? "{vdd}" : "0"}]]
+        lappend lines [format "v%-12s %-12s 0  %s" $net $net \
+            [expr {$level ? "pwl(0 0 [format %.3e $::ramp_s] {vdd})" : "0"}]]
     }
     return [join $lines \n]
 }
 
-# One run of a template, with the logic's .vvp copied beside the deck. The
-# PFD is held in reset until the release; the deck then places the reference
-# phase_error_s after the next feedback edge.
-proc loop_run {name template vvp step duration} {
-    global root header netlist band vctrl release_s fit folder logic_folder vdd phase_error_s ref_hz
+proc pump_line {} {
+    set ports [subckt_ports [file join $::root spice cp.spice] cp]
+    set nets [lmap port $ports { expr {$port eq "en" ? "pump_enable" : $port} }]
+    return [wrapped [concat xcp $nets cp]]
+}
+
+# Filter preset, with the inner plate of every cap_cmim on vctrl and vzero.
+proc filter_ics {prefix value} {
+    set volts [format %.5f $value]
+    set lines [list ".ic v(vctrl)=$volts" ".ic v(${prefix}xlf.vzero)=$volts"]
+    foreach line [split [read_file [file join $::root spice lf.spice]] \n] {
+        if {[regexp -nocase {^\s*(x\S+)\s+(vctrl|vzero)\s+\S+\s+cap_cmim\y} $line -> instance]} {
+            lappend lines ".ic v(${prefix}xlf.[string tolower $instance].1)=$volts"
+        }
+    }
+    return $lines
+}
+
+# One run of a template for a channel, with its logic copied beside the deck.
+proc loop_deck {name channel template vvp step stop vctrl free_run} {
+    global root header netlist folder vdd
+    set setting [dict get $::plan $channel]
+    set core [expr {[string match *settle* $template] ? "" : "xcore."}]
+    set ics [filter_ics $core $vctrl]
+    dict for {node value} $::bias_nodes {
+        lappend ics ".ic v($core$node)=[format %.5f $value]"
+    }
     set map [list \
         @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @RELEASE@ [format %.6e $release_s] @RELEASE_END@ [format %.6e [expr {$release_s + 50e-12}]] \
-        @STATIC_BITS@ [static_lines $band] @VCTRL@ [format %.5f $vctrl] @FIT@ [join $fit ", "] \
-        @STEP@ [format %.4e $step] @STOP@ [format %.6e [expr {$release_s + $duration}]] \
-        @HALF@ [expr {$vdd / 2.0}] @VDD@ $vdd @TREF@ [format %.6e [expr {1.0 / $ref_hz}]] \
-        @PHASE@ [format %.4e $phase_error_s] @DATA@ wave.txt]
+        @RAMP@ [format %.3e $::ramp_s] \
+        @LOGIC_START@ [format %.6e $::logic_start_s] \
+        @LOGIC_START_END@ [format %.6e [expr {$::logic_start_s + 50e-12}]] \
+        @RELEASE@ [format %.6e $::release_s] \
+        @RELEASE_END@ [format %.6e [expr {$::release_s + 50e-12}]] \
+        @STATIC_BITS@ [static_lines [dict get $setting band]] \
+        @CORE@ [wrapped [concat xcore [subckt_ports [file join $root spice fulcrum_core.spice] \
+            fulcrum_core] fulcrum_core]] \
+        @PUMP@ [pump_line] \
+        @VCTRL@ [format %.5f $vctrl] @FIT@ [join [dict get $setting fit] ", "] \
+        @FREE_RUN@ $free_run @STEP@ [format %.4e $step] @STOP@ [format %.6e $stop] \
+        @HALF@ [expr {$vdd / 2.0}] @VDD@ $vdd @TREF@ [format %.6e [expr {1.0 / $::ref_hz}]] \
+        @PHASE@ [format %.4e $::phase_error_s] @DATA@ wave.txt \
+        @IC@ [join $ics \n]]
     set stage_folder [file join $folder $name]
     file mkdir $stage_folder
-    file copy -force [file join $logic_folder $vvp] $stage_folder
-    run_stage $stage_folder [string map $map [read_file [file join $root bench $template]]]
+    file copy -force [file join [dict get $setting logic] $vvp] $stage_folder
+    write_file [file join $stage_folder run.sp] \
+        [string map $map [read_file [file join $root bench $template]]]
+    return [list $stage_folder run.sp run.log]
 }
 
-set lock_args [list --vdd $vdd --n-int $channel_int --frac $channel_frac --f-ref $ref_hz]
-set transistor_step [expr {$t_ckp / 2.0 / 50}]
+proc transistor_step {channel} {
+    return [expr {[dict get $::plan $channel t_ckp] / 2.0 / 50}]
+}
 
-if {$full} {
-    set run [loop_run full loop_template.sp loop_logic.vvp $transistor_step $settle_s]
-    puts [measure lock [file join $run wave.txt] {*}$lock_args]
-    puts "full_cpu_s = [format %.0f [cpu_seconds $run]]"
-    set plot_run $run
-    set plot_title "every block on transistors, $corner, 7 + 31/32"
-} else {
-    # settling run: behavioural oscillator and dividers
-    set settle [loop_run settle loop_settle_template.sp settle_logic.vvp 100e-12 $settle_s]
-    puts [measure lock [file join $settle wave.txt] {*}$lock_args]
-    puts "settle_cpu_s = [format %.0f [cpu_seconds $settle]]"
+set lock_setting [dict get $plan lock]
+set lock_args [list --vdd $vdd --n-int [dict get $lock_setting n_int] \
+    --frac [dict get $lock_setting frac] --f-ref $ref_hz --min-cycles $lock_cycles]
 
-    # ten reference cycles on transistors alone
-    set short [loop_run short loop_template.sp loop_logic.vvp $transistor_step \
-        [expr {($short_cycles + 0.5) / $ref_hz}]]
-    set checks [loopruns short [file join $short wave.txt] --vdd $vdd --n-int $channel_int \
-        --frac $channel_frac --f-ref $ref_hz \
-        --release $release_s --cycles $short_cycles]
-    puts $checks
-    puts "short_cpu_s = [format %.0f [cpu_seconds $short]]"
-    if {![regexp {short_count_errors = 0(\.0+)?\s} "$checks\n"] || ![regexp {short_sign_ok = 1(\.0+)?\s} "$checks\n"]} {
-        fail "ten transistor cycles show a wrong count or a correction of the wrong sign"
+# ------------------------------------------------------------------------------
+# settling run and free-running cores, side by side
+# ------------------------------------------------------------------------------
+set loop_columns {ref fbdtc ckvco vctrl reload n3 n2 n1 n0
+    code6 code5 code4 code3 code2 code1 code0}
+# The settling run's oscillator is the bench fit itself, so its preset is
+# the fit's vctrl. The transistor runs take theirs from a free-running core.
+set settle_run [loop_deck settle lock loop_settle_template.sp settle_logic.vvp 100e-12 \
+    [expr {$release_s + $settle_s}] [dict get $lock_setting vctrl] 0]
+set free_runs {}
+if {!$full} { set settle_handle [start_ngspice {*}$settle_run] }
+dict for {channel setting} $plan {
+    if {$full && $channel ne "lock"} continue
+    lappend free_runs [loop_deck free_$channel $channel loop_template.sp loop_logic.vvp \
+        [transistor_step $channel] $free_stop_s [dict get $setting vctrl] 1]
+}
+run_together $free_runs
+
+set free_start_s [expr {$free_stop_s - 20e-9}]
+dict for {channel setting} $plan {
+    if {$full && $channel ne "lock"} continue
+    set run [file join $folder free_$channel]
+    set text [python loopruns free [file join $run wave.txt] --vdd $vdd \
+        --start $free_start_s --stop $free_stop_s \
+        --fit [join [dict get $setting fit] ,] --vctrl [dict get $setting vctrl] \
+        --n-int [dict get $setting n_int] --frac [dict get $setting frac] --f-ref $ref_hz]
+    foreach name {free_mhz free_change_ppm vctrl_preset_v} {
+        puts "${channel}_$name = [figure $text $name]"
     }
-    set plot_run $settle
-    set plot_title "settling run (behavioural oscillator and dividers), $corner, 7 + 31/32"
+    dict set plan $channel preset [figure $text vctrl_preset_v]
+    cpu_line free_$channel $run
 }
 
-puts "band = $band"
-puts "vctrl_preset_v = [format %.4f $vctrl]"
-puts "k_preset = [format %.3f [expr {$k_preset / 64.0}]]"
-if {[catch {exec python3 -m fulcrum.plots lock [file join $plot_run wave.txt] \
-        [file join $folder loop_lock_$corner.png] --vdd $vdd --title $plot_title \
-        --start $release_s} message]} {
+# ------------------------------------------------------------------------------
+# whole transistor loop
+# ------------------------------------------------------------------------------
+if {$full} {
+    set run [loop_deck full lock loop_template.sp loop_logic.vvp [transistor_step lock] \
+        [expr {$release_s + $full_s}] [dict get $plan lock preset] 0]
+    run_together [list $run]
+    set run [lindex $run 0]
+    puts [python measure lock [file join $run wave.txt] {*}$lock_args \
+        --columns [join $loop_columns ,]]
+    cpu_line full $run
+    puts "band = [dict get $lock_setting band]"
+    puts "vctrl_preset_v = [format %.4f [dict get $plan lock preset]]"
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
+# ten transistor cycles at both channels
+# ------------------------------------------------------------------------------
+set short_stop [expr {$release_s + ($short_cycles + 0.5) / $ref_hz}]
+set short_handles {}
+dict for {channel setting} $plan {
+    lappend short_handles [start_ngspice {*}[loop_deck short_$channel $channel \
+        loop_template.sp loop_logic.vvp [transistor_step $channel] $short_stop \
+        [dict get $plan $channel preset] 0]]
+}
+wait_for [concat $short_handles [list $settle_handle]]
+
+set settle [lindex $settle_run 0]
+set text [python measure lock [file join $settle wave.txt] {*}$lock_args \
+    --columns ref,fbdtc,ckvco,vctrl,reload]
+puts $text
+set drift [python loopruns free [file join $settle wave.txt] --vdd $vdd \
+    --columns ref,fbdtc,ckvco,vctrl,reload --start [expr {$logic_start_s - 20e-9}] \
+    --stop $logic_start_s --logic-start $logic_start_s]
+puts "settle_dtc_drift_ps = [figure $drift dtc_drift_ps]"
+cpu_line settle $settle
+
+set problems {}
+dict for {channel setting} $plan {
+    set run [file join $folder short_$channel]
+    set text [python loopruns short [file join $run wave.txt] --vdd $vdd \
+        --release $release_s --logic-start $logic_start_s --lsb [expr {$lsb_ps * 1e-12}] \
+        --cycles $short_cycles]
+    foreach line [split $text \n] { puts "${channel}_$line" }
+    cpu_line short_$channel $run
+    if {[figure $text short_count_errors] != 0} {
+        lappend problems "$channel channel: a feedback period differs from its count and codes"
+    }
+    if {[figure $text short_sign_ok] != 1} {
+        lappend problems "$channel channel: vctrl moves the wrong way"
+    }
+    if {[figure $text short_dtc_drift_ps] > $drift_limit_ps} {
+        lappend problems "$channel channel: the DTC is still settling when the logic starts"
+    }
+    if {$channel eq "moving" && [figure $text short_count_codes_moved] < $short_cycles} {
+        lappend problems "moving channel: the code did not move every cycle"
+    }
+}
+if {[figure $drift dtc_drift_ps] > $drift_limit_ps} {
+    lappend problems "settling run: the DTC is still settling when the logic starts"
+}
+
+puts "band = [dict get $lock_setting band]"
+puts "vctrl_fit_v = [format %.4f [dict get $lock_setting vctrl]]"
+puts "vctrl_preset_v = [format %.4f [dict get $lock_setting preset]]"
+puts "k_preset = [format %.3f [expr {[dict get $lock_setting k_preset] / 64.0}]]"
+puts "lsb_ps = $lsb_ps"
+puts "release_ns = [format %.1f [expr {$release_s * 1e9}]]"
+if {[catch {exec python3 -m fulcrum.plots lock [file join $settle wave.txt] \
+        [file join $folder loop_lock_$corner.png] --vdd $vdd \
+        --columns ref,fbdtc,ckvco,vctrl,reload --start $release_s \
+        --title "settling run (behavioural oscillator and dividers), $corner, 7 + 31/32"} message]} {
     fail "lock plot: $message"
 }
+if {[llength $problems]} { fail [join $problems "; "] }

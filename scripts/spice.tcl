@@ -77,7 +77,16 @@ proc run_ngspice {folder deck log} {
     cd $folder
     set status [catch {exec /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b $deck -o $log 2>@1} output]
     cd $here
-    set text [read_file [file join $folder $log]]
+    return [check_log $folder $log $status $output]
+}
+
+# The log of a finished run, or an error naming its first bad lines.
+proc check_log {folder log status output} {
+    set path [file join $folder $log]
+    if {![file readable $path]} {
+        error "ngspice in $folder wrote no $log: [string range $output 0 400]"
+    }
+    set text [read_file $path]
     set bad {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|measure.*failed|failed!|no such command|unable to open} $line]} {
@@ -91,6 +100,79 @@ proc run_ngspice {folder deck log} {
         error "ngspice in $folder exited with an error: [string range $output 0 400]"
     }
     return $text
+}
+
+# ------------------------------------------------------------------------------
+# runs side by side
+# ------------------------------------------------------------------------------
+
+# Start one single-threaded ngspice run in the background. The handle goes to
+# wait_ngspice, which waits for it and checks its log like run_ngspice.
+proc start_ngspice {folder deck log} {
+    write_spiceinit $folder
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set command [list /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b $deck -o $log]
+    set channel [open "|$command 2>@1" r]
+    cd $here
+    set handle [incr ::ngspice_count]
+    fconfigure $channel -blocking 0
+    set ::ngspice_run($handle) [dict create channel $channel folder $folder log $log \
+        output "" status ""]
+    fileevent $channel readable [list ngspice_read $handle]
+    return $handle
+}
+
+proc ngspice_read {handle} {
+    set channel [dict get $::ngspice_run($handle) channel]
+    dict append ::ngspice_run($handle) output [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    dict set ::ngspice_run($handle) status [catch {close $channel}]
+    incr ::ngspice_finished
+}
+
+# Wait for every listed run, then fail if any of them failed.
+proc wait_ngspice {handles} {
+    while {1} {
+        set running 0
+        foreach handle $handles {
+            if {[dict get $::ngspice_run($handle) status] eq ""} { incr running }
+        }
+        if {!$running} break
+        vwait ::ngspice_finished
+    }
+    set problems {}
+    foreach handle $handles {
+        set run $::ngspice_run($handle)
+        if {[catch {check_log [dict get $run folder] [dict get $run log] \
+                [dict get $run status] [dict get $run output]} message]} {
+            lappend problems $message
+        }
+    }
+    if {[llength $problems]} { error [join $problems \n] }
+}
+
+# End every run still going, so a failed script leaves none behind. The
+# pipeline holds the time process, so its ngspice child is ended by parent id.
+proc stop_ngspice {} {
+    foreach handle [array names ::ngspice_run] {
+        set run $::ngspice_run($handle)
+        if {[dict get $run status] ne ""} continue
+        foreach id [pid [dict get $run channel]] {
+            catch {exec pkill -TERM -P $id}
+            catch {exec kill $id}
+        }
+        dict set ::ngspice_run($handle) status 1
+    }
+}
+
+proc run_ngspice_parallel {runs} {
+    set handles [lmap run $runs { start_ngspice {*}$run }]
+    wait_ngspice $handles
 }
 
 # CPU seconds of the last run in a folder.

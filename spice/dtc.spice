@@ -20,15 +20,17 @@ xindb  indb  del   vdd vss sg13g2_inv_2            $ fans out to eight gates
 * ramp
 * ------------------------------------------------------------------------------
 xmrst  ramp  inp   vdd  vdd  sg13_lv_pmos w=8u  l=0.13u ng=4  as=2.72p  ad=2.72p  ps=18.72u  pd=18.72u  $ ramp back at vdd 3.5 ns after in falls
-xsw    sw    indb  dump vdd vss sg13g2_nor2_2      $ drives the 24u switch gate
+xsw    sw    indb  fired vdd vss sg13g2_nor2_2     $ drives the 24u switch gate
 xmsw   ramp  sw    tail vss  sg13_lv_nmos w=24u l=0.13u ng=12 as=8.16p  ad=8.16p  ps=56.16u  pd=56.16u  $ low Vgs leaves the sink 0.4 V at the trip point
 
-* After the trip point the sink current is dumped to vdd, so the sink stays
-* saturated until in falls. A sink that dropped out at a code-dependent time
-* moved nbias by a code-dependent charge and gave the delay a memory.
+* The sink never stops. Outside the ramp, from the trip point until the next
+* ramp start, its current is dumped to vdd. A sink that collapsed while in
+* was low took about 25 ns to recover, so the delay followed the length of
+* the previous count.
+xdump  dump  sw    vdd vss sg13g2_inv_2            $ dump follows sw, so the two overlap at the ramp start
 xmdump vdd   dump  tail vss  sg13_lv_nmos w=24u l=0.13u ng=12 as=8.16p  ad=8.16p  ps=56.16u  pd=56.16u  $ same as xmsw, tail stays put
-xmsrc  tail  nbias deg  vss  sg13_lv_nmos w=28u l=0.5u  ng=28 as=9.52p  ad=9.52p  ps=75.04u  pd=75.04u  $ 28 replica fingers, 280 uA
-xrsrc  deg   vss   vss  rppd w=8u l=21.7u          $ 714 ohm, 0.2 V of degeneration against sink noise
+xmsrc  tail  nbias deg  vss  sg13_lv_nmos w=31u l=0.5u  ng=31 as=10.54p ad=10.54p ps=83.08u  pd=83.08u  $ 31 replica fingers, 310 uA for a 29 ps LSB at tt
+xrsrc  deg   vss   vss  rppd w=8u l=19.6u          $ 645 ohm, 0.2 V of degeneration against sink noise
 xcfix  ramp  vss   cap_cmim w=26u l=26u            $ 1.0 pF, holds the code-0 start above the trip point
 
 * ------------------------------------------------------------------------------
@@ -53,12 +55,9 @@ xmsu   vcas  vss   vdd  vdd  sg13_lv_pmos w=0.15u l=8u  ng=1  as=0.05p  ad=0.05p
 
 * replica of one sink finger
 xmrep  nbias nbias rdeg vss  sg13_lv_nmos w=1u  l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ one xmsrc finger
-xrrep  rdeg  vss   vss  rppd w=1u l=76.7u          $ 28 times xrsrc
+xrrep  rdeg  vss   vss  rppd w=1u l=76.7u          $ 31 times xrsrc
 
-* The sink gate takes a fixed charge at each ramp start and returns it when
-* in falls. With 1 pF the ripple on nbias is about 40 mV, the same in every
-* period, and its mean settles within six periods of start-up.
-xcbias nbias vss   cap_cmim w=25.8u l=25.8u        $ 1.0 pF
+xcbias nbias vss   cap_cmim w=25.8u l=25.8u        $ 1.0 pF against switching kicks on the sink gate
 
 * ------------------------------------------------------------------------------
 * start-level DAC
@@ -98,7 +97,7 @@ xmcn   trip  ramp  vss  vss  sg13_lv_nmos w=4u  l=0.13u ng=2  as=1.36p  ad=1.36p
 xmcp   trip  ramp  vdd  vdd  sg13_lv_pmos w=1u  l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ weak pull-up of the skewed inverter
 xo1    tripb trip  vdd vss sg13g2_inv_2            $ sharpens the slow trip edge
 xo2    out   tripb vdd vss sg13g2_inv_4            $ 15 fF plus wire
-xo3    dump  tripb vdd vss sg13g2_inv_2            $ drives xmdump and xsw
+xo3    fired tripb vdd vss sg13g2_inv_2            $ ends the ramp current
 xmlat  ramp  trip  vss  vss  sg13_lv_nmos w=1u  l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ latches the ramp low, weak against xmrst
 
 * ------------------------------------------------------------------------------
@@ -108,6 +107,7 @@ cwramp ramp  vss 30f
 cwinp  inp   vss 3f
 cwsw   sw    vss 3f
 cwdump dump  vss 3f
+cwfire fired vss 2f
 cwindb indb  vss 8f
 cwtail tail  vss 3f
 cwb6   bot6  vss 8f

@@ -40,19 +40,49 @@ XMN3     ibias  ibias  vss    vss    sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.6
 * ------------------------------------------------------------------------------
 * Ring current
 * ------------------------------------------------------------------------------
-* Floor and control currents are summed in XMPV and copied eight times into
-* vring. The control path is a degenerated NMOS, so vctrl sees only a gate.
+* Floor and control currents are summed in XMPV and copied four times into
+* vring. The copy ratio and the 1 um length keep the mirror's flicker and
+* thermal noise low, and the pole at sum stays above 60 MHz at every corner.
 
-XMNF     sum    core   vss    vss    sg13_lv_nmos w=4u l=2.3u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u        $ four units, band floor of 0.7 mA after the copy
-XMNV     sum    vctrl  source vss    sg13_lv_nmos w=10u l=0.5u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u           $ wide for a small Vgs, keeps headroom at vctrl 0.9 V
-XRV      source ground vss    rppd w=0.5u l=19u                                                          $ about 10 kOhm, sets K_vco near 300 MHz/V
-XENV     ground en     vss    vss    sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u         $ about 200 Ohm on, cuts the control path when disabled
-XMPV     sum    sum    vdd    vdd    sg13_lv_pmos w=16u l=0.5u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u       $ wide for a small Vsg, eight 2 um units
-XMPO     vring  sum    vdd    vdd    sg13_lv_pmos w=128u l=0.5u ng=64 as=43.52p ad=43.52p ps=299.5u pd=299.5u   $ eight times XMPV, leaves 0.3 V of headroom at slow
+XMNF     sum    fgate  vss    vss    sg13_lv_nmos w=8u l=2.3u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u        $ eight units, band floor of 0.7 mA after the copy
+XMNV     sum    vctrl  source vss    sg13_lv_nmos w=20u l=0.5u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u          $ wide for a small Vgs, keeps headroom at vctrl 0.9 V
+XRV      source ground vss    rppd w=1u l=19u                                                            $ about 5 kOhm, sets K_vco near 350 MHz/V
+XENV     ground en     vss    vss    sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u       $ about 100 Ohm on, cuts the control path when disabled
+XMPV     sum    sum    vdd    vdd    sg13_lv_pmos w=64u l=1u ng=32 as=21.76p ad=21.76p ps=149.76u pd=149.76u    $ 64 um2 against flicker, 32 units of 2 um
+XMPO     vring  sum    vdd    vdd    sg13_lv_pmos w=256u l=1u ng=128 as=87.04p ad=87.04p ps=599.04u pd=599.04u  $ four times XMPV, about 0.3 V of headroom at slow
 
 * disable
 XEP2     sum    en     vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ turns the vring source off
 XEN2     vring  enb    vss    vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ discharges vring when disabled
+
+* ------------------------------------------------------------------------------
+* Floor filter
+* ------------------------------------------------------------------------------
+* The core noise reached vring through XMNF and dominated the jitter at the fast
+* corner. The floor gate is static, so it is filtered at about 30 kHz. A 5 us
+* time constant would still be settling during band search, so a replica of the
+* core diode precharges fgate until the timer opens XBP, about 1 to 2 us after
+* en rises. XBP opens one gate delay before the replica is turned off, because
+* the other order discharged fgate by 10 mV (3 % of the ring current).
+
+XRF      core   fgate  vss    rppd w=0.5u l=960u                                                         $ about 500 kOhm
+XCF      fgate  vss    cap_cmim w=80u l=80u                                                              $ 9.6 pF, large so the XRF noise stays small
+
+* precharge timer
+XTP      timer  mirror vdd    vdd    sg13_lv_pmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ a fraction of a uA from the core mirror
+XTN      timer  enb    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ clears the timer while disabled
+XTC      timer  vss    cap_cmim w=18u l=18u                                                              $ 0.49 pF
+XIT1     charging timer vdd  vss    sg13g2_inv_1                                                          $ squares the timer ramp
+XIT2     hold   charging vdd vss    sg13g2_inv_1                                                          $ opens XBP first
+XIT3     replica_on hold vdd vss    sg13g2_inv_1                                                          $ then turns the replica off
+
+* core replica
+XSW1     rgate  replica_on mirror vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ passes the mirror gate, 0.3 to 0.5 V
+XSW3     rgate  replica_on vdd vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ turns the replica off
+XRP      replica rgate vdd   vdd    sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u         $ four times XMP2 at the same drain voltage
+XRN      replica replica vss vss    sg13_lv_nmos w=4u l=2.3u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u        $ four times XMN1, charges XCF in under 1 us
+XRD      replica hold   vss   vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ parks the replica at ground
+XBP      fgate  hold   replica vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ about 1 kOhm on
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -61,7 +91,9 @@ XEN2     vring  enb    vss    vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=
 CWcore   core   vss    5f
 CWmirror mirror vss    5f
 CWibias  ibias  vss    20f
-CWsum    sum    vss    10f
-CWvring  vring  vss    10f
+CWsum    sum    vss    20f
+CWvring  vring  vss    20f
+CWfgate  fgate  vss    5f
+CWtimer  timer  vss    2f
 
 .ends vcobias

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_loopruns.py  tests of the alignment and short-run checks
+# test_loopruns.py  tests of the short transistor-run checks
 # ==============================================================================
 
 import subprocess
@@ -11,17 +11,18 @@ import pytest
 
 from fulcrum import loopruns
 from fulcrum.measure import MeasureError
+from fulcrum.modulator import modulate
 
 from test_measure import VDD, clock, square, write_pairs
 
 ROOT = Path(__file__).resolve().parents[1]
 
 T_REF = 20e-9
-STEP = 10e-12
+STEP = 5e-12
 N_INT = 7
-FRAC = 63488
-F_CHANNEL = 796.875e6
-RELEASE = 60e-9
+LSB = 30e-12
+DELAY = 1.2e-9
+RELEASE = 100e-9
 CYCLES = 10
 
 
@@ -29,130 +30,278 @@ CYCLES = 10
 # Synthetic short runs
 # ------------------------------------------------------------------------------
 
-def short_signals(first_error=-0.5e-9, slope=-1e3, fb_period=T_REF, f_vco=F_CHANNEL):
-    """Ten cycles after a release, fb edges with a first error and a period,
-    and vctrl changing at slope V/s from the release."""
-    time = np.arange(0.0, RELEASE + (CYCLES + 1.5) * T_REF, STEP)
-    ref_rises = np.arange(2e-9, time[-1] - T_REF / 2, T_REF)
-    first = ref_rises[ref_rises > RELEASE][0]
-    fb_rises = first + first_error + fb_period * np.arange(-3, CYCLES + 2)
-    ref = square(time, ref_rises, ref_rises + T_REF / 2)
-    fb = square(time, fb_rises, fb_rises + 3e-9)
-    vco = clock(time, 1 / f_vco, 0.3e-9)
-    vctrl = 0.6 + slope * np.clip(time - RELEASE, 0.0, None)
-    return time, ref, fb, vco, vctrl
+def short_signals(frac=32768, first_error=-0.5e-9, slope=-1e3, extra_ckp=None,
+                  code_shift=0, stuck_code=False, moved=None):
+    """A counter, DTC and logic that follow the modulator exactly, with faults on request.
+
+    extra_ckp: index of a count that lasts one ckp period more.
+    code_shift: the DTC applies the code of code_shift counts earlier.
+    stuck_code: the DTC ignores the code.
+    moved: (index, seconds) shifts one feedback edge.
+    """
+    f_vco = 2 * (N_INT + frac / 65536) / T_REF
+    t_ckp = 2 / f_vco
+    counts = CYCLES + 12
+    n, _, code = modulate(N_INT, frac, int(round(64 * t_ckp / LSB)), counts)
+    n = np.concatenate([[N_INT], n])
+    code = np.concatenate([[0], code])
+
+    lengths = n * t_ckp
+    if extra_ckp is not None:
+        lengths[extra_ckp] += t_ckp
+    reload = 0.3e-9 + 4 * t_ckp + np.cumsum(lengths)
+    applied = np.roll(code, code_shift) if code_shift else code.copy()
+    if stuck_code:
+        applied[:] = 0
+    fb = reload + DELAY + applied * LSB
+    if moved is not None:
+        fb[moved[0]] += moved[1]
+
+    time = np.arange(0.0, reload[-1] + 2e-9, STEP)
+    first = int(np.searchsorted(fb, RELEASE + 2e-9))
+    ref_rises = fb[first] - first_error + T_REF * np.arange(CYCLES + 3)
+    signals = {
+        "ref": square(time, ref_rises, ref_rises + T_REF / 2),
+        "fbdtc": square(time, fb, fb + 3e-9),
+        "ckvco": clock(time, 1 / f_vco, 0.1e-9),
+        "vctrl": 0.6 + slope * np.clip(time - RELEASE, 0.0, None),
+        "reload": square(time, reload, reload + 3 * t_ckp),
+    }
+
+    # Words change on the falling ckdiv edge: at reload j the counter loads
+    # n of count j + 1, and the DTC applies the code of count j.
+    changes = reload + 3 * t_ckp
+
+    def bits(words, width, prefix, order):
+        held = np.searchsorted(changes, time, side="right")
+        values = words[np.clip(held, 0, len(words) - 1)]
+        for bit in order:
+            level = ((values >> bit) & 1).astype(float)
+            signals[f"{prefix}{bit}"] = level * VDD
+
+    bits(np.concatenate([n[1:], [N_INT]]), 4, "n", (3, 2, 1, 0))
+    bits(code, 7, "code", range(6, -1, -1))
+    # before the first change the words are those of count 0
+    before = time < changes[0]
+    for bit in (3, 2, 1, 0):
+        signals[f"n{bit}"][before] = VDD * ((n[1] >> bit) & 1)
+    for bit in range(7):
+        signals[f"code{bit}"][before] = 0.0
+    return time, signals
 
 
 def check(**kwargs):
-    return loopruns.short_run(*short_signals(**kwargs), VDD, F_CHANNEL, RELEASE, CYCLES)
+    time, signals = short_signals(**kwargs)
+    return loopruns.short_run(time, signals, VDD, RELEASE, CYCLES, LSB)
 
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
-def test_locked_run_counts_right_and_corrects():
-    result = check()
-    assert result["short_count_errors"] == 0
-    assert result["short_period_dev_max"] < 0.05
-    assert result["short_first_error_ps"] == pytest.approx(-500, abs=1)
-    assert result["short_sign_ok"] == 1
-    first_ref = 2e-9 + T_REF * np.ceil((RELEASE - 2e-9) / T_REF)
-    expected = -1e3 * (first_ref + CYCLES * T_REF - 5e-9 - RELEASE) * 1e3
-    assert result["short_dvctrl_mv"] == pytest.approx(expected, rel=1e-3)
+@pytest.mark.parametrize("frac", [32768, 63488])
+def test_right_count_and_codes_pass(frac):
+    result = check(frac=frac)
+    assert result["count_errors"] == 0
+    assert abs(result["count_dev_max"]) < 0.01
+    assert result["first_error_ps"] == pytest.approx(-500, abs=0.5)
+    assert result["sign_ok"] == 1
+
+
+def test_half_channel_moves_the_code_every_cycle():
+    assert check(frac=32768)["count_codes_moved"] == CYCLES
+    assert check(frac=63488)["count_codes_moved"] >= CYCLES - 1
+
+
+def test_vctrl_change_is_measured():
+    time, signals = short_signals(slope=-2e3)
+    result = loopruns.short_run(time, signals, VDD, RELEASE, CYCLES, LSB)
+    t_ref = loopruns.rising(time, signals["ref"], VDD / 2)
+    t_ref = t_ref[t_ref > RELEASE]
+    expected = -2e3 * (t_ref[CYCLES] - t_ref[0]) * 1e3
+    assert result["dvctrl_mv"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_late_feedback_needs_rising_vctrl():
-    assert check(first_error=0.5e-9, slope=1e3)["short_sign_ok"] == 1
-    assert check(first_error=0.5e-9, slope=-1e3)["short_sign_ok"] == 0
-
-
-def test_early_feedback_with_rising_vctrl_is_wrong_sign():
-    assert check(first_error=-0.5e-9, slope=1e3)["short_sign_ok"] == 0
+    assert check(first_error=0.5e-9, slope=1e3)["sign_ok"] == 1
+    assert check(first_error=0.5e-9, slope=-1e3)["sign_ok"] == 0
+    assert check(first_error=-0.5e-9, slope=1e3)["sign_ok"] == 0
 
 
 def test_still_vctrl_is_no_correction():
-    assert check(slope=0.0)["short_sign_ok"] == 0
-
-
-def test_count_one_prescaled_period_long_fails():
-    # a counter that counts one ckp too many: the feedback period grows by 2 / f_vco
-    result = check(fb_period=T_REF + 2 / F_CHANNEL)
-    assert result["short_count_errors"] == CYCLES
-    assert result["short_period_dev_max"] == pytest.approx(2.0, abs=0.05)
-
-
-def test_count_one_prescaled_period_short_fails():
-    result = check(fb_period=T_REF - 2 / F_CHANNEL)
-    assert result["short_count_errors"] == CYCLES
-
-
-def test_quarter_period_is_the_bound():
-    assert check(fb_period=T_REF + 0.4 / F_CHANNEL)["short_count_errors"] == 0
-    assert check(fb_period=T_REF + 0.6 / F_CHANNEL)["short_count_errors"] == CYCLES
-
-
-def test_worst_deviation_is_found_in_either_order():
-    time, ref, fb, vco, vctrl = short_signals()
-    t_fb = loopruns.rising(time, fb, VDD / 2)
-    for index in (1, CYCLES - 1):
-        shifted = t_fb.copy()
-        shifted[3 + index] += 0.9 / F_CHANNEL
-        fb_moved = square(time, shifted, shifted + 3e-9)
-        result = loopruns.short_run(time, ref, fb_moved, vco, vctrl, VDD, F_CHANNEL,
-                                    RELEASE, CYCLES)
-        assert result["short_count_errors"] == 2
-        assert result["short_period_dev_max"] == pytest.approx(0.9, abs=0.05)
+    assert check(slope=0.0)["sign_ok"] == 0
 
 
 # ------------------------------------------------------------------------------
-# Garbled input
+# Faults the count check must catch
 # ------------------------------------------------------------------------------
 
-def test_too_few_cycles_after_release_fails():
-    time, ref, fb, vco, vctrl = short_signals()
+def test_stuck_code_fails_where_the_code_moves():
+    assert check(frac=32768, stuck_code=True)["count_errors"] == CYCLES
+
+
+def test_code_one_count_late_fails():
+    # the code steps by half a ckp period each count, so a late code is off
+    # by a whole ckp period, two VCO periods
+    result = check(frac=32768, code_shift=1)
+    assert result["count_errors"] == CYCLES
+    assert abs(result["count_dev_max"]) == pytest.approx(2.0, abs=0.1)
+
+
+def test_one_extra_ckp_period_fails():
+    time, signals = short_signals()
+    t_fb = loopruns.rising(time, signals["fbdtc"], VDD / 2)
+    first = int(np.argmin(np.abs(t_fb - RELEASE - 2.5e-9)))
+    result = check(extra_ckp=first + 3)
+    assert result["count_errors"] >= 1
+    assert result["count_dev_max"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("shift, errors", [(0.12, 2), (0.08, 0)])
+def test_tenth_of_a_vco_period_is_the_bound(shift, errors):
+    f_vco = 2 * (N_INT + 0.5) / T_REF
+    time, signals = short_signals()
+    t_fb = loopruns.rising(time, signals["fbdtc"], VDD / 2)
+    index = int(np.searchsorted(t_fb, RELEASE)) + 4
+    result = check(moved=(index, shift / f_vco))
+    assert result["count_errors"] == errors
+
+
+@pytest.mark.parametrize("early, late", [(0.5, 0.3), (0.3, 0.5)])
+def test_worst_deviation_in_either_order(early, late):
+    f_vco = 2 * (N_INT + 0.5) / T_REF
+    time, signals = short_signals()
+    t_fb = loopruns.rising(time, signals["fbdtc"], VDD / 2)
+    first = int(np.searchsorted(t_fb, RELEASE)) + 1
+    fb = t_fb.copy()
+    fb[first + 2:] += early / f_vco
+    fb[first + 8:] -= late / f_vco
+    signals["fbdtc"] = square(time, fb, fb + 3e-9)
+    result = loopruns.short_run(time, signals, VDD, RELEASE, CYCLES, LSB)
+    assert abs(result["count_dev_max"]) == pytest.approx(max(early, late), abs=0.02)
+    assert np.sign(result["count_dev_max"]) == (1 if early > late else -1)
+
+
+# ------------------------------------------------------------------------------
+# Free-running core, preset and DTC drift
+# ------------------------------------------------------------------------------
+
+def test_free_frequency_and_its_change():
+    time = np.arange(0.0, 60e-9, STEP)
+    t_vco = loopruns.rising(time, clock(time, 1 / 790e6, 0.2e-9), VDD / 2)
+    frequency, change = loopruns.free_frequency(t_vco, 20e-9, 60e-9)
+    assert frequency == pytest.approx(790e6, rel=1e-6)
+    assert abs(change) < 1e-6
     with pytest.raises(MeasureError):
-        loopruns.short_run(time, ref, fb, vco, vctrl, VDD, F_CHANNEL, time[-1] - 30e-9, CYCLES)
+        loopruns.free_frequency(t_vco, 60e-9, 20e-9)
 
 
-def test_no_oscillator_edges_fails():
-    time, ref, fb, vco, vctrl = short_signals()
+FIT = [(0.3, 600e6), (0.6, 750e6), (0.9, 900e6)]
+
+
+def test_preset_scales_the_bench_curve():
+    # the core runs 1 % slow at 0.6 V, so 750 MHz needs 750 / 0.99 MHz of the fit
+    preset = loopruns.preset_vctrl(FIT, 0.6, 742.5e6, 750e6)
+    assert preset == pytest.approx(0.6 + (750e6 / 0.99 - 750e6) / 500e6, abs=1e-6)
+    fast = loopruns.preset_vctrl(FIT, 0.6, 757.5e6, 750e6)
+    assert fast < 0.6 < preset
+
+
+def test_preset_refuses_bad_fits():
     with pytest.raises(MeasureError):
-        loopruns.short_run(time, ref, fb, np.zeros_like(vco), vctrl, VDD, F_CHANNEL,
-                           RELEASE, CYCLES)
+        loopruns.preset_vctrl([(0.3, 900e6), (0.9, 600e6)], 0.6, 750e6, 750e6)
+    with pytest.raises(MeasureError):
+        loopruns.preset_vctrl(FIT, 0.6, 650e6, 890e6)
+    with pytest.raises(MeasureError):
+        loopruns.preset_vctrl([(0.3, 600e6)], 0.6, 750e6, 750e6)
 
+
+@pytest.mark.parametrize("delays, drift", [
+    ([200, 150, 130, 121, 119, 118], 9),
+    ([118, 119, 121, 130, 150, 200], 50),
+    ([120, 120, 126, 120, 120, 121], 6),
+])
+def test_dtc_drift_over_the_last_cycles(delays, drift):
+    reload = 10e-9 + 17.5e-9 * np.arange(len(delays))
+    fb = reload + np.array(delays) * 1e-12
+    result, last = loopruns.dtc_drift(reload, fb, reload[-1] + 5e-9)
+    assert result * 1e12 == pytest.approx(drift, abs=1e-6)
+    assert last * 1e12 == pytest.approx(delays[-1], abs=1e-6)
+
+
+def test_dtc_drift_needs_edges():
+    reload = np.array([10e-9, 27.5e-9])
+    with pytest.raises(MeasureError):
+        loopruns.dtc_drift(reload, reload + 1e-9, 40e-9)
+
+
+# ------------------------------------------------------------------------------
+# Command line and garbled input
+# ------------------------------------------------------------------------------
 
 def run_cli(*arguments):
     return subprocess.run([sys.executable, "-m", "fulcrum.loopruns", *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True)
 
 
+SHORT = ["--vdd", VDD, "--release", RELEASE, "--logic-start", 95e-9, "--lsb", LSB]
+
+
+def write_run(path, time, signals):
+    write_pairs(path, time, [signals[name] for name in loopruns.COLUMNS])
+
+
+def test_cli_prints_figures(tmp_path):
+    time, signals = short_signals()
+    write_run(tmp_path / "wave.txt", time, signals)
+    result = run_cli("short", tmp_path / "wave.txt", *SHORT)
+    assert result.returncode == 0, result.stderr
+    assert "short_count_errors = 0" in result.stdout
+    assert "short_sign_ok = 1" in result.stdout
+    assert "short_dtc_drift_ps = " in result.stdout
+
+
+def test_cli_free_preset(tmp_path):
+    time, signals = short_signals()
+    write_run(tmp_path / "wave.txt", time, signals)
+    result = run_cli("free", tmp_path / "wave.txt", "--vdd", VDD, "--start", 50e-9,
+                     "--stop", 90e-9, "--fit", "0.3,600e6,0.6,750e6,0.9,900e6",
+                     "--vctrl", 0.6, "--n-int", 7, "--frac", 32768)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["free_mhz"]) == pytest.approx(750.0, abs=0.01)
+    assert float(lines["vctrl_preset_v"]) == pytest.approx(0.6, abs=1e-4)
+
+
 def test_cli_missing_file_fails(tmp_path):
-    result = run_cli("short", tmp_path / "none.txt", "--vdd", VDD, "--n-int", N_INT,
-                     "--frac", FRAC, "--release", RELEASE)
-    assert result.returncode != 0 and "error" in result.stderr and "=" not in result.stdout
+    result = run_cli("short", tmp_path / "none.txt", *SHORT)
+    assert result.returncode != 0 and "error" in result.stderr and result.stdout == ""
 
 
 def test_cli_garbled_file_fails(tmp_path):
     (tmp_path / "wave.txt").write_text("0 0 0 0 0 0 0 0\n1e-9 x 1e-9 0 1e-9 0 1e-9 0\n")
-    result = run_cli("short", tmp_path / "wave.txt", "--vdd", VDD, "--n-int", N_INT,
-                     "--frac", FRAC, "--release", RELEASE)
+    result = run_cli("short", tmp_path / "wave.txt", *SHORT)
     assert result.returncode != 0 and result.stdout == ""
 
 
 def test_cli_too_few_columns_fails(tmp_path):
     time = np.arange(0.0, 10e-9, STEP)
-    write_pairs(tmp_path / "wave.txt", time, [time * 0] * 3)
-    result = run_cli("short", tmp_path / "wave.txt", "--vdd", VDD, "--n-int", N_INT,
-                     "--frac", FRAC, "--release", RELEASE)
+    write_pairs(tmp_path / "wave.txt", time, [time * 0] * 4)
+    result = run_cli("short", tmp_path / "wave.txt", *SHORT)
     assert result.returncode != 0 and result.stdout == ""
 
 
-def test_cli_prints_figures(tmp_path):
-    time, ref, fb, vco, vctrl = short_signals()
-    write_pairs(tmp_path / "wave.txt", time, [ref, fb, vco, vctrl])
-    result = run_cli("short", tmp_path / "wave.txt", "--vdd", VDD, "--n-int", N_INT,
-                     "--frac", FRAC, "--release", RELEASE, "--cycles", CYCLES)
-    assert result.returncode == 0, result.stderr
-    assert "short_count_errors = 0" in result.stdout
-    assert "short_sign_ok = 1" in result.stdout
+def test_cli_run_stopped_early_fails(tmp_path):
+    time, signals = short_signals()
+    keep = time < RELEASE + 5 * T_REF
+    write_run(tmp_path / "wave.txt", time[keep], {k: v[keep] for k, v in signals.items()})
+    result = run_cli("short", tmp_path / "wave.txt", *SHORT)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_cli_free_fit_needs_its_channel(tmp_path):
+    time, signals = short_signals()
+    write_run(tmp_path / "wave.txt", time, signals)
+    result = run_cli("free", tmp_path / "wave.txt", "--vdd", VDD, "--start", 50e-9,
+                     "--stop", 90e-9, "--fit", "0.3,600e6,0.6,750e6")
+    assert result.returncode != 0 and result.stdout == ""

@@ -45,7 +45,7 @@ def clock(time, period, first, duty=0.5):
     return square(time, rises, rises + duty * period)
 
 
-def loop_signals(errors, cycles=24, f_vco=F_CHANNEL, stop_after=0.5, ref_edge=EDGE):
+def loop_signals(errors, cycles=70, f_vco=F_CHANNEL, stop_after=0.5, ref_edge=EDGE):
     """ref, fbdtc and ckvco with the given fb - ref errors on the last edges."""
     time = np.arange(0.0, (cycles + stop_after) * T_REF, STEP)
     ref_rises = 1e-9 + T_REF * np.arange(cycles)
@@ -132,7 +132,7 @@ def test_crossings_refuse_bad_waveforms(time, value):
 # ------------------------------------------------------------------------------
 
 def test_known_phase_and_frequency():
-    result = figures([25e-12] * 20)
+    result = figures([25e-12] * 64)
     assert result["lock_phase_ps"] == pytest.approx(25.0, abs=0.01)
     assert result["lock_phase_mean_ps"] == pytest.approx(25.0, abs=0.01)
     assert result["lock_freq_ppm"] < 0.5
@@ -140,14 +140,14 @@ def test_known_phase_and_frequency():
 
 def test_phase_taken_at_half_supply():
     # slow ref edges move the ref crossing if the level is off vdd/2
-    time, ref, fb, vco = loop_signals([30e-12] * 20, ref_edge=200e-12)
+    time, ref, fb, vco = loop_signals([30e-12] * 64, ref_edge=200e-12)
     result = measure.lock_figures(time, ref, fb, vco, VDD, F_CHANNEL)
     assert result["lock_phase_ps"] == pytest.approx(30.0, abs=0.01)
 
 
 def test_sign_of_phase():
-    late = figures([40e-12] * 20)
-    early = figures([-40e-12] * 20)
+    late = figures([40e-12] * 64)
+    early = figures([-40e-12] * 64)
     assert late["lock_phase_mean_ps"] == pytest.approx(40.0, abs=0.01)
     assert early["lock_phase_mean_ps"] == pytest.approx(-40.0, abs=0.01)
     assert late["lock_phase_ps"] == pytest.approx(40.0, abs=0.01)
@@ -155,14 +155,14 @@ def test_sign_of_phase():
 
 
 def test_frequency_offset():
-    offset = figures([0.0] * 20, f_vco=F_CHANNEL * (1 + 80e-6))
+    offset = figures([0.0] * 64, f_vco=F_CHANNEL * (1 + 80e-6))
     assert offset["lock_freq_ppm"] == pytest.approx(80.0, abs=1.0)
-    low = figures([0.0] * 20, f_vco=F_CHANNEL * (1 - 30e-6))
+    low = figures([0.0] * 64, f_vco=F_CHANNEL * (1 - 30e-6))
     assert low["lock_freq_ppm"] == pytest.approx(30.0, abs=1.0)
 
 
 def test_half_frequency_is_not_lock():
-    result = figures([0.0] * 20, f_vco=F_CHANNEL / 2)
+    result = figures([0.0] * 64, f_vco=F_CHANNEL / 2)
     assert result["lock_freq_ppm"] == pytest.approx(5e5, rel=1e-3)
 
 
@@ -184,25 +184,64 @@ def test_channel_frequency():
     (30e-12, -90e-12, 90.0),
 ])
 def test_worst_error_in_either_order(first, last, worst):
-    errors = [5e-12] * 20
+    errors = [5e-12] * 64
     errors[0] = first
     errors[-1] = last
     assert figures(errors)["lock_phase_ps"] == pytest.approx(worst, abs=0.01)
 
 
 def test_errors_before_the_window_are_ignored():
-    errors = [600e-12] + [10e-12] * 20
+    errors = [600e-12] + [10e-12] * 64
     assert figures(errors)["lock_phase_ps"] == pytest.approx(10.0, abs=0.01)
 
 
-def test_window_holds_twenty_cycles():
-    errors = [70e-12] + [10e-12] * 19
+def test_window_holds_sixty_four_cycles():
+    errors = [70e-12] + [10e-12] * 63
     assert figures(errors)["lock_phase_ps"] == pytest.approx(70.0, abs=0.01)
+
+
+def test_window_reaches_back_one_modulator_period():
+    # one wrong edge 40 cycles from the end, which a 20-cycle window missed
+    errors = [10e-12] * 64
+    errors[-40] = -85e-12
+    assert figures(errors)["lock_phase_ps"] == pytest.approx(85.0, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Window length
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frac, period, cycles", [
+    (63488, 32, 64),
+    (32768, 2, 64),
+    (0, 1, 64),
+    (61440, 16, 64),
+    (1024, 64, 64),
+    (512, 128, 128),
+    (6144, 32, 64),
+])
+def test_whole_modulator_periods(frac, period, cycles):
+    assert measure.modulator_period(frac) == period
+    assert measure.lock_cycles(frac) == cycles
+
+
+def test_window_rounds_up_to_whole_periods():
+    assert measure.lock_cycles(63488, minimum=65) == 96
+    assert measure.lock_cycles(32768, minimum=65) == 66
+
+
+def test_window_refuses_bad_fractions():
+    with pytest.raises(MeasureError):
+        measure.lock_cycles(65536)
+    with pytest.raises(MeasureError):
+        measure.lock_cycles(-1)
+    with pytest.raises(MeasureError):
+        measure.lock_cycles(63488, minimum=0)
 
 
 def test_fb_edge_after_last_sample_is_not_paired():
     # record ends 30 ps after the last ref edge, before its fb edge
-    errors = [60e-12] * 20
+    errors = [60e-12] * 64
     result = figures(errors, stop_after=-1 + 1.03e-9 / T_REF)
     assert result["lock_phase_ps"] == pytest.approx(60.0, abs=0.01)
 
@@ -213,18 +252,18 @@ def test_fb_edge_after_last_sample_is_not_paired():
 
 def test_too_few_reference_edges():
     with pytest.raises(MeasureError, match="reference edges"):
-        figures([0.0] * 20, cycles=20)
+        figures([0.0] * 60, cycles=60)
 
 
 def test_window_without_feedback_edges():
-    time, ref, fb, vco = loop_signals([0.0] * 20)
+    time, ref, fb, vco = loop_signals([0.0] * 64)
     fb[time > 2 * T_REF] = 0.0
     with pytest.raises(MeasureError, match="no feedback edges"):
         measure.lock_figures(time, ref, fb, vco, VDD, F_CHANNEL)
 
 
 def test_cli_prints_figures(tmp_path):
-    time, ref, fb, vco = loop_signals([-35e-12] * 20)
+    time, ref, fb, vco = loop_signals([-35e-12] * 64)
     path = tmp_path / "lock.dat"
     write_pairs(path, time, [ref, fb, vco, np.full_like(time, 0.6)])
     result = run_cli("lock", path, *LOCK_OPTIONS)
@@ -233,10 +272,27 @@ def test_cli_prints_figures(tmp_path):
     assert float(lines["lock_phase_ps"]) == pytest.approx(35.0, abs=0.01)
     assert float(lines["lock_phase_mean_ps"]) == pytest.approx(-35.0, abs=0.01)
     assert float(lines["lock_freq_ppm"]) < 0.5
+    assert lines["lock_cycles"] == "64"
+
+
+def test_cli_window_is_whole_periods(tmp_path):
+    # 96 cycles at 7 + 31/32 when at least 65 are asked for, so an error
+    # 90 cycles from the end counts
+    errors = [5e-12] * 96
+    errors[-90] = 77e-12
+    time, ref, fb, vco = loop_signals(errors, cycles=100)
+    path = tmp_path / "lock.dat"
+    write_pairs(path, time, [ref, fb, vco, np.full_like(time, 0.6)])
+    result = run_cli("lock", path, *LOCK_OPTIONS, "--min-cycles", 65)
+    assert result.returncode == 0, result.stderr
+    assert "lock_phase_ps = 77.000" in result.stdout
+    assert "lock_cycles = 96" in result.stdout
+    short = run_cli("lock", path, *LOCK_OPTIONS, "--min-cycles", 97)
+    assert short.returncode != 0
 
 
 def test_cli_single_scale_and_column_order(tmp_path):
-    time, ref, fb, vco = loop_signals([20e-12] * 20)
+    time, ref, fb, vco = loop_signals([20e-12] * 64)
     path = tmp_path / "lock.dat"
     np.savetxt(path, np.column_stack([time, vco, fb, ref]), fmt="%.15e")
     result = run_cli("lock", path, "--single-scale", "--columns", "ckvco,fbdtc,ref",
@@ -253,7 +309,7 @@ def garbled_case(tmp_path, name):
     if name in stored:
         return CASES / stored[name]
 
-    time, ref, fb, vco = loop_signals([0.0] * 20, cycles=24)
+    time, ref, fb, vco = loop_signals([0.0] * 64, cycles=70)
     table = np.column_stack([array for column in (ref, fb, vco, np.full_like(time, 0.6))
                              for array in (time, column)])
     if name == "three_signals":
@@ -285,7 +341,7 @@ def test_cli_refuses_garbled_input(tmp_path, name):
 
 
 def test_cli_refuses_missing_options(tmp_path):
-    time, ref, fb, vco = loop_signals([0.0] * 20)
+    time, ref, fb, vco = loop_signals([0.0] * 64)
     path = tmp_path / "lock.dat"
     write_pairs(path, time, [ref, fb, vco, vco])
     result = run_cli("lock", path, "--vdd", VDD)

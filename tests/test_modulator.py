@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_modulator.py  reference arithmetic and RTL of the fraction path
+# test_modulator.py  fraction path and control logic in Icarus
 # ==============================================================================
 import re
 import shutil
@@ -20,6 +20,12 @@ from fulcrum.modulator import (
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("modulator.sv", "dtc_code.sv", "loop_logic.sv")]
 TESTBENCH = ROOT / "tests" / "cases" / "loop_logic_tb.sv"
+COSIM_TESTBENCH = ROOT / "tests" / "cases" / "fulcrum_cosim_tb.sv"
+LOOP_TESTBENCH = ROOT / "tests" / "cases" / "fulcrum_loop_tb.sv"
+FAULT = ROOT / "tests" / "faults" / "code_misaligned.patch"
+
+# refclk cycles from the rst_n release to track, as bench/fulcrum_cosim.sv states
+TRACK_CYCLES = 14
 
 # channel 7 + 31/32 and 7 + 1/2 + 1/64, K = 80
 N_INT       = 7
@@ -235,3 +241,239 @@ def test_rtl_matches_reference(tmp_path, n_int, frac, gain_q):
 def test_garbled_trace_fails(text):
     with pytest.raises(ValueError):
         read_trace(text, 2)
+
+
+# ------------------------------------------------------------------------------
+# Whole logic started in track through its register writer
+# ------------------------------------------------------------------------------
+
+COSIM_TRACK = re.compile(r"^track (\d+) bnd (\d+) icp (\d+)$")
+COSIM_END = re.compile(r"^m (\d+) oe (\d+) lock (\d+) limit (\d+)$")
+
+
+def fulcrum_sources(root):
+    listing = subprocess.run(["make", "-s", "-f", "rtl/rtl.mk", "fulcrum_sources"], cwd=root,
+                             capture_output=True, text=True, timeout=60)
+    assert listing.returncode == 0, listing.stderr
+    return [str(root / name) for name in listing.stdout.split()]
+
+
+def icarus(tmp_path, top, sources, parameters, name):
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    if not iverilog or not vvp:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    image = tmp_path / f"{name}.vvp"
+    options = [f"-P{top}.{key}={value}" for key, value in parameters.items()]
+    compile_run = subprocess.run([iverilog, "-g2012", "-Wall", "-s", top, *options, "-o", str(image),
+                                  *map(str, sources)], capture_output=True, text=True, timeout=120)
+    assert compile_run.returncode == 0, compile_run.stderr
+    assert compile_run.stderr.strip() == "", compile_run.stderr
+    sim_run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True,
+                             timeout=300, cwd=tmp_path)
+    assert sim_run.returncode == 0, sim_run.stderr
+    return sim_run.stdout
+
+
+def read_cosim(text, edges):
+    """Track entry, n and code per edge from the start, and the final outputs."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    lines = [line for line in lines if "$finish" not in line]
+    if len(lines) != edges + 3:
+        raise ValueError(f"expected {edges + 3} lines, got {len(lines)}")
+    track = COSIM_TRACK.match(lines[0])
+    end = COSIM_END.match(lines[-2])
+    if not track or not end or lines[-1] != "done":
+        raise ValueError("bad header or trailer")
+    n = np.zeros(edges, dtype=np.int64)
+    code = np.zeros(edges, dtype=np.int64)
+    for index, line in enumerate(lines[1:-2]):
+        match = TRACE_LINE.match(line)
+        if not match or int(match.group(1)) != index:
+            raise ValueError(f"bad trace line: {line!r}")
+        n[index] = int(match.group(2))
+        code[index] = int(match.group(3))
+    return tuple(map(int, track.groups())), n, code, tuple(map(int, end.groups()))
+
+
+def run_cosim(tmp_path, root, n_int, frac, gain_q, bbq=0, edges=200):
+    sources = fulcrum_sources(root) + [root / "bench" / "fulcrum_cosim.sv", COSIM_TESTBENCH]
+    parameters = {"EDGES": edges, "N_INT": n_int, "FRAC": frac, "K_PRESET": gain_q,
+                  "BAND": 11, "ICP": 5, "M": 3, "BBQ": bbq}
+    return read_cosim(icarus(tmp_path, "fulcrum_cosim_tb", sources, parameters, "cosim"), edges)
+
+
+@pytest.mark.parametrize("n_int, frac, gain_q, bbq", [
+    (N_INT, F_31_32, K_80, 0),
+    (N_INT, F_HALF_1_64, K_80, 1),
+    (8, 0, gain_word(80), 0),
+    (6, 26214, gain_word(116), 1),
+])
+def test_start_in_track_matches_reference(tmp_path, n_int, frac, gain_q, bbq):
+    # A constant bbq gives both votes of every pair the same sign, so the
+    # pairs cancel and the gain stays at its preset.
+    edges = 200
+    (track, band, icp), n, code, (m, oe, lock, limit) = run_cosim(tmp_path, ROOT, n_int, frac, gain_q, bbq, edges)
+    n_ref, code_ref = register_trace(n_int, frac, gain_q, edges)
+    assert track <= TRACK_CYCLES
+    assert (band, icp, m, oe) == (11, 5, 3, 1)
+    assert np.array_equal(n, n_ref), np.flatnonzero(n != n_ref)[:5]
+    assert np.array_equal(code, code_ref), np.flatnonzero(code != code_ref)[:5]
+    assert (lock, limit) == (1, 1)
+
+
+def test_planted_misalignment_is_caught(tmp_path):
+    copy = tmp_path / "tree"
+    for folder in ("rtl", "bench", "tests"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    shutil.copy(ROOT / "Makefile", copy / "Makefile")
+    applied = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy,
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    _, n, code, _ = run_cosim(tmp_path, copy, N_INT, F_31_32, K_80)
+    n_ref, code_ref = register_trace(N_INT, F_31_32, K_80, len(n))
+    assert np.array_equal(n, n_ref)
+    assert np.count_nonzero(code != code_ref) > 100
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "track 13 bnd 11 icp 5\nedge 0 n 7 code 0\nedge 1 n 8 code 77\nm 3 oe 1 lock 1 limit 1\n",
+    "track 13 bnd 11 icp 5\nedge 0 n 7 code 0\nedge 2 n 8 code 77\nm 3 oe 1 lock 1 limit 1\ndone\n",
+    "track x bnd 11 icp 5\nedge 0 n 7 code 0\nedge 1 n 8 code 77\nm 3 oe 1 lock 1 limit 1\ndone\n",
+    "track 13 bnd 11 icp 5\nedge 0 n 7 code 0\nedge 1 n 8 code x\nm 3 oe 1 lock 1 limit 1\ndone\n",
+])
+def test_garbled_cosim_trace_fails(text):
+    with pytest.raises(ValueError):
+        read_cosim(text, 2)
+
+
+# ------------------------------------------------------------------------------
+# Sequence around a behavioural loop
+# ------------------------------------------------------------------------------
+
+LOOP_STATE = re.compile(r"^time (\d+) state (\d) bnd (\d+) icp (\d) pre (\d+) gain (\d+) "
+                        r"vctrl (-?[\d.]+) lock ([01]) lms_fail ([01])$")
+LOOP_EVENT = re.compile(r"^time (\d+) (lock|ref_lost|pre) (\d+)( gain \d+)?$")
+LOOP_END = re.compile(r"^end (\d+) state (\d) bnd (\d+) icp (\d) tap (\d+) gain (\d+) target (\d+) "
+                      r"lock ([01]) lms_fail ([01]) acquire_fail ([01]) error (-?[\d.]+)$")
+END_KEYS = ("time", "state", "bnd", "icp", "tap", "gain", "target", "lock", "lms_fail", "acquire_fail")
+
+RESET, SEARCH, KVCO, ACQUIRE, CALIBRATE, TRACK, HOLD = range(7)
+GAIN_LSB = 64
+
+
+def read_loop(text):
+    """States entered (time, state), lock and ref_lost events, and the final values."""
+    states, events, end = [], [], None
+    for line in (line.strip() for line in text.splitlines()):
+        if not line or "$finish" in line:
+            continue
+        if end is not None:
+            raise ValueError(f"line after the end: {line!r}")
+        if match := LOOP_STATE.match(line):
+            states.append((int(match.group(1)), int(match.group(2))))
+        elif match := LOOP_EVENT.match(line):
+            events.append((int(match.group(1)), match.group(2), int(match.group(3))))
+        elif match := LOOP_END.match(line):
+            end = dict(zip(END_KEYS, map(int, match.groups()[:-1])))
+        else:
+            raise ValueError(f"bad line: {line!r}")
+    if end is None or not states:
+        raise ValueError("the testbench did not finish")
+    return states, events, end
+
+
+def run_loop(tmp_path, **parameters):
+    sources = fulcrum_sources(ROOT) + [LOOP_TESTBENCH]
+    return read_loop(icarus(tmp_path, "fulcrum_loop_tb", sources, parameters, "loop"))
+
+
+def visited(states):
+    return [state for _, state in states]
+
+
+def lock_times(events):
+    return [time for time, name, value in events if name == "lock" and value == 1]
+
+
+def test_cold_start_locks_with_gain_trained(tmp_path):
+    states, events, end = run_loop(tmp_path, END_NS=60000)
+    assert visited(states) == [RESET, SEARCH, KVCO, ACQUIRE, CALIBRATE, TRACK]
+    assert (end["state"], end["lock"], end["lms_fail"], end["acquire_fail"]) == (TRACK, 1, 0, 0)
+    assert end["bnd"] == 7 and end["tap"] == 9
+    assert abs(end["gain"] - end["target"]) <= GAIN_LSB
+    locks = lock_times(events)
+    assert len(locks) == 1 and locks[0] < 40000
+
+
+def test_outage_in_track_resumes_track(tmp_path):
+    states, events, end = run_loop(tmp_path, STOP_NS=40000, GAP_NS=2000, END_NS=60000)
+    assert visited(states)[-3:] == [TRACK, HOLD, TRACK]
+    resumed = states[-1][0]
+    locks = lock_times(events)
+    assert len(locks) == 2 and locks[1] - resumed < 5000
+    assert end["lock"] == 1
+
+
+def test_outage_in_search_restarts_search(tmp_path):
+    states, _, end = run_loop(tmp_path, STOP_NS=4000, GAP_NS=3000, END_NS=60000)
+    assert visited(states)[:4] == [RESET, SEARCH, HOLD, SEARCH]
+    assert (end["state"], end["lock"]) == (TRACK, 1)
+
+
+def test_long_outage_ties_the_held_vctrl(tmp_path):
+    # after 1 ms of hold pre ties vctrl to the tap nearest the channel
+    states, events, end = run_loop(tmp_path, STOP_NS=40000, GAP_NS=1100000, END_NS=1150000)
+    held = [time for time, state in states if state == HOLD][-1]
+    ties = [(time, value) for time, name, value in events if name == "pre"]
+    assert len(ties) == 1 and ties[0][1] == end["tap"] == 9
+    assert ties[0][0] - held == pytest.approx(1.0e6, rel=0.01)
+    resumed = states[-1][0]
+    assert visited(states)[-2:] == [HOLD, TRACK]
+    assert lock_times(events)[-1] - resumed < 5000
+
+
+def test_channel_write_in_track_searches_again(tmp_path):
+    # 7 + 1/2 written at 40 us while tracking 7 + 31/32
+    states, events, end = run_loop(tmp_path, WRITE_NS=40000, NEXT_FRAC=32768, END_NS=90000)
+    written = [time for time, state in states if time > 40000][0]
+    assert visited(states)[-6:] == [TRACK, SEARCH, KVCO, ACQUIRE, CALIBRATE, TRACK]
+    assert written - 40000 < 400
+    assert (end["state"], end["lock"]) == (TRACK, 1)
+    assert abs(end["gain"] - round(64 * 20 / 7.5 / 0.030)) <= GAIN_LSB
+
+
+def test_band_out_of_reach_sets_acquire_fail(tmp_path):
+    # band 0 forced, which cannot reach 796.875 MHz within the vctrl window
+    states, _, end = run_loop(tmp_path, OVERRIDE=0x0090, END_NS=120000)
+    assert visited(states).count(ACQUIRE) >= 3
+    assert CALIBRATE not in visited(states)
+    assert (end["acquire_fail"], end["lock"]) == (1, 0)
+
+
+def test_unreachable_gain_sets_lms_fail(tmp_path):
+    # t_lsb = 19 ps asks for a gain of 132 at 7 + 31/32
+    _, _, end = run_loop(tmp_path, LSB_NS=0.019, END_NS=100000)
+    assert end["lms_fail"] == 1
+    assert end["gain"] >= 8000
+
+
+def test_integer_channel_keeps_lms_fail_clear(tmp_path):
+    _, _, end = run_loop(tmp_path, N_INT=8, FRAC=0, END_NS=60000)
+    assert (end["state"], end["lock"], end["lms_fail"]) == (TRACK, 1, 0)
+    assert abs(end["gain"] - end["target"]) <= GAIN_LSB
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time 9 state 0 bnd 8 icp 4 pre 0 gain 5632 vctrl 0.600 lock 0 lms_fail 0\n",
+    "time 9 state 0 bnd 8 icp 4 pre 0 gain 5632 vctrl 0.600 lock 0 lms_fail x\n"
+    "end 60000 state 5 bnd 7 icp 4 tap 9 gain 5376 target 5354 lock 1 lms_fail 0 acquire_fail 0 error 0.003\n",
+    "time 9 state 0 bnd 8 icp 4 pre 0 gain 5632 vctrl 0.600 lock 0 lms_fail 0\n"
+    "end 60000 state 5 bnd 7 icp 4 tap 9 gain 5376 target 5354 lock 1 lms_fail 0 acquire_fail 0 error 0.003\n"
+    "time 9 lock 1\n",
+])
+def test_garbled_loop_log_fails(text):
+    with pytest.raises(ValueError):
+        read_loop(text)

@@ -1,0 +1,199 @@
+# ==============================================================================
+# collect.py  block bench logs to the parameter JSON
+# ==============================================================================
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+from fulcrum import params
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+class CollectError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Stage logs
+# ------------------------------------------------------------------------------
+
+def read_figures(path):
+    """Every 'name = number' line of a log. A name printed twice with two values is refused."""
+    path = Path(path)
+    if not path.is_file():
+        raise CollectError(f"no log {path}")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            continue
+        if name in found and found[name] != value:
+            found[name] = math.nan
+        else:
+            found[name] = value
+    return found
+
+
+def figure(figures, name, stage):
+    if name not in figures:
+        raise CollectError(f"stage {stage} printed no {name}")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise CollectError(f"stage {stage} printed {name} with more than one value")
+    return value
+
+
+def read_osc_table(path):
+    """Tuning points {band: [[vctrl, Hz], ...]} from osc_table.txt (band, vctrl, MHz)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CollectError(f"no oscillator table {path}")
+    bands = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            band, vctrl, mhz = int(fields[0]), float(fields[1]), float(fields[2])
+        except ValueError:
+            raise CollectError(f"{path} line {number} is not 'band vctrl MHz': '{line}'") from None
+        bands.setdefault(str(band), []).append([vctrl, mhz * 1e6])
+    if not bands:
+        raise CollectError(f"{path} holds no tuning points")
+    return {band: sorted(points) for band, points in bands.items()}
+
+
+def pump_currents(figures, side):
+    """Currents of the 8 icp codes at vctrl 0.6 V; icp_up_<c>_ua or icp_up_code<c>_ua."""
+    currents = []
+    for code in range(params.ICP_CODES):
+        names = [f"icp_{side}_{code}_ua", f"icp_{side}_code{code}_ua"]
+        present = [name for name in names if name in figures]
+        if not present:
+            raise CollectError(f"stage cp_dc printed no {names[0]}")
+        currents.append(figure(figures, present[0], "cp_dc") * 1e-6)
+    return currents
+
+
+def lock_points(figures):
+    """[[vctrl, s], ...] from lock_point_<vvv>_ps, vvv in hundredths of a volt."""
+    points = []
+    for name, value in figures.items():
+        match = re.fullmatch(r"lock_point_(\d{3})_ps", name)
+        if match:
+            points.append([int(match.group(1)) / 100.0, figure(figures, name, "cp_tran") * 1e-12])
+    if not points:
+        raise CollectError("stage cp_tran printed no lock_point_<vvv>_ps (lock_point_030_ps to lock_point_090_ps)")
+    points.sort()
+    if points[0][0] > 0.3 or points[-1][0] < 0.9:
+        raise CollectError("stage cp_tran lock points do not cover vctrl 0.3 to 0.9 V")
+    return points
+
+
+def dtc_noise(noise):
+    """White delay noise of one DTC edge, from the noise stage's dtc entry."""
+    entry = noise.get("dtc")
+    if not isinstance(entry, dict) or "edge_white_s_rms" not in entry:
+        raise CollectError("noise.json holds no dtc.edge_white_s_rms")
+    value = entry["edge_white_s_rms"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CollectError(f"noise.json dtc.edge_white_s_rms is not a number: {value!r}")
+    return float(value)
+
+
+# ------------------------------------------------------------------------------
+# Parameters of one corner
+# ------------------------------------------------------------------------------
+
+def collect(folder, corner, vdd, temp, f_ref, noise_path=None, generated_by=None):
+    folder = Path(folder)
+    logs = {}
+    for stage in ("cp_dc", "cp_tran", "lf_check", "dtc", "dtc_memory", "bbpd_offset", "pfd", "fbdiv_count"):
+        logs[stage] = read_figures(folder / stage / "run.log")
+
+    noise_path = Path(noise_path) if noise_path else folder / "noise" / "noise.json"
+    try:
+        noise = json.loads(noise_path.read_text())
+    except OSError as error:
+        raise CollectError(f"cannot read {noise_path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise CollectError(f"{noise_path} is not valid JSON: {error}") from None
+    if not isinstance(noise, dict):
+        raise CollectError(f"{noise_path} is not a JSON object")
+
+    def get(stage, name, scale=1.0):
+        return figure(logs[stage], name, stage) * scale
+
+    result = {
+        "corner": corner,
+        "vdd": vdd,
+        "temp": temp,
+        "f_ref_hz": f_ref,
+        "bands": read_osc_table(folder / "osc" / "osc_table.txt"),
+        "icp_up_a": pump_currents(logs["cp_dc"], "up"),
+        "icp_dn_a": pump_currents(logs["cp_dc"], "dn"),
+        "pump_leak_a": get("cp_dc", "leak_na", 1e-9),
+        "lock_point_s": lock_points(logs["cp_tran"]),
+        "r1_ohm": get("lf_check", "r1_kohm", 1e3),
+        "c1_f": get("lf_check", "c1_pf", 1e-12),
+        # the pump's output capacitance sits across C2
+        "c2_f": get("lf_check", "c2_pf", 1e-12) + get("cp_tran", "cvctrl_ff", 1e-15),
+        "dtc_lsb_s": get("dtc", "lsb_ps", 1e-12),
+        "dtc_inl_lsb": abs(get("dtc", "inl_lsb")),
+        "dtc_memory_s": get("dtc_memory", "memory_spread_ps", 1e-12),
+        "dtc_noise_s_rms": dtc_noise(noise),
+        "bbpd_offset_s": get("bbpd_offset", "bbpd_offset_ps", 1e-12),
+        "bbpd_hysteresis_s": get("bbpd_offset", "bbpd_hysteresis_ps", 1e-12),
+        "pfd_reset_pulse_s": get("pfd", "reset_pulse_ns", 1e-9),
+        "pfd_wide_threshold_s": get("pfd", "wide_threshold_ns", 1e-9),
+        "pfd_lim_cap_s": get("pfd", "lim_cap_ns", 1e-9),
+        # counter reload after its ckp edge, then the DTC at code 0
+        "divider_delay_s": get("fbdiv_count", "delay_ps", 1e-12) + get("dtc", "t0_ps", 1e-12),
+        "noise": noise,
+    }
+    if generated_by:
+        result["_generated_by"] = generated_by
+    try:
+        return params.validate(result)
+    except params.ParamsError as error:
+        raise CollectError(f"collected parameters: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m fulcrum.collect",
+                                     description="Parameter JSON of one corner from its stage folders.")
+    parser.add_argument("folder", help="corner folder holding one sub-folder per stage")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--temp", type=float, required=True)
+    parser.add_argument("--f-ref", type=float, default=50e6)
+    parser.add_argument("--noise", help="noise.json (default FOLDER/noise/noise.json)")
+    parser.add_argument("--generated-by", help="command recorded under _generated_by")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        result = collect(args.folder, args.corner, args.vdd, args.temp, args.f_ref,
+                         args.noise, args.generated_by)
+        params.dump(result, args.out)
+    except (CollectError, params.ParamsError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"params = {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+# ==============================================================================
+# params.py  model parameters of one corner
+# ==============================================================================
+
+import json
+import math
+from pathlib import Path
+
+ICP_CODES = 8
+BAND_COUNT = 16
+
+
+class ParamsError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Ranges of the scalar keys
+# ------------------------------------------------------------------------------
+# The ranges are wide sanity bounds. They catch a unit slip (ps read as s, kohm
+# as ohm) or a sign error, not a design that misses its row.
+
+#  key                      low        high
+SCALARS = {
+    "vdd":                  (0.9,      1.5),
+    "temp":                 (-55.0,    150.0),
+    "f_ref_hz":             (1e6,      1e9),
+    "pump_leak_a":          (0.0,      1e-6),
+    "r1_ohm":               (100.0,    1e6),
+    "c1_f":                 (1e-13,    1e-9),
+    "c2_f":                 (1e-15,    1e-10),
+    "dtc_lsb_s":            (1e-12,    200e-12),
+    "dtc_inl_lsb":          (0.0,      16.0),
+    "dtc_memory_s":         (0.0,      1e-9),
+    "dtc_noise_s_rms":      (0.0,      1e-10),
+    "bbpd_offset_s":        (-1e-9,    1e-9),
+    "bbpd_hysteresis_s":    (-1e-9,    1e-9),
+    "pfd_reset_pulse_s":    (10e-12,   5e-9),
+    "pfd_wide_threshold_s": (10e-12,   10e-9),
+    "pfd_lim_cap_s":        (100e-12,  50e-9),
+    "divider_delay_s":      (0.0,      20e-9),
+}
+
+PUMP_CURRENT = (0.5e-6, 500e-6)
+OSC_FREQUENCY = (10e6, 10e9)
+LOCK_POINT = (-5e-9, 5e-9)
+
+KEYS = {"corner", "bands", "icp_up_a", "icp_dn_a", "lock_point_s", "noise"} | set(SCALARS)
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParamsError(f"{where} is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ParamsError(f"{where} is not finite: {value!r}")
+    return value
+
+
+def _in_range(value, low, high, where):
+    value = _number(value, where)
+    if not low <= value <= high:
+        raise ParamsError(f"{where} = {value:g} is outside {low:g} to {high:g}")
+    return value
+
+
+def _pairs(value, where, first_range, second_range, minimum):
+    if not isinstance(value, list) or len(value) < minimum:
+        raise ParamsError(f"{where} needs a list of at least {minimum} pairs")
+    pairs = []
+    for index, pair in enumerate(value):
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise ParamsError(f"{where}[{index}] is not a pair: {pair!r}")
+        pairs.append([_in_range(pair[0], *first_range, f"{where}[{index}][0]"),
+                      _in_range(pair[1], *second_range, f"{where}[{index}][1]")])
+    abscissa = [pair[0] for pair in pairs]
+    if any(b <= a for a, b in zip(abscissa, abscissa[1:])):
+        raise ParamsError(f"{where} is not in strictly rising order of its first value")
+    return pairs
+
+
+def _currents(value, where):
+    if not isinstance(value, list) or len(value) != ICP_CODES:
+        raise ParamsError(f"{where} needs {ICP_CODES} currents, one per icp code")
+    currents = [_in_range(item, *PUMP_CURRENT, f"{where}[{code}]") for code, item in enumerate(value)]
+    if any(b <= a for a, b in zip(currents, currents[1:])):
+        raise ParamsError(f"{where} does not rise with the icp code")
+    return currents
+
+
+def validate(params):
+    """The checked copy of a parameter dict, or ParamsError naming the first bad key."""
+    if not isinstance(params, dict):
+        raise ParamsError("parameters must be a JSON object")
+    missing = sorted(KEYS - set(params))
+    if missing:
+        raise ParamsError(f"missing key(s): {', '.join(missing)}")
+    unknown = sorted(key for key in set(params) - KEYS if not key.startswith("_"))
+    if unknown:
+        raise ParamsError(f"unknown key(s): {', '.join(unknown)}")
+
+    checked = {key: value for key, value in params.items() if key.startswith("_")}
+    if not isinstance(params["corner"], str) or not params["corner"]:
+        raise ParamsError("corner must be a non-empty name")
+    checked["corner"] = params["corner"]
+    for key, (low, high) in SCALARS.items():
+        checked[key] = _in_range(params[key], low, high, key)
+    vdd = checked["vdd"]
+
+    # tuning points of every band
+    bands = params["bands"]
+    if not isinstance(bands, dict) or not bands:
+        raise ParamsError("bands must be an object with at least one band")
+    checked["bands"] = {}
+    for name in sorted(bands, key=lambda text: int(text) if text.isdigit() else -1):
+        if not name.isdigit() or not 0 <= int(name) < BAND_COUNT:
+            raise ParamsError(f"band name '{name}' is not 0 to {BAND_COUNT - 1}")
+        points = _pairs(bands[name], f"bands[{name}]", (0.0, vdd), OSC_FREQUENCY, 2)
+        frequencies = [point[1] for point in points]
+        if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+            raise ParamsError(f"bands[{name}] frequency does not rise with vctrl")
+        checked["bands"][name] = points
+
+    checked["icp_up_a"] = _currents(params["icp_up_a"], "icp_up_a")
+    checked["icp_dn_a"] = _currents(params["icp_dn_a"], "icp_dn_a")
+    checked["lock_point_s"] = _pairs(params["lock_point_s"], "lock_point_s", (0.0, vdd), LOCK_POINT, 1)
+
+    if checked["c2_f"] >= checked["c1_f"]:
+        raise ParamsError("c2_f must be smaller than c1_f")
+    if not isinstance(params["noise"], dict):
+        raise ParamsError("noise must be an object")
+    checked["noise"] = params["noise"]
+    return checked
+
+
+def load(path):
+    """Parameters of one corner from a JSON file, checked."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParamsError(f"cannot read {path}: {error}") from error
+    try:
+        params = json.loads(text, parse_constant=lambda name: float(name))
+    except json.JSONDecodeError as error:
+        raise ParamsError(f"{path} is not valid JSON: {error}") from error
+    try:
+        return validate(params)
+    except ParamsError as error:
+        raise ParamsError(f"{path}: {error}") from error
+
+
+def dump(params, path):
+    """Write checked parameters as JSON, keys in a fixed order."""
+    checked = validate(params)
+    Path(path).write_text(json.dumps(checked, indent=1, sort_keys=True) + "\n")

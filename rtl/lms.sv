@@ -1,0 +1,170 @@
+// ==============================================================================
+// lms.sv  sign-sign LMS of the DTC gain in balanced pairs
+// ==============================================================================
+`timescale 1ns/1ps
+
+module lms (
+    input  logic        ckdiv,
+    input  logic        reset_n,
+    input  logic        restart,
+    input  logic        load,
+    input  logic [12:0] load_value,
+    input  logic        active,
+    input  logic [1:0]  step_mode,
+    input  logic        edge_late,
+    input  logic [15:0] edge_residue,
+    input  logic [15:0] edge_previous,
+
+    output logic [12:0] gain,
+    output logic [12:0] gain_average,
+    output logic        steady,
+    output logic        dwell_fail
+);
+
+    // gain in 1/64 LSB
+    localparam logic [12:0] GAIN_MAX     = 13'd8064;
+    localparam logic [12:0] NEAR_LOW     = 13'd64;
+    localparam logic [12:0] NEAR_HIGH    = 13'd8000;
+    localparam logic [7:0]  COARSE_COUNT = 8'd128;
+    localparam logic [8:0]  DWELL_COUNT  = 9'd256;
+    localparam logic [4:0]  CALM_COUNT   = 5'd16;
+
+    logic               rising;
+    logic               falling;
+    logic signed [1:0]  vote;
+    logic               pending_rise;
+    logic               pending_fall;
+    logic signed [1:0]  vote_rise;
+    logic signed [1:0]  vote_fall;
+    logic               apply;
+    logic signed [2:0]  pair;
+    logic [4:0]         step;
+    logic signed [15:0] moved;
+    logic [12:0]        gain_next;
+    logic [7:0]         updates;
+    logic [8:0]         dwell;
+    logic [3:0]         moves;
+    logic [2:0]         moves_seen;
+    logic               coarse_done;
+    logic [16:0]        average;
+    logic signed [17:0] average_step;
+    logic               trending;
+    logic [4:0]         calm_pairs;
+
+    // ------------------------------------------------------------------------
+    // one update per edge whose residue moved
+    // ------------------------------------------------------------------------
+    // bbq = 1 means the feedback edge was late. A late edge while the residue
+    // rises says the gain is too high, so that vote lowers the gain.
+    assign rising  = edge_residue > edge_previous;
+    assign falling = edge_residue < edge_previous;
+    assign vote    = edge_late ? 2'sd1 : -2'sd1;
+
+    // A pair is applied once both correlation signs have a vote, so a
+    // constant bbpd offset cancels.
+    assign apply = active && ((rising && pending_fall) || (falling && pending_rise));
+    assign pair  = rising ? 3'(vote) - 3'(vote_fall) : 3'(vote_rise) - 3'(vote);
+
+    always_comb begin
+        case (step_mode)
+            2'd1:    step = 5'd16;
+            2'd2:    step = 5'd4;
+            2'd3:    step = 5'd1;
+            default: step = (updates < COARSE_COUNT) ? 5'd16 : 5'd4;
+        endcase
+    end
+
+    assign moved = $signed({3'b000, gain}) - $signed(16'(pair)) * $signed({11'd0, step});
+
+    assign gain_next = moved < 0                         ? 13'd0    :
+                       moved > $signed({3'b000, GAIN_MAX}) ? GAIN_MAX :
+                                                             moved[12:0];
+
+    // Mean of the gain over about the last 16 pairs, in 1/1024 LSB. Sign-sign
+    // steps leave the gain wandering by a few steps around its target, so a
+    // training result is taken from the mean, not from the last step. While
+    // the gain still moves one way the mean follows it exactly, so that it
+    // does not lag.
+    assign average_step = ($signed({1'b0, gain_next, 4'b0000}) - $signed({1'b0, average})) >>> 4;
+    assign gain_average = average[16:4] + {12'd0, average[3]};
+
+    // ------------------------------------------------------------------------
+    // gain, pairs and dwell at a bound
+    // ------------------------------------------------------------------------
+    always_ff @(negedge ckdiv or negedge reset_n) begin
+        if (!reset_n) begin
+            gain         <= 13'd5632;
+            pending_rise <= 1'b0;
+            pending_fall <= 1'b0;
+            vote_rise    <= '0;
+            vote_fall    <= '0;
+            updates      <= '0;
+            dwell        <= '0;
+            dwell_fail   <= 1'b0;
+            moves        <= '0;
+            moves_seen   <= '0;
+            average      <= {13'd5632, 4'b0000};
+            calm_pairs   <= '0;
+        end else if (restart || load) begin
+            if (load) begin
+                gain    <= load_value > GAIN_MAX ? GAIN_MAX : load_value;
+                average <= {load_value > GAIN_MAX ? GAIN_MAX : load_value, 4'b0000};
+            end
+            if (restart) begin
+                updates    <= '0;
+                dwell      <= '0;
+                moves_seen <= '0;
+                calm_pairs <= '0;
+            end
+            pending_rise <= 1'b0;
+            pending_fall <= 1'b0;
+            dwell_fail   <= 1'b0;
+        end else if (!active) begin
+            pending_rise <= 1'b0;
+            pending_fall <= 1'b0;
+            dwell_fail   <= 1'b0;
+        end else if (apply) begin
+            gain         <= gain_next;
+            if (trending) begin
+                average    <= {gain_next, 4'b0000};
+                calm_pairs <= '0;
+            end else begin
+                average <= 17'($signed({1'b0, average}) + average_step);
+                if (calm_pairs != CALM_COUNT) calm_pairs <= calm_pairs + 5'd1;
+            end
+            pending_rise <= 1'b0;
+            pending_fall <= 1'b0;
+            if (!coarse_done) updates <= updates + 8'd2;
+            if (pair != 3'sd0) begin
+                moves <= {moves[2:0], pair > 0};
+                if (moves_seen != 3'd4) moves_seen <= moves_seen + 3'd1;
+            end
+            if (gain_next <= NEAR_LOW || gain_next >= NEAR_HIGH) begin
+                if (dwell != DWELL_COUNT) dwell <= dwell + 9'd2;
+                dwell_fail <= dwell == DWELL_COUNT - 9'd2;
+            end else begin
+                dwell      <= '0;
+                dwell_fail <= 1'b0;
+            end
+        end else begin
+            dwell_fail <= 1'b0;
+            if (rising) begin
+                pending_rise <= 1'b1;
+                vote_rise    <= vote;
+            end
+            if (falling) begin
+                pending_fall <= 1'b1;
+                vote_fall    <= vote;
+            end
+        end
+    end
+
+    assign coarse_done = updates >= COARSE_COUNT;
+
+    // the last four moves of the gain all went the same way
+    assign trending = moves_seen == 3'd4 && (moves == 4'b0000 || moves == 4'b1111);
+
+    // the mean has run 16 pairs since the gain last moved one way
+    assign steady = calm_pairs == CALM_COUNT;
+
+endmodule

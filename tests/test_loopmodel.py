@@ -1,0 +1,217 @@
+# ==============================================================================
+# test_loopmodel.py  tests of the loop transfer functions
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fulcrum import loopmodel, params
+from fulcrum.loopmodel import ModelError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+R1 = 16e3
+C1 = 50e-12
+C2 = 1.25e-12
+F_REF = 50e6
+
+# limits of the specification's model rows
+BW_LOW_MHZ = 0.8
+BW_HIGH_MHZ = 3.2
+PM_MIN_DEG = 50.0
+
+
+def linear_band(f_at_06, slope, points=(0.3, 0.45, 0.6, 0.75, 0.9)):
+    return [[v, f_at_06 + slope * (v - 0.6)] for v in points]
+
+
+# ------------------------------------------------------------------------------
+# Filter and second-order closed form
+# ------------------------------------------------------------------------------
+
+def test_filter_impedance_limits():
+    low = loopmodel.filter_impedance(2j * math.pi * 10.0, R1, C1, C2)
+    assert abs(low) == pytest.approx(1 / (2 * math.pi * 10.0 * (C1 + C2)), rel=1e-4)
+    high = loopmodel.filter_impedance(2j * math.pi * 1e9, R1, C1, C2)
+    parallel = 1 / (1 / R1 + 2j * math.pi * 1e9 * C2)
+    assert high == pytest.approx(parallel, rel=1e-3)
+
+
+def second_order(icp, kvco, n, r1, c1):
+    """Crossover, phase margin and -3 dB bandwidth of G = K (1 + s tau) / s^2."""
+    k = icp * kvco / (2 * n * c1)
+    tau = r1 * c1
+    w_c = math.sqrt((k**2 * tau**2 + math.sqrt(k**4 * tau**4 + 4 * k**2)) / 2)
+    w_n = math.sqrt(k)
+    zeta = k * tau / (2 * w_n)
+    a = 1 + 2 * zeta**2
+    w_3db = w_n * math.sqrt(a + math.sqrt(a**2 + 1))
+    return w_c / (2 * math.pi), math.degrees(math.atan(w_c * tau)), w_3db / (2 * math.pi)
+
+
+@pytest.mark.parametrize("icp, kvco, n", [(20e-6, 300e6, 8.0), (40e-6, 150e6, 6.4), (10e-6, 700e6, 7.5)])
+def test_second_order_closed_form(icp, kvco, n):
+    f_c, pm, f_3db = second_order(icp, kvco, n, R1, C1)
+    assert loopmodel.crossover(icp, kvco, n, R1, C1, 0.0, delay=False) == pytest.approx(f_c, rel=1e-6)
+    assert loopmodel.phase_margin(icp, kvco, n, R1, C1, 0.0, delay=False) == pytest.approx(pm, abs=1e-6)
+    assert loopmodel.bandwidth(icp, kvco, n, R1, C1, 0.0, delay=False) == pytest.approx(f_3db, rel=1e-6)
+
+
+def test_delay_costs_phase_only():
+    args = (20e-6, 300e6, 8.0, R1, C1, C2)
+    f_c = loopmodel.crossover(*args, F_REF, delay=False)
+    assert loopmodel.crossover(*args, F_REF) == pytest.approx(f_c, rel=1e-9)
+    drop = loopmodel.phase_margin(*args, F_REF, delay=False) - loopmodel.phase_margin(*args, F_REF)
+    assert drop == pytest.approx(360 * f_c * 0.5 / F_REF, rel=1e-9)
+
+
+def test_nominal_design_point():
+    # 20 uA, 300 MHz/V, N from 6.4 to 8: crossover 0.95 to 1.17 MHz, bandwidth 1.35 to 1.72 MHz, 68 degrees
+    high_n = loopmodel.loop_figures(20e-6, 300e6, 8.0, R1, C1, C2, F_REF)
+    low_n = loopmodel.loop_figures(20e-6, 300e6, 6.4, R1, C1, C2, F_REF)
+    assert high_n["crossover_hz"] == pytest.approx(0.946e6, rel=0.01)
+    assert low_n["crossover_hz"] == pytest.approx(1.169e6, rel=0.01)
+    assert high_n["bw_hz"] == pytest.approx(1.353e6, rel=0.01)
+    assert low_n["bw_hz"] == pytest.approx(1.723e6, rel=0.01)
+    assert high_n["pm_deg"] == pytest.approx(68.1, abs=0.5)
+    assert low_n["pm_deg"] == pytest.approx(68.0, abs=0.5)
+
+
+def test_no_crossover_is_an_error():
+    with pytest.raises(ModelError):
+        loopmodel.crossover(1e-15, 1.0, 8.0, R1, C1, C2)
+
+
+# ------------------------------------------------------------------------------
+# DR1: I_cp K_vco from 0.75 to 1.25 times nominal
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("scale", [0.75, 0.875, 1.0, 1.125, 1.25])
+@pytest.mark.parametrize("channel", [6.4, 8.0])
+def test_gain_spread_stays_within_rows(scale, channel):
+    kvco = loopmodel.GAIN_TARGET / 20e-6
+    figures = loopmodel.loop_figures(20e-6 * scale, kvco, channel, R1, C1, C2, F_REF)
+    assert BW_LOW_MHZ <= figures["bw_hz"] / 1e6 <= BW_HIGH_MHZ
+    assert figures["pm_deg"] >= PM_MIN_DEG
+
+
+@pytest.mark.parametrize("scale", [0.75, 1.25])
+def test_gain_spread_on_typical_parameters(scale):
+    data = params.load(CASES / "model_params_tt.json")
+    figures = loopmodel.summary(loopmodel.sweep(data, [6.4, 8.0], gain_scale=scale))
+    assert figures["bw_min_mhz"] >= BW_LOW_MHZ
+    assert figures["bw_max_mhz"] <= BW_HIGH_MHZ
+    assert figures["pm_min_deg"] >= PM_MIN_DEG
+
+
+# ------------------------------------------------------------------------------
+# Oscillator gain and the sequencer's icp
+# ------------------------------------------------------------------------------
+
+def test_local_kvco():
+    band = [[0.3, 500e6], [0.45, 530e6], [0.6, 575e6], [0.75, 605e6], [0.9, 620e6]]
+    assert loopmodel.local_kvco(band, 540e6) == pytest.approx(45e6 / 0.15)
+    assert loopmodel.local_kvco(band, 610e6) == pytest.approx(15e6 / 0.15)
+    assert loopmodel.vctrl_at(band, 590e6) == pytest.approx(0.675)
+
+
+def test_counted_kvco_on_whole_counts():
+    # 128 reference cycles of ckdiv at N = 9 resolve 18 * 50 MHz / 128 = 7.03125 MHz
+    step = 7.03125e6
+    band = [[0.3, 70 * step], [0.45, 76 * step + 1e3], [0.75, 88 * step + 1e3], [0.9, 95 * step]]
+    assert loopmodel.counted_kvco(band, 1.2) == pytest.approx(12 * step / 0.3)
+    # 1 kHz below a count boundary drops one count
+    band[2][1] = 88 * step - 1e3
+    assert loopmodel.counted_kvco(band, 1.2) == pytest.approx(11 * step / 0.3)
+
+
+def test_counted_kvco_taps_follow_vdd():
+    band = [[0.3, 400e6], [0.9, 400e6 + 0.6 * 300e6]]
+    low, high = 6 / 16 * 1.14, 10 / 16 * 1.14
+    counts = [math.floor((400e6 + (v - 0.3) * 300e6) / 7.03125e6) for v in (low, high)]
+    assert loopmodel.counted_kvco(band, 1.14) == pytest.approx((counts[1] - counts[0]) * 7.03125e6 / 0.3)
+    assert loopmodel.counted_kvco(band, 1.14) < 0.97 * loopmodel.counted_kvco(band, 1.2)
+
+
+def test_counted_kvco_needs_both_taps():
+    with pytest.raises(ModelError):
+        loopmodel.counted_kvco([[0.5, 500e6], [0.9, 600e6]])
+
+
+@pytest.mark.parametrize("kvco, code", [(600e6, 0), (300e6, 3), (272e6, 4), (150e6, 7), (2e9, 0), (50e6, 7)])
+def test_icp_choice(kvco, code):
+    assert loopmodel.icp_choice(kvco) == code
+
+
+def test_icp_choice_matches_the_count_thresholds():
+    # the sequencer picks icp from the count rise between the taps, one count = 23.4375 MHz/V
+    thresholds = [(24, 0), (19, 1), (16, 2), (13, 3), (11, 4), (9, 5), (8, 6), (0, 7)]
+    for rise in range(1, 41):
+        expected = next(code for limit, code in thresholds if rise >= limit)
+        assert loopmodel.icp_choice(rise * 7.03125e6 / 0.3) == expected, rise
+
+
+def test_icp_choice_keeps_gain_within_tolerance():
+    for kvco in np.geomspace(150e6, 600e6, 40):
+        code = loopmodel.icp_choice(kvco)
+        gain = loopmodel.ICP_NOMINAL_A * loopmodel.ICP_RATIO**code * kvco
+        assert abs(gain / loopmodel.GAIN_TARGET - 1) <= loopmodel.GAIN_TOLERANCE
+
+
+def test_channel_grid_holds_both_ends():
+    grid = loopmodel.channels()
+    assert grid[0] == 6.4 and grid[-1] == pytest.approx(8.0)
+    assert np.all(np.diff(grid) > 0)
+
+
+# ------------------------------------------------------------------------------
+# Sweep over bands in use
+# ------------------------------------------------------------------------------
+
+def synthetic(bands):
+    return {"f_ref_hz": F_REF, "vdd": 1.2, "bands": bands, "r1_ohm": R1, "c1_f": C1, "c2_f": C2,
+            "icp_up_a": [10e-6 * 1.22**c for c in range(8)],
+            "icp_dn_a": [10e-6 * 1.22**c for c in range(8)]}
+
+
+def test_bands_in_use_by_window():
+    bands = {"0": linear_band(600e6, 300e6), "1": linear_band(700e6, 300e6), "2": linear_band(800e6, 300e6)}
+    assert loopmodel.bands_in_use(bands, 640e6) == ["0", "1"]
+    assert loopmodel.bands_in_use(bands, 780e6) == ["1", "2"]
+    assert loopmodel.bands_in_use(bands, 800e6) == ["2"]
+    assert loopmodel.bands_in_use(bands, 400e6) == []
+
+
+def test_sweep_worst_picks_in_both_orders():
+    gentle = {"0": linear_band(720e6, 200e6)}
+    steep = {"1": linear_band(720e6, 500e6)}
+    both = loopmodel.summary(loopmodel.sweep(synthetic({**gentle, **steep}), [7.2]))
+    reverse = loopmodel.summary(loopmodel.sweep(synthetic({**steep, **gentle}), [7.2]))
+    assert both == reverse
+    alone = [loopmodel.summary(loopmodel.sweep(synthetic(band), [7.2])) for band in (gentle, steep)]
+    assert both["bw_min_mhz"] == min(item["bw_min_mhz"] for item in alone)
+    assert both["bw_max_mhz"] == max(item["bw_max_mhz"] for item in alone)
+    assert both["pm_min_deg"] == min(item["pm_min_deg"] for item in alone)
+    assert both["loop_cases"] == 2
+
+
+def test_sweep_fails_on_an_uncovered_channel():
+    with pytest.raises(ModelError, match="no band"):
+        loopmodel.sweep(synthetic({"0": linear_band(700e6, 300e6)}), [6.4, 8.0])
+
+
+def test_command_fails_on_garbled_parameters(tmp_path, capsys):
+    path = tmp_path / "params.json"
+    path.write_text('{"corner": "tt"')
+    assert loopmodel.main([str(path)]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_command_prints_rows(capsys):
+    assert loopmodel.main([str(CASES / "model_params_tt.json"), "--step", "0.4"]) == 0
+    output = capsys.readouterr().out
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
+        assert f"{name} = " in output

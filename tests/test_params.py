@@ -1,0 +1,252 @@
+# ==============================================================================
+# test_params.py  tests of the parameter file and its collection
+# ==============================================================================
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from fulcrum import collect, params
+from fulcrum.collect import CollectError
+from fulcrum.params import ParamsError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def typical():
+    """A complete parameter set with round values."""
+    bands = {}
+    for band in range(3):
+        bands[str(band)] = [[v, (600e6 + 50e6 * band) + 300e6 * (v - 0.6)] for v in (0.3, 0.45, 0.6, 0.75, 0.9)]
+    return {
+        "corner": "tt", "vdd": 1.2, "temp": 25.0, "f_ref_hz": 50e6,
+        "bands": bands,
+        "icp_up_a": [10e-6 * 1.22**code for code in range(8)],
+        "icp_dn_a": [10.1e-6 * 1.22**code for code in range(8)],
+        "pump_leak_a": 0.03e-9,
+        "lock_point_s": [[0.3, 2e-12], [0.6, -3e-12], [0.9, -5e-12]],
+        "r1_ohm": 16e3, "c1_f": 50e-12, "c2_f": 1.25e-12,
+        "dtc_lsb_s": 30e-12, "dtc_inl_lsb": 0.25, "dtc_memory_s": 1.5e-12, "dtc_noise_s_rms": 0.6e-12,
+        "bbpd_offset_s": 1e-12, "bbpd_hysteresis_s": -19e-12,
+        "pfd_reset_pulse_s": 0.42e-9, "pfd_wide_threshold_s": 0.5e-9, "pfd_lim_cap_s": 1.93e-9,
+        "divider_delay_s": 1.8e-9,
+        "noise": {},
+    }
+
+
+# ------------------------------------------------------------------------------
+# load and validate
+# ------------------------------------------------------------------------------
+
+def test_round_trip(tmp_path):
+    path = tmp_path / "params.json"
+    data = typical()
+    data["_generated_by"] = "test"
+    params.dump(data, path)
+    loaded = params.load(path)
+    assert loaded["r1_ohm"] == 16e3
+    assert loaded["bands"]["2"][0] == [0.3, 610e6]
+    assert loaded["_generated_by"] == "test"
+
+
+def test_missing_key_is_named():
+    data = typical()
+    del data["dtc_memory_s"]
+    with pytest.raises(ParamsError, match="dtc_memory_s"):
+        params.validate(data)
+
+
+def test_unknown_key_is_refused():
+    data = typical()
+    data["r1_kohm"] = 16.0
+    with pytest.raises(ParamsError, match="r1_kohm"):
+        params.validate(data)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("r1_ohm", 16.0),            # kohm read as ohm
+    ("dtc_lsb_s", 30.0),         # ps read as s
+    ("c1_f", 50.0),              # pF read as F
+    ("pump_leak_a", -1e-9),      # sign
+    ("pfd_lim_cap_s", 1.93),     # ns read as s
+    ("vdd", True),               # not a number
+])
+def test_unit_and_sign_slips(key, value):
+    data = typical()
+    data[key] = value
+    with pytest.raises(ParamsError, match=key):
+        params.validate(data)
+
+
+def test_non_finite_value_in_file(tmp_path):
+    path = tmp_path / "params.json"
+    text = json.dumps(typical()).replace('"r1_ohm": 16000.0', '"r1_ohm": NaN')
+    assert "NaN" in text
+    path.write_text(text)
+    with pytest.raises(ParamsError, match="r1_ohm"):
+        params.load(path)
+
+
+def test_pump_currents_need_eight_rising_codes():
+    data = typical()
+    data["icp_up_a"] = data["icp_up_a"][:7]
+    with pytest.raises(ParamsError, match="icp_up_a"):
+        params.validate(data)
+    data = typical()
+    data["icp_dn_a"] = list(reversed(data["icp_dn_a"]))
+    with pytest.raises(ParamsError, match="icp_dn_a"):
+        params.validate(data)
+
+
+def test_band_must_rise_in_both_columns():
+    data = typical()
+    data["bands"]["1"] = list(reversed(data["bands"]["1"]))
+    with pytest.raises(ParamsError, match=r"bands\[1\]"):
+        params.validate(data)
+    data = typical()
+    data["bands"]["1"][4][1] = 100e6
+    with pytest.raises(ParamsError, match=r"bands\[1\]"):
+        params.validate(data)
+    data = typical()
+    data["bands"]["16"] = data["bands"].pop("1")
+    with pytest.raises(ParamsError, match="16"):
+        params.validate(data)
+
+
+def test_c2_above_c1_is_refused():
+    data = typical()
+    data["c2_f"] = 60e-12
+    with pytest.raises(ParamsError, match="c2_f"):
+        params.validate(data)
+
+
+def test_missing_and_garbled_files(tmp_path):
+    with pytest.raises(ParamsError, match="cannot read"):
+        params.load(tmp_path / "absent.json")
+    path = tmp_path / "garbled.json"
+    path.write_text('{"corner": "tt", "vdd": 1.2,')
+    with pytest.raises(ParamsError, match="not valid JSON"):
+        params.load(path)
+    path.write_text("[1, 2]")
+    with pytest.raises(ParamsError, match="object"):
+        params.load(path)
+
+
+def test_typical_case_file_is_valid():
+    loaded = params.load(CASES / "model_params_tt.json")
+    assert loaded["corner"] == "tt"
+    assert "_generated_by" in loaded
+
+
+# ------------------------------------------------------------------------------
+# collection from stage logs
+# ------------------------------------------------------------------------------
+
+LOGS = {
+    "cp_dc": "".join(f"icp_up_code{c}_ua = {10 * 1.22**c:.4f}\nicp_dn_code{c}_ua = {10.1 * 1.22**c:.4f}\n"
+                     for c in range(8)) + "mismatch_pct = 0.3\nleak_na = 0.0282\n",
+    "cp_tran": "".join(f"lock_point_0{v}0_ps = {p}\n" for v, p in zip(range(3, 10), (2, 1, 0, -1, -2, -3, -4.5)))
+               + "cvctrl_ff = 102.678\n",
+    "lf_check": "r1_kohm = 15.9948\nc1_pf = 50.0381\nc2_pf = 1.12234\n",
+    "dtc": "t0_ps = 1498.31\nlsb_ps = 29.9088\nrange_ns = 3.79842\ninl_lsb = -0.241112\n",
+    "dtc_memory": "memory_spread_ps = 1.7\n",
+    "bbpd_offset": "bbpd_offset_ps = 1.13725\nbbpd_hysteresis_ps = -19.0295\n",
+    "pfd": "reset_pulse_ns = 0.422587\nlim_cap_ns = 1.93006\nwide_threshold_ns = 0.506001\n",
+    "fbdiv_count": "delay_ps = 312.68\n",
+}
+
+
+def stage_folder(tmp_path, logs=LOGS):
+    for stage, text in logs.items():
+        (tmp_path / stage).mkdir()
+        (tmp_path / stage / "run.log").write_text("ngspice banner\n" + text)
+    (tmp_path / "osc").mkdir()
+    (tmp_path / "osc" / "osc_table.txt").write_text(
+        "".join(f"{b} {v} {440 + 20 * b + 250 * (v - 0.3):.3f}\n" for b in range(2) for v in (0.3, 0.45, 0.6, 0.75, 0.9)))
+    (tmp_path / "noise").mkdir()
+    (tmp_path / "noise" / "noise.json").write_text('{"dtc": {"edge_white_s_rms": 6e-13}, "ring": {}}')
+    return tmp_path
+
+
+def test_collect_known_values(tmp_path):
+    result = collect.collect(stage_folder(tmp_path), "tt", 1.2, 25.0, 50e6, generated_by="test run")
+    assert result["r1_ohm"] == pytest.approx(15994.8)
+    assert result["c2_f"] == pytest.approx(1.12234e-12 + 102.678e-15)
+    assert result["dtc_lsb_s"] == pytest.approx(29.9088e-12)
+    assert result["dtc_inl_lsb"] == pytest.approx(0.241112)
+    assert result["divider_delay_s"] == pytest.approx((312.68 + 1498.31) * 1e-12)
+    assert result["icp_up_a"][4] == pytest.approx(10e-6 * 1.22**4, rel=1e-4)
+    assert result["pump_leak_a"] == pytest.approx(0.0282e-9)
+    assert result["lock_point_s"][0] == [0.3, pytest.approx(2e-12)]
+    assert result["lock_point_s"][-1] == [0.9, pytest.approx(-4.5e-12)]
+    assert result["bands"]["1"][0] == [0.3, pytest.approx(460e6)]
+    assert result["bbpd_hysteresis_s"] == pytest.approx(-19.0295e-12)
+    assert result["noise"]["ring"] == {}
+    assert result["dtc_noise_s_rms"] == pytest.approx(6e-13)
+    assert result["_generated_by"] == "test run"
+
+
+def test_collect_reads_the_short_current_names(tmp_path):
+    logs = dict(LOGS)
+    logs["cp_dc"] = logs["cp_dc"].replace("_code", "_")
+    result = collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+    assert result["icp_dn_a"][7] == pytest.approx(10.1e-6 * 1.22**7, rel=1e-4)
+
+
+@pytest.mark.parametrize("stage, drop, named", [
+    ("dtc_memory", "memory_spread_ps", "memory_spread_ps"),
+    ("cp_tran", "lock_point", "lock_point"),
+    ("fbdiv_count", "delay_ps", "delay_ps"),
+    ("cp_dc", "icp_up_code3_ua", "icp_up_3_ua"),
+])
+def test_collect_names_a_missing_figure(tmp_path, stage, drop, named):
+    logs = dict(LOGS)
+    logs[stage] = "\n".join(line for line in logs[stage].splitlines() if drop not in line) + "\n"
+    with pytest.raises(CollectError, match=named):
+        collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+
+
+def test_collect_refuses_a_figure_with_two_values(tmp_path):
+    logs = dict(LOGS)
+    logs["dtc"] += "lsb_ps = 31.0\n"
+    with pytest.raises(CollectError, match="lsb_ps"):
+        collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+
+
+def test_collect_refuses_garbled_inputs(tmp_path):
+    folder = stage_folder(tmp_path)
+    table = folder / "osc" / "osc_table.txt"
+    table.write_text(table.read_text() + "3 0.3 fast\n")
+    with pytest.raises(CollectError, match="osc_table"):
+        collect.collect(folder, "tt", 1.2, 25.0, 50e6)
+
+
+def test_collect_refuses_missing_noise(tmp_path):
+    folder = stage_folder(tmp_path)
+    (folder / "noise" / "noise.json").write_text('{"ring": {}}')
+    with pytest.raises(CollectError, match="edge_white_s_rms"):
+        collect.collect(folder, "tt", 1.2, 25.0, 50e6)
+    (folder / "noise" / "noise.json").unlink()
+    with pytest.raises(CollectError, match="noise.json"):
+        collect.collect(folder, "tt", 1.2, 25.0, 50e6)
+
+
+def test_collect_refuses_an_out_of_range_value(tmp_path):
+    logs = dict(LOGS)
+    logs["lf_check"] = logs["lf_check"].replace("c2_pf = 1.12234", "c2_pf = 80")
+    with pytest.raises(CollectError, match="c2_f"):
+        collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+
+
+def test_collect_command_fails_on_a_missing_stage(tmp_path, capsys):
+    folder = stage_folder(tmp_path)
+    (folder / "pfd" / "run.log").unlink()
+    status = collect.main([str(folder), "--corner", "tt", "--vdd", "1.2", "--temp", "25",
+                           "--out", str(tmp_path / "out.json")])
+    assert status == 1
+    assert "pfd" in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()
+

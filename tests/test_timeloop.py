@@ -1,0 +1,352 @@
+# ==============================================================================
+# test_timeloop.py  pieces of the phase-domain time loop
+# ==============================================================================
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from fulcrum.timeloop import (
+    Bbpd,
+    Controls,
+    Dtc,
+    LoopFilter,
+    Oscillator,
+    Pfd,
+    Reference,
+    TimeLoop,
+    TimeLoopError,
+    agreement_pct,
+    load_params,
+    modulator_period,
+    read_trajectory,
+    step_run,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+PARAMS = CASES / "timeloop_params_tt.json"
+
+R1, C1, C2 = 16e3, 50e-12, 1.25e-12
+
+
+@pytest.fixture(scope="module")
+def params():
+    return load_params(PARAMS)
+
+
+def quiet(params):
+    """Parameters with the DTC and bbpd noise, INL and memory removed."""
+    values = copy.deepcopy(params)
+    values.update(dtc_inl_lsb=0.0, dtc_memory_s=0.0, dtc_noise_s_rms=0.0, bbpd_hysteresis_s=0.0)
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Loop filter against an integrated ODE
+# ------------------------------------------------------------------------------
+
+def reference_filter(h, current, start, tap=None, ladder=2.4e3):
+    def slope(_, x):
+        vctrl, vzero = x
+        into = current - (vctrl - vzero) / R1
+        if tap is not None:
+            into -= (vctrl - tap) / ladder
+        return [into / C2, (vctrl - vzero) / R1 / C1]
+    result = solve_ivp(slope, (0, h), start, method="LSODA", rtol=1e-11, atol=1e-15)
+    return result.y[:, -1]
+
+
+@pytest.mark.parametrize("h, current", [(1e-9, 10e-6), (40e-9, -25e-6), (2e-6, 0.7e-9)])
+def test_filter_matches_ode(h, current):
+    loop_filter = LoopFilter(R1, C1, C2, vctrl=0.6, vzero=0.58)
+    expected = reference_filter(h, current, [0.6, 0.58])
+    assert loop_filter.solve(h, current) == pytest.approx(tuple(expected), abs=1e-9)
+
+
+def test_filter_pulse_known_answer():
+    # 10 uA for 1 ns lands almost all on C2 (8 mV), then shares over C1 + C2
+    loop_filter = LoopFilter(R1, C1, C2, vctrl=0.6)
+    step = loop_filter.advance(1e-9, 10e-6) - 0.6
+    assert step == pytest.approx(10e-6 * 1e-9 / C2, rel=0.03)
+    settled = loop_filter.advance(2e-6, 0.0) - 0.6
+    assert settled == pytest.approx(10e-6 * 1e-9 / (C1 + C2), rel=1e-6)
+
+
+def test_filter_tie_settles_to_tap():
+    loop_filter = LoopFilter(R1, C1, C2, vctrl=0.45)
+    expected = reference_filter(300e-9, 0.0, [0.45, 0.45], tap=0.75)
+    assert loop_filter.solve(300e-9, 0.0, tap=0.75) == pytest.approx(tuple(expected), abs=1e-9)
+    loop_filter.advance(50e-6, 0.0, tap=0.75)
+    assert loop_filter.vctrl == pytest.approx(0.75, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator and DTC
+# ------------------------------------------------------------------------------
+
+def test_oscillator_interpolates_and_inverts():
+    oscillator = Oscillator({"3": [[0.3, 600e6], [0.9, 900e6]]}, 1.2)
+    assert oscillator.frequency(3, 0.6) == pytest.approx(750e6)
+    assert oscillator.gain(3, 0.6) == pytest.approx(500e6)
+    assert oscillator.vctrl_for(3, 825e6) == pytest.approx(0.75)
+    assert oscillator.vctrl_for(3, 1e9) is None
+    with pytest.raises(TimeLoopError):
+        oscillator.frequency(4, 0.6)
+
+
+def test_dtc_delay(params):
+    values = quiet(params)
+    dtc = Dtc(values, lsb=30e-12)
+    assert dtc.delay(64) == pytest.approx(values["divider_delay_s"] + 64 * 30e-12, abs=1e-16)
+    assert dtc.delay(100) - dtc.delay(50) == pytest.approx(50 * 30e-12, abs=1e-16)
+
+    # memory only on an edge whose count is longer than the one before
+    values["dtc_memory_s"] = 10e-12
+    dtc = Dtc(values, lsb=30e-12)
+    assert dtc.delay(10, 8, 7) - dtc.delay(10, 7, 8) == pytest.approx(10e-12, abs=1e-16)
+    assert dtc.delay(10, 8, 8) == pytest.approx(dtc.delay(10, 7, 8), abs=1e-16)
+
+    # INL bow peaks at the middle code
+    values["dtc_inl_lsb"] = 0.8
+    dtc = Dtc(values, lsb=30e-12)
+    bow = [dtc.delay(code) - values["divider_delay_s"] - code * 30e-12 for code in range(128)]
+    assert max(abs(value) for value in bow) == pytest.approx(0.8 * 30e-12, rel=1e-3)
+    assert abs(bow[0]) < 1e-16 and abs(bow[127]) < 1e-15
+    with pytest.raises(TimeLoopError):
+        dtc.delay(128)
+
+
+# ------------------------------------------------------------------------------
+# PFD and bbpd decisions
+# ------------------------------------------------------------------------------
+
+def pulses(first_side, lead, limit=False, reset=0.4e-9, threshold=0.5e-9, cap=2e-9):
+    """Widths of UP and DN and the wide flag for one pair of edges lead apart."""
+    pfd = Pfd(reset, threshold, cap)
+    second_side = "dn" if first_side == "up" else "up"
+    events = pfd.edge(first_side, 0.0, limit)
+    if lead is not None:
+        events += pfd.edge(second_side, lead, limit)
+    events.sort()
+    widths = {"up": None, "dn": None}
+    for time, kind, side, data in events:
+        if kind == "lim_cap" and pfd.generation[side] == data:
+            widths[side] = time
+            pfd.capped[side] = True
+        elif kind == "reset":
+            for which in ("up", "dn"):
+                if widths[which] is None:
+                    widths[which] = time - pfd.set[which]
+            pfd.clear()
+        elif kind == "wide_sample":
+            pfd.sample[side] = int(pfd.generation[side] == data and pfd.set[side] is not None)
+    return widths, pfd.wide
+
+
+def test_pfd_widths_and_order():
+    widths, wide = pulses("up", 100e-12)
+    assert widths["up"] == pytest.approx(0.5e-9) and widths["dn"] == pytest.approx(0.4e-9)
+    assert wide == 0
+    widths, wide = pulses("dn", 100e-12)
+    assert widths["dn"] == pytest.approx(0.5e-9) and widths["up"] == pytest.approx(0.4e-9)
+
+
+@pytest.mark.parametrize("side", ["up", "dn"])
+def test_pfd_wide_threshold(side):
+    assert pulses(side, 0.45e-9)[1] == 0
+    assert pulses(side, 0.55e-9)[1] == 1
+
+
+def test_pfd_lim_cap():
+    widths, wide = pulses("dn", None, limit=True)
+    assert widths["dn"] == pytest.approx(2e-9) and wide == 1
+    widths, _ = pulses("dn", 3e-9, limit=False)
+    assert widths["dn"] == pytest.approx(3.4e-9)
+
+
+def test_bbpd_sign_offset_and_hysteresis():
+    bbpd = Bbpd(0.0, 0.0)
+    assert bbpd.decide(10e-12) == 1
+    assert bbpd.decide(-10e-12) == 0
+    assert bbpd.decide(None) == 0
+
+    shifted = Bbpd(15e-12, 0.0)
+    assert shifted.decide(10e-12) == 0
+    assert shifted.decide(20e-12) == 1
+
+    # the bench's sign: after q = 1 the decision skew is 20 ps lower
+    sticky = Bbpd(0.0, -20e-12)
+    assert sticky.decide(5e-12) == 0
+    assert sticky.decide(12e-12) == 1
+    assert sticky.decide(-5e-12) == 1
+    assert sticky.decide(-12e-12) == 0
+    toggling = Bbpd(0.0, 20e-12)
+    assert toggling.decide(5e-12) == 1
+    assert toggling.decide(5e-12) == 0
+    assert toggling.decide(-5e-12) == 1
+    assert toggling.decide(-12e-12) == 0
+
+
+# ------------------------------------------------------------------------------
+# Reference and closed loop
+# ------------------------------------------------------------------------------
+
+def test_reference_windows():
+    reference = Reference(50e6, first=10e-9, windows=[(0.0, 100e-9), (1e-6, 1.1e-6)])
+    assert reference.next_edge(0.0) == pytest.approx(10e-9)
+    assert reference.next_edge(10e-9) == pytest.approx(30e-9)
+    assert reference.next_edge(95e-9) == pytest.approx(1.01e-6)
+    assert reference.next_edge(1.1e-6) == math.inf
+    assert reference.last_edge(500e-9) is None
+
+
+def test_loop_corrects_the_right_way(params):
+    # feedback early: DN wins and vctrl falls
+    values = quiet(params)
+    times, errors = step_run(values, 7, 63488, 83.66, 8, 0.5455, 0.5e-9, 6)
+    assert errors[0] < -0.3e-9
+    assert abs(errors[-1]) < abs(errors[0])
+    times, errors = step_run(values, 7, 63488, 83.66, 8, 0.5455, -0.5e-9, 6)
+    assert errors[0] > 0.3e-9 and abs(errors[-1]) < abs(errors[0])
+
+
+def test_loop_cancels_the_fraction(params):
+    # with K = T_ckp / t_lsb the settled error stays inside a few LSB
+    values = quiet(params)
+    gain = 2 / (2 * (7 + 31 / 32) * 50e6) / values["dtc_lsb_s"]
+    _, errors = step_run(values, 7, 63488, gain, 8, 0.5455, 0.5e-9, 400)
+    assert np.max(np.abs(errors[-64:] - np.mean(errors[-64:]))) < 2 * values["dtc_lsb_s"]
+    _, halved = step_run(values, 7, 63488, gain / 2, 8, 0.5455, 0.5e-9, 400)
+    assert np.max(np.abs(halved[-64:] - np.mean(halved[-64:]))) > 10 * values["dtc_lsb_s"]
+
+
+def test_loop_counts_n(params):
+    loop = TimeLoop(quiet(params), reference=Reference(50e6, windows=[]), vctrl=0.6,
+                    controls=Controls(n=8, bnd=8, pre=0))
+    rises = []
+    while len(rises) < 4:
+        event = loop.advance()
+        if event.pin == "ckdiv" and event.value == 1:
+            rises.append(event.time)
+    f_ckp = loop.f_ckp(0.6)
+    assert np.diff(rises) == pytest.approx(8 / f_ckp, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Agreement of two phase-step responses
+# ------------------------------------------------------------------------------
+
+def test_agreement_known_answer():
+    model = np.full(64, 100e-12)
+    transistor = np.full(64, 100e-12)
+    transistor[10:14] += 200e-12
+    # one 4-edge bump of 200 ps in a 32-edge mean is 25 ps, 5 % of 0.5 ns
+    assert agreement_pct(model, transistor, 32, 0.5e-9) == pytest.approx(5.0)
+    assert agreement_pct(transistor, model, 32, 0.5e-9) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("first, second", [(50e-12, 20e-12), (20e-12, 50e-12)])
+def test_agreement_worst_in_both_orders(first, second):
+    base = np.zeros(96)
+    model = base.copy()
+    model[:32] = first
+    model[64:] = second
+    assert agreement_pct(model, base, 32, 0.5e-9) == pytest.approx(10.0)
+    assert agreement_pct(base, model, 32, -0.5e-9) == pytest.approx(10.0)
+
+
+def test_agreement_refuses_bad_input():
+    good = np.zeros(64)
+    with pytest.raises(TimeLoopError):
+        agreement_pct(good[:10], good, 32, 0.5e-9)
+    bad = good.copy()
+    bad[3] = np.nan
+    with pytest.raises(TimeLoopError):
+        agreement_pct(bad, good, 32, 0.5e-9)
+    with pytest.raises(TimeLoopError):
+        agreement_pct(good, good, 0, 0.5e-9)
+    with pytest.raises(TimeLoopError):
+        agreement_pct(good, good, 32, 0.0)
+
+
+def test_modulator_period():
+    assert modulator_period(63488) == 32
+    assert modulator_period(33792) == 64
+    assert modulator_period(0) == 1
+
+
+def test_trajectory_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("# time_s error_s\n1e-9 2e-12\n2e-9 -3e-12\n")
+    assert read_trajectory(good)[:, 1] == pytest.approx([2e-12, -3e-12])
+    with pytest.raises(TimeLoopError):
+        read_trajectory(CASES / "timeloop_garbled.dat")
+    with pytest.raises(TimeLoopError):
+        read_trajectory(tmp_path / "absent.txt")
+
+
+def test_params_refused(tmp_path):
+    values = json.loads(PARAMS.read_text())
+    del values["pfd_lim_cap_s"]
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps(values))
+    with pytest.raises(TimeLoopError):
+        load_params(broken)
+
+
+# ------------------------------------------------------------------------------
+# Harness figures
+# ------------------------------------------------------------------------------
+
+def test_worst_case_in_both_orders():
+    from fulcrum.harness import HarnessError, worst
+    assert worst([3.2, 17.5, 9.0]) == 17.5
+    assert worst([17.5, 3.2, 9.0][::-1]) == 17.5
+    with pytest.raises(HarnessError):
+        worst([3.2, None])
+    with pytest.raises(HarnessError):
+        worst([])
+
+
+def test_converged_since():
+    from bench.logic.control import converged_since
+    record = [(1.0, {}, 80.0), (2.0, {}, 83.2), (3.0, {}, 85.5), (4.0, {}, 83.9), (5.0, {}, 83.4)]
+    assert converged_since(record, 83.66) == 4.0
+    assert converged_since(record[:3], 83.66) is None
+    assert converged_since([(1.0, {}, 83.0)], 83.66) == 1.0
+
+
+def test_status_fields():
+    from bench.logic.control import decode_status
+    word = decode_status(0b101_1010_011_01011)
+    assert word["lock"] == 1 and word["lms_fail"] == 1 and word["ref_lost"] == 0
+    assert word["channel_error"] == 1 and word["acquire_fail"] == 0
+    assert word["state"] == 3 and word["band"] == 10 and word["icp"] == 5
+
+
+def test_results_file(tmp_path):
+    from fulcrum.harness import read_results
+    good = tmp_path / "results.xml"
+    good.write_text('<testsuites><testsuite><testcase name="a"/>'
+                    '<testcase name="b"><failure message="x"/></testcase></testsuite></testsuites>')
+    assert read_results(good) == {"a": True, "b": False}
+    garbled = tmp_path / "garbled.xml"
+    garbled.write_text("<testsuites><testcase name=")
+    assert read_results(garbled) == {}
+    assert read_results(tmp_path / "absent.xml") == {}
+
+
+@pytest.mark.parametrize("relative, expected", [(False, 0), (True, 1)])
+def test_bbpd_offset_to_lock_point(params, relative, expected):
+    # feedback 15 ps early with the pump's lock point at 20 ps
+    values = quiet(params)
+    values["lock_point_s"] = [[0.3, 20e-12], [0.9, 20e-12]]
+    values["bbpd_offset_s"] = 0.0
+    loop = TimeLoop(values, reference=Reference(50e6, first=10e-9), offset_to_lock_point=relative)
+    loop._schedule(10e-9 - 15e-12, "fb", data=0)
+    event = loop._timed_event()
+    assert event.pin == "bbq" and event.value == expected
