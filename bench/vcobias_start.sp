@@ -43,8 +43,8 @@ echo "fgate_offset_mv = $&fgate_offset_mv"
 
 * power-up
 tran 1n 8u 0 1n uic
-let ring_ratio = i(vsring) / op1.ring_final[0]
-let ibias_ratio = i(vsib) / op1.ibias_final[0]
+let ring_ratio = i(vsring) / op1.ring_final
+let ibias_ratio = i(vsib) / op1.ibias_final
 let half = supply / 2
 meas tran release_s when v(xbias.hold)=$&half rise=1
 meas tran ring_1us find ring_ratio at=1u

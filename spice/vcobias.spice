@@ -40,16 +40,16 @@ XMN3     ibias  ibias  vss    vss    sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.6
 * ------------------------------------------------------------------------------
 * Ring current
 * ------------------------------------------------------------------------------
-* Floor and control currents are summed in XMPV and copied four times into
-* vring. The copy ratio and the 1 um length keep the mirror's flicker and
-* thermal noise low, and the pole at sum stays above 60 MHz at every corner.
+* Floor and control currents are summed in XMPV and copied twice into vring.
+* The low copy ratio and the area of XMPV keep the mirror's flicker and thermal
+* noise low, and the pole at sum stays above 200 MHz.
 
-XMNF     sum    fgate  vss    vss    sg13_lv_nmos w=8u l=2.3u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u        $ eight units, band floor of 0.7 mA after the copy
-XMNV     sum    vctrl  source vss    sg13_lv_nmos w=20u l=0.5u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u          $ wide for a small Vgs, keeps headroom at vctrl 0.9 V
-XRV      source ground vss    rppd w=1u l=19u                                                            $ about 5 kOhm, sets K_vco near 350 MHz/V
-XENV     ground en     vss    vss    sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u       $ about 100 Ohm on, cuts the control path when disabled
-XMPV     sum    sum    vdd    vdd    sg13_lv_pmos w=64u l=1u ng=32 as=21.76p ad=21.76p ps=149.76u pd=149.76u    $ 64 um2 against flicker, 32 units of 2 um
-XMPO     vring  sum    vdd    vdd    sg13_lv_pmos w=256u l=1u ng=128 as=87.04p ad=87.04p ps=599.04u pd=599.04u  $ four times XMPV, about 0.3 V of headroom at slow
+XMNF     sum    fgate  vss    vss    sg13_lv_nmos w=16u l=2.3u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u      $ sixteen units, band floor of 0.7 mA after the copy
+XMNV     sum    vctrl  source vss    sg13_lv_nmos w=40u l=0.5u ng=20 as=13.6p ad=13.6p ps=93.6u pd=93.6u        $ wide for a small Vgs, keeps headroom at vctrl 0.9 V
+XRV      source ground vss    rppd w=2u l=19u                                                            $ about 2.5 kOhm, sets K_vco near 350 MHz/V
+XENV     ground en     vss    vss    sg13_lv_nmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u      $ about 50 Ohm on, cuts the control path when disabled
+XMPV     sum    sum    vdd    vdd    sg13_lv_pmos w=96u l=0.75u ng=48 as=32.64p ad=32.64p ps=224.64u pd=224.64u $ 72 um2 against flicker, 48 units of 2 um
+XMPO     vring  sum    vdd    vdd    sg13_lv_pmos w=192u l=0.75u ng=96 as=65.28p ad=65.28p ps=449.28u pd=449.28u $ twice XMPV, about 0.3 V of headroom at slow
 
 * disable
 XEP2     sum    en     vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ turns the vring source off
@@ -58,31 +58,30 @@ XEN2     vring  enb    vss    vss    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=
 * ------------------------------------------------------------------------------
 * Floor filter
 * ------------------------------------------------------------------------------
-* The core noise reached vring through XMNF and dominated the jitter at the fast
-* corner. The floor gate is static, so it is filtered at about 30 kHz. A 5 us
-* time constant would still be settling during band search, so a replica of the
-* core diode precharges fgate until the timer opens XBP, about 1 to 2 us after
-* en rises. XBP opens one gate delay before the replica is turned off, because
-* the other order discharged fgate by 10 mV (3 % of the ring current).
+* The floor gate is static, so the core noise is filtered there at about 30 kHz.
+* That time constant would still be settling during band search, so a replica
+* of the core diode precharges fgate until the timer opens XBP, 1 to 2 us after
+* en rises. XBP must open before the replica turns off, or fgate loses about
+* 10 mV (3 % of the ring current).
 
-XRF      core   fgate  vss    rppd w=0.5u l=960u                                                         $ about 500 kOhm
-XCF      fgate  vss    cap_cmim w=80u l=80u                                                              $ 9.6 pF, large so the XRF noise stays small
+XRF      core       fgate      vss        rppd w=0.5u l=960u                                                               $ about 500 kOhm
+XCF      fgate      vss        cap_cmim w=80u l=80u                                                                        $ 9.6 pF, large so the XRF noise stays small
 
 * precharge timer
-XTP      timer  mirror vdd    vdd    sg13_lv_pmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ a fraction of a uA from the core mirror
-XTN      timer  enb    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ clears the timer while disabled
-XTC      timer  vss    cap_cmim w=18u l=18u                                                              $ 0.49 pF
-XIT1     charging timer vdd  vss    sg13g2_inv_1                                                          $ squares the timer ramp
-XIT2     hold   charging vdd vss    sg13g2_inv_1                                                          $ opens XBP first
-XIT3     replica_on hold vdd vss    sg13g2_inv_1                                                          $ then turns the replica off
+XTP      timer      mirror     vdd        vdd        sg13_lv_pmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ a fraction of a uA from the core mirror
+XTN      timer      enb        vss        vss        sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ clears the timer while disabled
+XTC      timer      vss        cap_cmim w=18u l=18u                                                                        $ 0.49 pF
+XIT1     charging   timer      vdd        vss        sg13g2_inv_1                                                          $ squares the timer ramp
+XIT2     hold       charging   vdd        vss        sg13g2_inv_1                                                          $ opens XBP first
+XIT3     replica_on hold       vdd        vss        sg13g2_inv_1                                                          $ then turns the replica off
 
 * core replica
-XSW1     rgate  replica_on mirror vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ passes the mirror gate, 0.3 to 0.5 V
-XSW3     rgate  replica_on vdd vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ turns the replica off
-XRP      replica rgate vdd   vdd    sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u         $ four times XMP2 at the same drain voltage
-XRN      replica replica vss vss    sg13_lv_nmos w=4u l=2.3u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u        $ four times XMN1, charges XCF in under 1 us
-XRD      replica hold   vss   vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ parks the replica at ground
-XBP      fgate  hold   replica vdd   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ about 1 kOhm on
+XSW1     rgate      replica_on mirror     vss        sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ passes the mirror gate, 0.3 to 0.5 V
+XSW3     rgate      replica_on vdd        vdd        sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ turns the replica off
+XRP      replica    rgate      vdd        vdd        sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u    $ four times XMP2 at the same drain voltage
+XRN      replica    replica    vss        vss        sg13_lv_nmos w=4u l=2.3u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u   $ four times XMN1, charges XCF in under 1 us
+XRD      replica    hold       vss        vss        sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ parks the replica at ground
+XBP      fgate      hold       replica    vdd        sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u  $ wide, because its gate drive is only 0.7 V at slow_cold
 
 * ------------------------------------------------------------------------------
 * Wire loads
