@@ -7,7 +7,7 @@ DECK    ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST  ?= python3 -m pytest
 
-.PHONY: all loop loop-full behav bench osc dtc pfd cp odiv rtl synth logic-reset test signoff check lock plots clean
+.PHONY: all loop loop-full behav bench osc dtc pfd cp odiv model noise logic-bench rtl synth logic-reset test signoff check lock plots clean
 
 # closed loop at one corner, figures on stdout
 all: loop
@@ -30,6 +30,14 @@ bench:
 osc dtc pfd cp odiv:
 	tclsh scripts/run_deck.tcl bench/$@.sp $(CORNER)
 
+# phase-domain model and its block benches at one corner
+model:
+	tclsh scripts/model.tcl $(CORNER)
+
+# noise stage alone: ring ISF, .noise decks, jitter by source
+noise:
+	tclsh scripts/noise.tcl $(CORNER)
+
 # ------------------------------------------------------------------------------
 # logic
 # ------------------------------------------------------------------------------
@@ -45,6 +53,10 @@ synth:
 	TMPDIR=/tmp yosys -q -l build/rtl/synth_loop_logic.log -p \
 	    "read_slang $(RTL_SOURCES) --top loop_logic; synth -top loop_logic; check -assert; stat" \
 	    > /dev/null
+
+# self-checking cocotb bench around the time loop
+logic-bench:
+	tclsh scripts/logic.tcl
 
 # reset test of the whole logic in Icarus
 logic-reset:

@@ -145,15 +145,17 @@ aff  dd dck NULL NULL dq NULL behav_dff
 aout [dq] [q] behav_out
 .ends bbpd_behav
 
-* Preset ties vctrl through 2 kOhm, which settles the 50 pF well inside 1 us.
-.subckt cp_behav vdd vss ibias up upb dn dnb en pre1 pre0 icp2 icp1 icp0 vctrl
+* Preset code k ties vctrl to k/16 of vdd through 2 kOhm, which settles the
+* 50 pF well inside 1 us.
+.subckt cp_behav vdd vss ibias up upb dn dnb en pre3 pre2 pre1 pre0 icp2 icp1 icp0 vctrl
 .param iunit=10u ratio=1.22 rpre=2k sharp=40
 bcode code vss v = 4*(v(icp2,vss) > v(vdd,vss)/2) + 2*(v(icp1,vss) > v(vdd,vss)/2)
 +                + (v(icp0,vss) > v(vdd,vss)/2)
-bpre  pre  vss v = 2*(v(pre1,vss) > v(vdd,vss)/2) + (v(pre0,vss) > v(vdd,vss)/2)
+bpre  pre  vss v = 8*(v(pre3,vss) > v(vdd,vss)/2) + 4*(v(pre2,vss) > v(vdd,vss)/2)
++                + 2*(v(pre1,vss) > v(vdd,vss)/2) + (v(pre0,vss) > v(vdd,vss)/2)
 bpump vss vctrl i = (v(en,vss) > v(vdd,vss)/2) * iunit * pwr(ratio, v(code,vss))
 +     * 0.5*(tanh(sharp*(v(up,vss) - v(vdd,vss)/2)) - tanh(sharp*(v(dn,vss) - v(vdd,vss)/2)))
-btie  vss vctrl i = v(pre,vss) > 0.5 ? (0.3 + 0.15*v(pre,vss) - v(vctrl,vss))/rpre : 0
+btie  vss vctrl i = v(pre,vss) > 0.5 ? (v(vdd,vss)*v(pre,vss)/16 - v(vctrl,vss))/rpre : 0
 .ends cp_behav
 
 .subckt lf_behav vctrl vss
@@ -188,7 +190,7 @@ bout out vss v = v(vdd,vss)*0.25*(1 + tanh(sharp*(v(in,vss) - v(vdd,vss)/2)))
 * core
 * ------------------------------------------------------------------------------
 .subckt fulcrum_core_behav vdd vss ref bias_enable pump_enable pfd_reset limit
-+ pre1 pre0 icp2 icp1 icp0 bnd3 bnd2 bnd1 bnd0 n3 n2 n1 n0 sync
++ pre3 pre2 pre1 pre0 icp2 icp1 icp0 bnd3 bnd2 bnd1 bnd0 n3 n2 n1 n0 sync
 + code6 code5 code4 code3 code2 code1 code0 m2 m1 m0 mld oe
 + vctrl ckdiv wide bbq ckfwd
 
@@ -204,7 +206,7 @@ xdtc   vdd vss ibias reload code6 code5 code4 code3 code2 code1 code0 fbdtc dtc_
 * detectors, pump and filter
 xpfd   vdd vss ref fbdtc pfd_reset limit up upb dn dnb wide pfd_behav
 xbbpd  vdd vss ref fbdtc bbq bbpd_behav
-xcp    vdd vss ibias up upb dn dnb pump_enable pre1 pre0 icp2 icp1 icp0 vctrl cp_behav
+xcp    vdd vss ibias up upb dn dnb pump_enable pre3 pre2 pre1 pre0 icp2 icp1 icp0 vctrl cp_behav
 xlf    vctrl vss lf_behav
 
 * forwarded clock

@@ -6,13 +6,13 @@ dtc testbench: settling after power-up at a fixed code
 .include ../spice/vcobias.spice
 
 .csparam first = 41n
-.csparam count = 32
+.csparam count = 44
 
 * ------------------------------------------------------------------------------
 * supplies and bias
 * ------------------------------------------------------------------------------
 * Supplies ramp from zero and the run starts with uic, as the loop decks do,
-* so the sink servo starts with vhold at ground.
+* so every bias node of the DTC starts at ground.
 vsup   vdd    0      pwl(0 0 20n {vdd})
 vdut   vddd   0      pwl(0 0 20n {vdd})
 vbctrl bias_vctrl 0   pwl(0 0 20n 0.6)
@@ -34,7 +34,7 @@ cpfd   out    0      15f
 cwire  out    0      10f
 
 .options method=trap
-.tran 5p 700n 0 25p uic
+.tran 5p 940n 0 25p uic
 
 .control
 run
@@ -63,6 +63,12 @@ if hold_spread_ps gt 2
   echo "error: delay at a fixed code still moves over the last 20 periods"
 end
 
+* bias start, from ibias within 2 % of its final value
+let ibias_final = v(ibias)[length(v(ibias))-1]
+let ibias_near = 0.98 * ibias_final
+meas tran bias_at when v(ibias)=$&ibias_near cross=1
+let bias_ns = (bias_at - first) * 1e9
+
 * first period after which every delay stays within 2 ps of the final value
 let settled = count
 let k = last
@@ -85,6 +91,7 @@ end
 let missed = count - fired
 
 echo "settle_ns = $&settle_ns"
+echo "bias_ns = $&bias_ns"
 echo "missed = $&missed"
 echo "final_ps = $&final_ps"
 echo "hold_spread_ps = $&hold_spread_ps"

@@ -36,6 +36,8 @@ vlogrst rst_n       0  pwl(0 0 4n 0 4.05n {vdd})
 vbias   bias_enable 0  {vdd}
 vpump   pump_enable 0  {vdd}
 vlimit  limit       0  {vdd}
+vpre3   pre3        0  0
+vpre2   pre2        0  0
 vpre1   pre1        0  0
 vpre0   pre0        0  0
 vicp2   icp2        0  {vdd}
@@ -56,7 +58,7 @@ voe     oe          0  {vdd}
 * core, logic and link load
 * ------------------------------------------------------------------------------
 xcore vdd vss ref bias_enable pump_enable pfd_reset limit
-+ pre1 pre0 icp2 icp1 icp0 bnd3 bnd2 bnd1 bnd0 n3 n2 n1 n0 sync
++ pre3 pre2 pre1 pre0 icp2 icp1 icp0 bnd3 bnd2 bnd1 bnd0 n3 n2 n1 n0 sync
 + code6 code5 code4 code3 code2 code1 code0 m2 m1 m0 mld oe
 + vctrl ckdiv wide bbq ckfwd fulcrum_core_behav
 xlogic vdd vss ckdiv rst_n n3 n2 n1 n0 code6 code5 code4 code3 code2 code1 code0

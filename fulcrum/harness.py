@@ -391,21 +391,31 @@ def model_figures(command, params_path, params, folder=None):
     if not result_file.exists():
         print(f"timeloop: {command} wrote no results (see {folder}/run0/cocotb.log)", file=sys.stderr)
         return 1
-    cases = json.loads(result_file.read_text())
+    written = json.loads(result_file.read_text())
+    cases = written["cases"]
     figure_name = "coldstart_us" if command == "coldstart" else "relock_us"
     failed = False
     for case in cases:
         value = case.get("us")
         text = "none" if value is None else f"{value:.2f} us"
+        if case.get("bound"):
+            text = f"not reached, at least {value:.2f} us (the run's length)"
+        if case.get("k") is not None:
+            text += f", K {case['k']:.2f} for {case['target']:.2f}"
         if case.get("step_mv") is not None:
             text += f", held vctrl step {case['step_mv']:.2f} mV"
         text += f", {case.get('cpu_s', 0):.1f} s CPU"
-        print(f"# {command} {case['name']}: {text}{'' if case['ok'] else ', FAILED: ' + case['reason']}")
+        print(f"# {command} {case['name']}: {text}{'' if case['ok'] else ', UNMET: ' + case['reason']}")
         failed |= not case["ok"]
     print(f"{command}_cpu_s = {cpu:.0f}")
-    if failed or not outcome.get(command) or not cases:
-        print(f"timeloop: {command} failed at {corner}", file=sys.stderr)
+    if not cases or not written["done"]:
+        print(f"timeloop: {command} did not finish at {corner}", file=sys.stderr)
         return 1
+
+    # A case that missed its limit still has a figure, so the row judges it.
+    # Only a run that could not finish gives no figure.
+    if failed:
+        print(f"# {command} at {corner}: {sum(not case['ok'] for case in cases)} case(s) unmet")
     print(f"{figure_name} = {worst(case['us'] for case in cases):.2f}")
     return 0
 

@@ -14,6 +14,11 @@ COLD_START_US = 40
 RELOCK_US     = 5
 STEP_MV       = 10
 
+# A case that never converges is given the length of its run as its figure,
+# a lower bound that fails the row, so the corner still prints a figure.
+COLD_RUN_US   = 60
+RELOCK_RUN_US = 10
+
 # channel N_int + F as (N_int, F in 2^-16)
 COLD_CHANNELS = [
     ("6.4",        6, 26214),
@@ -36,9 +41,9 @@ OUTAGES = [("1 us", 1e-6, -1), ("10 us", 10e-6, -1), ("100 us", 100e-6, -1),
 RELOCK_CHANNEL = (7, 63488)
 
 
-def save(cases):
+def save(cases, done=False):
     with open(os.environ["TIMELOOP_RESULTS"], "w") as handle:
-        json.dump(cases, handle, indent=1)
+        json.dump({"done": done, "cases": cases}, handle, indent=1)
 
 
 @cocotb.test()
@@ -53,18 +58,35 @@ async def coldstart(dut):
             seconds, record, target = await control.cold_start(bench, n_int, frac)
             name = f"{label}, t_lsb {lsb * 1e12:.1f} ps"
             k_end = record[-1][2] if record else None
-            if seconds is None:
+            flagged = next((poll for poll, word, _ in record if word["lms_fail"]), None)
+            case = {"name": name, "us": None, "ok": False, "k": k_end, "target": target,
+                    "lms_fail_us": None if flagged is None else (flagged - bench.release) * 1e6}
+
+            # A gain beyond the bound must end in lms_fail within the limit.
+            # The case is still unmet, for that cause.
+            if target > control.GAIN_MAX:
+                if flagged is not None and flagged - bench.release <= COLD_START_US * 1e-6:
+                    case["reason"] = (f"T_ckp / t_lsb {target:.2f} lies beyond K's bound of "
+                                      f"{control.GAIN_MAX}, lms_fail set at {case['lms_fail_us']:.2f} us")
+                else:
+                    case["reason"] = (f"T_ckp / t_lsb {target:.2f} lies beyond K's bound of "
+                                      f"{control.GAIN_MAX} and lms_fail was not set within {COLD_START_US} us")
+            elif seconds is None:
                 lock = bench.lock_since()
                 lock_text = "low at the end" if lock is None else f"high from {(lock - bench.release) * 1e6:.2f} us"
-                reason = f"no lock with K within 1 LSB of {target:.2f} in 60 us (K {k_end}, lock port {lock_text})"
-                cases.append({"name": name, "us": None, "ok": False, "reason": reason})
+                case["reason"] = (f"no lock with K within 1 LSB of {target:.2f} in 60 us "
+                                  f"(K {k_end}, lock port {lock_text}, lms_fail {int(flagged is not None)})")
             else:
-                us = seconds * 1e6
-                ok = us <= COLD_START_US
-                cases.append({"name": name, "us": us, "ok": ok,
-                              "reason": "" if ok else f"above {COLD_START_US} us"})
-            cases[-1]["cpu_s"] = time.process_time() - started
+                case["us"] = seconds * 1e6
+                case["ok"] = case["us"] <= COLD_START_US
+                case["reason"] = "" if case["ok"] else f"above {COLD_START_US} us"
+            if case["us"] is None:
+                case["us"] = COLD_RUN_US
+                case["bound"] = True
+            case["cpu_s"] = time.process_time() - started
+            cases.append(case)
             save(cases)
+    save(cases, done=True)
     assert all(case["ok"] for case in cases), "a cold start missed its limit"
 
 
@@ -78,7 +100,8 @@ async def relock(dut):
         bench = control.make_bench(dut, values, leak_sign=leak_sign)
         seconds, _, _ = await control.cold_start(bench, n_int, frac, run_for=45e-6)
         if seconds is None:
-            cases.append({"name": label, "us": None, "ok": False, "reason": "no cold-start lock before the outage",
+            cases.append({"name": label, "us": RELOCK_RUN_US, "bound": True, "ok": False,
+                          "reason": "no cold-start lock before the outage",
                           "cpu_s": time.process_time() - started})
             save(cases)
             continue
@@ -92,9 +115,11 @@ async def relock(dut):
             reasons.append(f"held vctrl step {result['step']}")
         if not result["ref_lost"]:
             reasons.append("ref_lost never set")
-        cases.append({"name": label, "us": None if result["relock"] is None else result["relock"] * 1e6,
+        relock_us = RELOCK_RUN_US if result["relock"] is None else result["relock"] * 1e6
+        cases.append({"name": label, "us": relock_us, "bound": result["relock"] is None,
                       "ok": not reasons, "reason": ", ".join(reasons),
                       "step_mv": None if result["step"] is None else result["step"] * 1e3,
                       "cpu_s": time.process_time() - started})
         save(cases)
+    save(cases, done=True)
     assert all(case["ok"] for case in cases), "a relock missed its limit"
