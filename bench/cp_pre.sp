@@ -38,6 +38,11 @@ xbp0   pre0 p0s vddd 0 sg13g2_buf_2
 xcpp   vddp 0 ibias off on off on off pre3 pre2 pre1 pre0 on off off vpre cp
 xlf    vpre 0 lf
 
+* Holds vctrl at mid-window for the idle reference point only, where a
+* floating vctrl would leave the buffers at a rail and skew the power figure.
+vfix   vfix 0 0.6
+rfix   vpre vfix 1
+
 .control
 * tap levels and ladder power, code 0 first
 set codes = ( 0 4 5 6 7 8 9 10 11 12 13 )
@@ -58,6 +63,7 @@ foreach k $codes
   op
   if $k eq 0
     let const.pidle = -i(vddp) * v(vddp)
+    alter rfix = 1e15
   else
     let level = v(vpre)
     let error = abs(level - $k / 16 * v(vdd)) * 1e3

@@ -62,6 +62,15 @@ KLU solver and drives the static enable and band inputs through resistors
 instead of kit buffers, which removes a sixth of the transistors from every
 run.
 
+The noise stage estimated 22.9 ps of random jitter at slow and 41.6 ps at fast, and almost all of it was noise current from vcobias into vring. At slow the flicker noise of XMPV dominated, multiplied by its eightfold copy into XMPO. At fast the constant-gm core dominated and reached vring through the floor mirror XMNF. The gate of XMNF now takes the core voltage through a 500 kΩ rppd and a 9.6 pF cap_cmim, a pole near 30 kHz, and XMPV copies into XMPO two to one with L = 0.75 µm. The vcobias share of the jitter fell to 7.5 ps at slow and 8.9 ps at fast. The reference branch now carries half of the ring current, which raises the oscillator bench power from 1.04 to 1.31 mW at slow.
+
+A first version of that change with a copy ratio of 4 and L = 1 µm put a pole at the sum node near 70 MHz at slow. The oscillator bench reads K_vco 1.3 ns after each vctrl step, so it read 209 MHz/V instead of about 330 MHz/V. The ratio of 2 with L = 0.75 µm moved the pole to 213 MHz, and the bench reads 378 MHz/V.
+
+A 5 µs time constant on the floor gate would leave the ring current low through band search. A replica of the core diode precharges the filter node through a bypass switch, which a timer opens 1 to 2 µs after en rises. In the first version the replica turned off together with the bypass and the node lost 10 to 13 mV, which left the ring current 3 % low for 5 µs. The bypass now opens one gate delay earlier, and it was widened from 2 to 8 µm because at slow_cold it reached only 0.68 V of 0.71 V in time. From the release on, the ring current stays within 0.36 % of its final value at all five corners (``bench/vcobias_start.sp``).
+
+The I·R of the bias is still 16 % low at slow and slow_cold. At slow the mirror XMP2 has 0.34 V across it against a saturation voltage of 0.43 V, but slow_cold reads −16 % with the mirror saturated, and slow at 1.26 V reads +2 %, so most of the deficit follows the supply. XMN2 runs in deep triode at every corner but fast, which flattens the temperature slope of I·R and makes it move about 9 % for a 5 % supply step. Of 123 sizings tried (``bench/vcobias_dc.sp``, five corners), none held ±15 % at every corner, and those that gave both mirrors headroom turned I·R into a current that follows temperature (−28 to −31 % at slow_cold). A reference that does not rest on the constant-gm core alone is needed, and the bias is unchanged.
+
+
 2. Charge pump and loop filter
 ==============================
 
@@ -82,6 +91,17 @@ The first preset ladder gave 0.735 V for the 0.75 V level and needed 700 ns to s
 The first sweep deck lost its loop variables, because a vector made by let belongs to the current plot and disappears when the next analysis opens a new plot. The deck also printed a whole waveform where a power figure was expected, because {vdd} inside a control block is not the deck parameter. Loop counters are now foreach variables, results from earlier sweeps are read through their plot names (dc1 to dc8), and supply voltages are measured from the node.
 
 The absolute pump current is still high at fast_hot_low (ff, 1.14 V, 125 °C), where code 0 gives 12.1 µA and code 4 gives 24.6 µA. At that corner the gate of XN1 sits at only 0.1 V, so XN1 runs with less drain-source voltage than XMNS and the mirror gains about 15 %. Lengthening XN1, XNP, XNCP and XMNS to 2 µm reduced code 0 only to 11.7 µA in a trial, so the fix is not yet in the netlist.
+
+With equal 0.4 ns UP and DN pulses the pump left up to −1.67 fC a cycle at tt and −2.83 fC at slow, a lock point that moved by about 100 ps over the window. Three causes were found in trial decks. The dummy followers had up to 10 mV of offset, and the output nodes moved by it at every edge (about 0.15 fC per millivolt). Each single-device switch barely conducted at one end of the window, so its node floated at each edge and recovered through about 15 kΩ. The two switches of a pair were driven by different cells. The dummy is now driven by a folded cascode with both input pairs and a common-source stage (offset within 0.1 mV), every switch is a transmission gate with four equal gate paths a side, each a nand2 or nor2 and an inverter skewed to close fast and open slowly, and a 400 fF plate on nout matches it to pout. The lock point at code 4 is now −6 to +12 ps at tt and −12 to +7 ps at slow (``bench/cp_tran.sp``).
+
+At fast the lock point is still −38 to −27 ps, an almost fixed net UP charge of 0.6 to 0.9 fC a cycle, and at slow_cold it reaches +56 ps at 0.6 V, where both halves of a transmission gate are weakest at −40 °C. The skew of the drivers, the nout plate, the tie and the NMOS width were each ruled out at fast in trial runs. The cause is not found.
+
+The NMOS-only replica of the sink switch clipped where the real DN switch conducts through its PMOS, which raised the mismatch at slow to 2.9 %. The replica is now a half-size transmission gate, and the mismatch at slow is 2.4 %.
+
+The three-tap ladder left a 0.19 V step when a vctrl held near 0.9 V was tied at slow, and it drew 0.40 to 0.59 mW. The preset is now a 4-bit code whose taps are k/16 of vdd, from 16 rppd units of about 800 Ω through a tree of transmission gates. The taps cover 0.3 to 0.9 V at every corner within 1.9 mV, and the ladder draws 90 to 140 µW. Settling into the filter is set by R1 and C1 (the ladder and tree add about 7 kΩ to R1), 4.3 to 9.6 µs to 2 mV at the zero node.
+
+The first seven-point charge deck shared its drivers between the pumps, and the slower edges moved the charge at 0.6 V from −0.29 to −0.50 fC. Each pump now has its own buffers. The ladder power first read 7 µW at slow_cold because vctrl floated at the idle reference point, and vctrl is now held at 0.6 V through 1 Ω for that point only.
+
 
 3. Phase detector and sampling flip-flop
 ========================================
@@ -121,6 +141,9 @@ ahead of ckp at tt and 52 ps ahead at slow (div2_tran). The paths were swapped,
 so ckp is now driven through two inverters with a wider first stage, and ckpb
 falls within 5 ps of the rising ckp edge at tt, slow and fast.
 
+The whole core had no operating point at slow and fast, so the closed-loop decks now start from ramped supplies with ``uic``. ``bench/fbdiv_start.sp`` runs div2 and fbdiv from a 2 ns supply ramp. At tt, slow and fast ckp ran at exactly half the clock and six periods were exactly 7 ckp, so neither divider can hang. The first count after power-up lasted about 15.5 ckp, because the counter comes up in a random state and wraps once. No divider netlist changed.
+
+
 5. Digital-to-time converter
 ============================
 
@@ -139,6 +162,15 @@ The range at fast_hot_low is 3.38 ns, below the 3.5 ns limit, and stays unmet. T
 The ramp noise limit of 0.5 ps rms is unmet by estimate. The slope at the trip point cannot exceed the span of start levels divided by the range, which is about 0.6 V over 4 ns. The reported slope is 0.12 to 0.17 V/ns. A hand estimate for code 127 at 25 °C, with kT/C on 2.1 pF (44 µV) and the degenerated sink noise integrated over the ramp (about 100 µV), gives 0.8 ps rms before the comparator's own noise is added. Meeting 0.5 ps would need about 5 pF of ramp capacitance, and recharging it at 50 MHz alone takes 0.36 mW. No transient noise simulation was run.
 
 The testbench drives ibias from an ideal 10 µA. In the loop the LSB scales inversely with the vcobias current, whose I·R may vary by ±15 % over corners, so the range in the loop will spread further than the testbench shows.
+
+While ``in`` was low the sink dropped out of saturation and its gate recovered with a time constant near 25 ns, so the delay at a fixed code followed the length of the previous count. At 796.875 MHz with the reload high for three ckp periods (``bench/dtc_memory.sp``), code 127 read 12.8 ps late after a single N = 7 among N = 8 at tt, and the delays at one code spread by 18.7 ps at tt and 16.6 ps at slow. The sink now conducts all the time, and from the trip point to the next ramp start its current flows into vdd through the dump switch, whose gate is the complement of the ramp switch. The spread fell to 0.50 ps at tt, 0.99 ps at slow and 0.48 ps at fast. Without the kick that the collapsing sink gave its gate, the ramp current fell by about 6 % and code 127 no longer fired within 7.5 ns at slow, so the sink was raised from 28 to 31 replica fingers. The DTC now draws 0.52 mW at tt against its 0.4 mW budget.
+
+Biased by vcobias, the range is 3.66 ns at tt, 5.07 ns at slow, 3.00 ns at fast and 3.01 ns at fast_hot_low, and at slow_cold code 127 takes 7.56 ns, past the time that ``in`` is high. The committed netlist before the memory repair gave 3.80, 5.33 and 3.05 ns, so slow and fast were already outside 3.5 to 4.6 ns. The LSB is the unit capacitance times vdd over the sink current, and the bias current follows 1/R and the constant-gm core's own spread, so the capacitor, resistor and supply corners put the LSB at 1.15 of typical at slow and 0.85 at fast. At fast the LSB of 23.6 ps then asks for K of 132 at channel 6.4, beyond its bound of 126.
+
+A sink servo was tried against this. A copy of one sink finger discharged a 79 fF cap_cmim from vdd while ``in`` was high, and a PMOS pair trimmed the sink current until that ramp ended near vdd/3, so the capacitor, supply and bias corners cancelled. The range became 3.97, 4.28 and 3.80 ns at tt, slow and fast (3.68 ns at fast_hot_low, 4.31 ns at slow_cold) with memory within 1.1 ps. It was not taken into the design, for two reasons. The servo timed the high time of ``in`` (three ckp periods), so the LSB scaled with the prescaled period and K became the same on every channel, which the logic's scaling of K between channels does not expect. From ramped supplies it also missed four to nine pulses and settled within 2 ps only after 240 to 440 ns, which the transistor loop runs would have to wait for. A servo on the reference period instead would change with every count of 7 or 8. The DTC range at fast stays unmet.
+
+The memory-repaired DTC also starts slowly from ramped supplies: at tt it misses five pulses and settles within 2 ps after 360 ns (``bench/dtc_settle.sp``), because the 1 pF on the sink gate charges from 0 V at the diode current. The loop decks therefore preset the bias and DTC nodes from a DC point of those two blocks.
+
 
 6. Output divider and forwarded-clock buffer
 ============================================
@@ -183,6 +215,9 @@ synchronised mld as a fourth input, and it drives the select pins through one
 inverter. The counter clock buffer was raised from ``sg13g2_buf_2`` to
 ``sg13g2_buf_4``. The same sample then loaded at the first reload, with the
 multiplexer output settled 260 ps before the next clock edge.
+
+ckvco drove div2 and odiv while ckvcob drove odiv alone. A ``sg13g2_inv_2`` in the core now loads ckvcob with the 3.72 µm of clock gate that div2 presents. The duty bench now runs vcobias, the ring with div2 and that dummy, odiv and ckbuf into 0.5 pF, and its control block finds the band from short runs at vctrl 0.6 V and then interpolates vctrl for 800 MHz. The ring's own duty (48.8 to 49.5 %) and the 6 to 23 ps by which ckvcob falls ahead of ckvco now enter the mismatch run, and the forwarded duty stays within 49.4 to 50.6 %. A sample costs 159 to 195 s of CPU.
+
 
 7. Modulator and DTC code path
 ==============================
@@ -249,3 +284,68 @@ The deck runner first matched ngspice's error lines with ``\b``, which Tcl reads
 In the first sign-off run the ten reference cycles on transistors ran at tt but stopped at slow and fast before the first time point, because ngspice found no operating point for the whole core (gmin and source stepping both failed). The PFD bench had met the same trouble with kit flip-flops and starts from ``uic``. A trial at slow that skipped the operating point (``uic``, with the loop filter's plates preset) held vctrl at its preset but gave no feedback edge in 80 ns, so a power-up from zero needs its own look at the counter, the DTC and the ring's start. This is not mended yet. The settling runs at those corners locked, and the lock rows at slow and fast stand in the pending list with their figures.
 
 The loop decks move the reference pulse at the release with ``alter``. The new pulse keeps a 20 ns period from a delay under 22 ns, so when it is in its high phase at the release, ref rises at once. In the settling run at tt this gave one spurious reference edge at the release, seen as the first point of ``doc/plots/loop_lock_tt.png`` (about −3.4 ns), before the intended 0.5 ns error. The lock window at the end of the run is not touched by it. Starting the moved pulse at the intended edge itself (a delay past the release) will remove it, and this is not done yet.
+
+The moved reference pulse is now started at its first placed edge itself: the generator stays low until then, so no spurious reference edge occurs at the release.
+
+With ``uic`` the ``.ic`` on vctrl had no effect, and vctrl started at 0.04 V. A cap_cmim keeps its plate on an inner node behind 55 mΩ, which ``uic`` starts at zero, so every inner plate of the filter now gets the preset too.
+
+From ramped supplies the DTC's sink bias drifted its code-0 delay by 20 to 70 ps a cycle for some 150 ns. The bias and DTC nodes are now preset from a DC point of those two blocks alone, the logic is held in reset to 260 ns and released at 325 ns, and the drift over the last three cycles before the logic starts is checked against 3 ps, a tenth of an LSB. The bias stage skips nets that only touch rppd terminals, because KLU cannot take an ``.ic`` on a node without a matrix entry.
+
+The preset vctrl from the bench fit put the transistor core 0.85 % off frequency at tt, 1.8 % at slow and −5.1 % at fast. Each transistor run now takes its preset from a 100 ns free-running run of its own core, with the bench curve scaled to it. The free-running window ends at 100 ns because at power-up the pump pulls vctrl 20 to 70 mV below its preset, and vctrl recovers through R1 in about 25 ns.
+
+The settling run loaded vring with only 20 fF, so vcobias saturated with vring at 1.2 V and the DTC bias differed from the core's. vring now sees 700 Ω, as in the DTC bench.
+
+The ten-cycle check allowed half a VCO period. Each period is now held to its own count times T_ckp plus the code step times the LSB, within 0.1 VCO period, at 7 + 31/32 and at 7 + 1/2, where the code moves every cycle. The first ten-cycle runs ended one reference edge short, and the run length now covers the eleventh edge.
+
+10. Control logic
+=================
+
+ngspice's Icarus link keeps 32 bits of value per port, and a 50-bit output port made ngspice loop forever at the first output change. The cosim wrapper splits the outputs over two ports of 32 and 18 bits.
+
+The lock port went high for one cycle when training moved to the programmed channel, because the lock detector's restart landed one edge after the lock register had sampled. The lock port is now gated by the restart pulse.
+
+After a start or a realignment the first code used the old fraction and gain, because the align and the gain load were registered one edge late. Both are now applied on the entry edge itself.
+
+A two-level ±1 LSB training dither gave the bbpd no information below 1 LSB, and a fractional dither rounded into the code biased K by its carried error. The dither is now 0, 1 or 2 LSB (chances 1/4, 1/2 and 1/4) added after the requantiser, and the carried error stays that of the plain code. A ±2 LSB dither spread the trained K more at slow (0.36 against 0.24 LSB over 40 cases), so ±1 LSB was kept.
+
+Training limited by how far K could move stopped an unreachable gain at 110 to 114 LSB without a flag. Training was then made to continue while K kept moving one way, and that rule had no bound in time: balanced pairs kept the last moves equal, so a stalled K never counted as steady, and cold start at fast took up to 52 µs. Training now runs exactly 400 cycles (8 µs). Steps start at 1 LSB, halve at each reversal down to 1/16 LSB, and double after four moves the same way, and the trained value is the mean at the finest step. An unreachable gain reaches the bound well inside the 400 cycles, and lms_fail is set when training ends within 1 LSB of a bound.
+
+When calibrate moved to the programmed channel, lim was raised on the edge that restarted the lock detector, so the loop slewed 12.5 MHz with its pulses capped and took 4 to 6 µs to lock. lim now waits for the settled flag after the restart.
+
+On leaving hold, pfd_reset was released on the same edge that raised sync, so the first reference edge drove UP for most of a period before the realigned feedback edge came, a 107 mV kick on C2 in the model. The PFD now stays in reset until the edge after sync, and the same rule applies on entering acquire. Relock fell from 4.7 to 3.8 µs at tt.
+
+Track has no dither, so the bbpd leaves a dead band around the target, and with 1/16 LSB steps K wandered 0.55 to 1.17 LSB below its target at 6 + 1/2. After training, track now steps 1/64 LSB per update.
+
+The K_vco state took 6.15 µs because the hold-tap division ran inside it. The division now runs during acquire, and the state takes 5.8 µs.
+
+11. Phase-domain model and time loop
+====================================
+
+The first model run under sign-off stopped at the counter stage, because ``bench/fbdiv_count.sp`` ties sync with ``sg13g2_tielo``, which no block uses, so sign-off's cell netlist lacks it. A stage deck that names a missing kit cell now includes the kit's cell netlist after sign-off's own.
+
+``/usr/bin/time`` writes a status line above the times when a command fails, and the CPU sum expected two numbers. The model reads the last line of each ``cpu.txt``.
+
+The filter bench measures C2 as 1.12 pF, because the filter draws it small to leave room for the pump and vcobias. The model adds the pump's output capacitance (0.10 pF), which brings C2 to 1.23 pF. The vcobias input is not counted.
+
+The sequencer measures K_vco at the ladder taps 6/16 and 10/16 of vdd and divides the count rise by the nominal 0.3 V. At slow the taps are 0.285 V apart, so the measured K_vco is 5 % low. The model copies this and the 7.03 MHz count resolution, so its icp choice matches the logic's.
+
+The first logic-bench runs wrote the channel while the register block was still held by its reset synchroniser, so the loop trained at the reset channel. The bench now waits four reference cycles after the release and reads the channel back.
+
+A 2 ms outage cost 21 s of CPU, because the search for the next counter edge integrated the phase to the end of the run in 5 ns steps. The search now starts from the present frequency and stops at the edge, and a free run advances only the filter, in one exact step. A free-running ckdiv clock started in cocotb's read-only phase was refused, so the harness steps one picosecond out of it first.
+
+The time loop read a positive bbpd hysteresis as one that keeps the previous decision, while the bbpd bench defines it as the decision skew after q = 1 minus that after q = 0. The loop now uses the bench's sign. The time loop also closed the count after sync one ckp period early. In ``fbdiv.spice`` the held reload ends on the third ckp edge after ref, and the counter's first step falls on that same edge, which the model now follows.
+
+When a cold-start or relock case did not converge, the time loop printed no figure and exited with an error, so the whole model bench failed at that corner and sign-off judged none of its rows. Such a case now prints the length of its run as its figure, a lower bound that fails the row, and only a run that could not finish gives no figure.
+
+12. Noise estimate
+==================
+
+The first charge-kick run fitted the ring's edges with a line and a square term. The period still crept after start-up, and a kick moved the edges for about three periods, so kicks at the same phase disagreed by up to 0.9 ps/fC. The fit now carries drift terms to degree 8 and leaves out two periods after each kick, with 4 fC kicks on a1 and a3. The edge residual fell from 142 fs to 3 fs. The ISF rms and mean are taken from the interpolated curve, not from the unevenly spaced kicks, and runs with the two solvers then agree within 0.2 %.
+
+ngspice's ``compose`` read the bias list ``0.00231 -0.00663`` as one difference, so the ring noise deck got 11 bias levels instead of 12. The collect step caught the count, and every value is now bracketed.
+
+``.noise`` stops with "ac input not found" unless its input source has an AC value, and in the pump deck its own operating point gave up after 100 iterations where ``op`` converged, so ``itl1`` is 500. ``setplot noise1`` fails while op or ac plots remain, so every analysis is followed by ``destroy all``.
+
+The buffer noise run first placed ckbuf at a trip point interpolated from a DC sweep, which left it outside its linear range (gain 0.004 to 0.1). The trip point is now found by 24 bisection steps on the operating point, and a gain below 10 fails the run.
+
+The DTC ramp's white level was first read at 1 GHz, where the plate drivers' noise couples in through the DAC capacitors. It is now read at 100 MHz.

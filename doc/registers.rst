@@ -112,7 +112,7 @@ The fields that need more than their name are described in the following table.
    * - DIVIDER write
      - Values below 2 are taken as 2.
    * - step_mode
-     - 0 gives steps of 1/4 LSB for the first 128 updates and 1/16 LSB after them. 1, 2 and 3 fix the step at 1/4, 1/16 and 1/64 LSB.
+     - 0 selects the step schedule of section 6. 1, 2 and 3 fix the step at 1/4, 1/16 and 1/64 LSB.
    * - band_override
      - Band search is skipped and the band field is used. The K_vco counts are still taken.
    * - icp_override
@@ -176,20 +176,20 @@ The sequencer runs on the falling edge of ckdiv. The counter divides by 9 while 
      - 5.8 µs.
    * - 3
      - acquire
-     - Pre off, sync, pump on, modulator and DTC on at the training channel, K preset loaded.
+     - Pre off, sync, pump on, modulator and DTC on at the training channel, K preset loaded. The PFD leaves reset one cycle after sync.
      - Lock, or a new search after 500 cycles without it.
    * - 4
      - calibrate
      - LMS with code dither at the training channel. The lock port stays low.
-     - After 384 cycles, and not before 16 pairs have passed since K last moved one way (or lms_fail is set).
+     - After 400 cycles (8 µs), or as soon as lms_fail is set.
    * - 5
      - track
-     - The programmed channel with lim off until 16 clean cycles have passed, then lim on. LMS continues unless min(F, 1 − F) < 1/64.
+     - The programmed channel with lim off until 16 clean cycles have passed since the entry, then lim on. LMS continues unless min(F, 1 − F) < 1/64.
      - A new search on an accepted channel or after 500 cycles without lock.
    * - 6
      - hold
      - Pump off, PFD in reset, band, icp, N, code and K frozen, vctrl free. After 50,000 cycles pre ties vctrl to the tap 6 + 4 (T − C6) / (C10 − C6), rounded and held within 1 to 15, where C6 and C10 are the K_vco counts and T is the count that the channel gives. Without K_vco counts the tap is 8.
-     - 4 ref edges after the reference returns. A hold entered from track resumes track with sync, and any other hold restarts from band search.
+     - 4 ref edges after the reference returns. A hold entered from track resumes track with sync and the PFD in reset until the cycle after sync. Any other hold restarts from band search.
 
 The icp code is chosen from D as the following table shows.
 
@@ -223,7 +223,22 @@ The modulator and the DTC code register step on the falling edge of ckdiv, after
 
 LMS steps K by sign(e) · sign(r_k − r_(k−1)) in pairs of opposite correlation sign, where e is +1 when bbq shows a late feedback edge. bbq is sampled on the rising edge of ckdiv that follows its edge. K is held within 0 to 126 LSB.
 
-Where min(F, 1 − F) is at least 1/8, K is trained on the channel itself. Otherwise it is trained at N_int + 1/8 (for F below 1/8) or N_int + 7/8, then scaled by the ratio of the training channel to the programmed one, and the programmed channel is acquired with lim off. The trained value is the mean of K over about the last 16 pairs, because sign-sign steps leave K wandering around its target.
+Where min(F, 1 − F) is at least 1/8, K is trained on the channel itself. Otherwise it is trained at N_int + 1/8 (for F below 1/8) or N_int + 7/8, then scaled by the ratio of the training channel to the programmed one, and the programmed channel is acquired with lim off. The trained value is the mean of K over about the last 16 pairs at the finest step, because sign-sign steps leave K wandering around its target.
+
+The step per update follows the schedule in the following table when step_mode is 0. At N_int + 1/8 a pair completes only once in 8 cycles, so training has about 50 pairs, and the coarse steps at its start let it cross a preset that is 10 % off in a few of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Phase
+     - Step
+   * - training
+     - Starts at 1 LSB. Each reversal of K halves it, down to 1/16 LSB, and four moves of K the same way double it, up to 1 LSB.
+   * - track after training
+     - 1/64 LSB. Without the dither the bbpd leaves a dead band around the target, in which coarser steps let K wander.
+   * - track after start_track
+     - 1/4 LSB for the first 128 updates, 1/16 LSB after them.
 
 During training a pseudo-random dither of 0, 1 or 2 LSB (chances 1/4, 1/2 and 1/4) is added to the requantised code. It is a zero-mean ±1 LSB around a constant 1 LSB, which keeps the codes of small residues off the clamp at 0. The carried error is that of the plain code, so its shaping is unchanged. The constant delays every edge alike and is removed with the dither.
 

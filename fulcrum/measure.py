@@ -120,6 +120,21 @@ def mean_frequency(t_rise, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def step_trajectory(time, ref, fbdtc, vdd, release):
+    """Reference-edge times after the release and t_fbdtc - t_ref at each.
+
+    The last edge is dropped when its feedback edge may fall after the end
+    of the record, as in the lock figures.
+    """
+    level = vdd / 2.0
+    t_ref = rising(time, ref, level)
+    t_fb = rising(time, fbdtc, level)
+    t_ref = t_ref[(t_ref > release) & (t_ref < time[-1] - 0.5 / F_REF)]
+    if t_ref.size < 2:
+        raise MeasureError(f"{t_ref.size} reference edges after the release, at least 2 needed")
+    return t_ref, nearest_errors(t_ref, t_fb)
+
+
 def lock_figures(time, ref, fbdtc, ckvco, vdd, f_channel, cycles=LOCK_CYCLES):
     level = vdd / 2.0
     t_ref = rising(time, ref, level)
@@ -221,7 +236,32 @@ def _parser():
     lock.add_argument("--min-cycles", type=int, default=LOCK_CYCLES,
                       help="fewest reference cycles in the window, which is rounded "
                            "up to whole modulator periods (default: 64)")
+
+    trajectory = commands.add_parser("trajectory", help="phase error at every reference edge")
+    trajectory.add_argument("data", help="ngspice wrdata file")
+    trajectory.add_argument("--columns", default="ref,fbdtc,ckvco,vctrl",
+                            help="signal names in file order (default: ref,fbdtc,ckvco,vctrl)")
+    trajectory.add_argument("--vdd", type=float, required=True, help="supply in V")
+    trajectory.add_argument("--release", type=float, required=True,
+                            help="time from which reference edges count, in s")
+    trajectory.add_argument("--out", required=True, help="two-column file: time_s error_s")
     return parser
+
+
+def _trajectory(options):
+    names = [name.strip() for name in options.columns.split(",")]
+    for needed in ("ref", "fbdtc"):
+        if needed not in names:
+            raise MeasureError(f"--columns must name {needed}")
+    if not (np.isfinite(options.vdd) and options.vdd > 0):
+        raise MeasureError("--vdd must be a positive number")
+    time, signals = read_wrdata(options.data, names)
+    t_ref, errors = step_trajectory(time, signals["ref"], signals["fbdtc"], options.vdd,
+                                    options.release)
+    lines = ["# time_s error_s (t_fbdtc - t_ref at each reference edge)"]
+    lines += [f"{edge:.9e} {error:.6e}" for edge, error in zip(t_ref, errors)]
+    Path(options.out).write_text("\n".join(lines) + "\n")
+    return {"trajectory_edges": int(t_ref.size)}
 
 
 def _lock(options):
@@ -244,7 +284,7 @@ def _lock(options):
 def main(argv=None):
     options = _parser().parse_args(argv)
     try:
-        figures = _lock(options)
+        figures = _trajectory(options) if options.command == "trajectory" else _lock(options)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -27,6 +27,10 @@ MAX_SUBSTEP   = 5e-9
 PHASE_TOL     = 1e-9
 SEED          = 20261222
 
+# logic reset and PFD release of the settling run
+LOGIC_START   = 260e-9
+RELEASE       = 325e-9
+
 
 class TimeLoopError(Exception):
     pass
@@ -393,6 +397,7 @@ class TimeLoop:
         self.in_reload = False
         self.release_phase = None
         self.waiting = False
+        self.held = False
         self.next_reload = float(self.count)
         self.last_ref = -math.inf
         self.ref_fall = math.inf
@@ -556,6 +561,7 @@ class TimeLoop:
             self.phase = 0.0
             self.in_reload = True
             self.waiting = bool(self.controls.sync)
+            self.held = self.waiting
             self.release_phase = None if self.waiting else CKDIV_HIGH
             delay = self.dtc.delay(self.controls.code, self.count, self.previous_count)
             fb_time = self.time + delay
@@ -570,6 +576,13 @@ class TimeLoop:
         self.in_reload = False
         release = self.phase
         self.next_reload = release + (self.count - CKDIV_HIGH)
+
+        # After a held reload the counter's first step falls on the release
+        # edge itself, one ckp period later than in a plain reload, so the
+        # count closes at the first ckp edge after ref plus n periods.
+        if self.held:
+            self.next_reload += 1
+            self.held = False
         return Event(self.time, "ckdiv", 0)
 
     def _timed_event(self):
@@ -648,6 +661,7 @@ class TimeLoop:
         self.phase = 0.0
         self.in_reload = False
         self.waiting = False
+        self.held = False
         if reload_in is not None:
             self.next_reload = max(reload_in * self.f_ckp(self.filter.vctrl), 1e-6)
 
@@ -671,15 +685,19 @@ class FixedLogic:
         return values
 
 
-def step_run(params, n_int, frac, gain, band, vctrl, phase, cycles, icp=4, release=60e-9):
+def step_run(params, n_int, frac, gain, band, vctrl, phase, cycles, icp=4,
+             logic_start=LOGIC_START, release=RELEASE):
     """Phase error at every reference edge after a phase step from a preset loop.
 
-    As in the settling run, the PFD is held in reset until the release and
-    the first reference edge is then placed phase after the next feedback
-    edge. lim stays high, the pump is on and the ladder is off.
+    As in the settling run, the counter runs from time zero, the logic is
+    held in reset (n = n_int, code 0) until logic_start, and the PFD until
+    the release. The first reference edge is then placed phase after the
+    next feedback edge. lim stays high, the pump is on and the ladder is off.
     """
     if cycles < 1:
         raise TimeLoopError("at least one cycle is needed")
+    if not 0 <= logic_start < release:
+        raise TimeLoopError("the logic must leave reset before the release")
     f_ref = params["f_ref_hz"]
     period = 1.0 / f_ref
     edges = int(cycles * 1.2) + 64
@@ -695,7 +713,7 @@ def step_run(params, n_int, frac, gain, band, vctrl, phase, cycles, icp=4, relea
         event = loop.advance(until=release)
         if event is None:
             break
-        if event.pin == "ckdiv" and event.value == 0:
+        if event.pin == "ckdiv" and event.value == 0 and event.time > logic_start:
             loop.set_controls(**logic.ckdiv_fall())
         if event.pin == "bbq":
             last_fb = event.time
@@ -810,6 +828,8 @@ def main(argv=None):
     step.add_argument("--phase", type=float, required=True)
     step.add_argument("--cycles", type=int, required=True)
     step.add_argument("--icp", type=int, default=4, help="pump code, 4 as in the settling run")
+    step.add_argument("--logic-start", type=float, default=LOGIC_START, help="end of the logic reset (s)")
+    step.add_argument("--release", type=float, default=RELEASE, help="end of the PFD reset (s)")
     step.add_argument("--out", required=True)
 
     agree = commands.add_parser("agree")
@@ -823,7 +843,8 @@ def main(argv=None):
         if args.command == "step":
             params = load_params(args.params)
             times, errors = step_run(params, args.n_int, args.frac, args.k, args.band,
-                                     args.vctrl, args.phase, args.cycles, icp=args.icp)
+                                     args.vctrl, args.phase, args.cycles, icp=args.icp,
+                                     logic_start=args.logic_start, release=args.release)
             lines = ["# time_s error_s (t_fbdtc - t_ref at each reference edge)"]
             lines += [f"{time:.9e} {error:.6e}" for time, error in zip(times, errors)]
             Path(args.out).write_text("\n".join(lines) + "\n")

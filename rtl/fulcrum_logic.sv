@@ -228,7 +228,6 @@ module fulcrum_logic (
     logic [12:0] gain_load_value;
     logic [12:0] gain;
     logic [12:0] gain_average;
-    logic        steady;
     logic        dwell_fail;
     logic [2:0]  state_code;
     logic        lms_fail;
@@ -258,7 +257,6 @@ module fulcrum_logic (
         .settled              (settled),
         .gain                 (gain),
         .gain_average         (gain_average),
-        .steady               (steady),
         .dwell_fail           (dwell_fail),
         .divide_start         (divide_start),
         .dividend             (dividend),
@@ -339,13 +337,13 @@ module fulcrum_logic (
         .load          (gain_load),
         .load_value    (gain_load_value),
         .active        (lms_active),
+        .train         (dither_enable),
         .step_mode     (step_mode),
         .edge_late     (edge_late),
         .edge_residue  (edge_residue),
         .edge_previous (edge_previous),
         .gain          (gain),
         .gain_average  (gain_average),
-        .steady        (steady),
         .dwell_fail    (dwell_fail)
     );
 

@@ -10,6 +10,7 @@ module lms (
     input  logic        load,
     input  logic [12:0] load_value,
     input  logic        active,
+    input  logic        train,
     input  logic [1:0]  step_mode,
     input  logic        edge_late,
     input  logic [15:0] edge_residue,
@@ -17,7 +18,6 @@ module lms (
 
     output logic [12:0] gain,
     output logic [12:0] gain_average,
-    output logic        steady,
     output logic        dwell_fail
 );
 
@@ -27,7 +27,8 @@ module lms (
     localparam logic [12:0] NEAR_HIGH    = 13'd8000;
     localparam logic [7:0]  COARSE_COUNT = 8'd128;
     localparam logic [8:0]  DWELL_COUNT  = 9'd256;
-    localparam logic [4:0]  CALM_COUNT   = 5'd16;
+    localparam logic [2:0]  GEAR_TOP     = 3'd4;
+    localparam logic [1:0]  RUN_COUNT    = 2'd3;
 
     logic               rising;
     logic               falling;
@@ -38,7 +39,7 @@ module lms (
     logic signed [1:0]  vote_fall;
     logic               apply;
     logic signed [2:0]  pair;
-    logic [4:0]         step;
+    logic [6:0]         step;
     logic signed [15:0] moved;
     logic [12:0]        gain_next;
     logic [7:0]         updates;
@@ -49,7 +50,14 @@ module lms (
     logic [16:0]        average;
     logic signed [17:0] average_step;
     logic               trending;
-    logic [4:0]         calm_pairs;
+    logic [2:0]         gear;
+    logic [1:0]         same_run;
+    logic               last_up;
+    logic               trained;
+    logic               moving;
+    logic               reversed;
+    logic               shift_up;
+    logic               shift_down;
 
     // ------------------------------------------------------------------------
     // one update per edge whose residue moved
@@ -67,14 +75,35 @@ module lms (
 
     always_comb begin
         case (step_mode)
-            2'd1:    step = 5'd16;
-            2'd2:    step = 5'd4;
-            2'd3:    step = 5'd1;
-            default: step = (updates < COARSE_COUNT) ? 5'd16 : 5'd4;
+            2'd1:    step = 7'd16;
+            2'd2:    step = 7'd4;
+            2'd3:    step = 7'd1;
+            default: begin
+                if (train)
+                    step = 7'd4 << gear;
+                // Without the dither the bbpd leaves a dead band around the
+                // target, in which coarser steps only let the gain wander, so
+                // a trained gain moves by 1/64 LSB.
+                else if (trained)
+                    step = 7'd1;
+                else
+                    step = coarse_done ? 7'd4 : 7'd16;
+            end
         endcase
     end
 
-    assign moved = $signed({3'b000, gain}) - $signed(16'(pair)) * $signed({11'd0, step});
+    // ------------------------------------------------------------------------
+    // training gear
+    // ------------------------------------------------------------------------
+    // Training starts with 1 LSB steps. A reversal of the gain halves the
+    // step down to 1/16 LSB, and four moves the same way double it again, so
+    // a preset 10 % off is crossed in a few pairs even at N_int + 1/8.
+    assign moving     = apply && pair != 3'sd0;
+    assign reversed   = moves_seen != 3'd0 && (pair > 0) != last_up;
+    assign shift_down = train && moving && reversed && gear != 3'd0;
+    assign shift_up   = train && moving && !reversed && same_run == RUN_COUNT && gear != GEAR_TOP;
+
+    assign moved = $signed({3'b000, gain}) - $signed(16'(pair)) * $signed({9'd0, step});
 
     assign gain_next = moved < 0                         ? 13'd0    :
                        moved > $signed({3'b000, GAIN_MAX}) ? GAIN_MAX :
@@ -104,7 +133,10 @@ module lms (
             moves        <= '0;
             moves_seen   <= '0;
             average      <= {13'd5632, 4'b0000};
-            calm_pairs   <= '0;
+            gear         <= GEAR_TOP;
+            same_run     <= '0;
+            last_up      <= 1'b0;
+            trained      <= 1'b0;
         end else if (restart || load) begin
             if (load) begin
                 gain    <= load_value > GAIN_MAX ? GAIN_MAX : load_value;
@@ -114,7 +146,9 @@ module lms (
                 updates    <= '0;
                 dwell      <= '0;
                 moves_seen <= '0;
-                calm_pairs <= '0;
+                gear       <= GEAR_TOP;
+                same_run   <= '0;
+                trained    <= 1'b0;
             end
             pending_rise <= 1'b0;
             pending_fall <= 1'b0;
@@ -125,18 +159,28 @@ module lms (
             dwell_fail   <= 1'b0;
         end else if (apply) begin
             gain         <= gain_next;
-            if (trending) begin
-                average    <= {gain_next, 4'b0000};
-                calm_pairs <= '0;
-            end else begin
+            if (trending || gear != 3'd0)
+                average <= {gain_next, 4'b0000};
+            else
                 average <= 17'($signed({1'b0, average}) + average_step);
-                if (calm_pairs != CALM_COUNT) calm_pairs <= calm_pairs + 5'd1;
-            end
+            if (shift_up)
+                gear <= gear + 3'd1;
+            else if (shift_down)
+                gear <= gear - 3'd1;
+            if (train)
+                trained <= 1'b1;
             pending_rise <= 1'b0;
             pending_fall <= 1'b0;
             if (!coarse_done) updates <= updates + 8'd2;
-            if (pair != 3'sd0) begin
-                moves <= {moves[2:0], pair > 0};
+            if (moving) begin
+                moves    <= {moves[2:0], pair > 0};
+                last_up  <= pair > 0;
+                if (reversed)
+                    same_run <= 2'd1;
+                else if (shift_up)
+                    same_run <= 2'd0;
+                else if (same_run != RUN_COUNT)
+                    same_run <= same_run + 2'd1;
                 if (moves_seen != 3'd4) moves_seen <= moves_seen + 3'd1;
             end
             if (gain_next <= NEAR_LOW || gain_next >= NEAR_HIGH) begin
@@ -163,8 +207,5 @@ module lms (
 
     // the last four moves of the gain all went the same way
     assign trending = moves_seen == 3'd4 && (moves == 4'b0000 || moves == 4'b1111);
-
-    // the mean has run 16 pairs since the gain last moved one way
-    assign steady = calm_pairs == CALM_COUNT;
 
 endmodule

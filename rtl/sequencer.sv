@@ -31,7 +31,6 @@ module sequencer (
     input  logic        settled,
     input  logic [12:0] gain,
     input  logic [12:0] gain_average,
-    input  logic        steady,
     input  logic        dwell_fail,
 
     // shared divider
@@ -94,7 +93,7 @@ module sequencer (
 
     // ckdiv cycles at the channel, where ckdiv runs at f_ref
     localparam logic [15:0] LOCK_TIMEOUT  = 16'd500;
-    localparam logic [15:0] TRAIN_CYCLES  = 16'd384;
+    localparam logic [15:0] TRAIN_LIMIT   = 16'd400;
     localparam logic [15:0] HOLD_TIE      = 16'd50000;
 
     // pre taps in sixteenths of vdd
@@ -179,11 +178,9 @@ module sequencer (
     assign gated          = frac < GATE_LOW || frac > GATE_HIGH;
     assign near_bound     = gain <= NEAR_LOW || gain >= NEAR_HIGH;
 
-    // Training runs its whole budget, so that the fine steps after the first
-    // 128 updates refine the gain on fast channels. It runs longer until the
-    // gain has stopped moving one way, so that a gain beyond reach ends at a
-    // bound with lms_fail set instead of part-way there.
-    assign training_done  = timer >= TRAIN_CYCLES - 16'd1 && (steady || lms_fail);
+    // Training runs 400 cycles (8 us). A gain beyond reach runs into its
+    // bound well inside that time at the coarse steps, and is flagged there.
+    assign training_done  = timer == TRAIN_LIMIT - 16'd1 || lms_fail;
 
     // ------------------------------------------------------------------------
     // counting windows
@@ -461,7 +458,7 @@ module sequencer (
                         end
                         pre             <= 4'd0;
                         pump_enable     <= 1'b1;
-                        pfd_reset       <= 1'b0;
+                        pfd_reset       <= 1'b1;
                         open            <= 1'b0;
                         run             <= 1'b1;
                         sync            <= 1'b1;
@@ -488,7 +485,7 @@ module sequencer (
                         if (start || resume) begin
                             pre          <= 4'd0;
                             pump_enable  <= 1'b1;
-                            pfd_reset    <= 1'b0;
+                            pfd_reset    <= resume;
                             open         <= 1'b0;
                             run          <= 1'b1;
                             sync         <= resume;
@@ -532,6 +529,13 @@ module sequencer (
                 endcase
 
             end else begin
+
+                // The PFD leaves reset on the edge after sync. That edge comes
+                // once the counter has aligned to ref, so the PFD never sees the
+                // aligning ref edge against a feedback edge from before sync.
+                if (sync)
+                    pfd_reset <= 1'b0;
+
                 case (state)
 
                     RESET: begin
@@ -619,7 +623,7 @@ module sequencer (
                         lock       <= locked && !lock_restart;
                         oe         <= output_enable;
                         lms_active <= lms_enable && !gated;
-                        if (settled)
+                        if (settled && !lock_restart)
                             limit <= 1'b1;
                         if (locked) begin
                             timer      <= '0;

@@ -9,6 +9,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts corners.tcl]
 source [file join $root scripts spice.tcl]
+source [file join $root scripts model.tcl]
 
 # ------------------------------------------------------------------------------
 # channels and run settings
@@ -47,6 +48,7 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
     set header  [file normalize $::env(SIGNOFF_HEADER)]
     set netlist [file normalize $::env(SIGNOFF_NETLIST)]
     set vdd     $::env(SIGNOFF_VDD)
+    set temp    $::env(SIGNOFF_TEMP)
 } else {
     set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
     set folder [file join $root build loop [expr {$full ? "$corner-full" : $corner}]]
@@ -56,6 +58,7 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
     write_file $header "[corner_header $corner]\n"
     write_cells $netlist $root
     set vdd [dict get [corner_values $corner] vdd]
+    set temp [dict get [corner_values $corner] temp]
 }
 
 # ------------------------------------------------------------------------------
@@ -141,7 +144,7 @@ proc bias_stage {} {
         "* fulcrum-strobe bias stage" ".include $header" ".include $netlist" \
         "vsup  vdd   0  {vdd}" "vctl  vctrl 0  0.6" \
         "xbias vdd 0 vdd vctrl ibias vring vcobias" "rring vring 0  700" \
-        "xin   in vdd 0 sg13g2_tielo" \
+        "vin   in    0  0" \
         "xdtc  vdd 0 ibias in 0 0 0 0 0 0 0 out dtc" \
         ".control" "op" "print all" ".endc" ".end"] \n]\n
     return [list $stage_folder run.sp run.log]
@@ -158,10 +161,34 @@ set osc [lindex $osc_run 0]
 set dtc [lindex $dtc_run 0]
 cpu_line osc $osc
 cpu_line dtc $dtc
+# Nets of a block that touch nothing but rppd terminals.
+proc resistor_nets {block} {
+    set kinds [dict create]
+    foreach line [split [read_file [file join $::root spice $block.spice]] \n] {
+        regsub {\$.*} $line "" line
+        if {![regexp -nocase {^\s*x} $line]} continue
+        set words [lmap word $line { string tolower $word }]
+        set model [lsearch -inline -regexp $words {^(sg13|rppd|cap_cmim)}]
+        foreach net [lrange $words 1 [expr {[lsearch $words $model] - 1}]] {
+            dict lappend kinds $net [expr {$model eq "rppd"}]
+        }
+    }
+    set nets {}
+    dict for {net flags} $kinds {
+        if {[lsearch $flags 0] < 0} { lappend nets $net }
+    }
+    return $nets
+}
+set skip [concat [lmap net [resistor_nets dtc] { set net xdtc.$net }] \
+    [lmap net [resistor_nets vcobias] { set net xbias.$net }]]
+
 set bias_nodes {}
 foreach line [split [read_file [file join [lindex $bias_run 0] run.log]] \n] {
+    # Kit-cell nodes, resistor bodies and nets between rppd alone are left
+    # out, because KLU cannot take an .ic on a node without a matrix entry.
     if {[regexp {^\s*(?:v\()?((?:xbias|xdtc)\.[^\s)]+|ibias)\)?\s*=\s*(\S+)\s*$} $line -> node value]
-            && [string is double -strict $value]} {
+            && [string is double -strict $value]
+            && ![regexp {\.(net\d+|dt)$} $node] && $node ni $skip} {
         lappend bias_nodes $node $value
     }
 }
@@ -370,13 +397,24 @@ if {$full} {
 # ------------------------------------------------------------------------------
 # ten transistor cycles at both channels
 # ------------------------------------------------------------------------------
-set short_stop [expr {$release_s + ($short_cycles + 0.5) / $ref_hz}]
+set short_stop [expr {$release_s + ($short_cycles + 1.5) / $ref_hz}]
 set short_handles {}
 dict for {channel setting} $plan {
     lappend short_handles [start_ngspice {*}[loop_deck short_$channel $channel \
         loop_template.sp loop_logic.vvp [transistor_step $channel] $short_stop \
         [dict get $plan $channel preset] 0]]
 }
+
+# Block benches of the model, for its run of the same phase step. They read
+# nothing of the loop runs, so they go beside them.
+set model_folder [file join $folder model]
+file mkdir $model_folder
+set model_failures [model_block_stages $model_folder $header $netlist $root $corner $vdd]
+if {[llength $model_failures]} { fail "model stages: [join $model_failures {; }]" }
+set params [file join $model_folder params.json]
+python collect $model_folder --corner $corner --vdd $vdd --temp $temp \
+    --generated-by "tclsh scripts/loop.tcl $corner" --out $params
+
 wait_for [concat $short_handles [list $settle_handle]]
 
 set settle [lindex $settle_run 0]
@@ -388,6 +426,23 @@ set drift [python loopruns free [file join $settle wave.txt] --vdd $vdd \
     --stop $logic_start_s --logic-start $logic_start_s]
 puts "settle_dtc_drift_ps = [figure $drift dtc_drift_ps]"
 cpu_line settle $settle
+
+# ------------------------------------------------------------------------------
+# model against the settling run on the same phase step
+# ------------------------------------------------------------------------------
+set transistor_steps [file join $settle trajectory.txt]
+set text [python measure trajectory [file join $settle wave.txt] --vdd $vdd \
+    --columns ref,fbdtc,ckvco,vctrl,reload --release $release_s --out $transistor_steps]
+set edges [expr {int([figure $text trajectory_edges])}]
+set model_steps [file join $model_folder step.txt]
+python timeloop step $params --n-int [dict get $lock_setting n_int] \
+    --frac [dict get $lock_setting frac] --k [expr {[dict get $lock_setting k_preset] / 64.0}] \
+    --band [dict get $lock_setting band] --vctrl [dict get $lock_setting vctrl] \
+    --phase $phase_error_s --cycles $edges --icp $icp_code --out $model_steps
+set text [python timeloop agree $model_steps $transistor_steps \
+    --frac [dict get $lock_setting frac] --phase $phase_error_s]
+puts "agree_pct = [format %.2f [figure $text agree_pct]]"
+puts "model_stages_cpu_s = [format %.0f [model_cpu_sum $model_folder]]"
 
 set problems {}
 dict for {channel setting} $plan {
@@ -416,7 +471,7 @@ if {[figure $drift dtc_drift_ps] > $drift_limit_ps} {
 
 puts "band = [dict get $lock_setting band]"
 puts "vctrl_fit_v = [format %.4f [dict get $lock_setting vctrl]]"
-puts "vctrl_preset_v = [format %.4f [dict get $lock_setting preset]]"
+puts "vctrl_preset_v = [format %.4f [dict get $plan lock preset]]"
 puts "k_preset = [format %.3f [expr {[dict get $lock_setting k_preset] / 64.0}]]"
 puts "lsb_ps = $lsb_ps"
 puts "release_ns = [format %.1f [expr {$release_s * 1e9}]]"

@@ -334,7 +334,7 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
     set netlist [file normalize $::env(SIGNOFF_NETLIST)]
     set vdd     $::env(SIGNOFF_VDD)
     set temp    $::env(SIGNOFF_TEMP)
-    set command "signoff bench model (scripts/model.tcl), corner $corner"
+    set command "scripts/model.tcl under signoff (bench model), corner $corner"
 } else {
     set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
     set values [corner_values $corner]

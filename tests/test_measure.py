@@ -347,3 +347,46 @@ def test_cli_refuses_missing_options(tmp_path):
     result = run_cli("lock", path, "--vdd", VDD)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Step trajectory
+# ------------------------------------------------------------------------------
+
+def test_trajectory_known_errors_and_sign():
+    errors = [500e-12, 250e-12, -120e-12, 60e-12, 0.0]
+    time, ref, fb, _ = loop_signals(errors, cycles=10)
+    t_ref, found = measure.step_trajectory(time, ref, fb, VDD, release=0.0)
+    assert np.allclose(found[-5:], errors, rtol=0, atol=1e-12)
+    assert found[-5] > 0 and found[-3] < 0
+
+
+def test_trajectory_starts_after_the_release():
+    errors = [300e-12] * 10
+    time, ref, fb, _ = loop_signals(errors, cycles=10)
+    t_ref, _ = measure.step_trajectory(time, ref, fb, VDD, release=5.5 * T_REF)
+    assert t_ref[0] > 5.5 * T_REF and t_ref.size == 4
+
+
+def test_trajectory_needs_edges_after_the_release():
+    time, ref, fb, _ = loop_signals([0.0], cycles=10)
+    with pytest.raises(MeasureError):
+        measure.step_trajectory(time, ref, fb, VDD, release=20 * T_REF)
+
+
+def test_trajectory_command_writes_two_columns(tmp_path):
+    errors = [400e-12, -200e-12, 100e-12]
+    time, ref, fb, vco = loop_signals(errors, cycles=8)
+    data = tmp_path / "wave.txt"
+    write_pairs(data, time, [ref, fb, vco, ref])
+    out = tmp_path / "trajectory.txt"
+    result = run_cli("trajectory", data, "--vdd", VDD, "--release", 0, "--out", out)
+    assert result.returncode == 0, result.stderr
+    rows = np.loadtxt(out)
+    assert rows.shape[1] == 2 and np.allclose(rows[-3:, 1], errors, rtol=0, atol=1e-12)
+
+
+def test_trajectory_command_refuses_garbled_data():
+    result = run_cli("trajectory", CASES / "lock_garbled_text.dat", "--vdd", VDD,
+                     "--release", 0, "--out", "/dev/null")
+    assert result.returncode != 0 and "error" in result.stderr

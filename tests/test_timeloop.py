@@ -236,6 +236,31 @@ def test_loop_counts_n(params):
     assert np.diff(rises) == pytest.approx(8 / f_ckp, rel=1e-6)
 
 
+@pytest.mark.parametrize("arrival", [4.3, 0.6, 13.7])
+def test_sync_restarts_the_count_at_the_ckp_edge_after_ref(params, arrival):
+    # The reload held by sync ends on the third ckp edge after ref, or on the
+    # 16th at most, and the count closes n periods after the first edge.
+    n = 8
+    probe = TimeLoop(quiet(params), reference=Reference(50e6, windows=[]), vctrl=0.6,
+                     controls=Controls(n=n, bnd=8, pre=8))
+    period = 1 / probe.f_ckp(0.6)
+    held = n * period
+    first = held + arrival * period
+    reference = Reference(50e6, first=first, windows=[(first - 1e-12, math.inf)])
+    loop = TimeLoop(quiet(params), reference=reference, vctrl=0.6,
+                    controls=Controls(n=n, bnd=8, pre=8, sync=1))
+    rises, falls = [], []
+    while len(rises) < 2:
+        event = loop.advance()
+        if event.pin == "ckdiv":
+            (rises if event.value else falls).append(event.time)
+            if event.value == 1:
+                loop.set_controls(sync=0)
+    assert rises[0] == pytest.approx(held, rel=1e-6)
+    assert falls[0] == pytest.approx(held + min(max(math.floor(arrival) + 3, 3), 16) * period, rel=1e-6)
+    assert rises[1] == pytest.approx(held + (min(math.ceil(arrival), 14) + n) * period, rel=1e-6)
+
+
 # ------------------------------------------------------------------------------
 # Agreement of two phase-step responses
 # ------------------------------------------------------------------------------

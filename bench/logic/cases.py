@@ -193,7 +193,9 @@ async def dr5_k_readback_across_64(dut):
                   f"K readback outside 59 to 67: {sorted(set(readings))[:4]} .. {sorted(set(readings))[-4:]}")
     checks.expect(any(value < 64 for value in readings) and any(value >= 64 for value in readings),
                   "K never crossed 64")
-    checks.expect(jumps is not None and jumps <= 1.0, f"K readback jumped {jumps} LSB between readings")
+    # Readings are about four cycles apart, which holds at most two pairs of
+    # 1 LSB training steps. A torn word would jump further or leave 59 to 67.
+    checks.expect(jumps is not None and jumps <= 4.0, f"K readback jumped {jumps} LSB between readings")
     checks.finish(dut)
 
 
