@@ -7,7 +7,7 @@ DECK    ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST  ?= python3 -m pytest
 
-.PHONY: all loop loop-full behav bench osc dtc pfd cp odiv model noise logic-bench rtl synth logic-reset test signoff check lock plots clean
+.PHONY: all loop loop-full behav bench osc dtc pfd cp odiv model noise logic-bench rtl synth logic-reset test signoff check lock plots noise-plot clean
 
 # closed loop at one corner, figures on stdout
 all: loop
@@ -18,7 +18,7 @@ loop:
 # behavioural closed loop (development deck)
 behav:
 	$(MAKE) -s loop_logic_vvp VVP_DIR=build/sim/loop_behav/$(CORNER) K_PRESET=5182
-	tclsh scripts/run_deck.tcl bench/loop_behav.sp $(CORNER) build/sim/loop_behav/$(CORNER)
+	tclsh scripts/run_deck.tcl bench/dev/loop_behav.sp $(CORNER) build/sim/loop_behav/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # block benches
@@ -85,13 +85,23 @@ check: rtl test signoff
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+# Plots from a loop run and a model run at one corner; LOOP_DIR and MODEL_DIR
+# may also name the corner folders of a sign-off run.
+LOOP_DIR  ?= build/loop/$(CORNER)
+MODEL_DIR ?= build/model/slow
+
 plots:
-	python3 -m fulcrum.plots lock build/loop/$(CORNER)/settle/wave.txt doc/plots/loop_lock_$(CORNER).png \
-	    --vdd $$(awk '/^.param vdd=/ {sub(/.*=/, ""); print}' build/loop/$(CORNER)/header.spice) \
+	python3 -m fulcrum.plots lock $(LOOP_DIR)/settle/wave.txt doc/plots/loop_lock_$(CORNER).png \
+	    --vdd $$(awk '/^.param vdd=/ {sub(/.*=/, ""); print}' $(LOOP_DIR)/header.spice) \
 	    --columns ref,fbdtc,ckvco,vctrl,reload \
 	    --title "settling run (behavioural oscillator and dividers), $(CORNER), 7 + 31/32"
-	python3 -m fulcrum.plots tuning build/loop/$(CORNER)/osc/osc_table.txt doc/plots/ring_tuning_$(CORNER).png \
+	python3 -m fulcrum.plots tuning $(LOOP_DIR)/osc/osc_table.txt doc/plots/ring_tuning_$(CORNER).png \
 	    --title "ring tuning curves, $(CORNER) (bench/osc.sp, schematic)"
+
+noise-plot:
+	python3 -m fulcrum.noiseplot --params $(MODEL_DIR)/params.json --noise $(MODEL_DIR)/noise/noise.json \
+	    --out doc/plots/phase_noise_slow.png \
+	    --title "phase noise by source, model bench at slow (estimate: .noise, ISF kicks, DTC quantization)"
 
 clean:
 	rm -rf build

@@ -337,6 +337,10 @@ The time loop read a positive bbpd hysteresis as one that keeps the previous dec
 
 When a cold-start or relock case did not converge, the time loop printed no figure and exited with an error, so the whole model bench failed at that corner and sign-off judged none of its rows. Such a case now prints the length of its run as its figure, a lower bound that fails the row, and only a run that could not finish gives no figure.
 
+The model's phase-step run first disagreed with the settling run by 72.5 % at slow, in a comparison with a parameter file from an earlier oscillator netlist, whose band 15 ran 0.56 % slow at the preset vctrl and was 19 % steeper than the fit that the settling run used. The model's feedback therefore drifted about 112 ps later every reference period, which looked like a correction twice as fast as the pump gives. With bands from the same run's oscillator bench, as the loop bench takes them, the figure is 12.75 %. The step run also released its logic at time zero and its PFD at 60 ns, so its first reference edge met another modulator state than the settling run's. It now holds the logic in reset until 260 ns and releases the PFD at 325 ns, as the settling run does, so both trajectories start at the placed edge.
+
+The settling run's first error is −572 ps for the 0.5 ns placed, because the deck places the generator's edge and the reference receiver (``sg13g2_buf_2``) adds 80 ps at slow. Its filter preset also settles 1.6 mV below the preset value in the first 100 ns, about 15 ps of drift a reference period. Both remain in the comparison.
+
 12. Noise estimate
 ==================
 

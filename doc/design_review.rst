@@ -12,7 +12,7 @@ A second set of cases was found later by reading the plan and the specification 
 2. Findings on the first plan
 =============================
 
-The following table gives each finding, its severity, the fix taken into the plan, and the test or run that covers it. A covering test that does not exist yet is marked as not built, and its row stands in ``signoff/pending``.
+The following table gives each finding, its severity, the fix taken into the plan, and the test or run that covers it. A covering test that does not exist yet is marked as not built, and its row stands in ``signoff/pending``. Logic-bench cases are named as in ``bench/logic/cases.py``.
 
 .. list-table::
    :header-rows: 1
@@ -27,57 +27,57 @@ The following table gives each finding, its severity, the fix taken into the pla
      - R1 of 8 kΩ, C1 of 40 pF and pump steps of 2:1 by band give 1.93 MHz and 55° nominally, but 4.0 MHz at twice the gain and 47° at half of it.
      - high
      - R1 = 16 kΩ, C1 = 50 pF, C2 = 1.25 pF, I_cp 10 to 40 µA in 8 steps of 22 %, picked from the K_vco measured after band search.
-     - Model rows loop_bandwidth_min, loop_bandwidth_max and phase_margin at every corner, and a model sweep of I_cp · K_vco from 0.75 to 1.25 times nominal. Not built.
+     - Model rows loop_bandwidth_min, loop_bandwidth_max and phase_margin at every corner over channels 6.4 to 8.0 and every band in use (model bench), and the sweep of I_cp · K_vco from 0.75 to 1.25 times nominal in ``tests/test_loopmodel.py``.
    * - DR2
      - LMS stepped by sign(e) · sign(r − ½) drifts to the bound at F = 1/256 and sets lms_fail.
      - high
      - Step by sign(e) · sign(r_k − r_k−1). Below min(F, 1 − F) = 1/64, train on N_int + ½, scale, and hold LMS.
-     - Model and logic-bench sweep over eight fractions, two LSB sizes and ±5 ps offset. Not built.
+     - Logic-bench cases dr2_f_* (eight fractions, t_lsb 27 and 36 ps, bbpd offset ±5 ps).
    * - DR3
      - At 8 + 0 the residue never moves, so the bbpd gives no dither, a bbpd lock test never passes and K drifts.
      - high
      - LMS updates are gated on residue activity and lms_fail cannot set while gated. Lock detection no longer uses the bbpd.
-     - Logic-bench cases at 8 + 0 and 7 + 1/65536 with ±5 ps offset and 0 or 3 ps noise. Not built.
+     - Logic-bench cases dr3_* at 8 + 0 and 7 + 1/65536 with ±5 ps offset and 0 or 3 ps of noise.
    * - DR4
      - A modulator that updates on ckdiv loads n one reload after the code that was computed with it, so at 7 + 31/32 one edge in 32 is 2.43 ns off and the code changes inside the DTC ramp.
      - high
      - The code for an edge is K times the residue of the count ending at that edge, from the modulator update that set its n. Every register of the path changes on the falling edge of ckdiv, after the DTC has fired.
-     - The RTL in the transistor closed loop at 7 + 31/32 (row lock_typical), the RTL-against-reference test in ``tests/test_modulator.py``, and the phase check of the reference model. The planted one-cycle misalignment is not built yet.
+     - Logic-bench cases dr4_alignment_31_32 and dr4_alignment_1_2_1_64, the RTL-against-reference tests in ``tests/test_modulator.py``, the modulator and code path in the transistor runs (rows lock_typical and lock_every_corner), and the planted misalignment ``tests/faults/code_misaligned.patch``, which the logic bench must catch.
    * - DR5
      - ckdiv reaches 12 ns in band search, so logic timed at 20 ns passes paths that fail, and a K readback through per-bit synchronisers tears across 64.
      - medium
      - The counter divides by 9 while the loop is open, the logic is constrained at 12.5 ns, and K returns through the configuration handshake.
-     - Rows logic_setup and logic_hold, the top of the band union printed by the oscillator bench, and a logic-bench readback of K. Only the oscillator figure is built.
+     - Logic-bench case dr5_k_readback_across_64 and the top of the band union printed by the oscillator bench. Rows logic_setup and logic_hold need the OpenROAD flow, which is not built.
    * - DR6
      - A 3-bit N_int cannot hold 8, so 800 MHz and the power run cannot be set.
      - medium
      - N_int has 4 bits and the register block refuses channels outside 6.4 to 8.0.
-     - The 4-bit N_int of the modulator RTL and its test at N_int = 8. The refusal of bad channels needs the register block, which is not built.
+     - Logic-bench case dr6_channel_range (refusal and flag, 6.4 and 8 + 0 accepted, N = 8 at every reload in track).
    * - DR7
      - A reference absent at reset or lost in band search freezes band 8 and the loop never locks, and sync held in reload stops ckdiv.
      - high
      - A hold entered before track restarts from band search, acquire times out into a new search, and sync releases after at most 16 ckp periods.
-     - Logic-bench cases with the reference late, stopping in search, in acquire and during sync. The sync cap is in the counter and its bench. The logic is not built.
+     - Logic-bench cases dr7_reference_starts_late, dr7_stop_in_band_search, dr7_stop_in_acquire and dr7_stop_during_sync. The sync cap is in the counter and its bench.
    * - DR8
      - A K of 132 bounces at 126 and never stays 256 updates at the bound, so an unreachable gain is not flagged.
      - high
      - lms_fail sets when K stays within 1 LSB of a bound for 256 updates.
-     - Logic-bench unreachable-gain cases at 7 + 31/32 and 6 + 1/4. Not built.
+     - Logic-bench cases dr8_unreachable_*. The channel 6 + 1/4 lies below the channel range and is refused, so the case runs at 7 + 1/4.
    * - DR9
      - DN stays high from the last feedback edge until hold is declared, so the held vctrl moves by 71 to 118 mV.
      - medium
      - In track the PFD caps UP and DN at 2 ns (port lim).
-     - The PFD bench shows the cap. The model relock run with a held-vctrl step of at most 10 mV is not built.
+     - The PFD bench shows the cap. Logic-bench cases dr9_relock_* and the relock figure of the model bench check the held-vctrl step against 10 mV.
    * - DR10
      - The kit flip-flops make a 0.3 to 0.5 ns reset pulse, so with 3 % pump mismatch the lock point sits 9 to 12 ps from zero skew and a bbpd-based lock test fails.
      - high
      - Reset pulse stated as 0.3 to 0.6 ns, lock judged by the PFD's wide flag, LMS updates in balanced pairs, ±15 ps of bbpd offset tolerated.
-     - The PFD bench prints the reset pulse and the wide threshold at every corner. Model cold start, relock and LMS runs with ±12 ps offsets are not built.
+     - The PFD bench prints the reset pulse and the wide threshold at every corner. Logic-bench cases dr10_* with ±12 ps offsets at 8 + 0, 7 + 0, 7 + 1/1024 and 7 + 31/32.
 
 3. Cases found later on the plan
 ================================
 
-These cases were found by reading the plan, not by simulation. Each was recomputed on the plan's numbers and holds. None can be run yet, because the logic that each bears on (hold, LMS, sequencer and register block) is not built, so each rule below is part of that logic's description and each case stands in ``signoff/pending`` until its run exists.
+These cases were found by reading the plan, not by simulation. Each was recomputed on the plan's numbers and holds, and each rule below is now part of the logic.
 
 .. list-table::
    :header-rows: 1
@@ -86,33 +86,33 @@ These cases were found by reading the plan, not by simulation. Each was recomput
    * - ID
      - Failing case
      - Severity
-     - Rule for the part that is not built
+     - Rule in the logic
      - Covering test or run
    * - P1
      - After a 10 ms reference outage at 125 °C the allowed 1 nA of pump leakage moves the held vctrl by 0.195 V (59 MHz). With pulses capped at 2 ns the loop recovers 0.8 mV a cycle, about 5 µs, and the lock window adds 2.56 µs, so relock takes about 7.6 µs.
      - high
      - In hold, vctrl is tied to the preset ladder at the tap nearest the held frequency, and on return the cap on UP and DN is lifted until wide clears. The relock row is run after a 100 ms outage.
-     - Model relock after a 100 ms outage with the leakage measured by the pump bench at the slow corner.
+     - Relock figure of the model bench after outages from 1 µs to 100 ms with the leakage measured by the pump bench at each corner, and logic-bench cases dr9_relock_*.
    * - P2
      - At 7 + 1/64 the residue falls once in 64 cycles, so one balanced LMS pair completes every 1.28 µs and K moves at most 9 LSB before 40 µs, while a single preset is up to 12.5 LSB off.
      - high
      - K is trained on a half-integer channel first for every fractional channel, scaled, and LMS then continues where it is enabled. 7 + 1/64 joins the cold-start channels.
-     - Model cold start at 7 + 1/64 with t_lsb of 27 and 36 ps.
+     - Cold-start figure of the model bench, whose channels include 7 + 1/64, at 0.9 and 1.1 times the corner's LSB, and logic-bench cases p2_cold_start_7_1_64_lsb*.
    * - P3
      - Status returns to the registers through synchronisers clocked by ref, so while ref is stopped the registers show lock = 1 and ref_lost = 0.
      - high
      - lock and ref_lost leave the ckdiv domain as ports of their own.
-     - Logic bench checks both ports while ref is stopped.
+     - Logic-bench case p3_ports_with_reference_stopped.
    * - P4
      - At 7 + 1/1024 with a 21.5 ps LSB, training on 7 + ½ ends at K = 124, and scaling asks for 133 against a bound of 126. LMS is then held, so lms_fail never sets while a 150 ps sawtooth remains below the wide threshold.
      - high
      - lms_fail sets when the scaled K exceeds its bound, and training does not end while K is at a bound.
-     - Logic-bench unreachable-gain case at 7 + 1/1024.
+     - Logic-bench cases dr8_unreachable_* and q5_scaled_flag_7_1_1024.
    * - P5
      - A write of channel 6.4 while tracking 7 + 31/32 needs vctrl near 0.08 V in the present band. Track leaves only for hold, so the loop stays unlocked with acquire_fail clear.
      - high
      - Track returns to band search after 10 µs without lock, counting towards acquire_fail, and at once on a channel write.
-     - Logic-bench cases for a channel write in track and for drift out of the vctrl window.
+     - Logic-bench cases p5_channel_write_in_track and p5_drift_out_of_window.
 
 4. Findings on the first closed loop
 ====================================
@@ -132,7 +132,7 @@ The netlists, benches and runs of the first closed loop on transistors were read
      - Switch charge of the pump moves its lock point from +2 to −74 ps at tt and to −127 ps at slow between vctrl 0.3 and 0.9 V (−1.67 fC and −2.83 fC net a cycle at 0.9 V), against the ±15 ps that sign-sign LMS tolerates.
      - high
      - Cancel the switch charge in the pump.
-     - Pump bench lock point over 0.3 to 0.9 V at every corner (``bench/cp_tran.sp``).
+     - Pump bench lock point over 0.3 to 0.9 V at every corner (``bench/cp_tran.sp``). Met at tt and slow, not at fast and slow_cold (``signoff/pending``).
    * - L2
      - The DTC sink collapses while ``in`` is low and nbias recovers over about 25 ns, so one N = 7 among N = 8 moves the next delay by +10.6 ps at tt and LMS settles 0.4 % off.
      - medium
@@ -142,12 +142,12 @@ The netlists, benches and runs of the first closed loop on transistors were read
      - The ten-cycle transistor run finds no operating point at slow and fast, even with the ring stopped and the logic static.
      - high
      - Closed-loop decks start from ramped supplies and enables with ``uic``, and every divider starts counting by itself.
-     - Lock rows at slow and fast, divider benches from a ``uic`` ramp.
+     - Lock rows at slow and fast, and ``bench/fbdiv_start.sp`` from a supply ramp with ``uic``.
    * - L4
      - The ten-cycle run is released while the DTC delay still drifts by 140 to 160 ps, its preset vctrl is 0.7 % off frequency, and its count check allows half a VCO period.
      - medium
      - Release after the DTC has settled, preset vctrl from the run's own free-running core, and a per-period check within 0.1 VCO period at two channels.
-     - Loop bench.
+     - Loop bench (drift before the logic starts, preset from a free-running core, per-period count check at 7 + 31/32 and 7 + 1/2).
    * - L5
      - A 20-cycle lock window holds no N = 7 edge of the 32-cycle pattern at 7 + 31/32.
      - medium
@@ -157,12 +157,12 @@ The netlists, benches and runs of the first closed loop on transistors were read
      - Preset taps 75 mV apart between 0.43 and 0.71 V leave a 0.19 V step when a vctrl held at 0.9 V is tied at slow, about 5 µs of relock.
      - medium
      - A 4-bit ladder whose taps at k/16 of vdd span the whole compliance window.
-     - Model relock after a 100 ms outage at every corner, pump preset bench.
+     - Relock figure of the model bench after outages up to 100 ms at every corner, and the pump preset bench (``bench/cp_pre.sp``).
    * - L7
      - The constant-gm core sits at 0.80 V at slow and leaves its PMOS mirror 0.34 V, in or near triode, so I·R is 16 % low.
      - low
      - Give the mirror headroom.
-     - Bias I·R at every corner and crossing (``bench/osc.sp``).
+     - Bias I·R at every corner and crossing (``bench/vcobias_dc.sp``). Not met at slow and slow_cold (``signoff/pending``).
    * - L8
      - The duty bench is driven by ideal pulses, not by the ring's output stage, and ckvco and ckvcob are loaded unequally.
      - low
@@ -187,12 +187,12 @@ The plan was read once more after its logic and verification sections took the f
      - Training K on N_int + ½ moves the oscillator up to 50 MHz off the channel (750 MHz for 7 + 31/32) while lock is already declared. With an unreachable gain it stays there, and the move back happens in track with the pulses capped, which takes 3.1 µs of slewing with cycle slips.
      - high
      - Train on the channel where min(F, 1 − F) ≥ 1/8, else at N_int + 1/8 or N_int + 7/8, whichever is nearer (at most 12.5 MHz away). The lock port and status wait for the programmed channel, and the move to it is an acquire with the cap off.
-     - Logic bench, lock port low while training at 7 + 31/32, 7 + 1/64, 7 + 1/1024 and 6.4. Row cold_start.
+     - Logic-bench cases q1_lock_low_in_training_* at 7 + 31/32, 7 + 1/64, 7 + 1/1024 and 6.4, and row cold_start.
    * - Q2
      - At F = ½ the residue alternates faster than the loop responds, so a balanced sign-sign pair moves K only when the pattern exceeds the bbpd offset. K stalls 1.3 to 2.2 LSB off at 12 to 15 ps of offset, an 18.5 ps rms sawtooth at 7 + 1/1024 after scaling.
      - high
      - A zero-mean pseudo-random code dither of at least ±1 LSB while K trains.
-     - Logic bench, noiseless bbpd offsets of ±15 ps at both LSB limits, K within 1 LSB.
+     - Logic-bench cases q2_offset_* (noiseless, bbpd offsets of ±15 ps at both LSB limits, K within 1 LSB).
    * - Q3
      - The CPU figures of the verification plan add up to 194 CPU-minutes and the measured costs to at least 223, against the 150 stated.
      - high
@@ -202,9 +202,9 @@ The plan was read once more after its logic and verification sections took the f
      - A fixed 128-cycle lock window restarted at sync makes relock 5.22 µs after any wide in the first window, and a residue held through hold offsets the first edge after sync by up to one prescaled period.
      - high
      - Lock after 128 consecutive clean cycles, restarted at any wide. Sync clears the accumulator and the code. The hold tie leaves the frequency within 5 % of the channel.
-     - Model relock after 1 µs, 1 ms and 100 ms outages at every corner, logic-bench relock after a wide in the first lock cycles.
+     - Relock figure of the model bench after outages from 1 µs to 100 ms at every corner, and logic-bench case q4_wide_after_return.
    * - Q5
      - A rule that lms_fail cannot set while LMS is gated cancels the scaled-K check on the gated channel 7 + 1/1024, so a 146 ps sawtooth is not flagged.
      - medium
      - The scaled-K check runs once at scaling whatever the gate, and the gate suspends only the 256-update dwell rule.
-     - Logic-bench case at 7 + 1/1024, and a clear flag at 8 + 0.
+     - Logic-bench cases q5_scaled_flag_7_1_1024 and q5_clear_flag_8_0.

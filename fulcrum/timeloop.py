@@ -700,7 +700,7 @@ def step_run(params, n_int, frac, gain, band, vctrl, phase, cycles, icp=4,
         raise TimeLoopError("the logic must leave reset before the release")
     f_ref = params["f_ref_hz"]
     period = 1.0 / f_ref
-    edges = int(cycles * 1.2) + 64
+    edges = int((cycles + (release - logic_start) * f_ref) * 1.2) + 64
     logic = FixedLogic(n_int, frac, gain, edges)
     controls = Controls(pump_enable=1, pfd_reset=1, limit=1, sync=0, pre=0, icp=icp, bnd=band,
                         n=n_int, code=0)

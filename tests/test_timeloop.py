@@ -214,6 +214,34 @@ def test_loop_corrects_the_right_way(params):
     assert errors[0] > 0.3e-9 and abs(errors[-1]) < abs(errors[0])
 
 
+@pytest.mark.parametrize("phase", [0.5e-9, -0.5e-9])
+def test_step_starts_at_the_placed_edge(params, phase):
+    # 0.5 % slow: one reference period of drift (100 ps) before the first edge
+    values = quiet(params)
+    oscillator = Oscillator(values["bands"], values["vdd"])
+    f_lock = 2 * (7 + 31 / 32) * 50e6
+    vctrl = oscillator.vctrl_for(8, f_lock * 0.995)
+    drift = 20e-9 * (f_lock / oscillator.frequency(8, vctrl) - 1)
+    times, errors = step_run(values, 7, 63488, 2 / f_lock / values["dtc_lsb_s"], 8, vctrl, phase, 4)
+    assert times[0] > 325e-9
+    assert errors[0] == pytest.approx(-phase + drift, abs=values["dtc_lsb_s"])
+
+
+def test_step_holds_the_logic_in_reset(params):
+    # in reset every count is n_int ckp periods with code 0
+    values = quiet(params)
+    oscillator = Oscillator(values["bands"], values["vdd"])
+    f_lock = 2 * (7 + 31 / 32) * 50e6
+    vctrl = oscillator.vctrl_for(8, f_lock)
+    times, _ = step_run(values, 7, 63488, 2 / f_lock / values["dtc_lsb_s"], 8, vctrl, 0.5e-9, 2,
+                        logic_start=324e-9)
+    last_feedback = times[0] - 0.5e-9 - 20e-9 - values["divider_delay_s"]
+    counts = last_feedback * f_lock / 2 / 7
+    assert counts == pytest.approx(round(counts), abs=1e-3)
+    with pytest.raises(TimeLoopError):
+        step_run(values, 7, 63488, 83.66, 8, vctrl, 0.5e-9, 2, logic_start=325e-9)
+
+
 def test_loop_cancels_the_fraction(params):
     # with K = T_ckp / t_lsb the settled error stays inside a few LSB
     values = quiet(params)

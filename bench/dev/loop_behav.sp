@@ -6,7 +6,7 @@
 *   make -f rtl/rtl.mk loop_logic_vvp VVP_DIR=FOLDER N_INT=7 FRAC=63488 K_PRESET=5182
 
 .include behav.spice
-.include logic_cosim.inc
+.include ../logic_cosim.inc
 
 * ------------------------------------------------------------------------------
 * channel and preset
@@ -81,6 +81,6 @@ let vdd_value = v(vdd)[0]
 * writes into run.sp. ngspice mangles quotes, braces, brackets and $( on a
 * shell line, so the pipe uses none. Both streams of the command reach the
 * log, where an error line fails the run.
-shell grep -h behav.spice run.sp | head -1 | xargs -n 1 | tail -1 | xargs dirname | xargs -I@ env PYTHONPATH=@/.. python3 -m fulcrum.measure lock loop_behav.dat --vdd $&vdd_value --n-int 7 --frac 63488
+shell grep -h behav.spice run.sp | head -1 | xargs -n 1 | tail -1 | xargs dirname | xargs -I@ env PYTHONPATH=@/../.. python3 -m fulcrum.measure lock loop_behav.dat --vdd $&vdd_value --n-int 7 --frac 63488
 .endc
 .end

@@ -4,7 +4,7 @@
 * ==============================================================================
 * Needs loop_logic.vvp in the run folder, built with N_INT=7 FRAC=63488
 * K_PRESET=5120 (make -f rtl/rtl.mk loop_logic_vvp VVP_DIR=FOLDER).
-.include logic_cosim.inc
+.include ../logic_cosim.inc
 
 * ------------------------------------------------------------------------------
 * supplies
