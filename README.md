@@ -16,23 +16,46 @@ fulcrum-strobe is a fractional-N ring-oscillator clock generator in IHP SG13G2 t
 
 ## Results
 
-The figures below come from the sign-off run that `.ci/run` makes (`signoff run signoff/fulcrum.toml`) on a clean clone, at the limits file's corners: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. The lock figures come from the settling run, which has a behavioural oscillator and dividers fitted to the oscillator bench at that corner, and the PFD, pump, filter, DTC, sampling flip-flop and bias on transistors, with the RTL acting through d_cosim. The ten-cycle run has every block on transistors.
+The figures below come from the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/fulcrum.toml`, commit 6e786c6), at the limits file's corners: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the phase-domain model fed by the block benches of the same run and corner, and the cold-start and relock figures from its event-driven time loop running the control RTL in Icarus through cocotb. Jitter and phase noise are estimates from `.noise`, the ring's impulse sensitivity (charge kicks in one transient) and DTC quantization, not from a noisy transient. The lock figures come from the settling run (behavioural oscillator and dividers fitted to the oscillator bench at that corner, PFD, pump, filter, DTC, sampling flip-flop and bias on transistors, the modulator and code path of the logic with a fixed K through d_cosim), measured over the last whole modulator periods, at least 64 reference cycles. The ten-cycle runs have every block on transistors.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| band union, low end (MHz) | ≤ 640 | 439.7 | 308.1 | 568.6 | oscillator bench, schematic |
-| band union, high end (MHz) | ≥ 800 | 1190.9 | 879.9 | 1482.1 | oscillator bench, schematic |
-| smallest band overlap (%) | ≥ 10 | 80.4 | 75.4 | 85.8 | oscillator bench, schematic |
-| duty, M = 2 to 7, 10 mismatch samples (%) | 48 to 52 | 49.52 to 50.25 | 49.31 to 50.41 | 49.77 to 50.34 | output divider bench, schematic |
-| phase error at the PFD, last 20 cycles (ps) | ≤ 100 | 35.1 | 49.8 (not signed, see below) | 29.1 (not signed, see below) | settling run at 7 + 31/32 |
-| mean frequency error, last 20 cycles (ppm) | ≤ 100 | 7.8 | 17.2 (not signed) | 0.39 (not signed) | settling run at 7 + 31/32 |
-| ten cycles on transistors: count and correction sign | right | right (0 count errors, vctrl −12.4 mV for fbdtc 645 ps early) | no operating point found | no operating point found | every block on transistors |
-| CPU of the settling run (s) | | 729 | 656 | 773 | settling run |
-| CPU of the ten-cycle run (s) | | 1297 | stopped at the operating point | stopped at the operating point | every block on transistors |
+| band union, low end (MHz) | ≤ 640 | 442.0 | 309.9 | 570.0 | oscillator bench, schematic |
+| band union, high end (MHz) | ≥ 800 | 1203.0 | 889.3 | 1487.5 | oscillator bench, schematic |
+| smallest band overlap (%) | ≥ 10 | 80.8 | 76.0 | 85.9 | oscillator bench, schematic |
+| duty, M = 2 to 7, 10 mismatch samples (%) | 48 to 52 | 49.31 to 50.48 | 49.43 to 50.63 | 49.49 to 50.46 | output divider bench driven by the ring, schematic |
+| lowest closed-loop bandwidth (MHz) | ≥ 0.8 | 1.198 | 1.277 | 0.986 | model bench |
+| highest closed-loop bandwidth (MHz) | ≤ 3.2 | 1.872 | 2.232 | 1.580 | model bench |
+| lowest phase margin (°) | ≥ 50 | 67.9 | 66.6 | 64.0 | model bench |
+| random jitter, 10 kHz to 25 MHz, after LMS (ps rms) | ≤ 15 (stretch 12), slow | 8.74 | 10.85 | 9.81 | model bench, estimate |
+| reference spur (dBc) | ≤ −30 | −65.7 | −66.2 | −53.9 | model bench |
+| fractional spur near an integer channel (dBc) | ≤ −35, stretch | −24.1 | −21.0 | −24.7 | model bench (a bound, not met) |
+| cold start with LMS converged (µs) | ≤ 40 | 30.58 | 30.42 | 60.00 (not met, see below) | model bench, time loop with the RTL |
+| relock after outages of 1 µs to 100 ms (µs) | ≤ 5 | 4.22 | 3.72 | 3.80 | model bench, time loop with the RTL |
+| phase error at the PFD (ps) | ≤ 100 | 46.4 | 44.1 (not signed, bench failed) | 27.4 | settling run at 7 + 31/32 |
+| mean frequency error (ppm) | ≤ 100 | 10.2 | 15.2 (not signed, bench failed) | 8.6 | settling run at 7 + 31/32 |
+| model against settling run on a 0.5 ns phase step (%) | ≤ 20 | 17.5 | 15.2 (not signed, bench failed) | 10.5 | loop bench, model and settling run |
+| ten cycles on transistors: periods off their count and codes, 7 + 31/32 and 7 + 1/2 | 0 | 0 and 0, right sign | 0 and 0, wrong sign at 7 + 1/2 | 0 and 0, right sign | every block on transistors |
+| logic bench failures (cases) | 0 | 0 of 83 | | | logic bench (cocotb around the time loop, tt parameters) |
+| unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 
-At slow and fast the ten-cycle run stops before its first time point because ngspice finds no operating point for the whole core, so the loop bench fails there and the lock rows at those corners stand in `signoff/pending` with the settling figures above. The other rows of the specification (model, jitter, spurs, cold start, relock, runt-free switching, power, logic bench and flow) have no bench yet and stand in `signoff/pending` too. The run ends `SIGNOFF OPEN`, which is not a sign-off.
+At fast the DTC's LSB is 23.6 ps (bench/dtc.sp, biased by vcobias), so at 0.9 of it four cold-start channels (6.4, 6 + 1/2, 7 + 1/64 and 7 + 1/1024) need K of 134 to 147, beyond its bound of 126. The logic flags each with lms_fail at 24 to 26 µs, and the figure is the 60 µs length of the run, a lower bound. The DTC range over corners is the cause (`signoff/pending`). The fractional spur is a bound from the DTC's INL and the residual gain error, and it misses its stretch row. The jitter at slow splits into vcobias into vring 8.29 ps, DTC ramp 4.37 ps, ring 3.48 ps (thermal 2.22, flicker 2.68), LMS residual 3.27 ps, R1 1.94 ps, pump 1.62 ps, DTC quantization 0.87 ps and the assumed −150 dBc/Hz reference floor 0.20 ps, all after LMS. The phase noise by source at slow is in `doc/plots/phase_noise_slow.png`.
 
-The lock transient of the settling run at tt is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt (oscillator bench, schematic) in `doc/plots/ring_tuning_tt.png`. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
+At slow the loop bench fails, so sign-off takes none of its figures there and the rows lock_every_corner, lock_frequency and model_agreement stay in `signoff/pending`. In the ten-cycle transistor run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall, although the run at 7 + 31/32 passed its count and sign checks (−10.4 mV for −643 ps) and the settling run locked at 44.1 ps and 15.2 ppm. The free-running transistor cores needed presets 70 to 110 mV of vctrl above the oscillator bench's fit at every corner (0.7465, 0.6961 and 0.7350 V against 0.6494, 0.6288 and 0.6215 V). The cause is not found yet, and vcobias's precharge bypass, which stays closed for the first 1 to 2 µs while these runs last 0.56 µs, is suspected. The phase errors of the ten-cycle runs start near −630 ps for the 0.5 ns placed, because the reference receiver adds about 80 ps and the preset is taken from 100 ns of free running. The transistor runs use the modulator and code path of the logic with a fixed K, not the whole control logic with LMS acting, which is also listed as open.
+
+That run ended `SIGNOFF FAIL`, because the pending list of its commit did not yet hold lock_every_corner and lock_frequency, which failed at slow. Every item that failed in it now stands in `signoff/pending`, so the same run on this tree is expected to end `SIGNOFF OPEN`, which is not a sign-off. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) are run by the same command.
+
+The CPU of each bench in that run follows; runs of one bench that don't read each other go side by side.
+
+| bench | CPU per corner or sample (s) |
+|---|---|
+| osc | 107 to 146 |
+| odiv, per mismatch sample | 160 to 200 |
+| model (block benches, noise stage, model, cold start and relock) | 945 to 1011 |
+| loop (block benches, free-running cores, settling run, two ten-cycle runs, comparison) | 8766 (tt), 6959 (slow, stopped after its ten-cycle runs), about 9800 (fast) |
+| logic, no corners | 382 |
+
+The lock transient of the settling run at tt is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt in `doc/plots/ring_tuning_tt.png`. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
 
 ## Set-up and use
 
