@@ -341,6 +341,8 @@ The model's phase-step run first disagreed with the settling run by 72.5 % at sl
 
 The settling run's first error is −572 ps for the 0.5 ns placed, because the deck places the generator's edge and the reference receiver (``sg13g2_buf_2``) adds 80 ps at slow. Its filter preset also settles 1.6 mV below the preset value in the first 100 ns, about 15 ps of drift a reference period. Both remain in the comparison.
 
+In the sign-off run's fault case with R1 drawn ten times short, the first relock case never locked, and the next case's reset wrote an input while the simulator was still in its read-only phase, which cocotb refuses. The relock command stopped without a figure, so the model bench gave none and the fault counted as not caught. The harness now steps one picosecond out of that phase before the reset writes its inputs.
+
 12. Noise estimate
 ==================
 

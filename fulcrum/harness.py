@@ -146,6 +146,13 @@ class Bench:
         """rst_n low from the bench's origin, released release seconds later."""
         release += self.origin
         dut = self.dut
+
+        # A case that ended without lock leaves the simulator in its read-only
+        # phase, where no input may be written, so step out of it first.
+        try:
+            dut.rst_n.value = 0
+        except RuntimeError:
+            await self._timer(1, "ps")
         for name, value in (("rst_n", 0), ("refclk", 0), ("ckdiv", 0), ("wide", 0), ("bbq", 0),
                             ("reg_write", 0), ("reg_address", 0), ("reg_write_data", 0)):
             getattr(dut, name).value = value

@@ -43,9 +43,9 @@ At fast the DTC's LSB is 23.6 ps (bench/dtc.sp, biased by vcobias), so at 0.9 of
 
 At slow the loop bench fails, so sign-off takes none of its figures there and the rows lock_every_corner, lock_frequency and model_agreement stay in `signoff/pending`. In the ten-cycle transistor run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall, although the run at 7 + 31/32 passed its count and sign checks (−10.4 mV for −643 ps) and the settling run locked at 44.1 ps and 15.2 ppm. The free-running transistor cores needed presets 70 to 110 mV of vctrl above the oscillator bench's fit at every corner (0.7465, 0.6961 and 0.7350 V against 0.6494, 0.6288 and 0.6215 V). The cause is not found yet, and vcobias's precharge bypass, which stays closed for the first 1 to 2 µs while these runs last 0.56 µs, is suspected. The phase errors of the ten-cycle runs start near −630 ps for the 0.5 ns placed, because the reference receiver adds about 80 ps and the preset is taken from 100 ns of free running. The transistor runs use the modulator and code path of the logic with a fixed K, not the whole control logic with LMS acting, which is also listed as open.
 
-That run ended `SIGNOFF FAIL`, because the pending list of its commit did not yet hold lock_every_corner and lock_frequency, which failed at slow. Every item that failed in it now stands in `signoff/pending`, so the same run on this tree is expected to end `SIGNOFF OPEN`, which is not a sign-off. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) are run by the same command.
+That run ended `SIGNOFF FAIL` for two reasons. The pending list of its commit did not yet hold lock_every_corner and lock_frequency, which failed at slow. The lf_r1_length fault was not caught, because under it the relock figure stopped on a harness fault (an input written in the simulator's read-only phase after a case that never locked), so the model bench printed no figures. The pending list now holds those rows and the harness steps out of that phase, which a relock run on the fault's tt parameters confirmed (10.00 µs, a bound, with every case unmet). The whole run was not repeated on this tree, so its `SIGNOFF OPEN` is expected but not seen. `SIGNOFF OPEN` is not a sign-off. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) are run by the same command.
 
-The CPU of each bench in that run follows; runs of one bench that don't read each other go side by side.
+The CPU of each bench in that run follows; runs of one bench that don't read each other go side by side. The run took 108 minutes of wall time on 8 cores against CI's 30-minute aim, 97.5 of them for the specification rows, and the benches are now listed longest first so that the loop bench starts first.
 
 | bench | CPU per corner or sample (s) |
 |---|---|
