@@ -297,6 +297,8 @@ The settling run loaded vring with only 20 fF, so vcobias saturated with vring a
 
 The ten-cycle check allowed half a VCO period. Each period is now held to its own count times T_ckp plus the code step times the LSB, within 0.1 VCO period, at 7 + 31/32 and at 7 + 1/2, where the code moves every cycle. The first ten-cycle runs ended one reference edge short, and the run length now covers the eleventh edge.
 
+In the sign-off run the loop bench failed at slow. In the ten-cycle run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall, and at every corner the free-running cores needed presets 70 to 110 mV above the oscillator bench's fit. The cause is not found. The bias's precharge bypass, which stays closed for the first 1 to 2 µs while these runs last 0.56 µs, is suspected and not checked, and the lock rows stand in the pending list.
+
 10. Control logic
 =================
 
