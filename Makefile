@@ -93,7 +93,7 @@ MODEL_DIR ?= build/model/slow
 plots:
 	python3 -m fulcrum.plots lock $(LOOP_DIR)/settle/wave.txt doc/plots/loop_lock_$(CORNER).png \
 	    --vdd $$(awk '/^.param vdd=/ {sub(/.*=/, ""); print}' $(LOOP_DIR)/header.spice) \
-	    --columns ref,fbdtc,ckvco,vctrl,reload \
+	    --columns ref,fbdtc,ckvco,vctrl,reload,pfd_reset \
 	    --title "settling run (behavioural oscillator and dividers), $(CORNER), 7 + 31/32"
 	python3 -m fulcrum.plots tuning $(LOOP_DIR)/osc/osc_table.txt doc/plots/ring_tuning_$(CORNER).png \
 	    --title "ring tuning curves, $(CORNER) (bench/osc.sp, schematic)"

@@ -26,8 +26,12 @@ xrefrx   ref refpad vdd vss sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * register bits
 * ------------------------------------------------------------------------------
-* PFD held in reset until the release, logic until the DTC has settled
-vpfdrst  pfd_reset 0  pwl(0 0 @RAMP@ {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
+* The PFD is held in reset until half a reference period before the feedback
+* edge that the first reference edge is paired with, so no feedback edge
+* reaches it unpaired; the series pulse, placed at the release, ends the reset.
+* The logic is held in reset until the DTC has settled.
+vpfdrst  pfd_hold  0          pwl(0 0 @RAMP@ {vdd})
+vpfdrel  pfd_hold  pfd_reset  pulse(0 {vdd} 1 50p 50p 1 2)
 vlogrst  rst_n     0  pwl(0 0 @LOGIC_START@ 0 @LOGIC_START_END@ {vdd})
 
 @STATIC_BITS@
@@ -49,20 +53,24 @@ cload ckfwd 0 0.5p
 if @FREE_RUN@
   tran @STEP@ @STOP@ 0 @STEP@ uic
 else
-* The run stops at the release, places the first reference edge @PHASE@
-* after the next feedback edge, and goes on.
+* The run stops at the release and predicts the feedback edges from the last
+* one. The paired edge is the first whose half period before it lies 1 ns or
+* more past the release: the PFD leaves reset there, and the first reference
+* edge follows the paired edge by @PHASE@.
   stop when time > @RELEASE@
   tran @STEP@ @STOP@ 0 @STEP@ uic
   meas tran feedback_last when v(xcore.fbdtc)=@HALF@ rise=last
-  let reference_edge = feedback_last + @TREF@ + @PHASE@
-  while reference_edge lt @RELEASE@ + 2n
-    let reference_edge = reference_edge + @TREF@
+  let feedback_paired = feedback_last + @TREF@
+  while feedback_paired - @TREF@ / 2 lt @RELEASE@ + 1n
+    let feedback_paired = feedback_paired + @TREF@
   end
-  let reference_delay = reference_edge - 25p
+  let pfd_release = feedback_paired - @TREF@ / 2
+  let reference_delay = feedback_paired + @PHASE@ - 25p
+  alter @vpfdrel[pulse] = [ 0 @VDD@ $&pfd_release 50p 50p 1 2 ]
   alter @vrefgen[pulse] = [ 0 @VDD@ $&reference_delay 50p 50p 9.95n 20n ]
   delete all
   resume
 end
-wrdata @DATA@ v(ref) v(xcore.fbdtc) v(xcore.ckvco) v(vctrl) v(xcore.reload) v(n3) v(n2) v(n1) v(n0) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata @DATA@ v(ref) v(xcore.fbdtc) v(xcore.ckvco) v(vctrl) v(xcore.reload) v(n3) v(n2) v(n1) v(n0) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(pfd_reset)
 .endc
 .end

@@ -7,11 +7,12 @@ import sys
 
 import numpy as np
 
-from fulcrum.measure import F_REF, MeasureError, channel_frequency, read_wrdata, rising
+from fulcrum.measure import (F_REF, MeasureError, channel_frequency, falling, read_wrdata,
+                            rising)
 
 COLUMNS = ("ref", "fbdtc", "ckvco", "vctrl", "reload",
            "n3", "n2", "n1", "n0",
-           "code6", "code5", "code4", "code3", "code2", "code1", "code0")
+           "code6", "code5", "code4", "code3", "code2", "code1", "code0", "pfd_reset")
 
 COUNT_TOLERANCE = 0.1
 DRIFT_CYCLES = 3
@@ -132,6 +133,35 @@ def count_check(time, signals, vdd, t_lsb, t_pair):
     return np.array(deviations), loads
 
 
+# ------------------------------------------------------------------------------
+# Pairing of the first reference edge
+# ------------------------------------------------------------------------------
+
+def pairing(time, signals, vdd, release):
+    """PFD release and the feedback edges it meets before the paired one.
+
+    The deck ends the PFD reset half a reference period before the feedback
+    edge that the first reference edge after the release is paired with (the
+    feedback edge nearest it). Any other feedback edge between the end of the
+    reset and the paired edge reaches the PFD without a reference edge and
+    drives the pump for a whole period.
+    """
+    level = vdd / 2.0
+    t_ref = rising(time, signals["ref"], level)
+    t_ref = t_ref[t_ref > release]
+    t_fb = rising(time, signals["fbdtc"], level)
+    ends = falling(time, signals["pfd_reset"], level)
+    if ends.size != 1:
+        raise MeasureError(f"the PFD reset ends {ends.size} times, once expected")
+    if t_ref.size == 0 or t_fb.size == 0:
+        raise MeasureError("no reference or feedback edge after the release")
+    paired = t_fb[int(np.argmin(np.abs(t_fb - t_ref[0])))]
+    if not ends[0] < min(paired, t_ref[0]):
+        raise MeasureError("the PFD leaves reset after the first paired edges")
+    unpaired = int(np.sum((t_fb > ends[0]) & (t_fb < paired)))
+    return {"unpaired_edges": unpaired, "pfd_release_ns": float(ends[0] * 1e9)}
+
+
 def short_run(time, signals, vdd, release, cycles, t_lsb):
     """Count, first error and correction sign of a few reference cycles from lock."""
     level = vdd / 2.0
@@ -225,7 +255,14 @@ def _short(options):
                              options.logic_start, options.drift_cycles)
     figures["dtc_drift_ps"] = drift * 1e12
     figures["dtc_delay_ns"] = delay * 1e9
+    figures.update(pairing(time, signals, options.vdd, options.release))
     return figures
+
+
+def _pairing(options):
+    _positive("vdd", options.vdd)
+    time, signals = read_wrdata(options.data, _columns(options.columns))
+    return pairing(time, signals, options.vdd, options.release)
 
 
 def _parser():
@@ -254,6 +291,12 @@ def _parser():
     short.add_argument("--lsb", type=float, required=True, help="DTC LSB in s")
     short.add_argument("--cycles", type=int, default=10)
     short.add_argument("--drift-cycles", type=int, default=DRIFT_CYCLES)
+
+    paired = commands.add_parser("pairing", help="feedback edges the PFD meets unpaired")
+    paired.add_argument("data")
+    paired.add_argument("--columns", default=",".join(COLUMNS))
+    paired.add_argument("--vdd", type=float, required=True)
+    paired.add_argument("--release", type=float, required=True, help="run's stop for the placement in s")
     return parser
 
 
@@ -264,12 +307,14 @@ def main(argv=None):
             if options.fit is not None and None in (options.vctrl, options.n_int, options.frac):
                 raise MeasureError("--fit needs --vctrl, --n-int and --frac")
             figures = _free(options)
+        elif options.command == "pairing":
+            figures = _pairing(options)
         else:
             figures = _short(options)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    prefix = "" if options.command == "free" else "short_"
+    prefix = "short_" if options.command == "short" else ""
     for name, value in figures.items():
         text = f"{value}" if isinstance(value, int) else f"{value:.4f}"
         print(f"{prefix}{name} = {text}")

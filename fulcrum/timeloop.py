@@ -690,9 +690,9 @@ def step_run(params, n_int, frac, gain, band, vctrl, phase, cycles, icp=4,
     """Phase error at every reference edge after a phase step from a preset loop.
 
     As in the settling run, the counter runs from time zero, the logic is
-    held in reset (n = n_int, code 0) until logic_start, and the PFD until
-    the release. The first reference edge is then placed phase after the
-    next feedback edge. lim stays high, the pump is on and the ladder is off.
+    held in reset (n = n_int, code 0) until logic_start. From the release the
+    PFD stays in reset until half a reference period before the paired
+    feedback edge, and the first reference edge is placed phase after it. lim stays high, the pump is on and the ladder is off.
     """
     if cycles < 1:
         raise TimeLoopError("at least one cycle is needed")
@@ -720,12 +720,21 @@ def step_run(params, n_int, frac, gain, band, vctrl, phase, cycles, icp=4,
     if last_fb is None:
         raise TimeLoopError("no feedback edge before the release")
 
-    # reference edge placed phase after the feedback
-    first = last_fb + period + phase
-    while first < release + 2e-9:
-        first += period
+    # As in the settling deck: the paired feedback edge is the first predicted
+    # one whose half period before it lies 1 ns or more past the release; the
+    # PFD leaves reset there, and the reference edge follows it by phase.
+    paired = last_fb + period
+    while paired - period / 2 < release + 1e-9:
+        paired += period
+    first = paired + phase
     reference.first = first
     reference.windows = [(release, math.inf)]
+    while True:
+        event = loop.advance(until=paired - period / 2)
+        if event is None:
+            break
+        if event.pin == "ckdiv" and event.value == 0:
+            loop.set_controls(**logic.ckdiv_fall())
     loop.set_controls(pfd_reset=0)
 
     stop = first + (cycles - 0.5) * period

@@ -349,7 +349,8 @@ set lock_args [list --vdd $vdd --n-int [dict get $lock_setting n_int] \
 # settling run and free-running cores, side by side
 # ------------------------------------------------------------------------------
 set loop_columns {ref fbdtc ckvco vctrl reload n3 n2 n1 n0
-    code6 code5 code4 code3 code2 code1 code0}
+    code6 code5 code4 code3 code2 code1 code0 pfd_reset}
+set settle_columns ref,fbdtc,ckvco,vctrl,reload,pfd_reset
 # The settling run's oscillator is the bench fit itself, so its preset is
 # the fit's vctrl. The transistor runs take theirs from a free-running core.
 set settle_run [loop_deck settle lock loop_settle_template.sp settle_logic.vvp 100e-12 \
@@ -419,12 +420,16 @@ wait_for [concat $short_handles [list $settle_handle]]
 
 set settle [lindex $settle_run 0]
 set text [python measure lock [file join $settle wave.txt] {*}$lock_args \
-    --columns ref,fbdtc,ckvco,vctrl,reload]
+    --columns $settle_columns]
 puts $text
 set drift [python loopruns free [file join $settle wave.txt] --vdd $vdd \
-    --columns ref,fbdtc,ckvco,vctrl,reload --start [expr {$logic_start_s - 20e-9}] \
+    --columns $settle_columns --start [expr {$logic_start_s - 20e-9}] \
     --stop $logic_start_s --logic-start $logic_start_s]
 puts "settle_dtc_drift_ps = [figure $drift dtc_drift_ps]"
+set settle_pairing [python loopruns pairing [file join $settle wave.txt] --vdd $vdd \
+    --columns $settle_columns --release $release_s]
+puts "settle_unpaired_edges = [figure $settle_pairing unpaired_edges]"
+puts "settle_pfd_release_ns = [figure $settle_pairing pfd_release_ns]"
 cpu_line settle $settle
 
 # ------------------------------------------------------------------------------
@@ -432,7 +437,7 @@ cpu_line settle $settle
 # ------------------------------------------------------------------------------
 set transistor_steps [file join $settle trajectory.txt]
 set text [python measure trajectory [file join $settle wave.txt] --vdd $vdd \
-    --columns ref,fbdtc,ckvco,vctrl,reload --release $release_s --out $transistor_steps]
+    --columns $settle_columns --release $release_s --out $transistor_steps]
 set edges [expr {int([figure $text trajectory_edges])}]
 set model_steps [file join $model_folder step.txt]
 python timeloop step $params --n-int [dict get $lock_setting n_int] \
@@ -458,6 +463,9 @@ dict for {channel setting} $plan {
     if {[figure $text short_sign_ok] != 1} {
         lappend problems "$channel channel: vctrl moves the wrong way"
     }
+    if {[figure $text short_unpaired_edges] != 0} {
+        lappend problems "$channel channel: a feedback edge reached the PFD before the paired one"
+    }
     if {[figure $text short_dtc_drift_ps] > $drift_limit_ps} {
         lappend problems "$channel channel: the DTC is still settling when the logic starts"
     }
@@ -468,6 +476,9 @@ dict for {channel setting} $plan {
 if {[figure $drift dtc_drift_ps] > $drift_limit_ps} {
     lappend problems "settling run: the DTC is still settling when the logic starts"
 }
+if {[figure $settle_pairing unpaired_edges] != 0} {
+    lappend problems "settling run: a feedback edge reached the PFD before the paired one"
+}
 
 puts "band = [dict get $lock_setting band]"
 puts "vctrl_fit_v = [format %.4f [dict get $lock_setting vctrl]]"
@@ -477,7 +488,7 @@ puts "lsb_ps = $lsb_ps"
 puts "release_ns = [format %.1f [expr {$release_s * 1e9}]]"
 if {[catch {exec python3 -m fulcrum.plots lock [file join $settle wave.txt] \
         [file join $folder loop_lock_$corner.png] --vdd $vdd \
-        --columns ref,fbdtc,ckvco,vctrl,reload --start $release_s \
+        --columns $settle_columns --start $release_s \
         --title "settling run (behavioural oscillator and dividers), $corner, 7 + 31/32"} message]} {
     fail "lock plot: $message"
 }

@@ -31,13 +31,15 @@ CYCLES = 10
 # ------------------------------------------------------------------------------
 
 def short_signals(frac=32768, first_error=-0.5e-9, slope=-1e3, extra_ckp=None,
-                  code_shift=0, stuck_code=False, moved=None):
+                  code_shift=0, stuck_code=False, moved=None, pfd_early=0.0):
     """A counter, DTC and logic that follow the modulator exactly, with faults on request.
 
     extra_ckp: index of a count that lasts one ckp period more.
     code_shift: the DTC applies the code of code_shift counts earlier.
     stuck_code: the DTC ignores the code.
     moved: (index, seconds) shifts one feedback edge.
+    pfd_early: the PFD reset ends this much earlier than half a reference
+    period before the paired feedback edge.
     """
     f_vco = 2 * (N_INT + frac / 65536) / T_REF
     t_ckp = 2 / f_vco
@@ -66,6 +68,8 @@ def short_signals(frac=32768, first_error=-0.5e-9, slope=-1e3, extra_ckp=None,
         "ckvco": clock(time, 1 / f_vco, 0.1e-9),
         "vctrl": 0.6 + slope * np.clip(time - RELEASE, 0.0, None),
         "reload": square(time, reload, reload + 3 * t_ckp),
+        "pfd_reset": VDD * np.clip((fb[first] - T_REF / 2 - pfd_early - time) / 50e-12 + 0.5,
+                                   0.0, 1.0),
     }
 
     # Words change on the falling ckdiv edge: at reload j the counter loads
@@ -180,6 +184,66 @@ def test_worst_deviation_in_either_order(early, late):
     result = loopruns.short_run(time, signals, VDD, RELEASE, CYCLES, LSB)
     assert abs(result["count_dev_max"]) == pytest.approx(max(early, late), abs=0.02)
     assert np.sign(result["count_dev_max"]) == (1 if early > late else -1)
+
+
+# ------------------------------------------------------------------------------
+# Pairing of the first reference edge
+# ------------------------------------------------------------------------------
+
+def paired_feedback(time, signals):
+    t_fb = loopruns.rising(time, signals["fbdtc"], VDD / 2)
+    t_ref = loopruns.rising(time, signals["ref"], VDD / 2)
+    first_ref = t_ref[t_ref > RELEASE][0]
+    return t_fb[np.argmin(np.abs(t_fb - first_ref))]
+
+
+@pytest.mark.parametrize("first_error", [-0.5e-9, 0.5e-9])
+def test_reset_ending_half_a_period_ahead_meets_no_unpaired_edge(first_error):
+    time, signals = short_signals(first_error=first_error)
+    result = loopruns.pairing(time, signals, VDD, RELEASE)
+    assert result["unpaired_edges"] == 0
+    expected = paired_feedback(time, signals) - T_REF / 2
+    assert result["pfd_release_ns"] == pytest.approx(expected * 1e9, abs=1e-3)
+
+
+@pytest.mark.parametrize("early, unpaired", [(0.4 * T_REF, 0), (0.6 * T_REF, 1),
+                                             (1.6 * T_REF, 2)])
+def test_reset_ending_early_counts_unpaired_edges(early, unpaired):
+    # the slow sign-off run of the first calibrated loop ended the reset 1 ns
+    # after one feedback edge and 21 ns before its paired one
+    time, signals = short_signals(pfd_early=early)
+    assert loopruns.pairing(time, signals, VDD, RELEASE)["unpaired_edges"] == unpaired
+
+
+def test_reset_that_never_ends_or_ends_late_fails():
+    time, signals = short_signals()
+    never = dict(signals, pfd_reset=np.full_like(time, VDD))
+    with pytest.raises(MeasureError):
+        loopruns.pairing(time, never, VDD, RELEASE)
+    late = dict(signals, pfd_reset=VDD * (time < paired_feedback(time, signals) + 2e-9))
+    with pytest.raises(MeasureError):
+        loopruns.pairing(time, late, VDD, RELEASE)
+
+
+def test_short_run_reports_pairing(tmp_path):
+    time, signals = short_signals(pfd_early=0.6 * T_REF)
+    write_run(tmp_path / "wave.txt", time, signals)
+    result = run_cli("short", tmp_path / "wave.txt", *SHORT)
+    assert result.returncode == 0, result.stderr
+    assert "short_unpaired_edges = 1" in result.stdout
+
+
+def test_cli_pairing_of_a_settling_run(tmp_path):
+    time, signals = short_signals()
+    names = ["ref", "fbdtc", "ckvco", "vctrl", "reload", "pfd_reset"]
+    write_pairs(tmp_path / "wave.txt", time, [signals[name] for name in names])
+    result = run_cli("pairing", tmp_path / "wave.txt", "--vdd", VDD, "--release", RELEASE,
+                     "--columns", ",".join(names))
+    assert result.returncode == 0, result.stderr
+    assert "unpaired_edges = 0" in result.stdout
+    shuffled = run_cli("pairing", tmp_path / "wave.txt", "--vdd", VDD, "--release", RELEASE,
+                       "--columns", "ref,fbdtc,ckvco,vctrl,reload")
+    assert shuffled.returncode != 0 and shuffled.stdout == ""
 
 
 # ------------------------------------------------------------------------------
