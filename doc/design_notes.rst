@@ -297,7 +297,7 @@ The settling run loaded vring with only 20 fF, so vcobias saturated with vring a
 
 The ten-cycle check allowed half a VCO period. Each period is now held to its own count times T_ckp plus the code step times the LSB, within 0.1 VCO period, at 7 + 31/32 and at 7 + 1/2, where the code moves every cycle. The first ten-cycle runs ended one reference edge short, and the run length now covers the eleventh edge.
 
-In the sign-off run the loop bench failed at slow. In the ten-cycle run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall, and at every corner the free-running cores needed presets 70 to 110 mV above the oscillator bench's fit. The cause is not found. The bias's precharge bypass, which stays closed for the first 1 to 2 µs while these runs last 0.56 µs, is suspected and not checked, and the lock rows stand in the pending list.
+In the sign-off run the loop bench failed at slow. In the ten-cycle run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall. The PFD left reset at the release, 1.1 ns before a feedback edge, while the deck placed the first reference edge one period after that edge, so the PFD met the feedback edge alone and drove the pump down for 20 ns. The first vctrl sample fell inside that pulse, 19 mV below the filter's state, and the check read the recovery through R1 as a rise. The other runs of that sign-off run had no such edge only because their last feedback edge before the release fell elsewhere. The decks and the model's step run now hold the PFD in reset until half a reference period before the paired feedback edge, and the loop bench fails a run in which any other feedback edge reaches the PFD first. The free-running cores still need presets 70 to 110 mV above the oscillator bench's fit at every corner, and the cause of that is not found.
 
 10. Control logic
 =================

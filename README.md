@@ -32,18 +32,18 @@ The figures below come from the sign-off run that `.ci/run` makes on a clean clo
 | fractional spur near an integer channel (dBc) | ≤ −35, stretch | −24.1 | −21.0 | −24.7 | model bench (a bound, not met) |
 | cold start with LMS converged (µs) | ≤ 40 | 30.58 | 30.42 | 60.00 (not met, see below) | model bench, time loop with the RTL |
 | relock after outages of 1 µs to 100 ms (µs) | ≤ 5 | 4.22 | 3.72 | 3.80 | model bench, time loop with the RTL |
-| phase error at the PFD (ps) | ≤ 100 | 46.4 | 44.1 (not signed, bench failed) | 27.4 | settling run at 7 + 31/32 |
-| mean frequency error (ppm) | ≤ 100 | 10.2 | 15.2 (not signed, bench failed) | 8.6 | settling run at 7 + 31/32 |
-| model against settling run on a 0.5 ns phase step (%) | ≤ 20 | 17.5 | 15.2 (not signed, bench failed) | 10.5 | loop bench, model and settling run |
-| ten cycles on transistors: periods off their count and codes, 7 + 31/32 and 7 + 1/2 | 0 | 0 and 0, right sign | 0 and 0, wrong sign at 7 + 1/2 | 0 and 0, right sign | every block on transistors |
+| phase error at the PFD (ps) | ≤ 100 | 46.4 | 43.4 (loop bench alone, see below) | 27.4 | settling run at 7 + 31/32 |
+| mean frequency error (ppm) | ≤ 100 | 10.2 | 15.4 (loop bench alone, see below) | 8.6 | settling run at 7 + 31/32 |
+| model against settling run on a 0.5 ns phase step (%) | ≤ 20 | 17.5 | 14.7 (loop bench alone, see below) | 10.5 | loop bench, model and settling run |
+| ten cycles on transistors: periods off their count and codes, 7 + 31/32 and 7 + 1/2 | 0 | 0 and 0, right sign | 0 and 0, right sign (loop bench alone) | 0 and 0, right sign | every block on transistors |
 | logic bench failures (cases) | 0 | 0 of 83 | | | logic bench (cocotb around the time loop, tt parameters) |
 | unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 
 At fast the DTC's LSB is 23.6 ps (bench/dtc.sp, biased by vcobias), so at 0.9 of it four cold-start channels (6.4, 6 + 1/2, 7 + 1/64 and 7 + 1/1024) need K of 134 to 147, beyond its bound of 126. The logic flags each with lms_fail at 24 to 26 µs, and the figure is the 60 µs length of the run, a lower bound. The DTC range over corners is the cause (`signoff/pending`). The fractional spur is a bound from the DTC's INL and the residual gain error, and it misses its stretch row. The jitter at slow splits into vcobias into vring 8.29 ps, DTC ramp 4.37 ps, ring 3.48 ps (thermal 2.22, flicker 2.68), LMS residual 3.27 ps, R1 1.94 ps, pump 1.62 ps, DTC quantization 0.87 ps and the assumed −150 dBc/Hz reference floor 0.20 ps, all after LMS. The phase noise by source at slow is in `doc/plots/phase_noise_slow.png`.
 
-At slow the loop bench fails, so sign-off takes none of its figures there and the rows lock_every_corner, lock_frequency and model_agreement stay in `signoff/pending`. In the ten-cycle transistor run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall, although the run at 7 + 31/32 passed its count and sign checks (−10.4 mV for −643 ps) and the settling run locked at 44.1 ps and 15.2 ppm. The free-running transistor cores needed presets 70 to 110 mV of vctrl above the oscillator bench's fit at every corner (0.7465, 0.6961 and 0.7350 V against 0.6494, 0.6288 and 0.6215 V). The cause is not found yet, and vcobias's precharge bypass, which stays closed for the first 1 to 2 µs while these runs last 0.56 µs, is suspected. The phase errors of the ten-cycle runs start near −630 ps for the 0.5 ns placed, because the reference receiver adds about 80 ps and the preset is taken from 100 ns of free running. The transistor runs use the modulator and code path of the logic with a fixed K, not the whole control logic with LMS acting, which is also listed as open.
+In that run the loop bench failed at slow: in the ten-cycle transistor run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall. The deck had released the PFD 1.1 ns before a feedback edge and placed the first reference edge one period after it, so the PFD met that feedback edge alone and drove the pump down for 20 ns. The first vctrl sample fell inside that pulse, 19 mV below the filter's state. The decks and the model's step run now hold the PFD in reset until half a reference period before the paired feedback edge, and each run counts feedback edges that reach the PFD unpaired. The loop bench alone at slow on this tree (`signoff sim signoff/fulcrum.toml loop --corner slow`) then met its rows: 43.4 ps, 15.4 ppm and 14.7 % agreement, with both ten-cycle runs at 0 count errors and the right sign (−11.4 mV for −743 ps, −5.6 mV for −635 ps), so lock_every_corner, lock_frequency and model_agreement leave the pending list. The free-running transistor cores still need presets 70 to 110 mV of vctrl above the oscillator bench's fit at every corner (0.7465, 0.6961 and 0.7350 V against 0.6494, 0.6288 and 0.6215 V in the sign-off run), which stays listed. The transistor runs use the modulator and code path of the logic with a fixed K, not the whole control logic with LMS acting, which is also listed as open.
 
-That run ended `SIGNOFF FAIL` for two reasons. The pending list of its commit did not yet hold lock_every_corner and lock_frequency, which failed at slow. The lf_r1_length fault was not caught, because under it the relock figure stopped on a harness fault (an input written in the simulator's read-only phase after a case that never locked), so the model bench printed no figures. The pending list now holds those rows and the harness steps out of that phase, which a relock run on the fault's tt parameters confirmed (10.00 µs, a bound, with every case unmet). The whole run was not repeated on this tree, so its `SIGNOFF OPEN` is expected but not seen. `SIGNOFF OPEN` is not a sign-off. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) are run by the same command.
+That run ended `SIGNOFF FAIL` for two reasons. The pending list of its commit did not yet hold lock_every_corner and lock_frequency, which failed at slow. The lf_r1_length fault was not caught, because under it the relock figure stopped on a harness fault (an input written in the simulator's read-only phase after a case that never locked), so the model bench printed no figures. Those rows are met at slow once the PFD release is placed (above), and the harness steps out of that phase, which a relock run on the fault's tt parameters confirmed (10.00 µs, a bound, with every case unmet). The whole run was not repeated on this tree, so its `SIGNOFF OPEN` is expected but not seen. `SIGNOFF OPEN` is not a sign-off. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) are run by the same command.
 
 The CPU of each bench in that run follows; runs of one bench that don't read each other go side by side. The run took 108 minutes of wall time on 8 cores against CI's 30-minute aim, 97.5 of them for the specification rows, and the benches are now listed longest first so that the loop bench starts first.
 
