@@ -16,7 +16,7 @@ fulcrum-strobe is a fractional-N ring-oscillator clock generator in IHP SG13G2 t
 
 ## Results
 
-The figures below come from the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/fulcrum.toml`, commit 6e786c6), at the limits file's corners: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the phase-domain model fed by the block benches of the same run and corner, and the cold-start and relock figures from its event-driven time loop running the control RTL in Icarus through cocotb. Jitter and phase noise are estimates from `.noise`, the ring's impulse sensitivity (charge kicks in one transient) and DTC quantization, not from a noisy transient. The lock figures come from the settling run (behavioural oscillator and dividers fitted to the oscillator bench at that corner, PFD, pump, filter, DTC, sampling flip-flop and bias on transistors, the modulator and code path of the logic with a fixed K through d_cosim), measured over the last whole modulator periods, at least 64 reference cycles. The ten-cycle runs have every block on transistors.
+The figures below come from the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/fulcrum.toml`, commit 2024f65), at the limits file's corners: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the phase-domain model fed by the block benches of the same run and corner, and the cold-start and relock figures from its event-driven time loop running the control RTL in Icarus through cocotb. Jitter and phase noise are estimates from `.noise`, the ring's impulse sensitivity (charge kicks in one transient) and DTC quantization, not from a noisy transient. The lock figures come from the settling run (behavioural oscillator and dividers fitted to the oscillator bench at that corner, PFD, pump, filter, DTC, sampling flip-flop and bias on transistors, the modulator and code path of the logic with a fixed K through d_cosim), measured over the last whole modulator periods, at least 64 reference cycles. The ten-cycle runs have every block on transistors.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -32,30 +32,30 @@ The figures below come from the sign-off run that `.ci/run` makes on a clean clo
 | fractional spur near an integer channel (dBc) | ≤ −35, stretch | −24.1 | −21.0 | −24.7 | model bench (a bound, not met) |
 | cold start with LMS converged (µs) | ≤ 40 | 30.58 | 30.42 | 60.00 (not met, see below) | model bench, time loop with the RTL |
 | relock after outages of 1 µs to 100 ms (µs) | ≤ 5 | 4.22 | 3.72 | 3.80 | model bench, time loop with the RTL |
-| phase error at the PFD (ps) | ≤ 100 | 46.4 | 43.4 (loop bench alone, see below) | 27.4 | settling run at 7 + 31/32 |
-| mean frequency error (ppm) | ≤ 100 | 10.2 | 15.4 (loop bench alone, see below) | 8.6 | settling run at 7 + 31/32 |
-| model against settling run on a 0.5 ns phase step (%) | ≤ 20 | 17.5 | 14.7 (loop bench alone, see below) | 10.5 | loop bench, model and settling run |
-| ten cycles on transistors: periods off their count and codes, 7 + 31/32 and 7 + 1/2 | 0 | 0 and 0, right sign | 0 and 0, right sign (loop bench alone) | 0 and 0, right sign | every block on transistors |
+| phase error at the PFD (ps) | ≤ 100 | 49.5 | 43.4 | 35.0 | settling run at 7 + 31/32 |
+| mean frequency error (ppm) | ≤ 100 | 9.2 | 15.4 | 7.4 | settling run at 7 + 31/32 |
+| model against settling run on a 0.5 ns phase step (%) | ≤ 20 | 17.7 | 14.7 | 10.5 | loop bench, model and settling run |
+| ten cycles on transistors: periods off their count and codes, 7 + 31/32 and 7 + 1/2 | 0 | 0 and 0, right sign | 0 and 0, right sign | 0 and 0, right sign | every block on transistors |
 | logic bench failures (cases) | 0 | 0 of 83 | | | logic bench (cocotb around the time loop, tt parameters) |
 | unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 
 At fast the DTC's LSB is 23.6 ps (bench/dtc.sp, biased by vcobias), so at 0.9 of it four cold-start channels (6.4, 6 + 1/2, 7 + 1/64 and 7 + 1/1024) need K of 134 to 147, beyond its bound of 126. The logic flags each with lms_fail at 24 to 26 µs, and the figure is the 60 µs length of the run, a lower bound. The DTC range over corners is the cause (`signoff/pending`). The fractional spur is a bound from the DTC's INL and the residual gain error, and it misses its stretch row. The jitter at slow splits into vcobias into vring 8.29 ps, DTC ramp 4.37 ps, ring 3.48 ps (thermal 2.22, flicker 2.68), LMS residual 3.27 ps, R1 1.94 ps, pump 1.62 ps, DTC quantization 0.87 ps and the assumed −150 dBc/Hz reference floor 0.20 ps, all after LMS. The phase noise by source at slow is in `doc/plots/phase_noise_slow.png`.
 
-In that run the loop bench failed at slow: in the ten-cycle transistor run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall. The deck had released the PFD 1.1 ns before a feedback edge and placed the first reference edge one period after it, so the PFD met that feedback edge alone and drove the pump down for 20 ns. The first vctrl sample fell inside that pulse, 19 mV below the filter's state. The decks and the model's step run now hold the PFD in reset until half a reference period before the paired feedback edge, and each run counts feedback edges that reach the PFD unpaired. The loop bench alone at slow on this tree (`signoff sim signoff/fulcrum.toml loop --corner slow`) then met its rows: 43.4 ps, 15.4 ppm and 14.7 % agreement, with both ten-cycle runs at 0 count errors and the right sign (−11.4 mV for −743 ps, −5.6 mV for −635 ps), so lock_every_corner, lock_frequency and model_agreement leave the pending list. The free-running transistor cores still need presets 70 to 110 mV of vctrl above the oscillator bench's fit at every corner (0.7465, 0.6961 and 0.7350 V against 0.6494, 0.6288 and 0.6215 V in the sign-off run), which stays listed. The transistor runs use the modulator and code path of the logic with a fixed K, not the whole control logic with LMS acting, which is also listed as open.
+In the previous sign-off run (commit 6e786c6) the loop bench failed at slow: in the ten-cycle transistor run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall. The deck had released the PFD 1.1 ns before a feedback edge and placed the first reference edge one period after it, so the PFD met that feedback edge alone and drove the pump down for 20 ns. The first vctrl sample fell inside that pulse, 19 mV below the filter's state. The decks and the model's step run now hold the PFD in reset until half a reference period before the paired feedback edge, and each run counts feedback edges that reach the PFD unpaired. In the run of the table every ten-cycle run had 0 count errors and the right sign (at slow −11.4 mV for −743 ps and −5.6 mV for −635 ps), so lock_every_corner, lock_frequency and model_agreement are met at every corner. The free-running transistor cores still need presets 70 to 110 mV of vctrl above the oscillator bench's fit at every corner (0.7466, 0.6961 and 0.7350 V at 7 + 31/32), which stays listed. The transistor runs use the modulator and code path of the logic with a fixed K, not the whole control logic with LMS acting, which is also listed as open.
 
-That run ended `SIGNOFF FAIL` for two reasons. The pending list of its commit did not yet hold lock_every_corner and lock_frequency, which failed at slow. The lf_r1_length fault was not caught, because under it the relock figure stopped on a harness fault (an input written in the simulator's read-only phase after a case that never locked), so the model bench printed no figures. Those rows are met at slow once the PFD release is placed (above), and the harness steps out of that phase, which a relock run on the fault's tt parameters confirmed (10.00 µs, a bound, with every case unmet). The whole run was not repeated on this tree, so its `SIGNOFF OPEN` is expected but not seen. `SIGNOFF OPEN` is not a sign-off. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) are run by the same command.
+The run ended `SIGNOFF OPEN`: 17 of 23 specification items met, the six open ones (cold_start at fast, runt_free, power, logic_route, logic_setup and logic_hold) all in `signoff/pending`, and both planted faults caught. `SIGNOFF OPEN` is not a sign-off. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) are run by the same command.
 
-The CPU of each bench in that run follows; runs of one bench that don't read each other go side by side. The run took 108 minutes of wall time on 8 cores against CI's 30-minute aim, 97.5 of them for the specification rows, and the benches are now listed longest first so that the loop bench starts first.
+The CPU of each bench follows; runs of one bench that don't read each other go side by side, and the benches are listed longest first so that the loop bench starts first. The whole `.ci/run` took about 89 minutes of wall time on 8 cores against CI's 30-minute aim, 81 of them (4867 s) for the specification rows. The osc and odiv figures are from the run on commit 6e786c6, which records them per deck; the others are from the run of the table.
 
 | bench | CPU per corner or sample (s) |
 |---|---|
 | osc | 107 to 146 |
 | odiv, per mismatch sample | 160 to 200 |
-| model (block benches, noise stage, model, cold start and relock) | 945 to 1011 |
-| loop (block benches, free-running cores, settling run, two ten-cycle runs, comparison) | 8766 (tt), 6959 (slow, stopped after its ten-cycle runs), about 9800 (fast) |
-| logic, no corners | 382 |
+| model (block benches, noise stage, model, cold start and relock) | 846 to 884 |
+| loop (block benches, free-running cores, settling run, two ten-cycle runs, comparison) | 7752 (tt), 6209 (slow), 8829 (fast); each ten-cycle run 1869 to 2988 |
+| logic, no corners | 428 |
 
-The lock transient of the settling run at tt is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt in `doc/plots/ring_tuning_tt.png`. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
+The lock transient of the settling run at tt (schematic blocks, behavioural oscillator) is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt (oscillator bench, schematic) in `doc/plots/ring_tuning_tt.png`, both made by `make plots` from the loop bench of the run of the table. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
 
 ## Set-up and use
 
