@@ -5,7 +5,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/fulcrum_core.spice
-.include @ROOT@/bench/logic_cosim.inc
+.include @LOGIC_INCLUDE@
 
 * ------------------------------------------------------------------------------
 * supplies
@@ -24,15 +24,17 @@ rrefgen  refgen  refpad  50
 xrefrx   ref refpad vdd vss sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-* register bits
+* PFD release and logic reset
 * ------------------------------------------------------------------------------
 * The PFD is held in reset until half a reference period before the feedback
 * edge that the first reference edge is paired with, so no feedback edge
-* reaches it unpaired; the series pulse, placed at the release, ends the reset.
-* The logic is held in reset until the DTC has settled.
-vpfdrst  pfd_hold  0          pwl(0 0 @RAMP@ {vdd})
-vpfdrel  pfd_hold  pfd_reset  pulse(0 {vdd} 1 50p 50p 1 2)
-vlogrst  rst_n     0  pwl(0 0 @LOGIC_START@ 0 @LOGIC_START_END@ {vdd})
+* reaches it unpaired; the series pulse, placed at the release, ends the
+* hold. The logic's own pfd_reset is ORed in through kit gates.
+vpfdrst  pfd_hold   0          pwl(0 0 @RAMP@ {vdd})
+vpfdrel  pfd_hold   pfd_deck   pulse(0 {vdd} 1 50p 50p 1 2)
+xpfdnor  pfd_resetb pfd_deck logic_pfd_reset vdd vss sg13g2_nor2_1
+xpfdinv  pfd_reset  pfd_resetb vdd vss sg13g2_inv_1
+vlogrst  rst_n      0          pwl(0 0 @LOGIC_START@ 0 @LOGIC_START_END@ {vdd})
 
 @STATIC_BITS@
 
@@ -40,7 +42,7 @@ vlogrst  rst_n     0  pwl(0 0 @LOGIC_START@ 0 @LOGIC_START_END@ {vdd})
 * core, logic and link load
 * ------------------------------------------------------------------------------
 @CORE@
-xlogic vdd vss ckdiv rst_n n3 n2 n1 n0 code6 code5 code4 code3 code2 code1 code0 loop_logic_cosim
+@LOGIC@
 cload ckfwd 0 0.5p
 
 * Preset voltages: the filter at vctrl, with the inner plate of every
@@ -71,6 +73,6 @@ else
   delete all
   resume
 end
-wrdata @DATA@ v(ref) v(xcore.fbdtc) v(xcore.ckvco) v(vctrl) v(xcore.reload) v(n3) v(n2) v(n1) v(n0) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(pfd_reset)
+wrdata @DATA@ v(ref) v(xcore.fbdtc) v(xcore.ckvco) v(vctrl) v(xcore.reload) v(n3) v(n2) v(n1) v(n0) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(pfd_reset) v(pump_enable)
 .endc
 .end

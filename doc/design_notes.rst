@@ -299,6 +299,8 @@ The ten-cycle check allowed half a VCO period. Each period is now held to its ow
 
 In the sign-off run the loop bench failed at slow. In the ten-cycle run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall. The PFD left reset at the release, 1.1 ns before a feedback edge, while the deck placed the first reference edge one period after that edge, so the PFD met the feedback edge alone and drove the pump down for 20 ns. The first vctrl sample fell inside that pulse, 19 mV below the filter's state, and the check read the recovery through R1 as a rise. The other runs of that sign-off run had no such edge only because their last feedback edge before the release fell elsewhere. The decks and the model's step run now hold the PFD in reset until half a reference period before the paired feedback edge, and the loop bench fails a run in which any other feedback edge reaches the PFD first. The free-running cores still need presets 70 to 110 mV above the oscillator bench's fit at every corner, and the cause of that is not found.
 
+The ten-cycle runs now run the whole control logic through d_cosim (``bench/fulcrum_cosim.inc``), started in track by its own register writes with the band and icp overrides and the K preset, with LMS on. Its register clock comes from a generator that runs from the start, because the PFD's reference stays low until it is placed. In the first such run at slow the logic entered track at 326 and 330 ns, after the release at 325 ns, and the run failed. Until the entry the logic holds band 8 and N = 9, which at slow and the preset vctrl gives ckdiv near 28 MHz, so the crossing of the control word to ckdiv took some 150 ns. The transistor runs now release the PFD at 385 ns. Each run finds the entry from pump_enable, fails if it comes after the release, and checks the DTC drift over the three cycles before it. With the logic's reset ended at 5 ns the entry came at 291 and 295 ns at slow, and the check failed with 3.28 and 3.33 ps against 3 ps: the code-0 delay settles over periods rather than time, and in 35 ns periods it still moved 6.1, 3.3 and 1.4 ps from one period to the next. The reset now ends at 45 ns, so the entry comes one or two ckdiv periods later.
+
 10. Control logic
 =================
 

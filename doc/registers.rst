@@ -245,4 +245,4 @@ During training a pseudo-random dither of 0, 1 or 2 LSB (chances 1/4, 1/2 and 1/
 7. Starting in track
 ====================
 
-A closed-loop run can start in track from preset band, icp and K. The writes are FRACTION, INTEGER, DIVIDER, LMS (K preset and lms_enable), OVERRIDE (band and icp with both override bits) and then CONTROL with enable, start_track and output_enable. The register block leaves reset on the second rising refclk edge after rst_n rises. With the writes on consecutive cycles from the third edge, track is entered at most 14 refclk cycles after the release (13 with ckdiv at 44 to 50 MHz before the entry). The entry edge is the ckdiv falling edge on which pump_enable rises. That edge aligns the modulator as described in section 6, and sync is not raised, so the counter keeps the phase that the run has placed. bench/fulcrum_cosim.sv makes these writes for d_cosim.
+A closed-loop run can start in track from preset band, icp and K. The writes are FRACTION, INTEGER, DIVIDER, LMS (K preset and lms_enable), OVERRIDE (band and icp with both override bits) and then CONTROL with enable, start_track and output_enable. The register block leaves reset on the second rising refclk edge after rst_n rises. With the writes on consecutive cycles from the third edge, track is entered at most 14 refclk cycles after the release with ckdiv at 40 MHz or more before the entry (13 at 44 to 50 MHz). A slower ckdiv delays it, and at slow, where band 8 and N = 9 give about 28 MHz, the loop bench saw the entry 281 to 285 ns after the release. The entry edge is the ckdiv falling edge on which pump_enable rises. That edge aligns the modulator as described in section 6, and sync is not raised, so the counter keeps the phase that the run has placed. bench/fulcrum_cosim.sv makes these writes for d_cosim.

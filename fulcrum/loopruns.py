@@ -12,7 +12,8 @@ from fulcrum.measure import (F_REF, MeasureError, channel_frequency, falling, re
 
 COLUMNS = ("ref", "fbdtc", "ckvco", "vctrl", "reload",
            "n3", "n2", "n1", "n0",
-           "code6", "code5", "code4", "code3", "code2", "code1", "code0", "pfd_reset")
+           "code6", "code5", "code4", "code3", "code2", "code1", "code0", "pfd_reset",
+           "pump_enable")
 
 COUNT_TOLERANCE = 0.1
 DRIFT_CYCLES = 3
@@ -137,6 +138,23 @@ def count_check(time, signals, vdd, t_lsb, t_pair):
 # Pairing of the first reference edge
 # ------------------------------------------------------------------------------
 
+def track_entry(time, signals, vdd, release):
+    """Time at which the logic entered track, from pump_enable.
+
+    The whole logic raises pump_enable on the ckdiv edge that enters track
+    and aligns the modulator. It must stay high from there past the release.
+    """
+    level = vdd / 2.0
+    rises = rising(time, signals["pump_enable"], level)
+    rises = rises[rises < release]
+    if rises.size == 0 or np.interp(release, time, signals["pump_enable"]) < level:
+        raise MeasureError("the logic did not enter track before the release")
+    falls = falling(time, signals["pump_enable"], level)
+    if np.any((falls > rises[-1]) & (falls < time[-1])):
+        raise MeasureError("pump_enable fell after the logic entered track")
+    return float(rises[-1])
+
+
 def pairing(time, signals, vdd, release):
     """PFD release and the feedback edges it meets before the paired one.
 
@@ -250,9 +268,16 @@ def _short(options):
     figures = short_run(time, signals, options.vdd, options.release, options.cycles,
                         options.lsb)
     level = options.vdd / 2.0
+
+    # The codes stay at 0 until the logic starts them: at the rst_n release
+    # given, or else at the track entry of the whole logic.
+    start = options.logic_start
+    if start is None:
+        start = track_entry(time, signals, options.vdd, options.release)
+        figures["track_entry_ns"] = start * 1e9
     drift, delay = dtc_drift(rising(time, signals["reload"], level),
                              rising(time, signals["fbdtc"], level),
-                             options.logic_start, options.drift_cycles)
+                             start, options.drift_cycles)
     figures["dtc_drift_ps"] = drift * 1e12
     figures["dtc_delay_ns"] = delay * 1e9
     figures.update(pairing(time, signals, options.vdd, options.release))
@@ -287,7 +312,8 @@ def _parser():
     short.add_argument("data")
     short.add_argument("--vdd", type=float, required=True)
     short.add_argument("--release", type=float, required=True, help="PFD release in s")
-    short.add_argument("--logic-start", type=float, required=True, help="rst_n release in s")
+    short.add_argument("--logic-start", type=float,
+                       help="rst_n release in s; without it, the track entry read from pump_enable")
     short.add_argument("--lsb", type=float, required=True, help="DTC LSB in s")
     short.add_argument("--cycles", type=int, default=10)
     short.add_argument("--drift-cycles", type=int, default=DRIFT_CYCLES)

@@ -15,20 +15,30 @@ source [file join $root scripts model.tcl]
 # channels and run settings
 # ------------------------------------------------------------------------------
 # lock: 7 + 31/32, moving code: 7 + 1/2
-set channels       {lock {7 63488} moving {7 32768}}
-set ref_hz         50e6
-set phase_error_s  0.5e-9
-set ramp_s         2e-9
-set free_stop_s    100e-9
-set logic_start_s  260e-9
-set release_s      325e-9
-set settle_s       3.2e-6
-set full_s         3e-6
-set short_cycles   10
-set drift_limit_ps 3.0
-set lock_cycles    64
-set icp_code       4
-set m_divide       2
+set channels        {lock {7 63488} moving {7 32768}}
+set ref_hz          50e6
+set phase_error_s   0.5e-9
+set ramp_s          2e-9
+set free_stop_s     100e-9
+set logic_start_s   260e-9
+set release_s       325e-9
+set settle_s        3.2e-6
+set full_s          3e-6
+set short_cycles    10
+set drift_limit_ps  3.0
+
+# The whole logic of the transistor runs enters track some 290 ns after its
+# reset, because ckdiv runs at N = 9 in band 8 until then (near 28 MHz at
+# slow) and the register writes cross to it. The reset ends late enough for
+# the DTC to settle in those long periods, and the PFD release follows the
+# entry.
+set whole_start_s   45e-9
+set logic_ref_s     2e-9
+set whole_release_s 385e-9
+
+set lock_cycles     64
+set icp_code        4
+set m_divide        2
 
 proc fail {message} {
     catch stop_ngspice
@@ -245,20 +255,24 @@ if {$lsb_ps <= 0} { fail "DTC LSB of $lsb_ps ps" }
 # ------------------------------------------------------------------------------
 # logic and preset of each channel
 # ------------------------------------------------------------------------------
+# Each channel gets three builds: the modulator and code path alone with a
+# fixed K (free-running cores and the settling run) and the whole control
+# logic, started in track on the channel's band (transistor runs).
 dict for {channel setting} $channels {
     lassign $setting n_int frac
     set f_vco [channel_hz $channel]
     set t_ckp [expr {2.0 / $f_vco}]
     set k_preset [expr {round(64.0 * $t_ckp / ($lsb_ps * 1e-12))}]
     if {$k_preset > 126 * 64} { fail "K of [expr {$k_preset / 64.0}] is beyond its bound of 126" }
+    lassign [band_fit $f_vco] band vctrl fit
     set logic [file join $folder logic_$channel]
-    foreach target {loop_logic_vvp settle_logic_vvp} {
+    foreach target {loop_logic_vvp settle_logic_vvp cosim_vvp} {
         if {[catch {exec make -s -C $root $target VVP_DIR=$logic \
-                N_INT=$n_int FRAC=$frac K_PRESET=$k_preset 2>@1} message]} {
+                N_INT=$n_int FRAC=$frac K_PRESET=$k_preset \
+                BAND=$band ICP=$icp_code M=$m_divide 2>@1} message]} {
             fail "logic build: $message"
         }
     }
-    lassign [band_fit $f_vco] band vctrl fit
     dict set plan $channel [dict create n_int $n_int frac $frac f_vco $f_vco t_ckp $t_ckp \
         k_preset $k_preset logic $logic band $band vctrl $vctrl fit $fit]
 }
@@ -266,10 +280,12 @@ dict for {channel setting} $channels {
 # ------------------------------------------------------------------------------
 # closed-loop decks
 # ------------------------------------------------------------------------------
-# Register bits that stay put. High bits ramp with the supply, and every
-# preset bit is low, which leaves vctrl free.
+# Register bits that stay put while only the modulator and code path run.
+# High bits ramp with the supply, and every preset bit is low, which leaves
+# vctrl free.
 proc static_lines {band} {
-    set levels [dict create bias_enable 1 pump_enable 1 limit 1 sync 0 mld 1 oe 1]
+    set levels [dict create bias_enable 1 pump_enable 1 limit 1 sync 0 mld 1 oe 1 \
+        logic_pfd_reset 0]
     foreach {prefix value count} [list icp $::icp_code 3 bnd $band 4 m $::m_divide 3] {
         for {set bit 0} {$bit < $count} {incr bit} {
             dict set levels $prefix$bit [expr {($value >> $bit) & 1}]
@@ -278,12 +294,35 @@ proc static_lines {band} {
     foreach port [subckt_ports [file join $::root spice fulcrum_core.spice] fulcrum_core] {
         if {[regexp {^pre\d+$} $port]} { dict set levels $port 0 }
     }
-    set lines {}
+    set lines [list "* register bits that stay put"]
     dict for {net level} $levels {
-        lappend lines [format "v%-12s %-12s 0  %s" $net $net \
+        lappend lines [format "v%-15s %-15s 0  %s" $net $net \
             [expr {$level ? "pwl(0 0 [format %.3e $::ramp_s] {vdd})" : "0"}]]
     }
     return [join $lines \n]
+}
+
+# Logic of a transistor deck: the modulator and code path (loop) or the
+# whole control logic (whole). The whole logic takes its register clock from
+# a generator that runs from the start, because the PFD's reference stays
+# low until it is placed at the release.
+proc logic_lines {kind} {
+    if {$kind eq "loop"} {
+        return "xlogic vdd vss ckdiv rst_n n3 n2 n1 n0 code6 code5 code4 code3 code2 code1 code0\n+ loop_logic_cosim"
+    }
+    set ports [subckt_ports [file join $::root bench fulcrum_cosim.inc] fulcrum_logic_cosim]
+    set nets [lmap port $ports {
+        switch -- $port {
+            refclk    { string cat logic_ref }
+            pfd_reset { string cat logic_pfd_reset }
+            default   { string cat $port }
+        }
+    }]
+    return [join [list \
+        "vlogref   logic_refgen 0  pulse(0 {vdd} [format %.3e $::logic_ref_s] 50p 50p 9.95n 20n)" \
+        "rlogref   logic_refgen logic_refpad  50" \
+        "xlogrefrx logic_ref logic_refpad vdd vss sg13g2_buf_2" \
+        [wrapped [concat xlogic $nets fulcrum_logic_cosim]]] \n]
 }
 
 proc pump_line {} {
@@ -308,6 +347,9 @@ proc filter_ics {prefix value} {
 proc loop_deck {name channel template vvp step stop vctrl free_run} {
     global root header netlist folder vdd
     set setting [dict get $::plan $channel]
+    set whole [expr {$vvp eq "fulcrum_cosim.vvp"}]
+    set logic_start [expr {$whole ? $::whole_start_s : $::logic_start_s}]
+    set release [expr {$whole ? $::whole_release_s : $::release_s}]
     set core [expr {[string match *settle* $template] ? "" : "xcore."}]
     set ics [filter_ics $core $vctrl]
     dict for {node value} $::bias_nodes {
@@ -316,11 +358,13 @@ proc loop_deck {name channel template vvp step stop vctrl free_run} {
     set map [list \
         @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
         @RAMP@ [format %.3e $::ramp_s] \
-        @LOGIC_START@ [format %.6e $::logic_start_s] \
-        @LOGIC_START_END@ [format %.6e [expr {$::logic_start_s + 50e-12}]] \
-        @RELEASE@ [format %.6e $::release_s] \
-        @RELEASE_END@ [format %.6e [expr {$::release_s + 50e-12}]] \
-        @STATIC_BITS@ [static_lines [dict get $setting band]] \
+        @LOGIC_START@ [format %.6e $logic_start] \
+        @LOGIC_START_END@ [format %.6e [expr {$logic_start + 50e-12}]] \
+        @LOGIC_INCLUDE@ [file join $root bench [expr {$whole ? "fulcrum_cosim.inc" : "logic_cosim.inc"}]] \
+        @LOGIC@ [logic_lines [expr {$whole ? "whole" : "loop"}]] \
+        @RELEASE@ [format %.6e $release] \
+        @RELEASE_END@ [format %.6e [expr {$release + 50e-12}]] \
+        @STATIC_BITS@ [expr {$whole ? "" : [static_lines [dict get $setting band]]}] \
         @CORE@ [wrapped [concat xcore [subckt_ports [file join $root spice fulcrum_core.spice] \
             fulcrum_core] fulcrum_core]] \
         @PUMP@ [pump_line] \
@@ -349,7 +393,7 @@ set lock_args [list --vdd $vdd --n-int [dict get $lock_setting n_int] \
 # settling run and free-running cores, side by side
 # ------------------------------------------------------------------------------
 set loop_columns {ref fbdtc ckvco vctrl reload n3 n2 n1 n0
-    code6 code5 code4 code3 code2 code1 code0 pfd_reset}
+    code6 code5 code4 code3 code2 code1 code0 pfd_reset pump_enable}
 set settle_columns ref,fbdtc,ckvco,vctrl,reload,pfd_reset
 # The settling run's oscillator is the bench fit itself, so its preset is
 # the fit's vctrl. The transistor runs take theirs from a free-running core.
@@ -383,8 +427,8 @@ dict for {channel setting} $plan {
 # whole transistor loop
 # ------------------------------------------------------------------------------
 if {$full} {
-    set run [loop_deck full lock loop_template.sp loop_logic.vvp [transistor_step lock] \
-        [expr {$release_s + $full_s}] [dict get $plan lock preset] 0]
+    set run [loop_deck full lock loop_template.sp fulcrum_cosim.vvp [transistor_step lock] \
+        [expr {$whole_release_s + $full_s}] [dict get $plan lock preset] 0]
     run_together [list $run]
     set run [lindex $run 0]
     puts [python measure lock [file join $run wave.txt] {*}$lock_args \
@@ -398,11 +442,11 @@ if {$full} {
 # ------------------------------------------------------------------------------
 # ten transistor cycles at both channels
 # ------------------------------------------------------------------------------
-set short_stop [expr {$release_s + ($short_cycles + 1.5) / $ref_hz}]
+set short_stop [expr {$whole_release_s + ($short_cycles + 1.5) / $ref_hz}]
 set short_handles {}
 dict for {channel setting} $plan {
     lappend short_handles [start_ngspice {*}[loop_deck short_$channel $channel \
-        loop_template.sp loop_logic.vvp [transistor_step $channel] $short_stop \
+        loop_template.sp fulcrum_cosim.vvp [transistor_step $channel] $short_stop \
         [dict get $plan $channel preset] 0]]
 }
 
@@ -453,7 +497,7 @@ set problems {}
 dict for {channel setting} $plan {
     set run [file join $folder short_$channel]
     set text [python loopruns short [file join $run wave.txt] --vdd $vdd \
-        --release $release_s --logic-start $logic_start_s --lsb [expr {$lsb_ps * 1e-12}] \
+        --release $whole_release_s --lsb [expr {$lsb_ps * 1e-12}] \
         --cycles $short_cycles]
     foreach line [split $text \n] { puts "${channel}_$line" }
     cpu_line short_$channel $run
@@ -486,6 +530,7 @@ puts "vctrl_preset_v = [format %.4f [dict get $plan lock preset]]"
 puts "k_preset = [format %.3f [expr {[dict get $lock_setting k_preset] / 64.0}]]"
 puts "lsb_ps = $lsb_ps"
 puts "release_ns = [format %.1f [expr {$release_s * 1e9}]]"
+puts "transistor_release_ns = [format %.1f [expr {$whole_release_s * 1e9}]]"
 if {[catch {exec python3 -m fulcrum.plots lock [file join $settle wave.txt] \
         [file join $folder loop_lock_$corner.png] --vdd $vdd \
         --columns $settle_columns --start $release_s \

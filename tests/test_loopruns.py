@@ -24,6 +24,7 @@ LSB = 30e-12
 DELAY = 1.2e-9
 RELEASE = 100e-9
 CYCLES = 10
+ENTRY = 95e-9
 
 
 # ------------------------------------------------------------------------------
@@ -70,6 +71,7 @@ def short_signals(frac=32768, first_error=-0.5e-9, slope=-1e3, extra_ckp=None,
         "reload": square(time, reload, reload + 3 * t_ckp),
         "pfd_reset": VDD * np.clip((fb[first] - T_REF / 2 - pfd_early - time) / 50e-12 + 0.5,
                                    0.0, 1.0),
+        "pump_enable": VDD * np.clip((time - ENTRY) / 50e-12 + 0.5, 0.0, 1.0),
     }
 
     # Words change on the falling ckdiv edge: at reload j the counter loads
@@ -231,6 +233,41 @@ def test_short_run_reports_pairing(tmp_path):
     result = run_cli("short", tmp_path / "wave.txt", *SHORT)
     assert result.returncode == 0, result.stderr
     assert "short_unpaired_edges = 1" in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Track entry of the whole logic
+# ------------------------------------------------------------------------------
+
+def test_track_entry_is_the_pump_enable_rise():
+    time, signals = short_signals()
+    assert loopruns.track_entry(time, signals, VDD, RELEASE) == pytest.approx(ENTRY, abs=1e-12)
+
+
+@pytest.mark.parametrize("shape", ["never", "after_release", "falls_again"])
+def test_track_entry_missing_late_or_left_fails(shape):
+    time, signals = short_signals()
+    pump = {
+        "never": np.zeros_like(time),
+        "after_release": VDD * (time > RELEASE + 5e-9),
+        "falls_again": VDD * ((time > ENTRY) & (time < RELEASE + 40e-9)),
+    }[shape]
+    with pytest.raises(MeasureError):
+        loopruns.track_entry(time, dict(signals, pump_enable=pump), VDD, RELEASE)
+
+
+def test_cli_short_reads_the_track_entry(tmp_path):
+    time, signals = short_signals()
+    write_run(tmp_path / "wave.txt", time, signals)
+    arguments = ["--vdd", VDD, "--release", RELEASE, "--lsb", LSB]
+    result = run_cli("short", tmp_path / "wave.txt", *arguments)
+    assert result.returncode == 0, result.stderr
+    assert "short_track_entry_ns = 95" in result.stdout
+    assert "short_count_errors = 0" in result.stdout
+
+    signals["pump_enable"] = np.zeros_like(time)
+    write_run(tmp_path / "wave.txt", time, signals)
+    assert run_cli("short", tmp_path / "wave.txt", *arguments).returncode != 0
 
 
 def test_cli_pairing_of_a_settling_run(tmp_path):

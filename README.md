@@ -16,7 +16,7 @@ fulcrum-strobe is a fractional-N ring-oscillator clock generator in IHP SG13G2 t
 
 ## Results
 
-The figures below come from the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/fulcrum.toml`, commit 2024f65), at the limits file's corners: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the phase-domain model fed by the block benches of the same run and corner, and the cold-start and relock figures from its event-driven time loop running the control RTL in Icarus through cocotb. Jitter and phase noise are estimates from `.noise`, the ring's impulse sensitivity (charge kicks in one transient) and DTC quantization, not from a noisy transient. The lock figures come from the settling run (behavioural oscillator and dividers fitted to the oscillator bench at that corner, PFD, pump, filter, DTC, sampling flip-flop and bias on transistors, the modulator and code path of the logic with a fixed K through d_cosim), measured over the last whole modulator periods, at least 64 reference cycles. The ten-cycle runs have every block on transistors.
+The figures below come from the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/fulcrum.toml`, commit 2024f65), at the limits file's corners: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the phase-domain model fed by the block benches of the same run and corner, and the cold-start and relock figures from its event-driven time loop running the control RTL in Icarus through cocotb. Jitter and phase noise are estimates from `.noise`, the ring's impulse sensitivity (charge kicks in one transient) and DTC quantization, not from a noisy transient. The lock figures come from the settling run (behavioural oscillator and dividers fitted to the oscillator bench at that corner, PFD, pump, filter, DTC, sampling flip-flop and bias on transistors, the modulator and code path of the logic with a fixed K through d_cosim), measured over the last whole modulator periods, at least 64 reference cycles. The ten-cycle runs have every block on transistors and the whole control logic in Icarus through d_cosim, started in track by its own register writes (band and icp overrides, K preset) with LMS acting. The settling run keeps the modulator and code path with a fixed K, because the model's step run that it is compared with has a fixed K.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -35,13 +35,15 @@ The figures below come from the sign-off run that `.ci/run` makes on a clean clo
 | phase error at the PFD (ps) | ≤ 100 | 49.5 | 43.4 | 35.0 | settling run at 7 + 31/32 |
 | mean frequency error (ppm) | ≤ 100 | 9.2 | 15.4 | 7.4 | settling run at 7 + 31/32 |
 | model against settling run on a 0.5 ns phase step (%) | ≤ 20 | 17.7 | 14.7 | 10.5 | loop bench, model and settling run |
-| ten cycles on transistors: periods off their count and codes, 7 + 31/32 and 7 + 1/2 | 0 | 0 and 0, right sign | 0 and 0, right sign | 0 and 0, right sign | every block on transistors |
+| ten cycles on transistors: periods off their count and codes, 7 + 31/32 and 7 + 1/2 | 0 | see below | 0 and 0, right sign | see below | every block on transistors, whole logic through d_cosim |
 | logic bench failures (cases) | 0 | 0 of 83 | | | logic bench (cocotb around the time loop, tt parameters) |
 | unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 
 At fast the DTC's LSB is 23.6 ps (bench/dtc.sp, biased by vcobias), so at 0.9 of it four cold-start channels (6.4, 6 + 1/2, 7 + 1/64 and 7 + 1/1024) need K of 134 to 147, beyond its bound of 126. The logic flags each with lms_fail at 24 to 26 µs, and the figure is the 60 µs length of the run, a lower bound. The DTC range over corners is the cause (`signoff/pending`). The fractional spur is a bound from the DTC's INL and the residual gain error, and it misses its stretch row. The jitter at slow splits into vcobias into vring 8.29 ps, DTC ramp 4.37 ps, ring 3.48 ps (thermal 2.22, flicker 2.68), LMS residual 3.27 ps, R1 1.94 ps, pump 1.62 ps, DTC quantization 0.87 ps and the assumed −150 dBc/Hz reference floor 0.20 ps, all after LMS. The phase noise by source at slow is in `doc/plots/phase_noise_slow.png`.
 
-In the previous sign-off run (commit 6e786c6) the loop bench failed at slow: in the ten-cycle transistor run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall. The deck had released the PFD 1.1 ns before a feedback edge and placed the first reference edge one period after it, so the PFD met that feedback edge alone and drove the pump down for 20 ns. The first vctrl sample fell inside that pulse, 19 mV below the filter's state. The decks and the model's step run now hold the PFD in reset until half a reference period before the paired feedback edge, and each run counts feedback edges that reach the PFD unpaired. In the run of the table every ten-cycle run had 0 count errors and the right sign (at slow −11.4 mV for −743 ps and −5.6 mV for −635 ps), so lock_every_corner, lock_frequency and model_agreement are met at every corner. The free-running transistor cores still need presets 70 to 110 mV of vctrl above the oscillator bench's fit at every corner (0.7466, 0.6961 and 0.7350 V at 7 + 31/32), which stays listed. The transistor runs use the modulator and code path of the logic with a fixed K, not the whole control logic with LMS acting, which is also listed as open.
+In the previous sign-off run (commit 6e786c6) the loop bench failed at slow: in the ten-cycle transistor run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall. The deck had released the PFD 1.1 ns before a feedback edge and placed the first reference edge one period after it, so the PFD met that feedback edge alone and drove the pump down for 20 ns. The first vctrl sample fell inside that pulse, 19 mV below the filter's state. The decks and the model's step run now hold the PFD in reset until half a reference period before the paired feedback edge, and each run counts feedback edges that reach the PFD unpaired. In the run of the table every ten-cycle run had 0 count errors and the right sign (at slow −11.4 mV for −743 ps and −5.6 mV for −635 ps), so lock_every_corner, lock_frequency and model_agreement are met at every corner. The free-running transistor cores still need presets 70 to 110 mV of vctrl above the oscillator bench's fit at every corner (0.7466, 0.6961 and 0.7350 V at 7 + 31/32), which stays listed.
+
+The ten-cycle runs now run the whole control logic. Its figures at slow come from a `signoff sim signoff/fulcrum.toml loop --corner slow` run of the tree that brought the logic into these runs, not from the run of the table: the logic entered track at 330 and 326 ns, the DTC's code-0 delay moved at most 1.44 and 1.63 ps a period before the entry, no feedback edge reached the PFD unpaired, and every period matched its count and codes, with the right sign (−10.9 mV of vctrl for −669 ps at 7 + 31/32, −5.8 mV for −587 ps at 7 + 1/2). Each ten-cycle run took about 1,930 s of CPU there. At tt and fast the same checks run in every CI run, and their figures are not yet copied here.
 
 The run ended `SIGNOFF OPEN`: 17 of 23 specification items met, the six open ones (cold_start at fast, runt_free, power, logic_route, logic_setup and logic_hold) all in `signoff/pending`, and both planted faults caught. `SIGNOFF OPEN` is not a sign-off. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) are run by the same command.
 
