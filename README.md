@@ -35,7 +35,7 @@ The figures below come from the sign-off run that `.ci/run` makes on a clean clo
 | phase error at the PFD (ps) | ≤ 100 | 49.5 | 43.4 | 35.0 | settling run at 7 + 31/32 |
 | mean frequency error (ppm) | ≤ 100 | 9.2 | 15.4 | 7.4 | settling run at 7 + 31/32 |
 | model against settling run on a 0.5 ns phase step (%) | ≤ 20 | 17.7 | 14.7 | 10.5 | loop bench, model and settling run |
-| ten cycles on transistors: periods off their count and codes, 7 + 31/32 and 7 + 1/2 | 0 | see below | 0 and 0, right sign | see below | every block on transistors, whole logic through d_cosim |
+| ten cycles on transistors: periods off their count and codes, 7 + 31/32 and 7 + 1/2 | 0 | 0 and 0, right sign | 0 and 0, right sign | 0 and 0, right sign | every block on transistors, whole logic through d_cosim (run of 053f8bd) |
 | logic bench failures (cases) | 0 | 0 of 83 | | | logic bench (cocotb around the time loop, tt parameters) |
 | unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 
@@ -43,18 +43,18 @@ At fast the DTC's LSB is 23.6 ps (bench/dtc.sp, biased by vcobias), so at 0.9 of
 
 In the previous sign-off run (commit 6e786c6) the loop bench failed at slow: in the ten-cycle transistor run at 7 + 1/2 vctrl rose 16 mV while the first error of −472 ps asked for a fall. The deck had released the PFD 1.1 ns before a feedback edge and placed the first reference edge one period after it, so the PFD met that feedback edge alone and drove the pump down for 20 ns. The first vctrl sample fell inside that pulse, 19 mV below the filter's state. The decks and the model's step run now hold the PFD in reset until half a reference period before the paired feedback edge, and each run counts feedback edges that reach the PFD unpaired. In the run of the table every ten-cycle run had 0 count errors and the right sign (at slow −11.4 mV for −743 ps and −5.6 mV for −635 ps), so lock_every_corner, lock_frequency and model_agreement are met at every corner. The free-running transistor cores still need presets 70 to 110 mV of vctrl above the oscillator bench's fit at every corner (0.7466, 0.6961 and 0.7350 V at 7 + 31/32), which stays listed.
 
-The ten-cycle runs now run the whole control logic. Its figures at slow come from a `signoff sim signoff/fulcrum.toml loop --corner slow` run of the tree that brought the logic into these runs, not from the run of the table: the logic entered track at 330 and 326 ns, the DTC's code-0 delay moved at most 1.44 and 1.63 ps a period before the entry, no feedback edge reached the PFD unpaired, and every period matched its count and codes, with the right sign (−10.9 mV of vctrl for −669 ps at 7 + 31/32, −5.8 mV for −587 ps at 7 + 1/2). Each ten-cycle run took about 1,930 s of CPU there. At tt and fast the same checks run in every CI run, and their figures are not yet copied here.
+The ten-cycle runs now run the whole control logic. Their figures come from the clean-clone `.ci/run` of commit 053f8bd, which brought the logic into these runs; the other rows of the table are from the run of 2024f65, and the blocks and decks behind them did not change. At tt, slow and fast the logic entered track at 308 to 311, 326 to 330 and 284 to 290 ns, the DTC's code-0 delay moved at most 1.27, 1.63 and 0.78 ps a period before the entry, no feedback edge reached the PFD unpaired, and every period matched its count and codes with the right sign (vctrl fell 5.8 to 13.7 mV for first errors of −587 to −822 ps). Each ten-cycle run took 2,661 to 2,665 s of CPU at tt, 1,997 to 2,015 s at slow and 3,294 to 3,337 s at fast.
 
 The run ended `SIGNOFF OPEN`: 17 of 23 specification items met, the six open ones (cold_start at fast, runt_free, power, logic_route, logic_setup and logic_hold) all in `signoff/pending`, and both planted faults caught. `SIGNOFF OPEN` is not a sign-off. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) are run by the same command.
 
-The CPU of each bench follows; runs of one bench that don't read each other go side by side, and the benches are listed longest first so that the loop bench starts first. The whole `.ci/run` took about 89 minutes of wall time on 8 cores against CI's 30-minute aim, 81 of them (4867 s) for the specification rows. The osc and odiv figures are from the run on commit 6e786c6, which records them per deck; the others are from the run of the table.
+The CPU of each bench follows; runs of one bench that don't read each other go side by side, and the benches are listed longest first so that the loop bench starts first. The whole `.ci/run` of 2024f65 took about 89 minutes of wall time on 8 cores against CI's 30-minute aim, 81 of them (4867 s) for the specification rows. That of 053f8bd, with the whole logic in the ten-cycle runs and the cores shared with a DTC bench exploration, took about 105 minutes, 96 of them (5767 s) for the specification rows. The osc and odiv figures are from the run on commit 6e786c6, which records them per deck; the others are from the run of the table.
 
 | bench | CPU per corner or sample (s) |
 |---|---|
 | osc | 107 to 146 |
 | odiv, per mismatch sample | 160 to 200 |
 | model (block benches, noise stage, model, cold start and relock) | 846 to 884 |
-| loop (block benches, free-running cores, settling run, two ten-cycle runs, comparison) | 7752 (tt), 6209 (slow), 8829 (fast); each ten-cycle run 1869 to 2988 |
+| loop (block benches, free-running cores, settling run, two ten-cycle runs, comparison) | 7752 (tt), 6209 (slow), 8829 (fast) in the run of 2024f65; each ten-cycle run with the whole logic 1997 to 3337 (run of 053f8bd) |
 | logic, no corners | 428 |
 
 The lock transient of the settling run at tt (schematic blocks, behavioural oscillator) is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt (oscillator bench, schematic) in `doc/plots/ring_tuning_tt.png`, both made by `make plots` from the loop bench of the run of the table. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
