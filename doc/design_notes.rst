@@ -169,6 +169,8 @@ Biased by vcobias, the range is 3.66 ns at tt, 5.07 ns at slow, 3.00 ns at fast 
 
 A sink servo was tried against this. A copy of one sink finger discharged a 79 fF cap_cmim from vdd while ``in`` was high, and a PMOS pair trimmed the sink current until that ramp ended near vdd/3, so the capacitor, supply and bias corners cancelled. The range became 3.97, 4.28 and 3.80 ns at tt, slow and fast (3.68 ns at fast_hot_low, 4.31 ns at slow_cold) with memory within 1.1 ps. It was not taken into the design, for two reasons. The servo timed the high time of ``in`` (three ckp periods), so the LSB scaled with the prescaled period and K became the same on every channel, which the logic's scaling of K between channels does not expect. From ramped supplies it also missed four to nine pulses and settled within 2 ps only after 240 to 440 ns, which the transistor loop runs would have to wait for. A servo on the reference period instead would change with every count of 7 or 8. The DTC range at fast stays unmet.
 
+Two servos timed by the reference were then tried in bench runs (schematic, outside the committed netlist, with an added ``ref`` input). In both, a copy of one sink finger discharges its own cap_cmim from vdd over each reference period less 0.7 ns, the end level is sampled and held on 0.1 pF on the falling edge of ref, and an integrating amplifier sets the sink current until the held level equals a resistor-divider fraction of vdd, so the LSB follows only a capacitor ratio and the reference period. With the target at vdd/2 and an NMOS-input amplifier, the range was 4.04, 4.01 and 4.02 ns at tt, slow and fast and 3.86 ns at fast_hot_low, but at slow_cold the sampling switch at mid-supply barely conducted, the servo rang, and the INL reached 3.8 LSB. With the target at vdd/3 and a PMOS-input amplifier driving a degenerated converter, the range was 4.01, 3.95, 4.01, 4.08 and 3.84 ns at tt, slow, fast, slow_cold and fast_hot_low, with INL within 0.52 LSB, a memory spread within 1.5 ps and 0.50 to 0.54 mW, while start-up from ramped supplies took about 580 ns at slow. That second servo is not in the design yet: it needs the ``ref`` port in the core and the decks, a start for the held sample that no DC point gives, and loop runs at every corner. Until then the range at fast, and cold_start there, stay unmet.
+
 The memory-repaired DTC also starts slowly from ramped supplies: at tt it misses five pulses and settles within 2 ps after 360 ns (``bench/dtc_settle.sp``), because the 1 pF on the sink gate charges from 0 V at the diode current. The loop decks therefore preset the bias and DTC nodes from a DC point of those two blocks.
 
 
