@@ -135,7 +135,7 @@ def count_check(time, signals, vdd, t_lsb, t_pair):
 
 
 # ------------------------------------------------------------------------------
-# Pairing of the first reference edge
+# Track entry of the whole logic
 # ------------------------------------------------------------------------------
 
 def track_entry(time, signals, vdd, release):
@@ -150,10 +150,14 @@ def track_entry(time, signals, vdd, release):
     if rises.size == 0 or np.interp(release, time, signals["pump_enable"]) < level:
         raise MeasureError("the logic did not enter track before the release")
     falls = falling(time, signals["pump_enable"], level)
-    if np.any((falls > rises[-1]) & (falls < time[-1])):
+    if np.any(falls > rises[-1]):
         raise MeasureError("pump_enable fell after the logic entered track")
     return float(rises[-1])
 
+
+# ------------------------------------------------------------------------------
+# Pairing of the first reference edge
+# ------------------------------------------------------------------------------
 
 def pairing(time, signals, vdd, release):
     """PFD release and the feedback edges it meets before the paired one.

@@ -54,7 +54,7 @@ The CPU of each bench follows; runs of one bench that don't read each other go s
 | osc | 107 to 146 |
 | odiv, per mismatch sample | 160 to 200 |
 | model (block benches, noise stage, model, cold start and relock) | 846 to 884 |
-| loop (block benches, free-running cores, settling run, two ten-cycle runs, comparison) | 7752 (tt), 6209 (slow), 8829 (fast) in the run of 2024f65; each ten-cycle run with the whole logic 1997 to 3337 (run of 053f8bd) |
+| loop (block benches, free-running cores, settling run, two ten-cycle runs, comparison) | 8218 (tt), 6570 (slow), 9750 (fast) in the run of 053f8bd; each ten-cycle run with the whole logic 1997 to 3337 |
 | logic, no corners | 428 |
 
 The lock transient of the settling run at tt (schematic blocks, behavioural oscillator) is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt (oscillator bench, schematic) in `doc/plots/ring_tuning_tt.png`, both made by `make plots` from the loop bench of the run of the table. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
