@@ -3,13 +3,19 @@ cp_dc  pump currents, mismatch and leakage over vctrl
 * cp_dc.sp  pump currents, mismatch and leakage
 * ==============================================================================
 .include ../spice/cp.spice
+.include ../spice/vcobias.spice
 
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
-vdd   vdd 0 {vdd}
-iref  vdd ibias 10u
-xmb   ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each pump takes ibias from a vcobias of its own, as in the core. A resistor
+* stands in for the ring on vring, and the bias vctrl sits at mid-window.
+vdd     vdd    0      {vdd}
+vbc     bctrl  0      0.6
+xbiasu  vdd    0      vdd    bctrl  ibup   bringu vcobias
+xbiasd  vdd    0      vdd    bctrl  ibdn   bringd vcobias
+rbringu bringu 0      700
+rbringd bringd 0      700
 
 * ------------------------------------------------------------------------------
 * Controls through kit buffers
@@ -40,8 +46,8 @@ xblo  off  0   vdd 0 sg13g2_buf_2
 vvc   vc  0 0.6
 vmup  vc  vcup 0
 vmdn  vc  vcdn 0
-xup   vdd 0 ibias on off off on  en pre3 pre2 pre1 pre0 icp2 icp1 icp0 vcup cp
-xdn   vdd 0 ibias off on on  off en pre3 pre2 pre1 pre0 icp2 icp1 icp0 vcdn cp
+xup   vdd 0 ibup  on off off on  en pre3 pre2 pre1 pre0 icp2 icp1 icp0 vcup cp
+xdn   vdd 0 ibdn  off on on  off en pre3 pre2 pre1 pre0 icp2 icp1 icp0 vcdn cp
 
 .control
 op

@@ -3,14 +3,17 @@ cp_power  pump supply power idle at code 7 and in hold
 * cp_power.sp  idle and hold power
 * ==============================================================================
 .include ../spice/cp.spice
+.include ../spice/vcobias.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
 vdd    vdd  0 {vdd}
 vddp   vddp 0 {vdd}
-iref   vdd  ibias 10u
-xmb    ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ibias from a vcobias, as in the core, with a resistor for the ring
+vbc    bctrl 0 0.6
+xbias  vdd  0 vdd bctrl ibias bring vcobias
+rring  bring 0 700
 
 * ------------------------------------------------------------------------------
 * Controls through kit buffers

@@ -3,6 +3,7 @@ cp_pre  hold ladder levels, settling through the loop filter and power
 * cp_pre.sp  hold ladder levels, settling and power
 * ==============================================================================
 .include ../spice/cp.spice
+.include ../spice/vcobias.spice
 .include ../spice/lf.spice
 
 .csparam vsup={vdd}
@@ -14,8 +15,10 @@ cp_pre  hold ladder levels, settling through the loop filter and power
 vdd    vdd  0 {vdd}
 vddp   vddp 0 {vdd}
 vddd   vddd 0 {vdd}
-iref   vdd  ibias 10u
-xmb    ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ibias from a vcobias, as in the core, with a resistor for the ring
+vbc    bctrl 0 0.6
+xbias  vdd  0 vdd bctrl ibias bring vcobias
+rring  bring 0 700
 
 * ------------------------------------------------------------------------------
 * Controls through kit buffers, code 6 then 10 then 6

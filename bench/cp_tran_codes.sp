@@ -3,6 +3,7 @@ cp_tran_codes  lock point over vctrl at icp codes 0 and 7
 * cp_tran_codes.sp  lock point at the smallest and largest icp code
 * ==============================================================================
 .include ../spice/cp.spice
+.include ../spice/vcobias.spice
 
 .param tref=20n tpulse=0.4n tedge=40p
 .csparam vsup={vdd}
@@ -13,8 +14,7 @@ cp_tran_codes  lock point over vctrl at icp codes 0 and 7
 * ------------------------------------------------------------------------------
 vdd    vdd  0 {vdd}
 vddd   vddd 0 {vdd}
-iref   vdd  ibias 10u
-xmb    ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vbc    bctrl 0 0.6
 
 * ------------------------------------------------------------------------------
 * Pump drive, UP and DN together as at lock
@@ -62,13 +62,32 @@ xd6    ups upbs dns dnbs up6 upb6 dn6 dnb6 vddd drive
 xd7    ups upbs dns dnbs up7 upb7 dn7 dnb7 vddd drive
 xd8    ups upbs dns dnbs up8 upb8 dn8 dnb8 vddd drive
 xd9    ups upbs dns dnbs up9 upb9 dn9 dnb9 vddd drive
-xcp3   vdd  0 ibias up3 upb3 dn3 dnb3 on off off off off icp2 icp1 icp0 vq3 cp
-xcp4   vdd  0 ibias up4 upb4 dn4 dnb4 on off off off off icp2 icp1 icp0 vq4 cp
-xcp5   vdd  0 ibias up5 upb5 dn5 dnb5 on off off off off icp2 icp1 icp0 vq5 cp
-xcp6   vdd  0 ibias up6 upb6 dn6 dnb6 on off off off off icp2 icp1 icp0 vq6 cp
-xcp7   vdd  0 ibias up7 upb7 dn7 dnb7 on off off off off icp2 icp1 icp0 vq7 cp
-xcp8   vdd  0 ibias up8 upb8 dn8 dnb8 on off off off off icp2 icp1 icp0 vq8 cp
-xcp9   vdd  0 ibias up9 upb9 dn9 dnb9 on off off off off icp2 icp1 icp0 vq9 cp
+
+* Each pump takes ibias from a vcobias of its own, as in the core, so no
+* pump's edges reach another through a shared ibias. A resistor stands in
+* for the ring on vring.
+xbias3  vdd    0  vdd  bctrl  ib3  bring3  vcobias
+xbias4  vdd    0  vdd  bctrl  ib4  bring4  vcobias
+xbias5  vdd    0  vdd  bctrl  ib5  bring5  vcobias
+xbias6  vdd    0  vdd  bctrl  ib6  bring6  vcobias
+xbias7  vdd    0  vdd  bctrl  ib7  bring7  vcobias
+xbias8  vdd    0  vdd  bctrl  ib8  bring8  vcobias
+xbias9  vdd    0  vdd  bctrl  ib9  bring9  vcobias
+rring3  bring3 0  700
+rring4  bring4 0  700
+rring5  bring5 0  700
+rring6  bring6 0  700
+rring7  bring7 0  700
+rring8  bring8 0  700
+rring9  bring9 0  700
+
+xcp3   vdd  0 ib3  up3 upb3 dn3 dnb3 on off off off off icp2 icp1 icp0 vq3 cp
+xcp4   vdd  0 ib4  up4 upb4 dn4 dnb4 on off off off off icp2 icp1 icp0 vq4 cp
+xcp5   vdd  0 ib5  up5 upb5 dn5 dnb5 on off off off off icp2 icp1 icp0 vq5 cp
+xcp6   vdd  0 ib6  up6 upb6 dn6 dnb6 on off off off off icp2 icp1 icp0 vq6 cp
+xcp7   vdd  0 ib7  up7 upb7 dn7 dnb7 on off off off off icp2 icp1 icp0 vq7 cp
+xcp8   vdd  0 ib8  up8 upb8 dn8 dnb8 on off off off off icp2 icp1 icp0 vq8 cp
+xcp9   vdd  0 ib9  up9 upb9 dn9 dnb9 on off off off off icp2 icp1 icp0 vq9 cp
 
 .control
 * results live in the constants plot, because every analysis opens a new plot

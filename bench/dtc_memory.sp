@@ -6,9 +6,11 @@ dtc testbench: delay memory over a count sequence of 7 and 8
 .include ../spice/vcobias.spice
 
 .param tck   = 2.5098n
-.param start = 5n
+.param warm_count = 36
+.param start = {5n+warm_count*8*tck}
 .param edge  = 40p
 .csparam high = {3*tck}
+.csparam warm_count = {warm_count}
 
 * ------------------------------------------------------------------------------
 * supplies and bias
@@ -86,7 +88,19 @@ vrl    reload_source 0 pwl(0 0
 + {start+409*tck} 0 {start+409*tck+edge} {vdd} {start+412*tck} {vdd} {start+412*tck+edge} 0
 + {start+417*tck} 0 {start+417*tck+edge} {vdd} {start+420*tck} {vdd} {start+420*tck+edge} 0
 + )
-xbin   in     reload_source vdd 0 sg13g2_buf_2
+
+* Before the sequence, 36 counts of 8 let the servo settle with in running.
+vwarm  warm_pulse  0 pulse(0 {vdd} 5n {edge} {edge} {3*tck-edge} {8*tck})
+vwen   warm_enable 0 pwl(0 {vdd} {start-4*tck} {vdd} {start-4*tck+edge} 0)
+xwand  warm        warm_pulse warm_enable vdd 0 sg13g2_and2_1
+xwor   reload_mix  reload_source warm vdd 0 sg13g2_or2_1
+xbin   in     reload_mix vdd 0 sg13g2_buf_2
+
+* ref at 50 MHz, rising 3 ns after the first warm-up edge. The count
+* sequence moves in against it, as a fixed code does not follow the counts.
+vrefgen refgen 0     pulse(0 {vdd} 8n 50p 50p 9.95n 20n)
+rrefgen refgen refpad 50
+xrefrx ref    refpad vdd 0 sg13g2_buf_2
 
 * Codes change 1 ns after in falls, once the DTC has fired.
 vcs6   cs6  0 pwl(0 0 {start+134*tck+1n} 0 {start+134*tck+1n+edge} {vdd})
@@ -102,12 +116,17 @@ xbc0   code0  cs5    vdd 0 sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * device and load
 * ------------------------------------------------------------------------------
-xdtc   vddd 0 ibias in code6 code5 code4 code3 code2 code1 code0 out dtc
+xdtc   vddd 0 ibias ref in code6 code5 code4 code3 code2 code1 code0 out dtc
 cpfd   out    0      15f
 cwire  out    0      10f
 
+* The servo starts near its final state at tt, slow and fast, with its ramp
+* where ref at 8 ns leaves it, so the first sample is already close. The
+* operating point at slow_cold needs the state of the servo's flop.
+.ic v(xdtc.spent)=0 v(xdtc.sample)={vdd/3} v(xdtc.held)={vdd/3} v(xdtc.servo)={0.455+2.1*(1.2-vdd)} v(xdtc.integ)={0.455+2.1*(1.2-vdd)} v(xdtc.sramp)={0.96*vdd}
+
 .options method=trap
-.tran 25p 1062n 0 25p
+.tran 25p {1062n+warm_count*8*tck} 0 25p
 
 .control
 run
@@ -116,10 +135,14 @@ let count = 55
 let delays = vector(count)
 
 * delay of every edge
+* Edges are timed from the generator, whose corners ngspice steps on exactly.
+* Timed from in, a ref edge within 0.2 ns of it moved the reading by up to
+* 3 ps at the 25 ps step, and not at a 5 ps step.
 let k = 0
 while k < count
   let edge = k + 1
-  meas tran rise trig v(in) val=$&half rise=$&edge targ v(out) val=$&half rise=$&edge
+  let fired = k + 1 + warm_count
+  meas tran rise trig v(reload_source) val=$&half rise=$&edge targ v(out) val=$&half rise=$&fired
   let delays[k] = rise
   let k = k + 1
 end

@@ -2,7 +2,7 @@
 * fulcrum_cosim.inc  whole control logic in Icarus, bridged to the core
 * ==============================================================================
 * Needs fulcrum_cosim.vvp in the folder ngspice runs in:
-*   make -f rtl/rtl.mk cosim_vvp VVP_DIR=FOLDER N_INT=7 FRAC=63488
+*   make -f rtl/rtl.mk cosim_vvp VVP_DIR=FOLDER N_INT=7 FRAC=47104
 *     K_PRESET=5120 BAND=8 ICP=4 M=2
 
 .subckt fulcrum_logic_cosim vdd vss rst_n refclk ckdiv wide bbq

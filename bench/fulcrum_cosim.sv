@@ -13,18 +13,9 @@
 //
 // The Icarus shim of d_cosim carries at most 32 bits a port, so the outputs
 // are split over two ports. The d_cosim output vector still runs over both.
-//
-// The writer below loads the channel, M, the LMS word with the K preset, the
-// band and icp overrides, and last the control word (enable, start in track,
-// output enable), one write a refclk cycle from the third falling refclk
-// edge after rst_n rises. The logic enters track at most 14 refclk cycles
-// after rst_n rises (13 with ckdiv at 44 to 50 MHz, 14 at 40 MHz; N = 9 until
-// then, because the loop is open). pump_enable rising marks the entry: that
-// ckdiv falling edge aligns the modulator (residue 0, code 0), and sync is
-// not raised.
 module fulcrum_cosim #(
     parameter logic [3:0]  N_INT    = 4'd7,
-    parameter logic [15:0] FRAC     = 16'd63488,
+    parameter logic [15:0] FRAC     = 16'd47104,
     parameter logic [12:0] K_PRESET = 13'd5120,
     parameter logic [3:0]  BAND     = 4'd8,
     parameter logic [2:0]  ICP      = 3'd4,
@@ -69,37 +60,95 @@ module fulcrum_cosim #(
     assign status = {lock, ref_lost, reg_read_data};
 
     // ------------------------------------------------------------------------
-    // register writer
+    // configuration held through reset
     // ------------------------------------------------------------------------
-    // Writes change on the falling refclk edge, half a cycle ahead of the
-    // rising edge that takes them. The third falling edge is the first that
-    // clears the register block's reset synchroniser whatever the phase of
-    // the rst_n release.
-    localparam int FIRST_WRITE = 3;
-    localparam int WRITES      = 6;
+    // The channel, M, the LMS word with the K preset and the band and icp
+    // overrides are forced into the register block from time 0 and released
+    // once its reset is over, so they stand as if written. The sequencer's
+    // band and icp are held the same way until the ckdiv reset is over, so
+    // the ring runs at the channel's band from the start, as in the
+    // free-running core, and the entry into track changes neither.
+    initial begin
+        force logic_top.registers.fraction_written     = FRAC;
+        force logic_top.registers.frac                 = FRAC;
+        force logic_top.registers.n_int                = N_INT;
+        force logic_top.registers.m                    = M;
+        force logic_top.registers.k_preset             = K_PRESET;
+        force logic_top.registers.lms_enable           = 1'b1;
+        force logic_top.registers.step_mode            = 2'd0;
+        force logic_top.registers.band_override        = BAND;
+        force logic_top.registers.band_override_enable = 1'b1;
+        force logic_top.registers.icp_override         = ICP;
+        force logic_top.registers.icp_override_enable  = 1'b1;
+        force logic_top.control.bnd                    = BAND;
+        force logic_top.control.icp                    = ICP;
+    end
 
-    logic [3:0] step;
+    // The ckdiv side of the settings crossing holds the same word with the
+    // start toggle already flipped, so the first ckdiv falling edge after its
+    // reset sees the start event and enters track. Going through the
+    // handshake instead cost two refclk and three ckdiv periods (entry near
+    // 163 ns). The register write below flips the same toggle on the refclk
+    // side, and the word it sends later equals this one, so it raises no
+    // second event.
+    localparam logic [54:0] SETTINGS_TRACK = {
+        1'b1, 1'b0, 1'b1, 1'b0,
+        3'b010,
+        N_INT, FRAC, M,
+        K_PRESET, 1'b1, 2'd0,
+        1'b1, BAND, 1'b1, ICP
+    };
 
-    always_ff @(negedge refclk or negedge rst_n) begin
+    initial force logic_top.settings_crossing.destination_data = SETTINGS_TRACK;
+
+    logic held = 1'b1;
+
+    always @(negedge ckdiv) begin
+        if (held && logic_top.div_reset_n) begin
+            release logic_top.control.bnd;
+            release logic_top.control.icp;
+            release logic_top.settings_crossing.destination_data;
+            held = 1'b0;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // control word
+    // ------------------------------------------------------------------------
+    // The only write, enable with start in track and output enable, changes
+    // on the first falling refclk edge after the register block's reset and
+    // is taken half a cycle later, so the registers read back as written.
+    // The logic has entered track by then: pump_enable rising marks the
+    // entry, whose ckdiv falling edge aligns the modulator (residue 0,
+    // code 0); sync is not raised.
+    logic written;
+
+    always @(negedge refclk or negedge rst_n) begin
         if (!rst_n) begin
-            step           <= '0;
+            written        <= 1'b0;
             reg_write      <= 1'b0;
-            reg_address    <= 4'h0;
+            reg_address    <= 4'h8;
             reg_write_data <= '0;
+        end else if (logic_top.ref_reset_n && !written) begin
+            release logic_top.registers.fraction_written;
+            release logic_top.registers.frac;
+            release logic_top.registers.n_int;
+            release logic_top.registers.m;
+            release logic_top.registers.k_preset;
+            release logic_top.registers.lms_enable;
+            release logic_top.registers.step_mode;
+            release logic_top.registers.band_override;
+            release logic_top.registers.band_override_enable;
+            release logic_top.registers.icp_override;
+            release logic_top.registers.icp_override_enable;
+            written        <= 1'b1;
+            reg_write      <= 1'b1;
+            reg_address    <= 4'h0;
+            reg_write_data <= 16'h0019;
         end else begin
-            if (step != 4'hF)
-                step <= step + 4'd1;
-
-            reg_write <= step + 4'd1 >= 4'(FIRST_WRITE) && step + 4'd1 < 4'(FIRST_WRITE + WRITES);
-            case (step + 4'd1 - 4'(FIRST_WRITE))
-                4'd0:    {reg_address, reg_write_data} <= {4'h1, FRAC};
-                4'd1:    {reg_address, reg_write_data} <= {4'h2, 12'd0, N_INT};
-                4'd2:    {reg_address, reg_write_data} <= {4'h3, 13'd0, M};
-                4'd3:    {reg_address, reg_write_data} <= {4'h4, 2'd0, 1'b1, K_PRESET};
-                4'd4:    {reg_address, reg_write_data} <= {4'h5, 7'd0, 1'b1, ICP, 1'b1, BAND};
-                4'd5:    {reg_address, reg_write_data} <= {4'h0, 16'h0019};
-                default: {reg_address, reg_write_data} <= {4'h8, 16'h0000};
-            endcase
+            reg_write      <= 1'b0;
+            reg_address    <= 4'h8;
+            reg_write_data <= '0;
         end
     end
 

@@ -9,15 +9,19 @@
 * ------------------------------------------------------------------------------
 * supplies
 * ------------------------------------------------------------------------------
-* Started from a supply ramp with uic, like the transistor runs.
-vdd      vdd   0  pwl(0 0 @RAMP@ {vdd})
+* Started at full supply with uic, like the transistor runs.
+vdd      vdd   0  {vdd}
 vss      vss   0  0
 
 * ------------------------------------------------------------------------------
 * reference: 50 MHz generator behind 50 ohm and a receiver buffer
 * ------------------------------------------------------------------------------
-* The generator stays low until the release, where its first edge is placed.
-vrefgen  refgen  0  pulse(0 {vdd} 1 50p 50p 9.95n 20n)
+* The generator runs from 5 ns, as the chip's reference would, because the
+* DTC's servo times every reference period and drifts without one. The PFD
+* ignores it while held in reset. At the placement the pulse is moved, so
+* the generator stays low until the placed edge, one long period whose
+* sample the servo skips.
+vrefgen  refgen  0  pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 rrefgen  refgen  refpad  50
 xrefrx   ref refpad vdd vss sg13g2_buf_2
 
@@ -26,9 +30,10 @@ xrefrx   ref refpad vdd vss sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * The PFD is held in reset until half a reference period before the feedback
 * edge that the first reference edge is paired with, so no feedback edge
-* reaches it unpaired; the series pulse, placed at the release, ends the reset.
-* The logic is held in reset until the DTC has settled.
-vpfdrst  pfd_hold  0          pwl(0 0 @RAMP@ {vdd})
+* reaches it unpaired. The series pulse, placed at the release, ends the
+* reset. The logic is held in reset for a few cycles of the counter, so the
+* DTC's code-0 delay can be checked before the codes start.
+vpfdrst  pfd_hold  0          {vdd}
 vpfdrel  pfd_hold  pfd_reset  pulse(0 {vdd} 1 50p 50p 1 2)
 vlogrst  rst_n     0  pwl(0 0 @LOGIC_START@ 0 @LOGIC_START_END@ {vdd})
 vcntrst  start_n   0  pwl(0 0 4n 0 4.05n {vdd})
@@ -42,7 +47,7 @@ vcntrst  start_n   0  pwl(0 0 4n 0 4.05n {vdd})
 * vring, as in the DTC bench, and keeps the bias where the core has it.
 xbias  vdd vss bias_enable vctrl ibias vring vcobias
 rring  vring 0 700
-xdtc   vdd vss ibias reload code6 code5 code4 code3 code2 code1 code0 fbdtc dtc
+@DTC@
 xpfd   vdd vss ref fbdtc pfd_reset limit up upb dn dnb wide pfd
 xbbpd  vdd vss ref fbdtc bbq bbpd
 @PUMP@
@@ -68,8 +73,13 @@ xlogic vdd vss ckdiv start_n rst_n rise fall code6 code5 code4 code3 code2 code1
 
 * Preset voltages: the filter at vctrl, with the inner plate of every
 * cap_cmim (a node of its own behind 55 mohm, which uic would start at zero),
-* and the bias and DTC at their DC point.
+* and the bias, pump and DTC at their DC point. Under uic ngspice keeps an
+* .ic only on a node with a capacitor of its own, and the PSP devices start
+* from their own state, so every preset node is also held at its value
+* through 1 ohm until @HOLD_END@ s, while the rest of the core settles.
 @IC@
+@HOLD@
+.model hold_switch sw vt={vdd / 2} vh=0 ron=1 roff=1e12
 .ic v(phase)=0
 .options method=trap klu
 
@@ -96,5 +106,6 @@ else
   resume
 end
 wrdata @DATA@ v(ref) v(fbdtc) v(ckvco) v(vctrl) v(reload) v(pfd_reset)
+wrdata @SLOW_DATA@ @SLOW_NODES@
 .endc
 .end

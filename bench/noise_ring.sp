@@ -32,8 +32,8 @@ Rb0      b0set  bnd0   1k
 
 Vhring   hring  0      @VRING@
 Xheld    hring  vdd    0      bnd3   bnd2   bnd1   bnd0   hck    hckb   ring
-Chck     hck    0      45f
-Chckb    hckb   0      45f
+Chck     hck    0      50f  $ as the oscillator bench
+Chckb    hckb   0      50f
 
 Vfa1     xheld.a1  0   dc 0 ac 1
 Vfb1     xheld.b1  0   0

@@ -8,11 +8,12 @@ odiv and ckbuf duty cycle for M from 2 to 7, driven by the ring at 800 MHz
 .include ../spice/odiv.spice
 .include ../spice/ckbuf.spice
 
-.param shift = 5n
+.param shift = 2n
 .param load  = 0.5p
 .csparam vhalf  = {vdd/2}
 .csparam supply = {vdd}
 .csparam link   = {load}
+.csparam start_shift = {shift}
 
 .options method=trap klu
 
@@ -49,12 +50,19 @@ xdiv2  vosc 0 ck ckp ckpb div2
 xdummy ckb_dummy ckb vosc 0 sg13g2_inv_2
 cckp   ckp   0 20f
 cckpb  ckpb  0 2f
+cwck   ck    0 20f  $ route to div2 and odiv, as cwckvco in fulcrum_core.spice
+cwckb  ckb   0 20f  $ route to odiv and the dummy, as cwckvcob
+
+* The balanced ring rests at its DC point until something upsets it. Without
+* mismatch at slow that took numerical noise 9 ns, and the band search timed
+* the start. A 3 fC kick into a1 starts it within 1.2 ns in every run.
+ikick  0 xring.a1 pwl(0 0 10p 50u 70p 50u 80p 0)
 
 * ------------------------------------------------------------------------------
 * Divisor steps
 * ------------------------------------------------------------------------------
 * Each step holds m, pulses mld long enough for one reload of the old M, and
-* leaves room for two periods of the new M. Every time is shifted by 5 ns for
+* leaves room for two periods of the new M. Every time is shifted by 2 ns for
 * the ring's start.
 * M            2      3      4      5      6      7
 * start (ns)   0      22.5   40     61.25  86.25  115
@@ -81,6 +89,7 @@ xoe  oe  oe_source  bench 0 sg13g2_buf_1
 * ------------------------------------------------------------------------------
 xodiv  vdiv 0 ck ckb m2 m1 m0 mld divided odiv
 xckbuf vbuf 0 divided oe forwarded ckbuf
+cwdiv  divided   0 10f  $ odiv to ckbuf route, as cwckodiv in fulcrum_core.spice
 cload  forwarded 0 {load}
 
 .control
@@ -90,7 +99,7 @@ set num_threads=1
 setplot const
 let half = vhalf
 let target = 800
-let band = 8
+let band = 11
 let vctrl_v = 0.6
 let found_mhz = 0
 let slope_mhz_per_v = 0
@@ -102,7 +111,9 @@ let step_v = 0.15
 * ------------------------------------------------------------------------------
 * Each short run at vctrl 0.6 V predicts the band for 800 MHz from a ring
 * period proportional to 27.5 - band, which fits the 15 bank units against the
-* fixed load of each node. Two periods are timed from 8 ns, once the ring runs.
+* fixed load of each node. The search starts at band 11, near 800 MHz at tt.
+* Two periods are timed from 5 ns, four periods after the kick, and the run
+* ends in time for 500 MHz.
 
 let run = 0
 let moving = 1
@@ -115,9 +126,9 @@ while moving
   alter vb2 dc=$&b2
   alter vb1 dc=$&b1
   alter vb0 dc=$&b0
-  tran 25p 15n 0 25p
-  meas tran tstart when v(ck)=$&half rise=1 td=8n
-  meas tran tstop when v(ck)=$&half rise=3 td=8n
+  tran 25p 12n 0 25p
+  meas tran tstart when v(ck)=$&half rise=1 td=5n
+  meas tran tstop when v(ck)=$&half rise=3 td=5n
   let found_mhz = 2/(tstop - tstart)/1e6
   setplot const
   destroy all
@@ -137,9 +148,9 @@ if found_mhz gt target
 end
 let vnext = 0.6 + step_v
 alter vctl dc=$&vnext
-tran 25p 15n 0 25p
-meas tran tstart when v(ck)=$&half rise=1 td=8n
-meas tran tstop when v(ck)=$&half rise=3 td=8n
+tran 25p 12n 0 25p
+meas tran tstart when v(ck)=$&half rise=1 td=5n
+meas tran tstop when v(ck)=$&half rise=3 td=5n
 let moved_mhz = 2/(tstop - tstart)/1e6
 setplot const
 destroy all
@@ -154,11 +165,13 @@ alter vctl dc=$&vctrl_v
 * ------------------------------------------------------------------------------
 * Duty run
 * ------------------------------------------------------------------------------
-tran 25p 152.5n 0 25p
+let duty_stop = start_shift + 147.5e-9
+tran 25p $&duty_stop 0 25p
 
 * ring frequency, duty and output skew while M = 2 is in force
-meas tran ring_a when v(ck)=$&half rise=1 td=13n
-meas tran ring_b when v(ck)=$&half rise=9 td=13n
+let ring_from = start_shift + 8e-9
+meas tran ring_a when v(ck)=$&half rise=1 td=$&ring_from
+meas tran ring_b when v(ck)=$&half rise=9 td=$&ring_from
 let tin = (ring_b - ring_a)/8
 let early = ring_a - tin/2
 meas tran ring_fall when v(ck)=$&half fall=1 td=$&ring_a
@@ -174,7 +187,7 @@ end
 let duty = vector(6)
 let ratio_error = vector(6)
 compose settled values 16.25n 31.25n 50n 72.5n 98.75n 128.75n
-let settled = settled + 5e-9
+let settled = settled + start_shift
 let k = 0
 while k < 6
   let start = settled[k]
@@ -196,17 +209,19 @@ let duty_max_pct = vecmax(duty)
 let ratio_error_max = vecmax(ratio_error)
 
 * ckbuf edge delays at M = 2
-meas tran in_rise  when v(divided)=$&half rise=1 td=21.25n
+let buffer_from = start_shift + 16.25e-9
+let buffer_to = buffer_from + 5e-9
+meas tran in_rise  when v(divided)=$&half rise=1 td=$&buffer_from
 meas tran out_rise when v(forwarded)=$&half rise=1 td=$&in_rise
-meas tran in_fall  when v(divided)=$&half fall=1 td=21.25n
+meas tran in_fall  when v(divided)=$&half fall=1 td=$&buffer_from
 meas tran out_fall when v(forwarded)=$&half fall=1 td=$&in_fall
 let ckbuf_rise_ps = 1e12*(out_rise - in_rise)
 let ckbuf_fall_ps = 1e12*(out_fall - in_fall)
 let ckbuf_skew_ps = ckbuf_rise_ps - ckbuf_fall_ps
 
 * power at M = 2, about 400 MHz forwarded
-meas tran divider_current avg i(vdiv) from=21.25n to=26.25n
-meas tran buffer_current  avg i(vbuf) from=21.25n to=26.25n
+meas tran divider_current avg i(vdiv) from=$&buffer_from to=$&buffer_to
+meas tran buffer_current  avg i(vbuf) from=$&buffer_from to=$&buffer_to
 let odiv_power_mw  = -1e3*supply*divider_current
 let ckbuf_total_mw = -1e3*supply*buffer_current
 let load_power_mw  = 1e3*link*supply*supply/(2*tin)

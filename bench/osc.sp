@@ -41,9 +41,14 @@ Cctl     vctrl  0      1.25p
 Xbias    vdd    0      en     vctrl  ibias  vring  vcobias
 Xring    vring  vdd    0      bnd3   bnd2   bnd1   bnd0   ckvco  ckvcob ring
 
-* divide-by-2 and output divider inputs, plus 15 fF of route each
-Cck      ckvco  0      45f
-Cckb     ckvcob 0      45f
+* divide-by-2 and output divider inputs, plus the core's 20 fF of route each
+Cck      ckvco  0      50f
+Cckb     ckvcob 0      50f
+
+* The balanced ring rests at its DC point until something upsets it. At slow
+* in band 14 that outlasted the 20 ns start, so a 3 fC kick into a1 starts
+* every run, as in the duty bench.
+Ikick    0      xring.a1 pwl(0 0 10p 50u 70p 50u 80p 0)
 
 * one consumer mirror of ibias, its current read across an rppd
 XRir     aux    irtop  0      rppd w=1u l=46u

@@ -58,8 +58,8 @@ Cctl     vctrl  0      1.25p
 
 Xbias    vdd    0      en     vctrl  ibias  vring  vcobias
 Xring    vring  vdd    0      bnd3   bnd2   bnd1   bnd0   ckvco  ckvcob ring
-Cck      ckvco  0      45f
-Cckb     ckvcob 0      45f
+Cck      ckvco  0      50f  $ as the oscillator bench
+Cckb     ckvcob 0      50f
 
 * ------------------------------------------------------------------------------
 * Charge kicks

@@ -1,6 +1,6 @@
 vcobias testbench: bias current and mirror headroom
 * ==============================================================================
-* vcobias_dc.sp  constant-gm current, I R and mirror headroom
+* vcobias_dc.sp  bias current, I R and mirror headroom
 * ==============================================================================
 .include ../spice/vcobias.spice
 
@@ -44,6 +44,32 @@ echo "nmos_vds_v = $&nmos_vds_v"
 echo "nmos_vdsat_v = $&nmos_vdsat_v"
 echo "branch_ua = $&branch_ua"
 echo "diode_ua = $&diode_ua"
+
+* reference loop and output copy
+let ibias_ua = abs(@n.xbias.xmn3.nsg13_lv_nmos[ids]) * 1e6
+let reference_ua = abs(@n.xbias.xvp1.nsg13_lv_pmos[ids]) * 1e6
+let vn1_margin_v = v(xbias.sense) - abs(@n.xbias.xvn1.nsg13_lv_nmos[vdss])
+let vn2_margin_v = v(xbias.refdiode) - v(xbias.drop) - abs(@n.xbias.xvn2.nsg13_lv_nmos[vdss])
+let vp2_margin_v = supply - v(xbias.sense) - abs(@n.xbias.xvp2.nsg13_lv_pmos[vdss])
+let vo_margin_v = supply - v(ibias) - abs(@n.xbias.xvo.nsg13_lv_pmos[vdss])
+let vn1_vgs_v = v(xbias.drop)
+let vn1_vov_v = v(xbias.drop) - @n.xbias.xvn1.nsg13_lv_nmos[vth]
+let vn2_vov_v = v(xbias.sense) - v(xbias.drop) - @n.xbias.xvn2.nsg13_lv_nmos[vth]
+let vp1_vov_v = supply - v(xbias.refdiode) - abs(@n.xbias.xvp1.nsg13_lv_pmos[vth])
+let mn1_vov_v = v(xbias.core) - @n.xbias.xmn1.nsg13_lv_nmos[vth]
+let mp1_vov_v = supply - v(xbias.mirror) - abs(@n.xbias.xmp1.nsg13_lv_pmos[vth])
+echo "ibias_ua = $&ibias_ua"
+echo "reference_ua = $&reference_ua"
+echo "vn1_margin_v = $&vn1_margin_v"
+echo "vn2_margin_v = $&vn2_margin_v"
+echo "vp2_margin_v = $&vp2_margin_v"
+echo "vo_margin_v = $&vo_margin_v"
+echo "vn1_vgs_v = $&vn1_vgs_v"
+echo "vn1_vov_v = $&vn1_vov_v"
+echo "vn2_vov_v = $&vn2_vov_v"
+echo "vp1_vov_v = $&vp1_vov_v"
+echo "mn1_vov_v = $&mn1_vov_v"
+echo "mp1_vov_v = $&mp1_vov_v"
 
 * I R with the supply 5 % high, from the same corner
 let raised = supply * 1.05

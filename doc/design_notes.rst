@@ -68,7 +68,11 @@ A first version of that change with a copy ratio of 4 and L = 1 µm put a pole a
 
 A 5 µs time constant on the floor gate would leave the ring current low through band search. A replica of the core diode precharges the filter node through a bypass switch, which a timer opens 1 to 2 µs after en rises. In the first version the replica turned off together with the bypass and the node lost 10 to 13 mV, which left the ring current 3 % low for 5 µs. The bypass now opens one gate delay earlier, and it was widened from 2 to 8 µm because at slow_cold it reached only 0.68 V of 0.71 V in time. From the release on, the ring current stays within 0.36 % of its final value at all five corners (``bench/vcobias_start.sp``).
 
-The I·R of the bias is still 16 % low at slow and slow_cold. At slow the mirror XMP2 has 0.34 V across it against a saturation voltage of 0.43 V, but slow_cold reads −16 % with the mirror saturated, and slow at 1.26 V reads +2 %, so most of the deficit follows the supply. XMN2 runs in deep triode at every corner but fast, which flattens the temperature slope of I·R and makes it move about 9 % for a 5 % supply step. Of 123 sizings tried (``bench/vcobias_dc.sp``, five corners), none held ±15 % at every corner, and those that gave both mirrors headroom turned I·R into a current that follows temperature (−28 to −31 % at slow_cold). A reference that does not rest on the constant-gm core alone is needed, and the bias is unchanged.
+The I·R of the constant-gm core read 151.5 mV at tt, 16.3 % low at slow and 16.0 % low at slow_cold (``bench/vcobias_dc.sp``). XMN2 ran in triode at every corner but fast, XMP2 was out of saturation at slow and fast_hot_low, and the core was in strong inversion, not moderate, so I·R moved 3 to 10 % for a 5 % supply step. Of 123 sizings of that core, none held ±15 % at every corner. ibias now comes from a loop of its own. The gate-source voltage of a long NMOS (XVN1, 2/8 µm) is held across a 550-square rppd by a follower (XVN2) and a wide PMOS mirror, and XVO copies three times the 3.4 µA loop current into XMN3. XVN1 runs at 0.22 to 0.39 V of overdrive, near its zero-temperature-coefficient point, and every device of the loop keeps at least 0.12 V above saturation at 1.14 V.
+
+I·R is now 143.6 mV at tt and within −3.5 % (fast) to +5.9 % (slow) at the other four corners, a 5 % supply step moves it by 0.7 to 1.7 %, and ibias is 9.64 to 11.15 µA (``bench/vcobias_dc.sp``, schematic, five corners). The constant-gm core still sets the ring floor, the precharge timer and the replica and is unchanged, so the ring current and the precharge release match the earlier netlist (0.834 mA and 1.24 µs at tt, ``bench/vcobias_start.sp``). The oscillator bench then covered 441.9 to 1203.6 MHz at tt, 309.9 to 893.9 MHz at slow and 570.0 to 1489.7 MHz at fast, with at least 76 % overlap. From a ramped supply, ibias is within 0.004 % of its final value after 1 µs at all five corners.
+
+In a first trial of that loop, a single-finger sg13_lv_pmos of 64 µm carried 0.61 µA where a single-finger 32 µm device on the same gate carried 2.91 µA. The wide devices of the reference are drawn as 2 µm fingers.
 
 
 2. Charge pump and loop filter
@@ -95,6 +99,25 @@ The absolute pump current is still high at fast_hot_low (ff, 1.14 V, 125 °C), w
 With equal 0.4 ns UP and DN pulses the pump left up to −1.67 fC a cycle at tt and −2.83 fC at slow, a lock point that moved by about 100 ps over the window. Three causes were found in trial decks. The dummy followers had up to 10 mV of offset, and the output nodes moved by it at every edge (about 0.15 fC per millivolt). Each single-device switch barely conducted at one end of the window, so its node floated at each edge and recovered through about 15 kΩ. The two switches of a pair were driven by different cells. The dummy is now driven by a folded cascode with both input pairs and a common-source stage (offset within 0.1 mV), every switch is a transmission gate with four equal gate paths a side, each a nand2 or nor2 and an inverter skewed to close fast and open slowly, and a 400 fF plate on nout matches it to pout. The lock point at code 4 is now −6 to +12 ps at tt and −12 to +7 ps at slow (``bench/cp_tran.sp``).
 
 At fast the lock point is still −38 to −27 ps, an almost fixed net UP charge of 0.6 to 0.9 fC a cycle, and at slow_cold it reaches +56 ps at 0.6 V, where both halves of a transmission gate are weakest at −40 °C. The skew of the drivers, the nout plate, the tie and the NMOS width were each ruled out at fast in trial runs. The cause is not found.
+
+The pump benches biased the pump from an ideal 10 µA into a diode, while the core mirrors vcobias. With the earlier bias the code-4 current in the core was 18.4 µA at slow and 28.1 µA at fast, against 22.1 and 23.3 µA in ``bench/cp_dc.sp``. Every pump bench now takes ibias from a vcobias of its own, with 700 Ω on vring and the bias vctrl at 0.6 V, and each pump of a multi-pump deck has its own, so no pump's edges reach another through ibias. With the reference of section 1 the code-4 current is 22.9 µA at tt, 22.2 µA at slow, 24.4 µA at fast, 20.6 µA at slow_cold and 27.1 µA at fast_hot_low. The pump decks take about 45 % more CPU time. The code-7 run of ``bench/cp_tran_codes.sp`` at fast, which stopped at its operating point under the ideal source, now completes (−22.8 to −15.0 ps).
+
+At fast_hot_low code 0 gives 13.3 µA against 10.5 µA at tt. ibias is 11.15 µA there while the rppd is 10 % low, and the pump's mirror input in triode adds the rest.
+
+At fast the lock point at code 4 is still −36.6 to −25.5 ps (``bench/cp_tran.sp``, biased by vcobias), a net charge of +0.61 to +0.89 fC a cycle. In three-pump copies of the deck the charge comes from the switch edges. It changes by 0.09 to 0.23 fC when the pulse is doubled, by at most 0.02 fC when the cap corner alone goes from bcs to typ, so the nout plate is not the cause, and it persists at 27 °C. The parked offsets of pout and nout (+25 and −23 mV at fast, +50 and −41 mV at tt) do not follow it. Moving the PMOS gates onto the NMOS gate path reverses the sign of the fast-to-tt difference, so the relative timing of the NMOS and PMOS gate edges is taken to set the residual. The trials below were run and none is in the netlist. A drive whose NMOS and PMOS gate edges stay aligned at every corner is the next step.
+
+The following table gives the net charge of each trial at vctrl = 0.3, 0.6 and 0.9 V (fC a cycle, code 4, three-pump copies of ``bench/cp_tran.sp``).
+
+=================================  ====================  ====================  ====================
+Change                             tt                    slow                  fast
+=================================  ====================  ====================  ====================
+none                               −0.19, −0.27, +0.07   +0.03, −0.15, +0.15   +0.61, +0.89, +0.78
+vctrl-switch PMOS 4 µm             –                     –                     −0.62, −0.23, −1.78
+half-size cancelling dummies       −0.15, −0.08, +0.18   +0.34, +0.18, +0.43   +1.22, +1.12, +0.90
+all switches 1.5 µm                −0.32, −0.71, −0.29   −0.05, −0.53, −0.18   +0.62, +0.79, +1.06
+dummy switches 6 µm                −0.39, +0.51, +1.75   –                     −0.33, +1.91, +2.89
+PMOS gates from the NMOS gates     +0.49, +0.78, −0.38   +0.23, +0.65, −1.08   −0.10, −0.20, −0.94
+=================================  ====================  ====================  ====================
 
 The NMOS-only replica of the sink switch clipped where the real DN switch conducts through its PMOS, which raised the mismatch at slow to 2.9 %. The replica is now a half-size transmission gate, and the mismatch at slow is 2.4 %.
 
@@ -161,8 +184,6 @@ The range at fast_hot_low is 3.38 ns, below the 3.5 ns limit, and stays unmet. T
 
 The ramp noise limit of 0.5 ps rms is unmet by estimate. The slope at the trip point cannot exceed the span of start levels divided by the range, which is about 0.6 V over 4 ns. The reported slope is 0.12 to 0.17 V/ns. A hand estimate for code 127 at 25 °C, with kT/C on 2.1 pF (44 µV) and the degenerated sink noise integrated over the ramp (about 100 µV), gives 0.8 ps rms before the comparator's own noise is added. Meeting 0.5 ps would need about 5 pF of ramp capacitance, and recharging it at 50 MHz alone takes 0.36 mW. No transient noise simulation was run.
 
-The testbench drives ibias from an ideal 10 µA. In the loop the LSB scales inversely with the vcobias current, whose I·R may vary by ±15 % over corners, so the range in the loop will spread further than the testbench shows.
-
 While ``in`` was low the sink dropped out of saturation and its gate recovered with a time constant near 25 ns, so the delay at a fixed code followed the length of the previous count. At 796.875 MHz with the reload high for three ckp periods (``bench/dtc_memory.sp``), code 127 read 12.8 ps late after a single N = 7 among N = 8 at tt, and the delays at one code spread by 18.7 ps at tt and 16.6 ps at slow. The sink now conducts all the time, and from the trip point to the next ramp start its current flows into vdd through the dump switch, whose gate is the complement of the ramp switch. The spread fell to 0.50 ps at tt, 0.99 ps at slow and 0.48 ps at fast. Without the kick that the collapsing sink gave its gate, the ramp current fell by about 6 % and code 127 no longer fired within 7.5 ns at slow, so the sink was raised from 28 to 31 replica fingers. The DTC now draws 0.52 mW at tt against its 0.4 mW budget.
 
 Biased by vcobias, the range is 3.66 ns at tt, 5.07 ns at slow, 3.00 ns at fast and 3.01 ns at fast_hot_low, and at slow_cold code 127 takes 7.56 ns, past the time that ``in`` is high. The committed netlist before the memory repair gave 3.80, 5.33 and 3.05 ns, so slow and fast were already outside 3.5 to 4.6 ns. The LSB is the unit capacitance times vdd over the sink current, and the bias current follows 1/R and the constant-gm core's own spread, so the capacitor, resistor and supply corners put the LSB at 1.15 of typical at slow and 0.85 at fast. At fast the LSB of 23.6 ps then asks for K of 132 at channel 6.4, beyond its bound of 126.
@@ -172,6 +193,30 @@ A sink servo was tried against this. A copy of one sink finger discharged a 79 f
 Two servos timed by the reference were then tried in bench runs (schematic, outside the committed netlist, with an added ``ref`` input). In both, a copy of one sink finger discharges its own cap_cmim from vdd over each reference period less 0.7 ns, the end level is sampled and held on 0.1 pF on the falling edge of ref, and an integrating amplifier sets the sink current until the held level equals a resistor-divider fraction of vdd, so the LSB follows only a capacitor ratio and the reference period. With the target at vdd/2 and an NMOS-input amplifier, the range was 4.04, 4.01 and 4.02 ns at tt, slow and fast and 3.86 ns at fast_hot_low, but at slow_cold the sampling switch at mid-supply barely conducted, the servo rang, and the INL reached 3.8 LSB. With the target at vdd/3 and a PMOS-input amplifier driving a degenerated converter, the range was 4.01, 3.95, 4.01, 4.08 and 3.84 ns at tt, slow, fast, slow_cold and fast_hot_low, with INL within 0.52 LSB, a memory spread within 1.5 ps and 0.50 to 0.54 mW, while start-up from ramped supplies took about 580 ns at slow. That second servo is not in the design yet: it needs the ``ref`` port in the core and the decks, a start for the held sample that no DC point gives, and loop runs at every corner. Until then the range at fast, and cold_start there, stay unmet.
 
 The memory-repaired DTC also starts slowly from ramped supplies: at tt it misses five pulses and settles within 2 ps after 360 ns (``bench/dtc_settle.sp``), because the 1 pF on the sink gate charges from 0 V at the diode current. The loop decks therefore preset the bias and DTC nodes from a DC point of those two blocks.
+
+The reference-timed servo at vdd/3 is now in the DTC. A copy of one sink finger discharges 0.22 pF from vdd over each reference period less about 0.8 ns. Its end level is tracked while ref is high and held at the falling edge. A PMOS-input amplifier integrates the held level against vdd/3 from a rppd divider and sets the sink current through a degenerated converter. The LSB then follows the ratio of the unit capacitor to that cap and the reference period. The DTC has a ``ref`` port, and the loop decks preset its slow nodes from the ``preset_*_v`` figures of ``bench/dtc.sp``.
+
+In the first run the amplifier inputs were swapped and the servo ran away. With the input pair degenerated by 200 kΩ, the amplifier's gain was near 8, so the held level settled 25 mV off, and the loop rang with a period near 400 ns. The pair now runs undegenerated at 0.5 µA. A 50 kΩ step resistor in series with the 0.8 pF integrator damps the lag of the sink bias, and the servo settles in about 20 reference periods.
+
+The first complete servo gave a range of 3.82, 3.73, 3.82, 3.82 and 3.72 ns at tt, slow, fast, slow_cold and fast_hot_low, with INL within 0.59 LSB, but the memory spread at tt was 3.07 ps. The held node's switch kicked it by 13 mV whenever ref rose, so the servo rippled at the reference rate and the delay followed the phase of ``in`` against ref. A matching switch and matching caps on the amplifier's reference input cancel the kick. With that, tt read 4.61 ps, because the step resistor passed the remaining ripple. Then 0.3 pF on the converter gate and 1 pF on nbias brought tt to 2.05 ps. The remaining spread came from the servo finger itself. Its drain jumps by 0.2 V at every servo reset, and through its gate-drain capacitance that kick reached nbias. The servo finger now has its own gate node from a second replica, and the memory spread at tt fell to 0.83 ps.
+
+In a start with ref held low for 340 ns, as the loop decks do, the servo ramp ran down to vss, and the first sample after the pause moved code 127 by +360 ps. Presets alone did not help (+350 ps). A kit flip-flop now checks the servo ramp at each rising edge of ref and skips the sample of a period whose ramp has run down. With that, the same start shows no jump. The integrator still drifts about 1 ps per reference period at code 127 while ref is absent, and after the restart the servo recovers in about 5 periods with about 5 ps of overshoot.
+
+The following table gives the final DTC at the five corners (``bench/dtc.sp`` biased by vcobias and ``bench/dtc_memory.sp``, schematic).
+
+==============  ========  ======  =======  ==========  =========
+Corner          Range     LSB     INL      Memory      Power
+==============  ========  ======  =======  ==========  =========
+tt              3.900 ns  30.71   0.35     1.45 ps     0.54 mW
+slow            3.821 ns  30.09   0.36     1.46 ps     0.52 mW
+fast            3.888 ns  30.62   0.41     2.77 ps     0.56 mW
+slow_cold       3.908 ns  30.78   0.14     1.43 ps     0.51 mW
+fast_hot_low    3.794 ns  29.87   0.52     1.61 ps     0.46 mW
+==============  ========  ======  =======  ==========  =========
+
+The LSB is in ps and the INL in LSB. The memory spread at fast misses its 2 ps. At the deck's 25 ps step a delay reads up to 3 ps off whenever a ref edge falls within 0.2 ns of ``in``, and the same deck at fast with a 5 ps step reads 0.68 ps (0.83 ps at slow against 3.46 ps at 25 ps, on the previous netlist). The finer step costs about 3.5 times the CPU, so the bench keeps 25 ps and the figure stays listed.
+
+From ramped supplies the DTC misses 50 pulses and settles within 2 ps after 1.44 µs at tt (``bench/dtc_settle.sp``), because the integrator slews from 0 V at about 0.45 V/µs. The servo also raised the bench cost: ``bench/dtc.sp`` now takes 135 to 167 s of CPU against 31 s, because the servo needs a warm-up, and ``bench/dtc_memory.sp`` 232 to 260 s. The DTC noise deck settles the servo in a 700 ns transient and then holds the servo node through a 1 Ω bench resistor for the operating point and ``.noise``, so it leaves out the servo amplifier's own noise and counts the converter and replica noise without the loop's suppression.
 
 
 6. Output divider and forwarded-clock buffer
@@ -219,6 +264,12 @@ inverter. The counter clock buffer was raised from ``sg13g2_buf_2`` to
 multiplexer output settled 260 ps before the next clock edge.
 
 ckvco drove div2 and odiv while ckvcob drove odiv alone. A ``sg13g2_inv_2`` in the core now loads ckvcob with the 3.72 µm of clock gate that div2 presents. The duty bench now runs vcobias, the ring with div2 and that dummy, odiv and ckbuf into 0.5 pF, and its control block finds the band from short runs at vctrl 0.6 V and then interpolates vctrl for 800 MHz. The ring's own duty (48.8 to 49.5 %) and the 6 to 23 ps by which ckvcob falls ahead of ckvco now enter the mismatch run, and the forwarded duty stays within 49.4 to 50.6 %. A sample costs 159 to 195 s of CPU.
+
+Without mismatch the balanced ring rests at its DC operating point until numerical noise upsets it. In the duty bench at slow (``bench/odiv.sp``, schematic, commit 3d4cd87) this took about 9 ns in band 15, so the search timed the start of the oscillation. Band 15 read 1067 MHz at vctrl 0.6 V against 787 MHz once running, the search went back and forth between bands 11 and 15, and the duty run stopped with the ring at 740.5 MHz. A 3 fC current pulse into a1 at time zero now starts the ring within 1.2 ns in every run. The settled period at slow in band 15 is 1.270 ns after the kick and 1.269 to 1.271 ns after the late start.
+
+A duty sample cost 152 to 154 s of CPU at tt, slow and fast without mismatch. The steps are held to 25 ps, 50 steps per 800 MHz period, and ngspice stays at that bound, so the cost follows the simulated time. The search now starts at band 11, which runs near 800 MHz at tt, times two periods from 5 ns and stops at 12 ns, which still holds three periods at 500 MHz. The divisor steps start 2 ns after the kick instead of 5 ns, and the ring and ckbuf windows move with them. Without mismatch tt now needs two search runs instead of four, slow three instead of five and fast four as before, so a sample simulates 173.5, 185.5 and 197.5 ns instead of 212.5, 227.5 and 212.5 ns. With these changes alone the duty of every M stayed within 0.014 points at tt and within 0.06 points in one slow sample with mismatch.
+
+The bench now carries the route capacitors of the core's wire loads: 20 fF on ck and ckb and 10 fF on the divided clock. At tt they moved the M = 2 duty from 49.74 to 49.82 % and the ckbuf rise delay from 228 to 235 ps. Without mismatch the forwarded duty is 49.82 to 50.15 % at tt, 49.86 to 50.23 % at slow and 49.94 to 50.26 % at fast, and ten mismatch samples at slow gave 49.01 to 50.72 % (``signoff sim ... odiv --corner slow --samples 10``, schematic, with the bias of section 1).
 
 
 7. Modulator and DTC code path
@@ -303,6 +354,15 @@ In the sign-off run the loop bench failed at slow. In the ten-cycle run at 7 + 1
 
 The ten-cycle runs now run the whole control logic through d_cosim (``bench/fulcrum_cosim.inc``), started in track by its own register writes with the band and icp overrides and the K preset, with LMS on. Its register clock comes from a generator that runs from the start, because the PFD's reference stays low until it is placed. In the first such run at slow the logic entered track at 326 and 330 ns, after the release at 325 ns, and the run failed. Until the entry the logic holds band 8 and N = 9, which at slow and the preset vctrl gives ckdiv near 28 MHz, so the crossing of the control word to ckdiv took some 150 ns. The transistor runs now release the PFD at 385 ns. Each run finds the entry from pump_enable, fails if it comes after the release, and checks the DTC drift over the three cycles before it. With the logic's reset ended at 5 ns the entry came at 291 and 295 ns at slow, and the check failed with 3.28 and 3.33 ps against 3 ps: the code-0 delay settles over periods rather than time, and in 35 ns periods it still moved 6.1, 3.3 and 1.4 ps from one period to the next. The reset now ends at 45 ns, so the entry comes one or two ckdiv periods later.
 
+The transistor decks ramped the supply with ``uic`` under preset nodes, which opened the precharge bypass of vcobias and left the floor gate 25 mV low, so the free-running core ran 4.5 % slow and its preset stood 70 to 110 mV of vctrl above the oscillator bench. The decks now start at full supply. In a first trial at tt with ``.ic`` presets alone, ngspice kept an ``.ic`` only on nodes with a capacitor of their own, and the PSP devices started from their own state. The vcobias core node sat at 1.12 V against its DC value of 0.76 V at the first time point, the floor gate fell from 0.7625 to 0.730 V, and the DTC bias rose 106 mV. The free-running core ran 3.8 % slow (735.4 against 764.4 MHz).
+
+Every preset node is now also held at its DC value through a 1 Ω switch for the first 2 ns. The DC stage covers vcobias, the DTC, the PFD in reset, and the pump enabled and disabled. With this, the free-running core at 7 + 23/32 ran +0.44 % from the oscillator bench at tt (775.03 against 771.62 MHz, band 10, 0.580 V), +1.22 % at slow (780.87 against 771.48 MHz, band 15) and +0.20 % at fast (774.02 against 772.48 MHz, band 4), with the DTC of the earlier netlist. The floor gate moved 0.00 mV, the DTC bias under 0.3 mV and vctrl under 1.9 mV up to the release in every run. At slow the oscillator bench deck itself, held at 0.5644 V, gives 773.7 to 774.6 MHz, so the table's interpolation and its 1.5 ns of settling per level account for about 0.4 %, and the core differs from the bench by about 0.8 %. The wire loads of the core change the free frequency by 0.001 %.
+
+The ten-cycle run now uses one channel, 7 + 23/32, whose code moves by a quarter of K or more every cycle, reaches above three quarters of K and takes counts 7 and 8. Its harness holds the configuration words in the register block through reset and writes only the control word, and the logic entered track at 163.4 ns against 290 to 330 ns before. The PFD was released at 210 ns, and the run ended 2 ns after the eleventh reference edge, at about 423 ns against 615 ns before. At fast that run had no period off its count and codes (worst −0.009 VCO periods) and the right sign (vctrl −8.1 mV for −570 ps). The codes stepped by 30 LSB or more with a maximum of 100 of K = 109.8, the DTC moved 0.77 ps a period before the entry, and the run took 2,531 s of CPU.
+
+In the settling run at tt the phase error stays within its steady band of ±40 ps from 1.2 µs after the release. The settling time is therefore cut from 3.2 to 2.6 µs, and with the clean start the logic start and release move from 260 and 325 ns to 100 and 165 ns. At fast this run gave 36.2 ps, 9.8 ppm and 9.62 % agreement in 1,116 s of CPU. The loop bench at fast then took 4,560 s of ngspice CPU against 9,750 s before.
+
+
 10. Control logic
 =================
 
@@ -349,6 +409,9 @@ The settling run's first error is −572 ps for the 0.5 ns placed, because the d
 
 In the sign-off run's fault case with R1 drawn ten times short, the first relock case never locked, and the next case's reset wrote an input while the simulator was still in its read-only phase, which cocotb refuses. The relock command stopped without a figure, so the model bench gave none and the fault counted as not caught. The harness now steps one picosecond out of that phase before the reset writes its inputs.
 
+The model bench took 479 s of wall time and 750 s of CPU at tt with two jobs at once (``tclsh scripts/model.tcl tt``, commit 3d4cd87). The noise stage ran as one job of weight two, so no block deck ran beside its 111 s kick run, and the seven relock outages ran in one process for 100 s, of which the two 100 ms outages took 41 and 42 s. Every noise deck is now a job of its own, the ring deck follows the kick run, noise.json follows all decks, and the longest block deck (cp_tran) starts first. Each relock outage runs in a single-threaded Icarus process of its own with the fixed seeds, and the twelve cold-start cases of about 2 s each share one. A last job for each figure reads the parts and prints the figure as before, and a part that did not finish leaves the figure out, so the bench fails. On the same decks with two jobs every figure and case line was unchanged. Replayed with the first run's CPU per job, the schedule takes 394 s with two jobs and 263 s with three, the default. Building and starting each part costs about 1.5 s of CPU.
+
+
 12. Noise estimate
 ==================
 
@@ -361,3 +424,5 @@ ngspice's ``compose`` read the bias list ``0.00231 -0.00663`` as one difference,
 The buffer noise run first placed ckbuf at a trip point interpolated from a DC sweep, which left it outside its linear range (gain 0.004 to 0.1). The trip point is now found by 24 bisection steps on the operating point, and a gain below 10 fails the run.
 
 The DTC ramp's white level was first read at 1 GHz, where the plate drivers' noise couples in through the DAC capacitors. It is now read at 100 MHz.
+
+The time loop takes only the DTC's edge noise from the noise stage, and the loop bench needs no jitter. With the noise choice ``dtc`` only the DTC deck runs, and noise.json holds the dtc entry with ``only`` set to ``["dtc"]``. ``fulcrum.collect`` reads ``dtc.edge_white_s_rms`` from it and fails when that entry is missing, the step run reads no noise entry, and the jitter command refuses such a file.

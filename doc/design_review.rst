@@ -208,3 +208,98 @@ The plan was read once more after its logic and verification sections took the f
      - medium
      - The scaled-K check runs once at scaling whatever the gate, and the gate suspends only the 256-update dwell rule.
      - Logic-bench cases q5_scaled_flag_7_1_1024 and q5_clear_flag_8_0.
+
+6. Findings on the calibrated loop
+==================================
+
+The calibrated loop (control logic, model and transistor runs at tt, slow and fast) was read by four readers side by side: the model and its figures, the analog netlists and benches, the control logic, and the verification with its CPU budget. Each finding below was traced in the files or in a run of the landed design, and S7, S9, S10 and S11 were reproduced in runs of their own. The following table gives each finding, its severity, the fix, and the test or run that covers it. Findings marked as not built yet have no fix in the design, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - The pump benches biased the pump from an ideal 10 µA, while the core mirrors vcobias. At code 4 the in-loop current was 18.4 µA at slow and 28.1 µA at fast against the 22.1 and 23.3 µA that the model used, so every loop figure carried a −17 to +21 % gain error.
+     - high
+     - Every pump bench (``cp_dc``, ``cp_tran``, ``cp_tran_codes``, ``cp``, ``cp_pre``, ``cp_power``) takes ibias from a vcobias of its own, as the DTC bench does, so the model takes I_cp, its mismatch and its lock point from the bias that the core has. The code-4 current is now 22.9, 22.2 and 24.4 µA at tt, slow and fast.
+     - Model rows loop_bandwidth_min, loop_bandwidth_max, phase_margin, random_jitter, cold_start and relock at every corner, from the corrected pump figures.
+   * - S2
+     - Jitter is computed at 7 + 31/32 in one band, with the pump code counted at 1.2 V rather than at the corner's supply. Over channels and bands it reaches 11.3 ps at slow and 11.8 ps at fast.
+     - medium
+     - Not built yet: sweep channels and bands with the logic's own icp choice and report the worst.
+     - ``model.jitter_ps`` over that sweep, not built yet.
+   * - S3
+     - The fractional spur stacks an assumed 1 LSB gain error on four times the largest endpoint INL. With per-code INL and the converged gain it is near −32 dBc at slow, still about 7 ps rms of deterministic jitter near integer channels, which is reported nowhere.
+     - medium
+     - Not built yet: per-code INL, the residual gain from the time loop, and deterministic jitter stated beside random jitter.
+     - ``model.frac_spur_dbc`` and the datasheet's jitter table, not built yet.
+   * - S4
+     - The LMS residual is a constant 1 LSB spread as white noise, while the spur code assumes 1/16 LSB for the same state.
+     - low
+     - Not built yet: the residual taken from the time loop and treated as a spur.
+     - Model bench, not built yet.
+   * - S5
+     - The time loop's DTC INL is an assumed half sine although the bench prints INL per code, the ladder resistance is one constant, and the bbpd is noiseless.
+     - low
+     - Not built yet: per-code INL and ladder figures from the benches of the same run.
+     - Logic bench and model rows, not built yet.
+   * - S6
+     - The vcobias I·R was 16 % low at slow with the PMOS mirror out of saturation and the NMOS mirror in deep triode, while the comments gave moderate inversion as the sizing reason.
+     - medium
+     - ibias comes from a reference loop of its own (the Vgs of a long NMOS across an rppd), with every device at least 0.12 V above saturation at 1.14 V, and the comments give the regions that the operating points show. I·R is within −3.5 to +5.9 % of tt at the five corners. The constant-gm core still sets the ring floor and is unchanged.
+     - ``bench/vcobias_dc.sp`` at tt, slow, fast, slow_cold and fast_hot_low (ibias_ir_mv, saturation margins), and the oscillator bench at tt, slow and fast.
+   * - S7
+     - Every transistor run ramped the supply under preset nodes. The precharge bypass of vcobias conducted during the ramp and left the floor gate 25 mV low behind its 5 µs filter, so the ring ran 4.5 % slow for the whole run. This was the listed core offset.
+     - high
+     - Every transistor run starts at full supply, and every preset node (bias, DTC, pump, PFD held in reset) is held at its DC value through a 1 Ω switch for the first 2 ns. The loop bench prints the free-running core against the oscillator bench and the drift of every preset slow node at the release.
+     - Figure free_offset_pct of the loop bench at every corner, bounded within ±0.5 % by a goal of the configuration. The goals check cannot read that figure, so it stands in ``signoff/pending`` with its values.
+   * - S8
+     - No wire loads between blocks at the core level, although block comments size their drivers for them.
+     - low
+     - Route capacitors in a wire-load section of ``spice/fulcrum_core.spice`` (ckvco, ckvcob, ckp, reload, fbdtc, ref, the UP and DN pairs, ibias, ckodiv, ckdiv), the same on ck, ckb and the divided clock of the odiv bench, and 20 fF of route in the oscillator bench's loads.
+     - Loop bench and odiv bench at every corner.
+   * - S9
+     - Clearing lms_enable in acquire sends the sequencer to track on the training channel, and the ring sat 1.57 % off the channel with lock high.
+     - medium
+     - Not built yet: any track entry from acquire loads the programmed channel.
+     - Logic-bench case, not built yet.
+   * - S10
+     - power_down stops the ring before the settings word crosses to ckdiv, so lock, oe and pump_enable stayed high 2 µs after the write.
+     - medium
+     - Not built yet: reset the loop logic first, then drop bias_enable, and gate lock and oe.
+     - Logic-bench case, not built yet.
+   * - S11
+     - Two channel writes between handshake launches flip the channel toggle twice, so the new channel is never seen while the registers read it back.
+     - medium
+     - Not built yet: one event flag per launch instead of a toggle per write.
+     - Logic-bench case with back-to-back writes, not built yet.
+   * - S12
+     - The relock figure passes when a case misses its held-vctrl step or its ref_lost, codes are not checked frozen in hold, several sequences are not exercised, and a stale lms_fail skips recalibration.
+     - medium
+     - Not built yet: failing cases print a failing figure, hold-freeze assertions and the missing sequences.
+     - Logic bench and model bench, not built yet.
+   * - S13
+     - signoff starts bench points in the order of the locked rows, so the loop bench started 13.5 minutes into CI, while the configuration's comment said otherwise.
+     - medium
+     - Loop rows first in the locked limits, and the comment in ``signoff/fulcrum.toml`` corrected.
+     - CI wall time in the README.
+   * - S14
+     - Each ten-cycle run simulated 385 of its 615 ns before the release, and its stop could fall before the eleventh reference edge.
+     - high
+     - One channel, 7 + 23/32, whose code moves by a quarter of K or more every cycle, reaches above three quarters of K and takes counts 7 and 8. The harness loads the configuration words and the ckdiv side of the settings directly, the PFD is released two reference periods after the track entry, and the run stops 2 ns after the eleventh reference edge.
+     - Loop bench CPU in the README, row lock_transistor_cycles.
+   * - S15
+     - The loop bench repeated the oscillator and DTC benches and the whole noise stage, and the model bench serialised its stages behind the noise job.
+     - medium
+     - The loop bench reuses its own oscillator and DTC stages for the model parameters and runs only the DTC noise deck. The model bench runs each noise deck as a job of its own beside the block decks, with three slots, and each relock outage in a process of its own.
+     - CPU of each bench in the README.
+   * - S16
+     - The ten-cycle result gated CI only through the script's exit status.
+     - low
+     - Row lock_transistor_cycles on ``loop.transistor_errors`` in the locked limits, printed by the loop bench.
+     - That row at tt, slow and fast.

@@ -378,29 +378,134 @@ def simulate(build_folder, run_folder, module, testcases):
 # ------------------------------------------------------------------------------
 # Model figures
 # ------------------------------------------------------------------------------
+# A figure test runs in parts, each an Icarus process of its own, so that the
+# parts of a corner can run side by side. With this module as cocotb's test
+# module and PART_VARIABLE set ("relock:3"), the test of bench.logic.figures
+# is cut down to that part.
 
-def model_figures(command, params_path, params, folder=None):
-    """Cold-start or relock figure of one corner, worst over its cases."""
-    corner = params["corner"]
+PART_VARIABLE = "TIMELOOP_PART"
+FIGURE_NAMES = {"coldstart": "coldstart_us", "relock": "relock_us"}
+
+# Python in a part's process must stay on one thread, as the simulator does.
+ONE_THREAD = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
+
+
+def figure_parts(figures, command):
+    """Parts of a figure test as the values each gives to the lists of figures.
+
+    Every relock outage is a part, since the 100 ms outages take some 40 s of
+    CPU each. The cold-start cases take about 2 s each and stay in one part.
+    """
+    if command == "relock":
+        return [{"OUTAGES": [outage]} for outage in figures.OUTAGES]
+    if command == "coldstart":
+        return [{}]
+    raise HarnessError(f"no figure test {command}")
+
+
+def select_figure_part(figures, command, index):
+    """The figure test of a figures module, cut down to one of its parts."""
+    parts = figure_parts(figures, command)
+    if not 0 <= index < len(parts):
+        raise HarnessError(f"{command} has no part {index} (parts 0 to {len(parts) - 1})")
+    for name, value in parts[index].items():
+        setattr(figures, name, value)
+    return getattr(figures, command)
+
+
+def figure_part_count(command):
+    from bench.logic import figures
+    return len(figure_parts(figures, command))
+
+
+def figure_folder(command, params, folder=None):
     if folder is None and "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"]) / f"timeloop_{command}"
-    folder = Path(folder or ROOT / "build" / "timeloop" / "model" / corner / command).resolve()
+    folder = Path(folder or ROOT / "build" / "timeloop" / "model" / params["corner"] / command).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    result_file = folder / "cases.json"
+    return folder
+
+
+def part_folder(folder, index):
+    return Path(folder) / f"part_{index:02d}"
+
+
+def run_figure_part(command, index, params_path, folder):
+    """One part in its own simulation under folder/part_NN.
+
+    The test writes cases.json there, and run.json records the CPU seconds
+    of the build and the simulation. Returns the written cases, or None if
+    the part did not finish.
+    """
+    run_folder = part_folder(folder, index)
+    run_folder.mkdir(parents=True, exist_ok=True)
+    result_file = run_folder / "cases.json"
     result_file.unlink(missing_ok=True)
+    (run_folder / "run.json").unlink(missing_ok=True)
     environment = {"TIMELOOP_PARAMS": str(Path(params_path).resolve()),
-                   "TIMELOOP_RESULTS": str(result_file)}
+                   "TIMELOOP_RESULTS": str(result_file),
+                   PART_VARIABLE: f"{command}:{index}", **ONE_THREAD}
+    _, cpu = run_cases(run_folder, "fulcrum.harness", [command], environment)
+    (run_folder / "run.json").write_text(json.dumps({"cpu_s": cpu}) + "\n")
+    return read_part(run_folder)
+
+
+def read_part(run_folder):
+    """Cases that one part wrote, None if it did not finish."""
     try:
-        outcome, cpu = run_cases(folder, "bench.logic.figures", [command], environment)
-    except Exception as error:
-        print(f"timeloop: {command} could not run: {error}", file=sys.stderr)
-        return 1
-    if not result_file.exists():
-        print(f"timeloop: {command} wrote no results (see {folder}/run0/cocotb.log)", file=sys.stderr)
-        return 1
-    written = json.loads(result_file.read_text())
-    cases = written["cases"]
-    figure_name = "coldstart_us" if command == "coldstart" else "relock_us"
+        written = json.loads((Path(run_folder) / "cases.json").read_text())
+    except (OSError, json.JSONDecodeError):
+        return None
+    if not isinstance(written, dict) or not written.get("done") or not written.get("cases"):
+        return None
+    return written["cases"]
+
+
+def run_figure_parts(command, params_path, folder, jobs=1):
+    """Every part as its own process, jobs of them at once."""
+    from concurrent.futures import ThreadPoolExecutor
+    path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    environment = {**os.environ, **ONE_THREAD, "PYTHONPATH": path}
+
+    def run(index):
+        log = part_folder(folder, index).with_suffix(".log")
+        log.parent.mkdir(parents=True, exist_ok=True)
+        with open(log, "w") as handle:
+            subprocess.run([sys.executable, "-m", "fulcrum.timeloop", command, str(params_path),
+                            "--folder", str(folder), "--part", str(index)],
+                           stdout=handle, stderr=subprocess.STDOUT, env=environment, cwd=ROOT)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        list(pool.map(run, range(figure_part_count(command))))
+
+
+def model_figures(command, params_path, params, folder=None, jobs=1, run=True):
+    """Cold-start or relock figure of one corner, worst over its cases.
+
+    With run false the parts are read from an earlier run into the same
+    folder, as the model bench runs them as jobs of its own.
+    """
+    corner = params["corner"]
+    folder = figure_folder(command, params, folder)
+    if run:
+        try:
+            run_figure_parts(command, params_path, folder, jobs)
+        except Exception as error:
+            print(f"timeloop: {command} could not run: {error}", file=sys.stderr)
+            return 1
+
+    cases, cpu, unfinished = [], 0.0, []
+    for index in range(figure_part_count(command)):
+        written = read_part(part_folder(folder, index))
+        try:
+            cpu += json.loads((part_folder(folder, index) / "run.json").read_text())["cpu_s"]
+        except (OSError, json.JSONDecodeError, KeyError, TypeError):
+            pass
+        if written is None:
+            unfinished.append(index)
+        else:
+            cases += written
+
     failed = False
     for case in cases:
         value = case.get("us")
@@ -415,15 +520,17 @@ def model_figures(command, params_path, params, folder=None):
         print(f"# {command} {case['name']}: {text}{'' if case['ok'] else ', UNMET: ' + case['reason']}")
         failed |= not case["ok"]
     print(f"{command}_cpu_s = {cpu:.0f}")
-    if not cases or not written["done"]:
-        print(f"timeloop: {command} did not finish at {corner}", file=sys.stderr)
+    if unfinished or not cases:
+        where = ", ".join(str(part_folder(folder, index) / "run0" / "cocotb.log") for index in unfinished)
+        print(f"timeloop: {command} did not finish at {corner}: no results from {where or folder}",
+              file=sys.stderr)
         return 1
 
     # A case that missed its limit still has a figure, so the row judges it.
     # Only a run that could not finish gives no figure.
     if failed:
         print(f"# {command} at {corner}: {sum(not case['ok'] for case in cases)} case(s) unmet")
-    print(f"{figure_name} = {worst(case['us'] for case in cases):.2f}")
+    print(f"{FIGURE_NAMES[command]} = {worst(case['us'] for case in cases):.2f}")
     return 0
 
 
@@ -433,6 +540,17 @@ def worst(values):
     if not values or any(value is None or not math.isfinite(value) for value in values):
         raise HarnessError("a case has no figure")
     return max(values)
+
+
+# ------------------------------------------------------------------------------
+# One part as cocotb's test module
+# ------------------------------------------------------------------------------
+# The import of bench.logic.figures comes back here through bench.logic.control,
+# which finds Bench and HarnessError already defined.
+if __name__ == "fulcrum.harness" and os.environ.get(PART_VARIABLE):
+    from bench.logic import figures as _figures
+    _command, _, _index = os.environ[PART_VARIABLE].partition(":")
+    figure_part = select_figure_part(_figures, _command, int(_index))
 
 
 if __name__ == "__main__":

@@ -7,8 +7,7 @@ import sys
 
 import numpy as np
 
-from fulcrum.measure import (F_REF, MeasureError, channel_frequency, falling, read_wrdata,
-                            rising)
+from fulcrum.measure import MeasureError, falling, read_wrdata, rising
 
 COLUMNS = ("ref", "fbdtc", "ckvco", "vctrl", "reload",
            "n3", "n2", "n1", "n0",
@@ -41,12 +40,11 @@ def free_frequency(t_vco, start, stop):
     return whole, change
 
 
-def preset_vctrl(fit, vctrl, measured, target):
-    """vctrl that puts the core on target, with the bench curve scaled to the core.
+def band_frequency(fit, vctrl):
+    """Frequency of the oscillator bench's band at vctrl, interpolated in its points.
 
-    fit holds (vctrl, frequency) points of the band from the oscillator
-    bench. The core runs at measured with vctrl applied, and its curve is
-    taken as the bench curve times measured / fit(vctrl).
+    fit holds (vctrl, frequency) points of one band from the oscillator
+    bench, and vctrl must lie within them.
     """
     points = np.asarray(fit, dtype=float)
     if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 2:
@@ -54,15 +52,31 @@ def preset_vctrl(fit, vctrl, measured, target):
     points = points[np.argsort(points[:, 0])]
     if np.any(np.diff(points[:, 1]) <= 0):
         raise MeasureError("the band fit does not rise with vctrl")
-    if not (np.isfinite(measured) and measured > 0 and np.isfinite(target) and target > 0):
-        raise MeasureError("frequencies must be positive numbers")
+    if not (np.isfinite(vctrl) and points[0, 0] <= vctrl <= points[-1, 0]):
+        raise MeasureError(f"vctrl of {vctrl:.4f} V lies outside the band fit")
+    return float(np.interp(vctrl, points[:, 0], points[:, 1]))
 
-    scale = measured / np.interp(vctrl, points[:, 0], points[:, 1])
-    wanted = target / scale
-    if not points[0, 1] <= wanted <= points[-1, 1]:
-        raise MeasureError(
-            f"{target / 1e6:.3f} MHz is outside the band once scaled by {scale:.4f}")
-    return float(np.interp(wanted, points[:, 1], points[:, 0]))
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform over [start, stop]."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the window lies outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]])
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def drifts(time, signals, moment, presets):
+    """Change of every preset node from its preset to moment, in V."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError("the drift moment lies outside the record")
+    missing = sorted(set(presets) - set(signals))
+    if missing:
+        raise MeasureError(f"no column for the preset of {', '.join(missing)}")
+    return {name: float(np.interp(moment, time, signals[name])) - value
+            for name, value in presets.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -185,7 +199,11 @@ def pairing(time, signals, vdd, release):
 
 
 def short_run(time, signals, vdd, release, cycles, t_lsb):
-    """Count, first error and correction sign of a few reference cycles from lock."""
+    """Count, codes, first error and correction sign of a few reference cycles from lock.
+
+    transistor_errors counts the periods off their count and codes, plus one
+    when the correction has the wrong sign.
+    """
     level = vdd / 2.0
     t_ref = rising(time, signals["ref"], level)
     t_fb = rising(time, signals["fbdtc"], level)
@@ -216,10 +234,22 @@ def short_run(time, signals, vdd, release, cycles, t_lsb):
     change = vctrl_at(t_ref[-1] - 5e-9) - vctrl_at(t_ref[0] - 5e-9)
     sign_ok = errors[0] != 0 and change != 0 and np.sign(change) == np.sign(errors[0])
 
+    # Period k runs on the count loaded at reload k - 1 and moves the code
+    # from code k - 1 to code k.
+    counts = np.array([count for count, _ in loads[:-1]])
+    codes = np.array([code for _, code in loads])
+    steps = np.abs(np.diff(codes))
+    count_errors = int(np.sum(np.abs(deviations) > COUNT_TOLERANCE))
+
     return {
-        "count_errors": int(np.sum(np.abs(deviations) > COUNT_TOLERANCE)),
+        "transistor_errors": count_errors + (0 if sign_ok else 1),
+        "count_errors": count_errors,
         "count_dev_max": float(deviations[worst]),
-        "count_codes_moved": int(np.sum(np.diff([code for _, code in loads]) != 0)),
+        "count_codes_moved": int(np.sum(steps != 0)),
+        "code_step_min": int(np.min(steps)),
+        "code_max": int(np.max(codes)),
+        "count_low": int(np.min(counts)),
+        "count_high": int(np.max(counts)),
         "first_error_ps": float(errors[0] * 1e12),
         "last_error_ps": float(errors[-1] * 1e12),
         "dvctrl_mv": float(change * 1e3),
@@ -240,6 +270,17 @@ def _columns(text):
     return [name.strip() for name in text.split(",")]
 
 
+def _presets(pairs):
+    presets = {}
+    for pair in pairs:
+        name, _, value = pair.partition("=")
+        try:
+            presets[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"--preset needs name=volts, not '{pair}'") from None
+    return presets
+
+
 def _free(options):
     _positive("vdd", options.vdd)
     time, signals = read_wrdata(options.data, _columns(options.columns))
@@ -247,13 +288,18 @@ def _free(options):
     t_vco = rising(time, signals["ckvco"], level)
     frequency, change = free_frequency(t_vco, options.start, options.stop)
     figures = {"free_mhz": frequency / 1e6, "free_change_ppm": change * 1e6}
+
+    # The free-running core is held against the oscillator bench at the
+    # vctrl it actually had over the window, which presets the transistor runs.
     if options.fit is not None:
         values = [float(value) for value in options.fit.replace(",", " ").split()]
         if len(values) % 2:
             raise MeasureError("--fit needs vctrl, frequency pairs")
-        target = channel_frequency(options.n_int, options.frac, options.f_ref)
-        figures["vctrl_preset_v"] = preset_vctrl(
-            np.reshape(values, (-1, 2)), options.vctrl, frequency, target)
+        vctrl = window_mean(time, signals["vctrl"], options.start, options.stop)
+        bench = band_frequency(np.reshape(values, (-1, 2)), vctrl)
+        figures["vctrl_window_v"] = vctrl
+        figures["bench_mhz"] = bench / 1e6
+        figures["free_offset_pct"] = (frequency / bench - 1.0) * 100.0
     if options.logic_start is not None:
         t_reload = rising(time, signals["reload"], level)
         t_fb = rising(time, signals["fbdtc"], level)
@@ -263,28 +309,47 @@ def _free(options):
     return figures
 
 
+def _drift(options):
+    presets = _presets(options.preset)
+    if not presets:
+        raise MeasureError("--preset names no node")
+    time, signals = read_wrdata(options.data, _columns(options.columns))
+    changes = drifts(time, signals, options.at, presets)
+    return {f"drift_{name}_mv": value * 1e3 for name, value in changes.items()}
+
+
+def pfd_release(time, signals, vdd):
+    """The one falling edge of pfd_reset, where the PFD leaves reset."""
+    ends = falling(time, signals["pfd_reset"], vdd / 2.0)
+    if ends.size != 1:
+        raise MeasureError(f"the PFD reset ends {ends.size} times, once expected")
+    return float(ends[0])
+
+
 def _short(options):
     _positive("vdd", options.vdd)
     _positive("lsb", options.lsb)
     if options.cycles < 2:
         raise MeasureError("--cycles must be at least 2")
     time, signals = read_wrdata(options.data, list(COLUMNS))
-    figures = short_run(time, signals, options.vdd, options.release, options.cycles,
-                        options.lsb)
+    release = options.release
+    if release is None:
+        release = pfd_release(time, signals, options.vdd)
+    figures = short_run(time, signals, options.vdd, release, options.cycles, options.lsb)
     level = options.vdd / 2.0
 
     # The codes stay at 0 until the logic starts them: at the rst_n release
     # given, or else at the track entry of the whole logic.
     start = options.logic_start
     if start is None:
-        start = track_entry(time, signals, options.vdd, options.release)
+        start = track_entry(time, signals, options.vdd, release)
         figures["track_entry_ns"] = start * 1e9
     drift, delay = dtc_drift(rising(time, signals["reload"], level),
                              rising(time, signals["fbdtc"], level),
                              start, options.drift_cycles)
     figures["dtc_drift_ps"] = drift * 1e12
     figures["dtc_delay_ns"] = delay * 1e9
-    figures.update(pairing(time, signals, options.vdd, options.release))
+    figures.update(pairing(time, signals, options.vdd, release))
     return figures
 
 
@@ -306,21 +371,24 @@ def _parser():
     free.add_argument("--stop", type=float, required=True, help="window end in s")
     free.add_argument("--logic-start", type=float, help="rst_n release in s, for the DTC drift")
     free.add_argument("--drift-cycles", type=int, default=DRIFT_CYCLES)
-    free.add_argument("--fit", help="band points 'vctrl,Hz, vctrl,Hz, ...'")
-    free.add_argument("--vctrl", type=float, help="vctrl of the run in V")
-    free.add_argument("--n-int", type=int)
-    free.add_argument("--frac", type=int)
-    free.add_argument("--f-ref", type=float, default=F_REF)
+    free.add_argument("--fit", help="band points of the oscillator bench 'vctrl,Hz, vctrl,Hz, ...'")
 
     short = commands.add_parser("short", help="count, first error and sign of a short run")
     short.add_argument("data")
     short.add_argument("--vdd", type=float, required=True)
-    short.add_argument("--release", type=float, required=True, help="PFD release in s")
+    short.add_argument("--release", type=float,
+                       help="PFD release in s; without it, the fall of pfd_reset")
     short.add_argument("--logic-start", type=float,
                        help="rst_n release in s; without it, the track entry read from pump_enable")
     short.add_argument("--lsb", type=float, required=True, help="DTC LSB in s")
     short.add_argument("--cycles", type=int, default=10)
     short.add_argument("--drift-cycles", type=int, default=DRIFT_CYCLES)
+
+    drift = commands.add_parser("drift", help="change of preset nodes up to a moment")
+    drift.add_argument("data")
+    drift.add_argument("--columns", required=True, help="node names in file order")
+    drift.add_argument("--at", type=float, required=True, help="moment in s")
+    drift.add_argument("--preset", action="append", default=[], help="name=volts, repeated")
 
     paired = commands.add_parser("pairing", help="feedback edges the PFD meets unpaired")
     paired.add_argument("data")
@@ -334,9 +402,9 @@ def main(argv=None):
     options = _parser().parse_args(argv)
     try:
         if options.command == "free":
-            if options.fit is not None and None in (options.vctrl, options.n_int, options.frac):
-                raise MeasureError("--fit needs --vctrl, --n-int and --frac")
             figures = _free(options)
+        elif options.command == "drift":
+            figures = _drift(options)
         elif options.command == "pairing":
             figures = _pairing(options)
         else:

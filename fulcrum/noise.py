@@ -68,6 +68,9 @@ TYPICAL_PARAMS = {
 
 SOURCES = ("ring", "vcobias", "r1", "pump", "dtc_quant", "dtc_ramp", "lms", "ref", "output")
 
+# decks that the noise stage can run: every one, or the DTC deck alone
+NOISE_CHOICES = ("all", "dtc")
+
 
 class NoiseError(Exception):
     pass
@@ -473,6 +476,9 @@ def frequency_grid(points=2000):
 
 def jitter(params, noise, points=2000):
     """Jitter in s rms of every source and of their root sum of squares."""
+    if "only" in noise:
+        raise NoiseError(f"noise.json holds only {', '.join(noise['only'])}, "
+                         "and the jitter needs every source of the noise stage")
     loop = loop_settings(params)
     f = frequency_grid(points)
     spectra = source_spectra(f, params, noise, loop)
@@ -513,11 +519,26 @@ def need(found, name, where):
     return value
 
 
-def collect(folder, temperature, command=""):
+def collect(folder, temperature, command="", sources="all"):
     """noise.json of one corner from the stage folders of scripts/noise.tcl.
-    temperature is the corner's, in degrees Celsius."""
+    temperature is the corner's, in degrees Celsius.
+
+    With sources "dtc" only the DTC deck has run. The file then holds the
+    dtc entry alone, which is all that fulcrum.collect and the time loop
+    read, and its key "only" makes the jitter refuse it.
+    """
     folder = Path(folder)
     kelvin = temperature + 273.15
+    if sources not in NOISE_CHOICES:
+        raise NoiseError(f"noise sources '{sources}' are not one of {', '.join(NOISE_CHOICES)}")
+    if sources == "dtc":
+        return {
+            "_generated_by": command,
+            "estimate": "DTC ramp noise from .noise; the other sources were not run",
+            "only": ["dtc"],
+            "dtc": dtc_from_folder(folder, kelvin),
+        }
+
     isf = json.loads((folder / "isf" / "isf.json").read_text())
     f_vco = isf["f_hz"]
 
@@ -551,9 +572,7 @@ def collect(folder, temperature, command=""):
     if resistance <= 0:
         raise NoiseError("noise_filter gave a filter with no resistance at 1 MHz")
 
-    dtc_log = figures(folder / "dtc" / "run.log")
-    frequency_dtc, sink = spectrum_of(read_raw(folder / "dtc" / "sink"))
-    dtc = dtc_source(dtc_log, frequency_dtc, sink, kelvin)
+    dtc = dtc_from_folder(folder, kelvin)
 
     output_log = figures(folder / "output" / "run.log")
     output = {"edge_white_s_rms": need(output_log, "edge_jitter_fs", "noise_output") * 1e-15,
@@ -576,6 +595,12 @@ def collect(folder, temperature, command=""):
         "dtc": dtc,
         "output": output,
     }
+
+
+def dtc_from_folder(folder, kelvin):
+    dtc_log = figures(folder / "dtc" / "run.log")
+    frequency, sink = spectrum_of(read_raw(folder / "dtc" / "sink"))
+    return dtc_source(dtc_log, frequency, sink, kelvin)
 
 
 def dtc_source(found, frequency, sink_psd, kelvin):
@@ -638,6 +663,10 @@ def check_noise(noise):
               "dtc": ("f_hz", "flicker_s2_per_hz")}
     scalars = {"ring": ("white_per_hz",), "pump": ("white_a2_per_hz",),
                "dtc": ("edge_white_s_rms",), "output": ("edge_white_s_rms",)}
+    only = noise.get("only")
+    if only is not None:
+        if not isinstance(only, list) or not only or any(source not in noise for source in only):
+            raise NoiseError(f"noise.json names {only!r} as its only entries and does not hold them")
     for source in set(tables) | set(scalars):
         if source not in noise:
             continue
@@ -685,6 +714,8 @@ def _parser():
     gather.add_argument("--temp", type=float, required=True, help="corner temperature in C")
     gather.add_argument("--out", required=True)
     gather.add_argument("--generated-by", default="", help="command recorded in _generated_by")
+    gather.add_argument("--sources", choices=NOISE_CHOICES, default="all",
+                        help="decks that ran: all, or dtc alone for the time loop")
 
     budget = commands.add_parser("jitter", help="jitter by source")
     budget.add_argument("--params", help="model parameter JSON (typical values if left out)")
@@ -736,7 +767,7 @@ def main(argv=None):
         if options.command == "isf":
             _isf(options)
         elif options.command == "collect":
-            noise = collect(options.folder, options.temp, options.generated_by)
+            noise = collect(options.folder, options.temp, options.generated_by, options.sources)
             check_noise(noise)
             Path(options.out).write_text(json.dumps(noise, indent=1) + "\n")
         else:

@@ -62,7 +62,7 @@ settle_logic_vvp: $(SETTLE_SOURCES)
 	    -o $(VVP_DIR)/settle_logic.vvp $(SETTLE_SOURCES)
 
 # ------------------------------------------------------------------------------
-# whole control logic, started in track by its own register writer
+# whole control logic, started in track by its harness
 # ------------------------------------------------------------------------------
 COSIM_SOURCES = $(FULCRUM_SOURCES) bench/fulcrum_cosim.sv
 

@@ -12,29 +12,52 @@ source [file join $root scripts spice.tcl]
 source [file join $root scripts model.tcl]
 
 # ------------------------------------------------------------------------------
+# model stages, run as a child of the bench
+# ------------------------------------------------------------------------------
+# model_block_stages takes the stages to reuse and the noise decks to run
+# once scripts/model.tcl has them; until then every stage runs again.
+if {[lindex $argv 0] eq "--model-stages"} {
+    lassign [lrange $argv 1 end] folder header netlist corner vdd reuse
+    set arguments [list $folder $header $netlist $root $corner $vdd]
+    if {[llength [info args model_block_stages]] >= 8} {
+        lappend arguments $reuse dtc
+    }
+    set failures [model_block_stages {*}$arguments]
+    foreach failure $failures { puts stderr $failure }
+    exit [expr {[llength $failures] ? 1 : 0}]
+}
+
+# ------------------------------------------------------------------------------
 # channels and run settings
 # ------------------------------------------------------------------------------
-# lock: 7 + 31/32, moving code: 7 + 1/2
-set channels        {lock {7 63488} moving {7 32768}}
+# settling run: 7 + 31/32. Transistor runs: 7 + 23/32, whose code moves by a
+# quarter of K or more every cycle, reaches 7/8 of K and takes counts 7 and 8.
+set channels        {lock {7 63488} moving {7 47104}}
 set ref_hz          50e6
 set phase_error_s   0.5e-9
-set ramp_s          2e-9
-set free_stop_s     100e-9
-set logic_start_s   260e-9
-set release_s       325e-9
-set settle_s        3.2e-6
+set logic_start_s   100e-9
+set release_s       165e-9
+set settle_s        2.6e-6
 set full_s          3e-6
 set short_cycles    10
 set drift_limit_ps  3.0
 
-# The whole logic of the transistor runs enters track some 290 ns after its
-# reset, because ckdiv runs at N = 9 in band 8 until then (near 28 MHz at
-# slow) and the register writes cross to it. The reset ends late enough for
-# the DTC to settle in those long periods, and the PFD release follows the
-# entry.
-set whole_start_s   45e-9
-set logic_ref_s     2e-9
-set whole_release_s 385e-9
+# The free-running core starts at full supply and runs its window once the
+# ring has started.
+set free_window_s   20e-9
+set free_stop_s     30e-9
+
+# The whole logic of the transistor runs enters track on the third ckdiv
+# falling edge after its reset, because the harness loads the ckdiv side of
+# its settings directly. The reset ends at 30 ns so that four DTC edges come
+# before the entry for the drift check. The run fails if the entry has not
+# come by entry_limit_s.
+set whole_start_s   30e-9
+set logic_ref_s     1e-9
+set entry_limit_s   260e-9
+
+# Every preset node is held at its preset until hold_s (see the templates).
+set hold_s          2e-9
 
 set lock_cycles     64
 set icp_code        4
@@ -42,12 +65,15 @@ set m_divide        2
 
 proc fail {message} {
     catch stop_ngspice
+    catch stop_model_stages
     puts stderr "loop: $message"
     exit 1
 }
 
 set full [expr {"--full" in $argv}]
 set argv [lsearch -all -inline -not -exact $argv --full]
+set transistor_channel [expr {$full ? "lock" : "moving"}]
+set bench_start [clock milliseconds]
 
 # ------------------------------------------------------------------------------
 # corner, models and cells
@@ -82,10 +108,6 @@ proc bench_stage {name deck} {
     write_file [file join $stage_folder run.sp] \
         "* fulcrum-strobe $name stage\n.include $header\n.include $netlist\n$body\n"
     return [list $stage_folder run.sp run.log]
-}
-
-proc run_together {runs} {
-    if {[catch {run_ngspice_parallel $runs} message]} { fail $message }
 }
 
 proc wait_for {handles} {
@@ -142,35 +164,49 @@ proc wrapped {words} {
     return [string trim [join $lines \n]]
 }
 
-# DC point of the bias and the DTC alone, which the whole core lacks at slow
-# and fast. Its node voltages are the preset of both blocks in every run,
-# because from zero the DTC sink bias takes some 300 ns to settle (1 pF
-# behind about 25 kohm, pulled low while ibias starts).
-proc bias_stage {} {
-    global folder header netlist
-    set stage_folder [file join $folder bias]
-    file mkdir $stage_folder
-    write_file [file join $stage_folder run.sp] [join [list \
-        "* fulcrum-strobe bias stage" ".include $header" ".include $netlist" \
-        "vsup  vdd   0  {vdd}" "vctl  vctrl 0  0.6" \
-        "xbias vdd 0 vdd vctrl ibias vring vcobias" "rring vring 0  700" \
-        "vin   in    0  0" \
-        "xdtc  vdd 0 ibias in 0 0 0 0 0 0 0 out dtc" \
-        ".control" "op" "print all" ".endc" ".end"] \n]\n
-    return [list $stage_folder run.sp run.log]
+# Instance line of a block, its ports renamed through a map and otherwise
+# kept, so a port added to the subcircuit needs only its entry here.
+proc instance_line {instance block map} {
+    set ports [subckt_ports [file join $::root spice $block.spice] $block]
+    set nets [lmap port $ports {
+        expr {[dict exists $map $port] ? [dict get $map $port] : $port}
+    }]
+    return [wrapped [concat $instance $nets $block]]
+}
+
+proc dtc_line {instance map} {
+    return [instance_line $instance dtc $map]
 }
 
 # ------------------------------------------------------------------------------
-# oscillator, DTC and bias stages, side by side
+# DC point of the bias, pump, PFD and DTC
 # ------------------------------------------------------------------------------
-set osc_run [bench_stage osc osc.sp]
-set dtc_run [bench_stage dtc dtc.sp]
-set bias_run [bias_stage]
-run_together [list $osc_run $dtc_run $bias_run]
-set osc [lindex $osc_run 0]
-set dtc [lindex $dtc_run 0]
-cpu_line osc $osc
-cpu_line dtc $dtc
+# The whole core has no DC point at slow and fast, so these blocks alone
+# give the preset of every run. The pump is solved enabled and disabled,
+# because the settling and free-running runs enable it from the start and
+# the whole logic only at the entry. The PFD is in reset, as in every run
+# before the release.
+proc bias_stage {} {
+    global folder header netlist icp_code
+    set stage_folder [file join $folder bias]
+    file mkdir $stage_folder
+    set pump [dict create up up upb upb dn dn dnb dnb pre3 0 pre2 0 pre1 0 pre0 0 vss 0]
+    foreach bit {2 1 0} {
+        dict set pump icp$bit [expr {($icp_code >> $bit) & 1 ? "vdd" : "0"}]
+    }
+    set lines [list "* fulcrum-strobe bias stage" ".include $header" ".include $netlist" \
+        "vsup  vdd   0  {vdd}" "vctl  vctrl 0  0.6" \
+        "xbias vdd 0 vdd vctrl ibias vring vcobias" "rring vring 0  700" \
+        "vin   in    0  0" \
+        [dtc_line xdtc {vss 0 ref 0 code6 0 code5 0 code4 0 code3 0 code2 0 code1 0 code0 0}] \
+        [instance_line xpfd pfd {vss 0 ref 0 fb 0 rst vdd lim 0}] \
+        [instance_line xcpon cp [dict merge $pump {en vdd vctrl vctrl}]] \
+        [instance_line xcpoff cp [dict merge $pump {en 0 vctrl vctrl}]] \
+        ".control" "op" "print all" ".endc" ".end"]
+    write_file [file join $stage_folder run.sp] [join $lines \n]\n
+    return [list $stage_folder run.sp run.log]
+}
+
 # Nets of a block that touch nothing but rppd terminals.
 proc resistor_nets {block} {
     set kinds [dict create]
@@ -189,23 +225,53 @@ proc resistor_nets {block} {
     }
     return $nets
 }
-set skip [concat [lmap net [resistor_nets dtc] { set net xdtc.$net }] \
-    [lmap net [resistor_nets vcobias] { set net xbias.$net }]]
 
+# ------------------------------------------------------------------------------
+# oscillator, DTC and bias stages, side by side
+# ------------------------------------------------------------------------------
+set osc_run [bench_stage osc osc.sp]
+set dtc_run [bench_stage dtc dtc.sp]
+set bias_run [bias_stage]
+wait_for [lmap run [list $osc_run $dtc_run $bias_run] { start_ngspice {*}$run }]
+set osc [lindex $osc_run 0]
+set dtc [lindex $dtc_run 0]
+cpu_line osc $osc
+cpu_line dtc $dtc
+cpu_line bias [lindex $bias_run 0]
+
+# Kit-cell nodes, resistor bodies and nets between rppd alone are left out,
+# because KLU cannot take an .ic on a node without a matrix entry.
+set skip {}
+foreach {block instances} {dtc xdtc vcobias xbias pfd xpfd cp {xcpon xcpoff}} {
+    foreach net [resistor_nets $block] {
+        foreach instance $instances { lappend skip $instance.$net }
+    }
+}
 set bias_nodes {}
 foreach line [split [read_file [file join [lindex $bias_run 0] run.log]] \n] {
-    # Kit-cell nodes, resistor bodies and nets between rppd alone are left
-    # out, because KLU cannot take an .ic on a node without a matrix entry.
-    if {[regexp {^\s*(?:v\()?((?:xbias|xdtc)\.[^\s)]+|ibias)\)?\s*=\s*(\S+)\s*$} $line -> node value]
+    if {[regexp {^\s*(?:v\()?((?:xbias|xdtc|xpfd|xcpon|xcpoff)\.[^\s)]+|ibias|up|upb|dn|dnb|wide)\)?\s*=\s*(\S+)\s*$} \
+            $line -> node value]
             && [string is double -strict $value]
             && ![regexp {\.(net\d+|dt)$} $node] && $node ni $skip} {
         lappend bias_nodes $node $value
     }
 }
-if {[llength $bias_nodes] < 20 || ![dict exists $bias_nodes xdtc.nbias]} {
+if {[llength $bias_nodes] < 40 || ![dict exists $bias_nodes xdtc.nbias]
+        || ![dict exists $bias_nodes xbias.fgate] || ![dict exists $bias_nodes xcpoff.enb]} {
     fail "the bias stage printed no operating point"
 }
+
+# The DTC bench prints the DTC's slow nodes as it holds them in operation
+# (preset_<node>_v). They replace the DC point, which has no reference.
+set dtc_presets [dict create]
+foreach line [split [figures [file join $dtc run.log]] \n] {
+    if {[regexp {^preset_(\w+)_v = (\S+)$} $line -> node value]} {
+        dict set dtc_presets $node $value
+        dict set bias_nodes xdtc.$node $value
+    }
+}
 puts "nbias_dc_v = [format %.4f [dict get $bias_nodes xdtc.nbias]]"
+puts "fgate_dc_v = [format %.4f [dict get $bias_nodes xbias.fgate]]"
 
 set table [file join $osc osc_table.txt]
 if {![file readable $table]} { fail "the oscillator stage wrote no osc_table.txt" }
@@ -255,10 +321,12 @@ if {$lsb_ps <= 0} { fail "DTC LSB of $lsb_ps ps" }
 # ------------------------------------------------------------------------------
 # logic and preset of each channel
 # ------------------------------------------------------------------------------
-# Each channel gets three builds: the modulator and code path alone with a
-# fixed K (free-running cores and the settling run) and the whole control
-# logic, started in track on the channel's band (transistor runs).
+# The settling channel gets the modulator and code path with a fixed K
+# around the behavioural counter. The transistor channel gets the same
+# logic alone for its free-running core and the whole control logic,
+# started in track on the channel's band, for the transistor run.
 dict for {channel setting} $channels {
+    if {$full && $channel ne $transistor_channel} continue
     lassign $setting n_int frac
     set f_vco [channel_hz $channel]
     set t_ckp [expr {2.0 / $f_vco}]
@@ -266,7 +334,8 @@ dict for {channel setting} $channels {
     if {$k_preset > 126 * 64} { fail "K of [expr {$k_preset / 64.0}] is beyond its bound of 126" }
     lassign [band_fit $f_vco] band vctrl fit
     set logic [file join $folder logic_$channel]
-    foreach target {loop_logic_vvp settle_logic_vvp cosim_vvp} {
+    set targets [expr {$channel eq $transistor_channel ? {loop_logic_vvp cosim_vvp} : {settle_logic_vvp}}]
+    foreach target $targets {
         if {[catch {exec make -s -C $root $target VVP_DIR=$logic \
                 N_INT=$n_int FRAC=$frac K_PRESET=$k_preset \
                 BAND=$band ICP=$icp_code M=$m_divide 2>@1} message]} {
@@ -280,26 +349,40 @@ dict for {channel setting} $channels {
 # ------------------------------------------------------------------------------
 # closed-loop decks
 # ------------------------------------------------------------------------------
+proc bit_levels {prefix value count} {
+    set levels {}
+    for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend levels $prefix$bit [expr {($value >> $bit) & 1}]
+    }
+    return $levels
+}
+
 # Register bits that stay put while only the modulator and code path run.
-# High bits ramp with the supply, and every preset bit is low, which leaves
-# vctrl free.
+# Every preset bit is low, which leaves vctrl free.
 proc static_lines {band} {
     set levels [dict create bias_enable 1 pump_enable 1 limit 1 sync 0 mld 1 oe 1 \
         logic_pfd_reset 0]
-    foreach {prefix value count} [list icp $::icp_code 3 bnd $band 4 m $::m_divide 3] {
-        for {set bit 0} {$bit < $count} {incr bit} {
-            dict set levels $prefix$bit [expr {($value >> $bit) & 1}]
-        }
-    }
+    set levels [dict merge $levels [bit_levels icp $::icp_code 3] [bit_levels bnd $band 4] \
+        [bit_levels m $::m_divide 3]]
     foreach port [subckt_ports [file join $::root spice fulcrum_core.spice] fulcrum_core] {
         if {[regexp {^pre\d+$} $port]} { dict set levels $port 0 }
     }
     set lines [list "* register bits that stay put"]
     dict for {net level} $levels {
-        lappend lines [format "v%-15s %-15s 0  %s" $net $net \
-            [expr {$level ? "pwl(0 0 [format %.3e $::ramp_s] {vdd})" : "0"}]]
+        lappend lines [format "v%-15s %-15s 0  %s" $net $net [expr {$level ? "{vdd}" : "0"}]]
     }
     return [join $lines \n]
+}
+
+# Levels of the whole logic's outputs in reset, the starting guess for its
+# kit buffers. The deck's PFD hold is high, so pfd_reset is too.
+proc whole_levels {band} {
+    set levels [dict create bias_enable 1 pump_enable 0 pfd_reset 1 limit 0 sync 0 \
+        mld 0 oe 0 lock 0 ref_lost 0]
+    set levels [dict merge $levels [bit_levels pre 0 4] [bit_levels icp $::icp_code 3] \
+        [bit_levels bnd $band 4] [bit_levels n 9 4] [bit_levels code 0 7] \
+        [bit_levels m $::m_divide 3]]
+    return $levels
 }
 
 # Logic of a transistor deck: the modulator and code path (loop) or the
@@ -326,9 +409,7 @@ proc logic_lines {kind} {
 }
 
 proc pump_line {} {
-    set ports [subckt_ports [file join $::root spice cp.spice] cp]
-    set nets [lmap port $ports { expr {$port eq "en" ? "pump_enable" : $port} }]
-    return [wrapped [concat xcp $nets cp]]
+    return [instance_line xcp cp {en pump_enable}]
 }
 
 # Filter preset, with the inner plate of every cap_cmim on vctrl and vzero.
@@ -343,124 +424,236 @@ proc filter_ics {prefix value} {
     return $lines
 }
 
+# DC nodes of the bias stage under their names in a deck. The pump's come
+# from the instance solved with the deck's enable.
+proc bias_ics {core pump_on} {
+    set pump [expr {$pump_on ? "xcpon" : "xcpoff"}]
+    set other [expr {$pump_on ? "xcpoff" : "xcpon"}]
+    set lines {}
+    dict for {node value} $::bias_nodes {
+        if {[string match $other.* $node]} continue
+        regsub "^$pump\\." $node "xcp." node
+        lappend lines ".ic v($core$node)=[format %.5f $value]"
+    }
+    return $lines
+}
+
+# Sources and switches that hold the nodes of .ic lines until hold_s. The
+# PFD's own nodes are only preset, because the PFD stays in reset.
+proc hold_lines {ics} {
+    set lines [list [format "vholdctl hold_ctl 0  pwl(0 {vdd} %.3e {vdd} %.3e 0)" \
+        $::hold_s [expr {$::hold_s + 50e-12}]]]
+    set index 0
+    foreach line $ics {
+        if {![regexp {^\.ic v\((\S+)\)=(\S+)$} $line -> node value]
+                || [string match *xpfd.* $node]} continue
+        incr index
+        lappend lines "shold$index $node held$index hold_ctl 0 hold_switch" \
+            "vheld$index held$index 0 $value"
+    }
+    return [join $lines \n]
+}
+
+# Slow nodes whose drift from the preset is printed, with their presets.
+proc slow_nodes {core vctrl} {
+    set nodes [dict create fgate [list ${core}xbias.fgate [dict get $::bias_nodes xbias.fgate]] \
+        nbias [list ${core}xdtc.nbias [dict get $::bias_nodes xdtc.nbias]] \
+        vctrl [list vctrl $vctrl]]
+    dict for {node value} $::dtc_presets {
+        if {$node ne "nbias"} { dict set nodes dtc_$node [list ${core}xdtc.$node $value] }
+    }
+    return $nodes
+}
+
 # One run of a template for a channel, with its logic copied beside the deck.
-proc loop_deck {name channel template vvp step stop vctrl free_run} {
+proc loop_deck {name channel template vvp step stop vctrl free_run {tail 0}} {
     global root header netlist folder vdd
     set setting [dict get $::plan $channel]
     set whole [expr {$vvp eq "fulcrum_cosim.vvp"}]
+    set settle [string match *settle* $template]
     set logic_start [expr {$whole ? $::whole_start_s : $::logic_start_s}]
-    set release [expr {$whole ? $::whole_release_s : $::release_s}]
-    set core [expr {[string match *settle* $template] ? "" : "xcore."}]
-    set ics [filter_ics $core $vctrl]
-    dict for {node value} $::bias_nodes {
-        lappend ics ".ic v($core$node)=[format %.5f $value]"
+    set core [expr {$settle ? "" : "xcore."}]
+    set ics [concat [filter_ics $core $vctrl] [bias_ics $core [expr {!$whole}]]]
+    set hold [hold_lines $ics]
+    if {$whole} {
+        dict for {net level} [whole_levels [dict get $setting band]] {
+            lappend ics ".ic v($net)=[expr {$level ? $vdd : 0}]"
+            lappend ics ".ic v(xlogic.xb$net.net1)=[expr {$level ? 0 : $vdd}]"
+        }
+        lappend ics ".ic v(logic_pfd_reset)=$vdd"
     }
+    if {!$settle} {
+        lappend ics ".ic v(pfd_reset)=$vdd" ".ic v(pfd_resetb)=0"
+    }
+    set slow [slow_nodes $core $vctrl]
+    dict set ::plan $channel slow_$name $slow
     set map [list \
         @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @RAMP@ [format %.3e $::ramp_s] \
         @LOGIC_START@ [format %.6e $logic_start] \
         @LOGIC_START_END@ [format %.6e [expr {$logic_start + 50e-12}]] \
         @LOGIC_INCLUDE@ [file join $root bench [expr {$whole ? "fulcrum_cosim.inc" : "logic_cosim.inc"}]] \
         @LOGIC@ [logic_lines [expr {$whole ? "whole" : "loop"}]] \
-        @RELEASE@ [format %.6e $release] \
-        @RELEASE_END@ [format %.6e [expr {$release + 50e-12}]] \
+        @RELEASE@ [format %.6e $::release_s] \
         @STATIC_BITS@ [expr {$whole ? "" : [static_lines [dict get $setting band]]}] \
         @CORE@ [wrapped [concat xcore [subckt_ports [file join $root spice fulcrum_core.spice] \
             fulcrum_core] fulcrum_core]] \
         @PUMP@ [pump_line] \
+        @DTC@ [dtc_line xdtc {in reload out fbdtc}] \
         @VCTRL@ [format %.5f $vctrl] @FIT@ [join [dict get $setting fit] ", "] \
         @FREE_RUN@ $free_run @STEP@ [format %.4e $step] @STOP@ [format %.6e $stop] \
+        @TAIL@ [format %.6e $tail] @ENTRY_LIMIT@ [format %.6e $::entry_limit_s] \
         @HALF@ [expr {$vdd / 2.0}] @VDD@ $vdd @TREF@ [format %.6e [expr {1.0 / $::ref_hz}]] \
-        @PHASE@ [format %.4e $::phase_error_s] @DATA@ wave.txt \
-        @IC@ [join $ics \n]]
+        @PHASE@ [format %.4e $::phase_error_s] @DATA@ wave.txt @SLOW_DATA@ slow.txt \
+        @SLOW_NODES@ [join [lmap {key entry} $slow { format v(%s) [lindex $entry 0] }]] \
+        @IC@ [join $ics \n] @HOLD@ $hold @HOLD_END@ [format %.1e $::hold_s]]
     set stage_folder [file join $folder $name]
     file mkdir $stage_folder
     file copy -force [file join [dict get $setting logic] $vvp] $stage_folder
-    write_file [file join $stage_folder run.sp] \
-        [string map $map [read_file [file join $root bench $template]]]
+    set text [string map $map [read_file [file join $root bench $template]]]
+    if {[regexp {@[A-Z_]+@} $text field]} { fail "$template: field $field was left unfilled" }
+    write_file [file join $stage_folder run.sp] $text
     return [list $stage_folder run.sp run.log]
+}
+
+# Drift of the slow nodes of a run at a moment, printed under a prefix.
+proc drift_lines {prefix channel name moment} {
+    set slow [dict get $::plan $channel slow_$name]
+    set presets [lmap {key entry} $slow { format %s=%s $key [lindex $entry 1] }]
+    set text [python loopruns drift [file join $::folder $name slow.txt] \
+        --columns [join [dict keys $slow] ,] --at $moment \
+        {*}[concat {*}[lmap preset $presets { list --preset $preset }]]]
+    foreach key [dict keys $slow] {
+        puts "${prefix}_drift_${key}_mv = [format %.2f [figure $text drift_${key}_mv]]"
+    }
 }
 
 proc transistor_step {channel} {
     return [expr {[dict get $::plan $channel t_ckp] / 2.0 / 50}]
 }
 
+# ------------------------------------------------------------------------------
+# model stages in a child process
+# ------------------------------------------------------------------------------
+# The stages read nothing of the loop runs, so they go beside them. The
+# oscillator and DTC stages of this bench serve the model as they are.
+proc start_model_stages {model_folder} {
+    global header netlist corner vdd osc dtc
+    file mkdir $model_folder
+    set command [list [info nameofexecutable] [file join $::root scripts loop.tcl] \
+        --model-stages $model_folder $header $netlist $corner $vdd [list osc $osc dtc $dtc]]
+    set channel [open |[concat $command [list 2>@1]] r]
+    fconfigure $channel -blocking 0
+    set ::model_stages [dict create channel $channel output "" status ""]
+    fileevent $channel readable model_stages_read
+}
+
+proc model_stages_read {} {
+    set channel [dict get $::model_stages channel]
+    dict append ::model_stages output [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    dict set ::model_stages status [catch {close $channel}]
+    set ::model_stages_done 1
+}
+
+proc wait_model_stages {} {
+    if {[dict get $::model_stages status] eq ""} { vwait ::model_stages_done }
+    if {[dict get $::model_stages status]} {
+        fail "model stages: [string trim [dict get $::model_stages output]]"
+    }
+}
+
+# CPU of the stages that ran here, without the stages linked in for reuse.
+proc model_stages_cpu {model_folder} {
+    set total 0.0
+    foreach child [glob -nocomplain -directory $model_folder -type d *] {
+        if {[file type $child] eq "link"} continue
+        set total [expr {$total + [model_cpu_sum $child]}]
+    }
+    return $total
+}
+
+proc stop_model_stages {} {
+    if {![info exists ::model_stages] || [dict get $::model_stages status] ne ""} return
+    foreach id [pid [dict get $::model_stages channel]] {
+        catch {exec pkill -TERM -P $id}
+        catch {exec kill $id}
+    }
+}
+
 set lock_setting [dict get $plan lock]
 set lock_args [list --vdd $vdd --n-int [dict get $lock_setting n_int] \
     --frac [dict get $lock_setting frac] --f-ref $ref_hz --min-cycles $lock_cycles]
+set moving [dict get $plan $transistor_channel]
+set tref [expr {1.0 / $ref_hz}]
 
 # ------------------------------------------------------------------------------
-# settling run and free-running cores, side by side
+# settling run, free-running core and model stages, side by side
 # ------------------------------------------------------------------------------
 set loop_columns {ref fbdtc ckvco vctrl reload n3 n2 n1 n0
     code6 code5 code4 code3 code2 code1 code0 pfd_reset pump_enable}
 set settle_columns ref,fbdtc,ckvco,vctrl,reload,pfd_reset
-# The settling run's oscillator is the bench fit itself, so its preset is
-# the fit's vctrl. The transistor runs take theirs from a free-running core.
-set settle_run [loop_deck settle lock loop_settle_template.sp settle_logic.vvp 100e-12 \
-    [expr {$release_s + $settle_s}] [dict get $lock_setting vctrl] 0]
-set free_runs {}
-if {!$full} { set settle_handle [start_ngspice {*}$settle_run] }
-dict for {channel setting} $plan {
-    if {$full && $channel ne "lock"} continue
-    lappend free_runs [loop_deck free_$channel $channel loop_template.sp loop_logic.vvp \
-        [transistor_step $channel] $free_stop_s [dict get $setting vctrl] 1]
-}
-run_together $free_runs
 
-set free_start_s [expr {$free_stop_s - 20e-9}]
-dict for {channel setting} $plan {
-    if {$full && $channel ne "lock"} continue
-    set run [file join $folder free_$channel]
-    set text [python loopruns free [file join $run wave.txt] --vdd $vdd \
-        --start $free_start_s --stop $free_stop_s \
-        --fit [join [dict get $setting fit] ,] --vctrl [dict get $setting vctrl] \
-        --n-int [dict get $setting n_int] --frac [dict get $setting frac] --f-ref $ref_hz]
-    foreach name {free_mhz free_change_ppm vctrl_preset_v} {
-        puts "${channel}_$name = [figure $text $name]"
-    }
-    dict set plan $channel preset [figure $text vctrl_preset_v]
-    cpu_line free_$channel $run
+# The settling run's oscillator is the bench fit itself, so its preset is
+# the fit's vctrl.
+if {!$full} {
+    set settle_run [loop_deck settle lock loop_settle_template.sp settle_logic.vvp 100e-12 \
+        [expr {$release_s + $settle_s}] [dict get $lock_setting vctrl] 0]
+    set settle_handle [start_ngspice {*}$settle_run]
+    set model_folder [file join $folder model]
+    start_model_stages $model_folder
 }
+
+# The free-running core sits at the bench fit's vctrl for the channel,
+# with its logic held in reset past the end of the run.
+set free_run [loop_deck free $transistor_channel loop_template.sp loop_logic.vvp \
+    [transistor_step $transistor_channel] $free_stop_s [dict get $moving vctrl] 1]
+wait_for [list [start_ngspice {*}$free_run]]
+
+set free_start_s [expr {$free_stop_s - $free_window_s}]
+set free [lindex $free_run 0]
+set text [python loopruns free [file join $free wave.txt] --vdd $vdd \
+    --start $free_start_s --stop $free_stop_s --fit [join [dict get $moving fit] ,]]
+foreach name {free_mhz free_change_ppm bench_mhz vctrl_window_v free_offset_pct} {
+    puts "$name = [figure $text $name]"
+}
+drift_lines free $transistor_channel free $free_stop_s
+dict set plan $transistor_channel preset [figure $text vctrl_window_v]
+set moving [dict get $plan $transistor_channel]
+cpu_line free $free
 
 # ------------------------------------------------------------------------------
 # whole transistor loop
 # ------------------------------------------------------------------------------
+set short_stop [expr {$entry_limit_s + 4 * $tref + $phase_error_s + $short_cycles * $tref + 2e-9}]
 if {$full} {
     set run [loop_deck full lock loop_template.sp fulcrum_cosim.vvp [transistor_step lock] \
-        [expr {$whole_release_s + $full_s}] [dict get $plan lock preset] 0]
-    run_together [list $run]
+        [expr {$entry_limit_s + 4 * $tref + $full_s}] [dict get $plan lock preset] 0 $full_s]
+    wait_for [list [start_ngspice {*}$run]]
     set run [lindex $run 0]
     puts [python measure lock [file join $run wave.txt] {*}$lock_args \
         --columns [join $loop_columns ,]]
     cpu_line full $run
-    puts "band = [dict get $lock_setting band]"
+    puts "band = [dict get $plan lock band]"
     puts "vctrl_preset_v = [format %.4f [dict get $plan lock preset]]"
     exit 0
 }
 
 # ------------------------------------------------------------------------------
-# ten transistor cycles at both channels
+# ten transistor cycles
 # ------------------------------------------------------------------------------
-set short_stop [expr {$whole_release_s + ($short_cycles + 1.5) / $ref_hz}]
-set short_handles {}
-dict for {channel setting} $plan {
-    lappend short_handles [start_ngspice {*}[loop_deck short_$channel $channel \
-        loop_template.sp fulcrum_cosim.vvp [transistor_step $channel] $short_stop \
-        [dict get $plan $channel preset] 0]]
-}
+# The run ends 2 ns after the last reference edge that the checks read.
+set short_run [loop_deck short moving loop_template.sp fulcrum_cosim.vvp \
+    [transistor_step moving] $short_stop [dict get $plan moving preset] 0 \
+    [expr {$short_cycles * $tref + 2e-9}]]
+set short_handle [start_ngspice {*}$short_run]
 
-# Block benches of the model, for its run of the same phase step. They read
-# nothing of the loop runs, so they go beside them.
-set model_folder [file join $folder model]
-file mkdir $model_folder
-set model_failures [model_block_stages $model_folder $header $netlist $root $corner $vdd]
-if {[llength $model_failures]} { fail "model stages: [join $model_failures {; }]" }
+wait_model_stages
 set params [file join $model_folder params.json]
 python collect $model_folder --corner $corner --vdd $vdd --temp $temp \
     --generated-by "tclsh scripts/loop.tcl $corner" --out $params
 
-wait_for [concat $short_handles [list $settle_handle]]
+wait_for [list $settle_handle]
 
 set settle [lindex $settle_run 0]
 set text [python measure lock [file join $settle wave.txt] {*}$lock_args \
@@ -474,6 +667,7 @@ set settle_pairing [python loopruns pairing [file join $settle wave.txt] --vdd $
     --columns $settle_columns --release $release_s]
 puts "settle_unpaired_edges = [figure $settle_pairing unpaired_edges]"
 puts "settle_pfd_release_ns = [figure $settle_pairing pfd_release_ns]"
+drift_lines settle lock settle [expr {[figure $settle_pairing pfd_release_ns] * 1e-9}]
 cpu_line settle $settle
 
 # ------------------------------------------------------------------------------
@@ -491,31 +685,38 @@ python timeloop step $params --n-int [dict get $lock_setting n_int] \
 set text [python timeloop agree $model_steps $transistor_steps \
     --frac [dict get $lock_setting frac] --phase $phase_error_s]
 puts "agree_pct = [format %.2f [figure $text agree_pct]]"
-puts "model_stages_cpu_s = [format %.0f [model_cpu_sum $model_folder]]"
+puts "model_stages_cpu_s = [format %.0f [model_stages_cpu $model_folder]]"
 
+# ------------------------------------------------------------------------------
+# checks of the ten cycles
+# ------------------------------------------------------------------------------
+wait_for [list $short_handle]
 set problems {}
-dict for {channel setting} $plan {
-    set run [file join $folder short_$channel]
-    set text [python loopruns short [file join $run wave.txt] --vdd $vdd \
-        --release $whole_release_s --lsb [expr {$lsb_ps * 1e-12}] \
-        --cycles $short_cycles]
-    foreach line [split $text \n] { puts "${channel}_$line" }
-    cpu_line short_$channel $run
-    if {[figure $text short_count_errors] != 0} {
-        lappend problems "$channel channel: a feedback period differs from its count and codes"
-    }
-    if {[figure $text short_sign_ok] != 1} {
-        lappend problems "$channel channel: vctrl moves the wrong way"
-    }
-    if {[figure $text short_unpaired_edges] != 0} {
-        lappend problems "$channel channel: a feedback edge reached the PFD before the paired one"
-    }
-    if {[figure $text short_dtc_drift_ps] > $drift_limit_ps} {
-        lappend problems "$channel channel: the DTC is still settling when the logic starts"
-    }
-    if {$channel eq "moving" && [figure $text short_count_codes_moved] < $short_cycles} {
-        lappend problems "moving channel: the code did not move every cycle"
-    }
+set run [file join $folder short]
+set text [python loopruns short [file join $run wave.txt] --vdd $vdd \
+    --lsb [expr {$lsb_ps * 1e-12}] --cycles $short_cycles]
+puts $text
+puts "transistor_errors = [expr {int([figure $text short_transistor_errors])}]"
+drift_lines short moving short [expr {[figure $text short_pfd_release_ns] * 1e-9}]
+cpu_line short $run
+
+set k [expr {[dict get $moving k_preset] / 64.0}]
+set n_int [dict get $moving n_int]
+if {[figure $text short_unpaired_edges] != 0} {
+    lappend problems "ten-cycle run: a feedback edge reached the PFD before the paired one"
+}
+if {[figure $text short_dtc_drift_ps] > $drift_limit_ps} {
+    lappend problems "ten-cycle run: the DTC is still settling when the logic enters track"
+}
+if {[figure $text short_count_codes_moved] < $short_cycles
+        || [figure $text short_code_step_min] < $k / 4.0} {
+    lappend problems "ten-cycle run: the code did not move by a quarter of K or more every cycle"
+}
+if {[figure $text short_code_max] <= 0.75 * $k} {
+    lappend problems "ten-cycle run: the code stayed below three quarters of K"
+}
+if {[figure $text short_count_low] != $n_int || [figure $text short_count_high] != $n_int + 1} {
+    lappend problems "ten-cycle run: the counts were not both $n_int and [expr {$n_int + 1}]"
 }
 if {[figure $drift dtc_drift_ps] > $drift_limit_ps} {
     lappend problems "settling run: the DTC is still settling when the logic starts"
@@ -526,15 +727,18 @@ if {[figure $settle_pairing unpaired_edges] != 0} {
 
 puts "band = [dict get $lock_setting band]"
 puts "vctrl_fit_v = [format %.4f [dict get $lock_setting vctrl]]"
-puts "vctrl_preset_v = [format %.4f [dict get $plan lock preset]]"
 puts "k_preset = [format %.3f [expr {[dict get $lock_setting k_preset] / 64.0}]]"
+puts "short_band = [dict get $moving band]"
+puts "short_vctrl_fit_v = [format %.4f [dict get $moving vctrl]]"
+puts "short_vctrl_preset_v = [format %.4f [dict get $moving preset]]"
+puts "short_k_preset = [format %.3f $k]"
 puts "lsb_ps = $lsb_ps"
 puts "release_ns = [format %.1f [expr {$release_s * 1e9}]]"
-puts "transistor_release_ns = [format %.1f [expr {$whole_release_s * 1e9}]]"
 if {[catch {exec python3 -m fulcrum.plots lock [file join $settle wave.txt] \
         [file join $folder loop_lock_$corner.png] --vdd $vdd \
         --columns $settle_columns --start $release_s \
         --title "settling run (behavioural oscillator and dividers), $corner, 7 + 31/32"} message]} {
     fail "lock plot: $message"
 }
+puts "bench_wall_s = [format %.0f [expr {([clock milliseconds] - $bench_start) / 1000.0}]]"
 if {[llength $problems]} { fail [join $problems "; "] }

@@ -14,16 +14,17 @@ source [file join $model_root scripts spice.tcl]
 # ------------------------------------------------------------------------------
 # stages and the figures each must print
 # ------------------------------------------------------------------------------
-# Longest first, so the short decks fill in beside them. A figure written a|b
-# may appear under either name.
+# Longest first (CPU at tt), so the short decks fill in beside them. A figure
+# written a|b may appear under either name.
 set model_stages {
-    osc         osc.sp          {cover_low_mhz cover_high_mhz overlap_min_pct}
-    dtc         dtc.sp          {lsb_ps inl_lsb range_ns t0_ps}
-    pfd         pfd.sp          {reset_pulse_ns wide_threshold_ns lim_cap_ns}
     cp_tran     cp_tran.sp      {lock_point_030_ps lock_point_040_ps lock_point_050_ps lock_point_060_ps
                                  lock_point_070_ps lock_point_080_ps lock_point_090_ps
                                  qcycle_030_fc qcycle_060_fc qcycle_090_fc cvctrl_ff}
+    osc         osc.sp          {cover_low_mhz cover_high_mhz overlap_min_pct}
+    fbdiv_count fbdiv_count.sp  {delay_ps}
     dtc_memory  dtc_memory.sp   {memory_spread_ps}
+    pfd         pfd.sp          {reset_pulse_ns wide_threshold_ns lim_cap_ns}
+    dtc         dtc.sp          {lsb_ps inl_lsb range_ns t0_ps}
     cp_dc       cp_dc.sp        {icp_up_0_ua|icp_up_code0_ua icp_up_1_ua|icp_up_code1_ua
                                  icp_up_2_ua|icp_up_code2_ua icp_up_3_ua|icp_up_code3_ua
                                  icp_up_4_ua|icp_up_code4_ua icp_up_5_ua|icp_up_code5_ua
@@ -34,14 +35,15 @@ set model_stages {
                                  icp_dn_6_ua|icp_dn_code6_ua icp_dn_7_ua|icp_dn_code7_ua
                                  mismatch_pct leak_na}
     bbpd_offset bbpd_offset.sp  {bbpd_offset_ps bbpd_hysteresis_ps}
-    fbdiv_count fbdiv_count.sp  {delay_ps}
     lf_check    lf_check.sp     {r1_kohm c1_pf c2_pf}
 }
 
-# Runs side by side. The noise stage counts twice, because it runs two decks
-# of its own at once.
-set model_slots [expr {[info exists ::env(MODEL_JOBS)] ? $::env(MODEL_JOBS) : 2}]
-set model_noise_weight 2
+# Jobs side by side, every deck and model case one single-threaded process.
+# In CI three model corners and three loop benches share 8 cores with the
+# odiv samples, so three each keeps them all moving without crowding the
+# loop's long runs. MODEL_JOBS sets another count, such as 8 for one corner
+# alone.
+set model_slots [expr {[info exists ::env(MODEL_JOBS)] ? $::env(MODEL_JOBS) : 3}]
 
 # ------------------------------------------------------------------------------
 # background jobs
@@ -56,20 +58,49 @@ proc model_job_read {channel} {
     set model_job_event 1
 }
 
-# Runs jobs {name weight command} with at most 'slots' weight at once and
-# returns {name {status output} ...}. A job heavier than the slots runs alone.
+# Runs jobs {name weight command ?needs?} with at most 'slots' weight at once
+# and returns {name {status output} ...}. A job starts once every job that it
+# needs has finished, and fails unrun if one of them failed. Later jobs may
+# start ahead of one that does not fit yet, and a job heavier than the slots
+# runs alone.
 proc model_run_jobs {jobs slots} {
     global model_job_output model_job_finished model_job_event
     set model_job_finished {}
     set names [dict create]
     set results [dict create]
-    set queue $jobs
     set used 0
+    set known [lmap job $jobs { lindex $job 0 }]
+    set queue {}
+    foreach job $jobs {
+        set unknown [lmap need [lindex $job 3] { expr {$need in $known ? [continue] : $need} }]
+        if {[llength $unknown]} {
+            dict set results [lindex $job 0] [list 1 "needs [join $unknown {, }], which is no job"]
+        } else {
+            lappend queue $job
+        }
+    }
+
     while {[llength $queue] || [dict size $names]} {
-        while {[llength $queue]} {
-            lassign [lindex $queue 0] name weight command
-            if {[dict size $names] && $used + $weight > $slots} break
-            set queue [lrange $queue 1 end]
+        set waiting {}
+        foreach job $queue {
+            lassign $job name weight command needs
+            set failed {}
+            set ready 1
+            foreach need $needs {
+                if {![dict exists $results $need]} {
+                    set ready 0
+                } elseif {[lindex [dict get $results $need] 0]} {
+                    lappend failed $need
+                }
+            }
+            if {[llength $failed]} {
+                dict set results $name [list 1 "not run, because [join $failed {, }] failed"]
+                continue
+            }
+            if {!$ready || ([dict size $names] && $used + $weight > $slots)} {
+                lappend waiting $job
+                continue
+            }
             set channel [open |[concat $command [list 2>@1]] r]
             fconfigure $channel -blocking 0
             set model_job_output($channel) ""
@@ -77,6 +108,12 @@ proc model_run_jobs {jobs slots} {
             dict set names $channel [list $name $weight]
             incr used $weight
         }
+        set queue $waiting
+        if {![dict size $names]} {
+            if {[llength $queue]} { error "jobs [join [lmap job $queue { lindex $job 0 }] {, }] wait on each other" }
+            break
+        }
+
         vwait model_job_event
         foreach done $model_job_finished {
             lassign $done channel status message
@@ -143,6 +180,8 @@ proc model_missing_figures {stage_folder wanted} {
     return $missing
 }
 
+# Reused stages are links to folders whose runs another bench owns, so their
+# CPU is not counted here.
 proc model_cpu_sum {folder} {
     set total 0.0
     # A failed command leaves a status line above the times.
@@ -154,39 +193,94 @@ proc model_cpu_sum {folder} {
         }
     }
     foreach child [glob -nocomplain -directory $folder -type d *] {
+        if {[file type $child] eq "link"} continue
         set total [expr {$total + [model_cpu_sum $child]}]
     }
     return $total
 }
 
-# ------------------------------------------------------------------------------
-# block benches and noise stage, side by side
-# ------------------------------------------------------------------------------
-# Returns a list of failure messages, empty when every stage ran and printed
-# every figure it should.
-proc model_block_stages {folder header netlist root corner vdd} {
-    global model_stages model_slots model_noise_weight
-    set failures {}
-    set jobs {}
+# A stage's finished folder from another run, linked where the stage would run.
+proc model_reuse_stage {folder name existing} {
+    set existing [file normalize $existing]
+    if {![file isdirectory $existing]} {
+        error "stage $name cannot reuse $existing, which is not a folder"
+    }
+    set target [file join $folder $name]
+    if {[file normalize $target] eq $existing} return
+    file delete -force $target
+    if {[catch {file link -symbolic $target $existing}]} {
+        file copy $existing $target
+    }
+}
 
+# ------------------------------------------------------------------------------
+# block benches and noise decks, side by side
+# ------------------------------------------------------------------------------
+# Jobs of the noise stage: every deck on its own, the ring deck after the kick
+# run, and noise.json once all have run. noise is all or dtc.
+proc model_noise_jobs {folder header netlist root corner vdd noise} {
     set noise_folder [file join $folder noise]
     file delete -force $noise_folder
     file mkdir $noise_folder
-    if {![file readable [file join $root scripts noise.tcl]]} {
-        lappend failures "the noise stage needs scripts/noise.tcl (proc noise_stage), which does not exist"
-    } else {
-        lappend jobs [list noise $model_noise_weight \
-            [list [info nameofexecutable] [file join $root scripts model.tcl] --noise \
-                 $noise_folder $header $netlist $corner $vdd]]
+    set script [file join $root scripts model.tcl]
+    set tcl [info nameofexecutable]
+    set stages [noise_stages $noise]
+    set jobs {}
+    foreach {name deck} $::noise_decks {
+        if {$name ni $stages} continue
+        set stage [noise_write_deck $noise_folder $name $header $netlist $root $deck]
+        lappend jobs [list noise_$name 1 [list $tcl $script --stage $stage]]
+        if {$name eq "isf" && "ring" in $stages} {
+            lappend jobs [list noise_ring 1 [list $tcl $script --noise-ring $noise_folder $header $netlist $vdd] \
+                              noise_isf]
+        }
     }
+    lappend jobs [list noise 1 [list $tcl $script --noise-collect $noise_folder $header $corner $noise] \
+                      [lmap name $stages { format noise_%s $name }]]
+    return $jobs
+}
+
+# Returns a list of failure messages, empty when every stage ran and printed
+# every figure it should. reuse maps stage names (noise among them) to
+# finished folders that stand in for their runs.
+proc model_block_stages {folder header netlist root corner vdd {reuse {}} {noise all}} {
+    global model_stages model_slots
+    set failures {}
+    set jobs {}
+    set stage_names [concat [lmap {name deck wanted} $model_stages { set name }] noise]
+
+    dict for {name existing} $reuse {
+        if {$name ni $stage_names} {
+            lappend failures "no stage $name to reuse (stages: [join $stage_names {, }])"
+        } elseif {[catch {model_reuse_stage $folder $name $existing} message]} {
+            lappend failures $message
+        }
+    }
+
+    set noise_jobs {}
+    if {![dict exists $reuse noise]} {
+        if {![file readable [file join $root scripts noise.tcl]]} {
+            lappend failures "the noise stage needs scripts/noise.tcl, which does not exist"
+        } elseif {[catch {
+            uplevel #0 [list source [file join $root scripts noise.tcl]]
+            set noise_jobs [model_noise_jobs $folder $header $netlist $root $corner $vdd $noise]
+        } message]} {
+            lappend failures "noise stage: $message"
+        }
+    }
+    set stage_jobs {}
     foreach {name deck wanted} $model_stages {
+        if {[dict exists $reuse $name]} continue
         if {[catch {model_write_stage $folder $header $netlist $root $name $deck} stage_folder]} {
             lappend failures $stage_folder
             continue
         }
-        lappend jobs [list $name 1 [list [info nameofexecutable] [file join $root scripts model.tcl] \
-                                        --stage $stage_folder]]
+        lappend stage_jobs [list $name 1 [list [info nameofexecutable] [file join $root scripts model.tcl] \
+                                              --stage $stage_folder]]
     }
+
+    # The longest block deck leads, and the kick run follows it at once.
+    set jobs [concat [lrange $stage_jobs 0 0] $noise_jobs [lrange $stage_jobs 1 end]]
 
     set results [model_run_jobs $jobs $model_slots]
     dict for {name result} $results {
@@ -195,18 +289,22 @@ proc model_block_stages {folder header netlist root corner vdd} {
             lappend failures "stage $name failed: [string trim [string range $output end-600 end]]"
         }
     }
+    set ran [dict create]
+    dict for {name result} $results {
+        if {![lindex $result 0]} { dict set ran $name 1 }
+    }
+    foreach name [dict keys $reuse] { dict set ran $name 1 }
     foreach {name deck wanted} $model_stages {
-        if {![dict exists $results $name] || [lindex [dict get $results $name] 0]} continue
+        if {![dict exists $ran $name]} continue
         set missing [model_missing_figures [file join $folder $name] $wanted]
         if {[llength $missing]} {
             lappend failures "stage $name (bench/$deck) printed no [join $missing {, }]"
         }
     }
-    if {[dict exists $results noise] && ![lindex [dict get $results noise] 0]
-            && ![file readable [file join $noise_folder noise.json]]} {
+    if {[dict exists $ran noise] && ![file readable [file join $folder noise noise.json]]} {
         lappend failures "the noise stage wrote no noise.json"
     }
-    if {[dict exists $results osc] && ![file readable [file join $folder osc osc_table.txt]]} {
+    if {[dict exists $ran osc] && ![file readable [file join $folder osc osc_table.txt]]} {
         lappend failures "stage osc wrote no osc_table.txt"
     }
     return $failures
@@ -234,7 +332,17 @@ proc model_figure_lines {output names} {
     return [list $found $missing]
 }
 
-# Runs the model on params.json and prints its figures. Returns failure messages.
+proc model_part_count {figure} {
+    if {[catch {exec python3 -m fulcrum.timeloop parts $figure 2>@1} output]
+            || ![regexp -line {^parts = (\d+)$} $output -> count]} {
+        error "the parts of $figure could not be listed: $output"
+    }
+    return $count
+}
+
+# Runs the model on params.json and prints its figures. Returns failure
+# messages. The cold-start and relock tests run in parts, each a job of its
+# own, and a last job reads them all and prints the figure.
 proc model_figures {folder params} {
     global model_slots
     set models [dict create \
@@ -243,17 +351,44 @@ proc model_figures {folder params} {
         jitter    {jitter_ps} \
         coldstart {coldstart_us} \
         relock    {relock_us}]
-    set jobs [list \
+    foreach name {OMP_NUM_THREADS OPENBLAS_NUM_THREADS MKL_NUM_THREADS} { set ::env($name) 1 }
+    set failures {}
+    set parts {}
+    set merges {}
+    foreach figure {coldstart relock} {
+        set part_folder [file join $folder timeloop_$figure]
+        file delete -force $part_folder
+        if {[catch {model_part_count $figure} count]} {
+            lappend failures $count
+            continue
+        }
+
+        # The longest outages come last, so the parts start from the end. The
+        # cold start is one part of about 30 s and goes first.
+        set needs {}
+        for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+            lappend parts [model_python $folder ${figure}_$index fulcrum.timeloop $figure $params \
+                               --folder $part_folder --part $index]
+            lappend needs ${figure}_$index
+        }
+        lappend merges [concat [model_python $folder $figure fulcrum.timeloop $figure $params \
+                                    --folder $part_folder --merge] [list $needs]]
+    }
+    set jobs [concat $parts [list \
         [model_python $folder loopmodel fulcrum.loopmodel $params] \
         [model_python $folder spurs fulcrum.spurs $params] \
         [model_python $folder jitter fulcrum.noise jitter --params $params \
-             --noise [file join $folder noise noise.json]] \
-        [model_python $folder coldstart fulcrum.timeloop coldstart $params] \
-        [model_python $folder relock fulcrum.timeloop relock $params]]
+             --noise [file join $folder noise noise.json]]] $merges]
     set results [model_run_jobs $jobs $model_slots]
 
-    set failures {}
+    dict for {label result} $results {
+        lassign $result status output
+        if {$status && ![dict exists $models $label]} {
+            lappend failures "$label failed: [string trim [string range $output end-600 end]]"
+        }
+    }
     dict for {label names} $models {
+        if {![dict exists $results $label]} continue
         lassign [dict get $results $label] status output
         lassign [model_figure_lines $output $names] found missing
         foreach line [split $output \n] {
@@ -273,6 +408,7 @@ proc model_figures {folder params} {
 # Block benches, parameters and model at one corner. Returns the parameter
 # file, or an error listing every failure.
 proc model_bench {folder header netlist root corner vdd temp command} {
+    set started [clock milliseconds]
     set failures [model_block_stages $folder $header $netlist $root $corner $vdd]
     set params [file join $folder params.json]
     file delete -force $params
@@ -292,6 +428,7 @@ proc model_bench {folder header netlist root corner vdd temp command} {
     }
     puts "cpu_noise_s = [format %.1f [model_cpu_sum [file join $folder noise]]]"
     puts "model_cpu_s = [format %.1f [model_cpu_sum $folder]]"
+    puts "model_wall_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"
     if {[llength $failures]} {
         error [join $failures \n]
     }
@@ -303,23 +440,28 @@ proc model_bench {folder header netlist root corner vdd temp command} {
 # ------------------------------------------------------------------------------
 if {[file normalize $::argv0] ne [file normalize [info script]]} return
 
-# one stage deck, run in a child process
-if {[lindex $argv 0] eq "--stage"} {
-    if {[catch {run_ngspice [lindex $argv 1] run.sp run.log} message]} {
-        puts stderr $message
-        exit 1
-    }
-    exit 0
-}
-
-# the noise stage, run in a child process
-if {[lindex $argv 0] eq "--noise"} {
-    lassign [lrange $argv 1 end] noise_folder header netlist corner vdd
+# child processes of the jobs
+if {[lindex $argv 0] in {--stage --noise-ring --noise-collect}} {
+    cd $model_root
+    set ::env(PYTHONPATH) $model_root[expr {[info exists ::env(PYTHONPATH)] ? ":$::env(PYTHONPATH)" : ""}]
     if {[catch {
-        source [file join $model_root scripts noise.tcl]
-        noise_stage $noise_folder $header $netlist $model_root $corner $vdd
+        switch -- [lindex $argv 0] {
+            --stage {
+                run_ngspice [lindex $argv 1] run.sp run.log
+            }
+            --noise-ring {
+                lassign [lrange $argv 1 end] noise_folder header netlist vdd
+                source [file join $model_root scripts noise.tcl]
+                run_ngspice [noise_ring_deck $noise_folder $header $netlist $model_root $vdd] run.sp run.log
+            }
+            --noise-collect {
+                lassign [lrange $argv 1 end] noise_folder header corner sources
+                source [file join $model_root scripts noise.tcl]
+                exec {*}[noise_collect_command $noise_folder $header $corner $sources] 2>@1
+            }
+        }
     } message]} {
-        puts stderr "noise stage: $message"
+        puts stderr $message
         exit 1
     }
     exit 0

@@ -16,7 +16,7 @@ xring  vring vdd vss bnd3 bnd2 bnd1 bnd0 ckvco ckvcob ring
 xdiv2  vdd vss ckvco ckp ckpb div2
 xdummy ckvcob_dummy ckvcob vdd vss sg13g2_inv_2  $ same 3.72 um of clock gate as div2, loads ckvcob like ckvco
 xfbdiv vdd vss ckp n3 n2 n1 n0 sync ref reload ckdiv fbdiv
-xdtc   vdd vss ibias reload code6 code5 code4 code3 code2 code1 code0 fbdtc dtc
+xdtc   vdd vss ibias ref reload code6 code5 code4 code3 code2 code1 code0 fbdtc dtc
 
 * detectors, pump and filter
 xpfd   vdd vss ref fbdtc pfd_reset limit up upb dn dnb wide pfd
@@ -27,4 +27,23 @@ xlf    vctrl vss lf
 * forwarded clock
 xodiv  vdd vss ckvco ckvcob m2 m1 m0 mld ckodiv odiv
 xckbuf vdd vss ckodiv oe ckfwd ckbuf
+
+* ------------------------------------------------------------------------------
+* wire loads
+* ------------------------------------------------------------------------------
+* Routes between blocks at about 0.2 fF/um, lengths estimated from a floorplan
+* with the blocks around the C1 plate.
+cwckvco  ckvco  vss 20f  $ ring to div2 and odiv, about 100 um
+cwckvcob ckvcob vss 20f  $ ring to odiv and its dummy, equal to ckvco
+cwckp    ckp    vss 8f   $ div2 to fbdiv, about 40 um
+cwreload reload vss 12f  $ fbdiv to the DTC, about 60 um
+cwfbdtc  fbdtc  vss 12f  $ DTC to pfd and bbpd, about 60 um
+cwref    ref    vss 24f  $ core edge to pfd, bbpd, fbdiv and the DTC, about 120 um
+cwup     up     vss 10f  $ pfd to cp, about 50 um, all four equal
+cwupb    upb    vss 10f
+cwdn     dn     vss 10f
+cwdnb    dnb    vss 10f
+cwibias  ibias  vss 30f  $ vcobias to cp and the DTC, about 150 um
+cwckodiv ckodiv vss 10f  $ odiv to ckbuf, about 50 um
+cwckdiv  ckdiv  vss 20f  $ fbdiv to the logic at the core edge, about 100 um
 .ends fulcrum_core

@@ -1,5 +1,5 @@
 * ==============================================================================
-* vcobias.spice  constant-gm reference and ring current source
+* vcobias.spice  bias reference and ring current source
 * ==============================================================================
 
 .subckt vcobias vdd vss en vctrl ibias vring
@@ -7,14 +7,16 @@
 XIEN     enb    en     vdd    vss    sg13g2_inv_1                                                        $ local enable inversion, drives gates only
 
 * ------------------------------------------------------------------------------
-* Constant-gm reference
+* Floor core
 * ------------------------------------------------------------------------------
-* The core runs in moderate inversion (K = 8, L = 2.3 um), where the weak- and
-* strong-inversion temperature slopes of I*R largely cancel. What remains is
-* mostly process, with I*R about 16 % lower at ss than at tt.
+* This constant-gm core sets only the ring's floor current, the precharge
+* timer and the replica. XMN1 and the PMOS mirror run in strong inversion,
+* XMN2 is in triode at every corner but fast, and XMP2 leaves saturation at
+* slow and fast_hot_low, so the branch current follows the supply (about 9 %
+* for a 5 % step). The oscillator bench is measured with it as it is.
 
-XMN1     core   core   vss    vss    sg13_lv_nmos w=1u l=2.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ unit device, long for moderate inversion at 21 uA
-XMN2     mirror core   degen  vss    sg13_lv_nmos w=8u l=2.3u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u        $ eight units, sets K = 8
+XMN1     core   core   vss    vss    sg13_lv_nmos w=1u l=2.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ unit device, strong inversion at 21 uA
+XMN2     mirror core   degen  vss    sg13_lv_nmos w=8u l=2.3u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u        $ eight units, K = 8, triode
 XR1      degen  vss    vss    rppd w=1u l=46u                                                            $ about 12 kOhm, sets 21 uA in each branch
 XMP1     mirror mirror vdd    vdd    sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u            $ two 2 um units, long against channel-length modulation
 XMP2     core   mirror vdd    vdd    sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u            $ matches XMP1
@@ -31,11 +33,38 @@ XEP1     mirror en     vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=
 XEN1     core   enb    vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ turns the NMOS mirrors off
 
 * ------------------------------------------------------------------------------
+* Bias reference
+* ------------------------------------------------------------------------------
+* ibias is set by the gate-source voltage of XVN1 across XVR. XVN1 is long and
+* narrow, so it runs in strong inversion near its zero-temperature-coefficient
+* point, and its Vgs over an rppd holds I*R within a few percent over corners.
+* XVN2 closes the loop as a follower. It and the PMOS load are wide and run
+* near threshold, which leaves every device of the loop in saturation at
+* 1.14 V.
+
+XVN1     sense    drop     vss      vss    sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ strong inversion, Vgs near 0.5 V at 3.4 uA
+XVN2     refdiode sense    drop     vss    sg13_lv_nmos w=64u l=0.5u ng=32 as=21.76p ad=21.76p ps=149.76u pd=149.76u $ near threshold, small Vgs for headroom
+XVR      drop     vss      vss      rppd w=1u l=550u                                                         $ about 140 kOhm, Vgs of XVN1 over it sets 3.4 uA
+XVP1     refdiode refdiode vdd      vdd    sg13_lv_pmos w=64u l=2u ng=32 as=21.76p ad=21.76p ps=149.76u pd=149.76u  $ near threshold, raises refdiode for XVN2
+XVP2     sense    refdiode vdd      vdd    sg13_lv_pmos w=64u l=2u ng=32 as=21.76p ad=21.76p ps=149.76u pd=149.76u  $ matches XVP1
+
+* start-up
+XVS1     refstart enb      vdd      vdd    sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ weak pull-up
+XVS2     refkick  sense    refstart vdd    sg13_lv_pmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ weak, releases once sense rises
+XVS3     refkick  sense    vss      vss    sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ strong, holds refkick low in operation
+XVS4     refkick  enb      vss      vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ no kick while disabled
+XVS5     refdiode refkick  vss      vss    sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ limits the kick current
+
+* disable
+XEP3     refdiode en       vdd      vdd    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ turns the reference PMOS off
+XEN3     sense    enb      vss      vss    sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ turns XVN2 off
+
+* ------------------------------------------------------------------------------
 * Bias output
 * ------------------------------------------------------------------------------
 
-XMP3     ibias  mirror vdd    vdd    sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ half of XMP1, 10 uA
-XMN3     ibias  ibias  vss    vss    sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ the size every consumer mirrors
+XVO      ibias    refdiode vdd      vdd    sg13_lv_pmos w=188u l=2u ng=94 as=63.92p ad=63.92p ps=439.92u pd=439.92u $ 94 units of 2 um, about three times XVP1, 10 uA
+XMN3     ibias    ibias    vss      vss    sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ the size every consumer mirrors
 
 * ------------------------------------------------------------------------------
 * Ring current
@@ -90,6 +119,8 @@ XBP      fgate      hold       replica    vdd        sg13_lv_pmos w=8u l=0.13u n
 CWcore   core   vss    5f
 CWmirror mirror vss    5f
 CWibias  ibias  vss    20f
+CWsense  sense  vss    2f
+CWdrop   drop   vss    5f
 CWsum    sum    vss    20f
 CWvring  vring  vss    20f
 CWfgate  fgate  vss    5f

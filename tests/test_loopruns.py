@@ -105,13 +105,44 @@ def check(**kwargs):
 # Known answers
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("frac", [32768, 63488])
+@pytest.mark.parametrize("frac", [32768, 47104, 63488])
 def test_right_count_and_codes_pass(frac):
     result = check(frac=frac)
     assert result["count_errors"] == 0
+    assert result["transistor_errors"] == 0
     assert abs(result["count_dev_max"]) < 0.01
     assert result["first_error_ps"] == pytest.approx(-500, abs=0.5)
     assert result["sign_ok"] == 1
+
+
+def gain():
+    t_ckp = 2 / (2 * (N_INT + 47104 / 65536) / T_REF)
+    return t_ckp / LSB
+
+
+def test_channel_23_32_moves_the_code_far_with_both_counts():
+    # residues 0, 23/32, 14/32, 5/32, 28/32, ...: steps of 23/32 and 9/32 of K
+    result = check(frac=47104)
+    k = gain()
+    assert result["count_codes_moved"] == CYCLES
+    assert result["code_step_min"] >= k / 4
+    assert result["code_step_min"] == pytest.approx(9 / 32 * k, abs=1.5)
+    assert 0.75 * k < result["code_max"] < k
+    assert (result["count_low"], result["count_high"]) == (N_INT, N_INT + 1)
+
+
+@pytest.mark.parametrize("frac, moved, far", [(63488, False, True), (32768, True, False)])
+def test_other_channels_miss_a_property(frac, moved, far):
+    # 7 + 31/32 steps by K/32, and 7 + 1/2 never passes K/2
+    result = check(frac=frac)
+    assert (result["code_step_min"] >= gain() / 4) == moved
+    assert (result["code_max"] > 0.75 * gain()) == far
+
+
+def test_transistor_errors_add_the_wrong_sign():
+    assert check(frac=47104, first_error=0.5e-9, slope=-1e3)["transistor_errors"] == 1
+    assert check(frac=32768, stuck_code=True)["transistor_errors"] == CYCLES
+    assert check(frac=32768, stuck_code=True, slope=1e3)["transistor_errors"] == CYCLES + 1
 
 
 def test_half_channel_moves_the_code_every_cycle():
@@ -300,21 +331,41 @@ def test_free_frequency_and_its_change():
 FIT = [(0.3, 600e6), (0.6, 750e6), (0.9, 900e6)]
 
 
-def test_preset_scales_the_bench_curve():
-    # the core runs 1 % slow at 0.6 V, so 750 MHz needs 750 / 0.99 MHz of the fit
-    preset = loopruns.preset_vctrl(FIT, 0.6, 742.5e6, 750e6)
-    assert preset == pytest.approx(0.6 + (750e6 / 0.99 - 750e6) / 500e6, abs=1e-6)
-    fast = loopruns.preset_vctrl(FIT, 0.6, 757.5e6, 750e6)
-    assert fast < 0.6 < preset
+def test_band_frequency_interpolates_the_bench():
+    assert loopruns.band_frequency(FIT, 0.7) == pytest.approx(800e6)
+    assert loopruns.band_frequency(list(reversed(FIT)), 0.45) == pytest.approx(675e6)
 
 
-def test_preset_refuses_bad_fits():
+def test_band_frequency_refuses_bad_fits():
     with pytest.raises(MeasureError):
-        loopruns.preset_vctrl([(0.3, 900e6), (0.9, 600e6)], 0.6, 750e6, 750e6)
+        loopruns.band_frequency([(0.3, 900e6), (0.9, 600e6)], 0.6)
     with pytest.raises(MeasureError):
-        loopruns.preset_vctrl(FIT, 0.6, 650e6, 890e6)
+        loopruns.band_frequency(FIT, 0.95)
     with pytest.raises(MeasureError):
-        loopruns.preset_vctrl([(0.3, 600e6)], 0.6, 750e6, 750e6)
+        loopruns.band_frequency([(0.3, 600e6)], 0.3)
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0.0, 10e-9, 11)
+    assert loopruns.window_mean(time, 0.5 + 1e7 * time, 2.5e-9, 7.5e-9) == pytest.approx(0.55)
+    with pytest.raises(MeasureError):
+        loopruns.window_mean(time, time, 5e-9, 12e-9)
+
+
+@pytest.mark.parametrize("moment, change", [(2e-9, 0.0), (8e-9, -0.025)])
+def test_drift_from_the_preset(moment, change):
+    time = np.linspace(0.0, 10e-9, 101)
+    fgate = np.where(time < 4e-9, 0.7625, 0.7375)
+    result = loopruns.drifts(time, {"fgate": fgate}, moment, {"fgate": 0.7625})
+    assert result["fgate"] == pytest.approx(change, abs=1e-9)
+
+
+def test_drift_needs_its_column_and_moment():
+    time = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        loopruns.drifts(time, {"fgate": time}, 5e-9, {"nbias": 0.7})
+    with pytest.raises(MeasureError):
+        loopruns.drifts(time, {"fgate": time}, 11e-9, {"fgate": 0.7})
 
 
 @pytest.mark.parametrize("delays, drift", [
@@ -362,16 +413,52 @@ def test_cli_prints_figures(tmp_path):
     assert "short_dtc_drift_ps = " in result.stdout
 
 
-def test_cli_free_preset(tmp_path):
+def test_cli_free_offset(tmp_path):
+    # the core runs at 750 MHz with vctrl at 0.6 V, where the bench gives 760 MHz
     time, signals = short_signals()
     write_run(tmp_path / "wave.txt", time, signals)
+    fit = "0.3,610e6,0.6,760e6,0.9,910e6"
     result = run_cli("free", tmp_path / "wave.txt", "--vdd", VDD, "--start", 50e-9,
-                     "--stop", 90e-9, "--fit", "0.3,600e6,0.6,750e6,0.9,900e6",
-                     "--vctrl", 0.6, "--n-int", 7, "--frac", 32768)
+                     "--stop", 90e-9, "--fit", fit)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["free_mhz"]) == pytest.approx(750.0, abs=0.01)
-    assert float(lines["vctrl_preset_v"]) == pytest.approx(0.6, abs=1e-4)
+    assert float(lines["vctrl_window_v"]) == pytest.approx(0.6, abs=1e-4)
+    assert float(lines["bench_mhz"]) == pytest.approx(760.0, abs=0.01)
+    assert float(lines["free_offset_pct"]) == pytest.approx(-100 / 76, abs=2e-3)
+
+
+def test_cli_drift(tmp_path):
+    time = np.linspace(0.0, 10e-9, 101)
+    write_pairs(tmp_path / "slow.txt", time, [np.full_like(time, 0.74), 0.71 + 1e5 * time])
+    result = run_cli("drift", tmp_path / "slow.txt", "--columns", "fgate,nbias", "--at", 5e-9,
+                     "--preset", "fgate=0.7625", "--preset", "nbias=0.71")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["drift_fgate_mv"]) == pytest.approx(-22.5, abs=1e-3)
+    assert float(lines["drift_nbias_mv"]) == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("preset", ["fgate", "fgate=x", "held=0.5"])
+def test_cli_drift_refuses_bad_presets(tmp_path, preset):
+    time = np.linspace(0.0, 10e-9, 11)
+    write_pairs(tmp_path / "slow.txt", time, [time])
+    result = run_cli("drift", tmp_path / "slow.txt", "--columns", "fgate", "--at", 5e-9,
+                     "--preset", preset)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_cli_short_finds_the_release(tmp_path):
+    time, signals = short_signals(frac=47104)
+    write_run(tmp_path / "wave.txt", time, signals)
+    result = run_cli("short", tmp_path / "wave.txt", "--vdd", VDD, "--lsb", LSB)
+    assert result.returncode == 0, result.stderr
+    assert "short_transistor_errors = 0" in result.stdout
+    assert "short_unpaired_edges = 0" in result.stdout
+
+    signals["pfd_reset"] = np.full_like(time, VDD)
+    write_run(tmp_path / "wave.txt", time, signals)
+    assert run_cli("short", tmp_path / "wave.txt", "--vdd", VDD, "--lsb", LSB).returncode != 0
 
 
 def test_cli_missing_file_fails(tmp_path):
@@ -400,9 +487,18 @@ def test_cli_run_stopped_early_fails(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
 
 
-def test_cli_free_fit_needs_its_channel(tmp_path):
+@pytest.mark.parametrize("fit", ["0.3,600e6,0.6", "0.3,600e6,0.5,650e6"])
+def test_cli_free_refuses_a_ragged_or_short_fit(tmp_path, fit):
     time, signals = short_signals()
     write_run(tmp_path / "wave.txt", time, signals)
     result = run_cli("free", tmp_path / "wave.txt", "--vdd", VDD, "--start", 50e-9,
-                     "--stop", 90e-9, "--fit", "0.3,600e6,0.6,750e6")
+                     "--stop", 90e-9, "--fit", fit)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+@pytest.mark.parametrize("name", ["drift_garbled_value.dat", "drift_ragged_row.dat"])
+def test_cli_drift_refuses_garbled_files(name):
+    result = run_cli("drift", ROOT / "tests" / "cases" / name, "--columns", "fgate,nbias,vctrl",
+                     "--at", 2.5e-9, "--preset", "fgate=0.7625", "--preset", "nbias=0.7103",
+                     "--preset", "vctrl=0.5807")
     assert result.returncode != 0 and result.stdout == ""

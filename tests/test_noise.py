@@ -313,3 +313,84 @@ def test_vcobias_current_moves_the_frequency_by_its_gain():
     current = np.array([1e-18, 1e-20, 1e-22])
     vcobias = noise.vcobias_source(frequency, current, 6.4e11, 800e6)
     assert vcobias["slow_per_hz"] == pytest.approx((6.4e11 / 800e6)**2 * current, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# noise.json of the DTC deck alone
+# ------------------------------------------------------------------------------
+
+DTC_LOG = ("sink_current_ua = 300\nramp_capacitance_pf = 2\nramp_time_ns = 5\n"
+           "comparator_input_uv = 100\n")
+
+
+def dtc_folder(tmp_path):
+    """Noise folder holding only the DTC deck's log and its sink spectrum."""
+    stage = tmp_path / "dtc"
+    stage.mkdir()
+    (stage / "run.log").write_text("ngspice banner\n" + DTC_LOG)
+    frequency = [1e3, 1e6, 100e6, 1e9]
+    density = [1e-9, 3e-11, 6e-12, 9e-12]
+    lines = ["Title: sink", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             "No. Variables: 2", f"No. Points: {len(frequency)}", "Variables:",
+             "\t0\tfrequency\tfrequency", "\t1\tonoise_spectrum\tvoltage-density", "Values:"]
+    for index, (f, value) in enumerate(zip(frequency, density)):
+        lines += [f" {index}\t{f:.10e}", f"\t{value:.10e}"]
+    (stage / "sink").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def dtc_only(tmp_path):
+    out = tmp_path / "noise.json"
+    status = noise.main(["collect", str(dtc_folder(tmp_path)), "--temp", "27", "--sources", "dtc",
+                         "--out", str(out)])
+    assert status == 0
+    return json.loads(out.read_text())
+
+
+def test_dtc_only_noise_holds_the_dtc_entry(tmp_path):
+    written = dtc_only(tmp_path)
+    assert written["only"] == ["dtc"]
+    assert set(written) - {"_generated_by", "estimate"} == {"only", "dtc"}
+    frequency, sink = noise.spectrum_of(noise.read_raw(tmp_path / "dtc" / "sink"))
+    found = noise.figures(tmp_path / "dtc" / "run.log")
+    expected = noise.dtc_source(found, frequency, sink, 300.15)
+    assert written["dtc"]["edge_white_s_rms"] == pytest.approx(expected["edge_white_s_rms"], rel=1e-12)
+
+
+def test_dtc_only_noise_gives_no_jitter(tmp_path):
+    written = dtc_only(tmp_path)
+    with pytest.raises(NoiseError, match="only dtc"):
+        noise.jitter(dict(noise.TYPICAL_PARAMS), written)
+    result = subprocess.run([sys.executable, "-m", "fulcrum.noise", "jitter", "--noise",
+                             str(tmp_path / "noise.json")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "jitter_ps" not in result.stdout
+
+
+def test_dtc_only_noise_without_its_entry_fails(tmp_path):
+    from fulcrum import collect
+    with pytest.raises(NoiseError):
+        noise.check_noise({"only": ["dtc"]})
+    with pytest.raises(collect.CollectError, match="edge_white_s_rms"):
+        collect.dtc_noise({"only": ["dtc"], "dtc": {}})
+    (tmp_path / "dtc").mkdir()
+    with pytest.raises(NoiseError):
+        noise.collect(tmp_path, 27.0, sources="dtc")
+
+
+def test_dtc_only_noise_serves_the_step_run(tmp_path):
+    # collect reads the dtc entry alone, and the step run reads no noise entry
+    from fulcrum import collect, params
+    written = dtc_only(tmp_path)
+    values = json.loads((CASES / "timeloop_params_tt.json").read_text())
+    values["noise"] = written
+    values["dtc_noise_s_rms"] = collect.dtc_noise(written)
+    path = tmp_path / "params.json"
+    params.dump(values, path)
+    result = subprocess.run([sys.executable, "-m", "fulcrum.timeloop", "step", str(path),
+                             "--n-int", "7", "--frac", "63488", "--k", "83.66", "--band", "8",
+                             "--vctrl", "0.5455", "--phase", "0.5e-9", "--cycles", "4",
+                             "--out", str(tmp_path / "step.txt")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "step_edges = 4" in result.stdout

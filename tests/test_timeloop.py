@@ -403,3 +403,34 @@ def test_bbpd_offset_to_lock_point(params, relative, expected):
     loop._schedule(10e-9 - 15e-12, "fb", data=0)
     event = loop._timed_event()
     assert event.pin == "bbq" and event.value == expected
+
+
+def test_figure_part_cut_down():
+    from types import SimpleNamespace
+    from fulcrum.harness import HarnessError, figure_parts, select_figure_part
+    figures = SimpleNamespace(OUTAGES=["1 us", "1 ms", "100 ms"], COLD_CHANNELS=["6.4", "8 + 0"],
+                              LSB_SPREAD=(0.9, 1.1), relock="relock test", coldstart="cold test")
+    assert figure_parts(figures, "coldstart") == [{}]
+    assert select_figure_part(figures, "coldstart", 0) == "cold test"
+    assert figures.COLD_CHANNELS == ["6.4", "8 + 0"] and figures.LSB_SPREAD == (0.9, 1.1)
+    assert len(figure_parts(figures, "relock")) == 3
+    assert select_figure_part(figures, "relock", 1) == "relock test"
+    assert figures.OUTAGES == ["1 ms"]
+    with pytest.raises(HarnessError):
+        select_figure_part(figures, "relock", 1)
+    with pytest.raises(HarnessError):
+        figure_parts(figures, "settle")
+
+
+def test_unfinished_part_gives_no_figure(tmp_path, capsys):
+    from fulcrum.harness import model_figures, part_folder
+    done = part_folder(tmp_path, 0)
+    done.mkdir()
+    (done / "cases.json").write_text(json.dumps({"done": True, "cases": [
+        {"name": "1 us", "us": 1.5, "ok": True, "reason": "", "cpu_s": 2.0}]}))
+    status = model_figures("relock", None, {"corner": "tt"}, tmp_path, run=False)
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "# relock 1 us: 1.50 us" in captured.out
+    assert "relock_us =" not in captured.out
+    assert "did not finish" in captured.err
