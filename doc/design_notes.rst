@@ -362,6 +362,12 @@ The ten-cycle run now uses one channel, 7 + 23/32, whose code moves by a quarter
 
 In the settling run at tt the phase error stays within its steady band of ±40 ps from 1.2 µs after the release. The settling time is therefore cut from 3.2 to 2.6 µs, and with the clean start the logic start and release move from 260 and 325 ns to 100 and 165 ns. At fast this run gave 36.2 ps, 9.8 ppm and 9.62 % agreement in 1,116 s of CPU. The loop bench at fast then took 4,560 s of ngspice CPU against 9,750 s before.
 
+With the configuration held in the register block, the start still went through the settings handshake, two refclk and three ckdiv periods. The harness now also loads the ckdiv side of the settings with the start toggle flipped, so the logic enters track on the third ckdiv falling edge after its reset. In a loop bench run at tt (schematic, reference-timed DTC) the entry came at 73 ns and the PFD was released at 120 ns, and the ten cycles had no period off its count and codes (worst −0.023 VCO periods), the right sign (vctrl −13.8 mV for −711 ps), code steps of 23 LSB or more and a largest code of 76 of K = 84. That run failed all the same, because only three DTC edges came before the entry, against the four that the drift check needs. The logic's reset now ends at 30 ns, one ckdiv period later.
+
+The same run at tt gave 47.1 ps, 12.4 ppm and 1.27 % agreement in the settling run, but its DTC drift before the logic started was 11.4 ps against the 3 ps check. The reference was held low from time zero to the placement, so the DTC's new servo had no reference period to time and drifted (nbias moved 3.9 mV, the servo node 5.7 mV). In the chip the reference is always present. Both templates now run the reference generator from 5 ns, the PFD ignores it while held in reset, and at the placement the generator is moved, so it stays low until the placed edge for one long period, whose sample the servo skips.
+
+The clean-clone sign-off run of commit 1ee9ba6 was stopped once the loop bench's settling runs had failed their drift check at every corner. With the reference running from 5 ns the DTC still drifted 10.1, 7.6 and 15.1 ps a period before the logic started at 100 ns (tt, slow, fast). In that run's records the servo's nodes are kicked when the preset hold opens at 2 ns (nbias 9 mV low and ncopy 37 mV low over the first 20 ns at slow), and the servo then settles within about 1 mV only by 300 to 400 ns. At slow the ten-cycle run's drift check read 1468 ps, because the first of its four DTC edges before the entry was the start-up edge at 0.5 ns (3.55 ns of delay against 2.08 ns), and the next three still moved by 8.5, 4.9 and 2.2 ps. The ten cycles themselves had no period off its count and codes (worst 0.035 VCO periods) and the right sign (vctrl −21.8 mV for −865 ps), with code steps of 23 LSB or more, in 1,524 s of CPU. The settling run's logic now starts at 400 ns and its PFD is released at 465 ns, the model's step run takes the same two times, and the ten-cycle run's logic leaves reset at 200 ns, so its entry comes near 260 ns. That costs about 300 ns of each settling run and about 170 ns of each ten-cycle run. A start that leaves the servo settled is not found yet.
+
 
 10. Control logic
 =================

@@ -35,8 +35,11 @@ if {[lindex $argv 0] eq "--model-stages"} {
 set channels        {lock {7 63488} moving {7 47104}}
 set ref_hz          50e6
 set phase_error_s   0.5e-9
-set logic_start_s   100e-9
-set release_s       165e-9
+# The DTC's servo takes some 300 ns to settle after the start (the preset
+# nodes are kicked when their hold opens), so the settling run's logic starts
+# at 400 ns, when the drift check can pass.
+set logic_start_s   400e-9
+set release_s       465e-9
 set settle_s        2.6e-6
 set full_s          3e-6
 set short_cycles    10
@@ -49,12 +52,13 @@ set free_stop_s     30e-9
 
 # The whole logic of the transistor runs enters track on the third ckdiv
 # falling edge after its reset, because the harness loads the ckdiv side of
-# its settings directly. The reset ends at 30 ns so that four DTC edges come
-# before the entry for the drift check. The run fails if the entry has not
-# come by entry_limit_s.
-set whole_start_s   30e-9
+# its settings directly. The reset ends at 200 ns, so the entry comes after
+# the DTC's servo has settled from the start and the drift check over the
+# cycles before it can pass. The run fails if the entry has not come by
+# entry_limit_s.
+set whole_start_s   200e-9
 set logic_ref_s     1e-9
-set entry_limit_s   260e-9
+set entry_limit_s   400e-9
 
 # Every preset node is held at its preset until hold_s (see the templates).
 set hold_s          2e-9
@@ -681,7 +685,8 @@ set model_steps [file join $model_folder step.txt]
 python timeloop step $params --n-int [dict get $lock_setting n_int] \
     --frac [dict get $lock_setting frac] --k [expr {[dict get $lock_setting k_preset] / 64.0}] \
     --band [dict get $lock_setting band] --vctrl [dict get $lock_setting vctrl] \
-    --phase $phase_error_s --cycles $edges --icp $icp_code --out $model_steps
+    --phase $phase_error_s --cycles $edges --icp $icp_code \
+    --logic-start $logic_start_s --release $release_s --out $model_steps
 set text [python timeloop agree $model_steps $transistor_steps \
     --frac [dict get $lock_setting frac] --phase $phase_error_s]
 puts "agree_pct = [format %.2f [figure $text agree_pct]]"
