@@ -366,7 +366,7 @@ With the configuration held in the register block, the start still went through 
 
 The same run at tt gave 47.1 ps, 12.4 ppm and 1.27 % agreement in the settling run, but its DTC drift before the logic started was 11.4 ps against the 3 ps check. The reference was held low from time zero to the placement, so the DTC's new servo had no reference period to time and drifted (nbias moved 3.9 mV, the servo node 5.7 mV). In the chip the reference is always present. Both templates now run the reference generator from 5 ns, the PFD ignores it while held in reset, and at the placement the generator is moved, so it stays low until the placed edge for one long period, whose sample the servo skips.
 
-The clean-clone sign-off run of commit 1ee9ba6 was stopped once the loop bench's settling runs had failed their drift check at every corner. With the reference running from 5 ns the DTC still drifted 10.1, 7.6 and 15.1 ps a period before the logic started at 100 ns (tt, slow, fast). In that run's records the servo's nodes are kicked when the preset hold opens at 2 ns (nbias 9 mV low and ncopy 37 mV low over the first 20 ns at slow), and the servo then settles within about 1 mV only by 300 to 400 ns. At slow the ten-cycle run's drift check read 1468 ps, because the first of its four DTC edges before the entry was the start-up edge at 0.5 ns (3.55 ns of delay against 2.08 ns), and the next three still moved by 8.5, 4.9 and 2.2 ps. The ten cycles themselves had no period off its count and codes (worst 0.035 VCO periods) and the right sign (vctrl −21.8 mV for −865 ps), with code steps of 23 LSB or more, in 1,524 s of CPU. The settling run's logic now starts at 400 ns and its PFD is released at 465 ns, the model's step run takes the same two times, and the ten-cycle run's logic leaves reset at 200 ns, so its entry comes near 260 ns. That costs about 300 ns of each settling run and about 170 ns of each ten-cycle run. A start that leaves the servo settled is not found yet.
+The clean-clone sign-off run of commit 1ee9ba6 was stopped once the loop bench's settling runs had failed their drift check at every corner. With the reference running from 5 ns the DTC still drifted 10.1, 7.6 and 15.1 ps a period before the logic started at 100 ns (tt, slow, fast). In that run's records the servo's nodes are kicked when the preset hold opens at 2 ns (nbias 9 mV low and ncopy 37 mV low over the first 20 ns at slow), and the servo then settles within about 1 mV only by 300 to 400 ns. At slow the ten-cycle run's drift check read 1468 ps, because the first of its four DTC edges before the entry was the start-up edge at 0.5 ns (3.55 ns of delay against 2.08 ns), and the next three still moved by 8.5, 4.9 and 2.2 ps. The ten cycles themselves had no period off its count and codes (worst 0.035 VCO periods) and the right sign (vctrl −21.8 mV for −865 ps), with code steps of 23 LSB or more, in 1,524 s of CPU. The settling run's logic now starts at 400 ns and its PFD is released at 465 ns, the model's step run takes the same two times, and the ten-cycle run's logic leaves reset at 200 ns, so its entry comes near 260 ns. That costs about 300 ns of each settling run and about 170 ns of each ten-cycle run. In the settling decks of that run, rerun to 410 ns with the logic held in reset, the drift over the three cycles before 400 ns was 1.69, 2.75 and 0.80 ps at tt, slow and fast (2.62, 1.77 and 4.92 ps before 200 ns). At slow it stays near 2.8 ps from 300 ns on, a variation from period to period rather than a settling, so that corner passes the 3 ps check with little margin. In the ten-cycle decks of that run, rerun to 300 ns with the logic's reset ending at 200 ns, the logic entered track at 258.5, 257.3 and 258.8 ns, and the DTC drifted 1.20, 0.55 and 2.32 ps over the three cycles before the entry at tt, slow and fast (1,490, 1,192 and 1,698 s of CPU on a loaded machine). A start that leaves the servo settled is not found yet.
 
 
 10. Control logic

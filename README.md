@@ -43,7 +43,7 @@ The DTC now sets its ramp current with a servo timed by the reference period, so
 
 Every transistor run now starts at full supply with every preset node (bias, DTC and its servo, pump, PFD in reset) held at its DC value for the first 2 ns. Before, the supply ramped under the preset nodes and the precharge bypass of vcobias pulled the floor gate 25 mV low, so the free-running core ran 4.5 % slow. In that run the free-running core at 7 + 23/32 ran +0.62 % from the oscillator bench at tt, +1.32 % at slow and +0.31 % at fast, at the same band and vctrl, so slow misses its 0.5 %. The free-running core's bound of ±0.5 % against the oscillator bench is a goal of the configuration, which the goals check cannot read (it sees only the figures of specification rows), so it stands in `signoff/pending` with a reason that starts with 'tool:'.
 
-That sign-off run did not finish, and it is not a sign-off. It was stopped after 57 minutes, because the loop bench's settling runs had failed their DTC drift check at every corner (10.1, 7.6 and 15.1 ps a period against 3 ps, with the logic started at 100 ns), which fails the lock rows. The DTC's servo is kicked when the preset hold opens and settles only by 300 to 400 ns. The lock figures of the table come from those settling runs and are shown for what they measured, not as met rows. At slow the ten-cycle run had no period off its count and codes and the right sign (vctrl −21.8 mV for −865 ps), but its own drift check failed on the start-up edge. The runs at tt and fast were stopped before their end. The settling run's logic now starts at 400 ns and the ten-cycle run's at 200 ns (`doc/design_notes.rst`, section 9), and no whole sign-off run of that tree has been made. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) were not reached in that run. Open items and unmet figures stand in `signoff/pending`.
+That sign-off run did not finish, and it is not a sign-off. It was stopped after 57 minutes, because the loop bench's settling runs had failed their DTC drift check at every corner (10.1, 7.6 and 15.1 ps a period against 3 ps, with the logic started at 100 ns), which fails the lock rows. The DTC's servo is kicked when the preset hold opens and settles only by 300 to 400 ns. The lock figures of the table come from those settling runs and are shown for what they measured, not as met rows. At slow the ten-cycle run had no period off its count and codes and the right sign (vctrl −21.8 mV for −865 ps), but its own drift check failed on the start-up edge. The runs at tt and fast were stopped before their end. The settling run's logic now starts at 400 ns and the ten-cycle run's at 200 ns (`doc/design_notes.rst`, section 9), and no whole sign-off run of that tree has been made. Partial decks of the same run, rerun with those times, gave a DTC drift of 1.69, 2.75 and 0.80 ps before 400 ns in the settling deck and 1.20, 0.55 and 2.32 ps before a track entry near 258 ns in the ten-cycle deck, at tt, slow and fast, against the check's 3 ps. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) were not reached in that run. Open items and unmet figures stand in `signoff/pending`.
 
 The CPU of each bench in that run follows. The benches ran side by side on 8 cores, so every figure carries the slowdown of a loaded machine.
 
