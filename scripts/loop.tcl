@@ -14,15 +14,11 @@ source [file join $root scripts model.tcl]
 # ------------------------------------------------------------------------------
 # model stages, run as a child of the bench
 # ------------------------------------------------------------------------------
-# model_block_stages takes the stages to reuse and the noise decks to run
-# once scripts/model.tcl has them; until then every stage runs again.
+# The bench's own oscillator and DTC stages are reused, and only the DTC
+# noise deck runs, because the model's step run reads no other noise.
 if {[lindex $argv 0] eq "--model-stages"} {
     lassign [lrange $argv 1 end] folder header netlist corner vdd reuse
-    set arguments [list $folder $header $netlist $root $corner $vdd]
-    if {[llength [info args model_block_stages]] >= 8} {
-        lappend arguments $reuse dtc
-    }
-    set failures [model_block_stages {*}$arguments]
+    set failures [model_block_stages $folder $header $netlist $root $corner $vdd $reuse dtc]
     foreach failure $failures { puts stderr $failure }
     exit [expr {[llength $failures] ? 1 : 0}]
 }
@@ -178,10 +174,6 @@ proc instance_line {instance block map} {
     return [wrapped [concat $instance $nets $block]]
 }
 
-proc dtc_line {instance map} {
-    return [instance_line $instance dtc $map]
-}
-
 # ------------------------------------------------------------------------------
 # DC point of the bias, pump, PFD and DTC
 # ------------------------------------------------------------------------------
@@ -202,7 +194,7 @@ proc bias_stage {} {
         "vsup  vdd   0  {vdd}" "vctl  vctrl 0  0.6" \
         "xbias vdd 0 vdd vctrl ibias vring vcobias" "rring vring 0  700" \
         "vin   in    0  0" \
-        [dtc_line xdtc {vss 0 ref 0 code6 0 code5 0 code4 0 code3 0 code2 0 code1 0 code0 0}] \
+        [instance_line xdtc dtc {vss 0 ref 0 code6 0 code5 0 code4 0 code3 0 code2 0 code1 0 code0 0}] \
         [instance_line xpfd pfd {vss 0 ref 0 fb 0 rst vdd lim 0}] \
         [instance_line xcpon cp [dict merge $pump {en vdd vctrl vctrl}]] \
         [instance_line xcpoff cp [dict merge $pump {en 0 vctrl vctrl}]] \
@@ -502,7 +494,7 @@ proc loop_deck {name channel template vvp step stop vctrl free_run {tail 0}} {
         @CORE@ [wrapped [concat xcore [subckt_ports [file join $root spice fulcrum_core.spice] \
             fulcrum_core] fulcrum_core]] \
         @PUMP@ [pump_line] \
-        @DTC@ [dtc_line xdtc {in reload out fbdtc}] \
+        @DTC@ [instance_line xdtc dtc {in reload out fbdtc}] \
         @VCTRL@ [format %.5f $vctrl] @FIT@ [join [dict get $setting fit] ", "] \
         @FREE_RUN@ $free_run @STEP@ [format %.4e $step] @STOP@ [format %.6e $stop] \
         @TAIL@ [format %.6e $tail] @ENTRY_LIMIT@ [format %.6e $::entry_limit_s] \

@@ -205,6 +205,9 @@ proc model_reuse_stage {folder name existing} {
     if {![file isdirectory $existing]} {
         error "stage $name cannot reuse $existing, which is not a folder"
     }
+    if {$name ne "noise" && ![file readable [file join $existing run.log]]} {
+        error "stage $name cannot reuse $existing, which holds no run.log"
+    }
     set target [file join $folder $name]
     if {[file normalize $target] eq $existing} return
     file delete -force $target
