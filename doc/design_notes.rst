@@ -74,6 +74,8 @@ I·R is now 143.6 mV at tt and within −3.5 % (fast) to +5.9 % (slow) at the ot
 
 In a first trial of that loop, a single-finger sg13_lv_pmos of 64 µm carried 0.61 µA where a single-finger 32 µm device on the same gate carried 2.91 µA. The wide devices of the reference are drawn as 2 µm fingers.
 
+With 20 fF of route added to each oscillator output, to match the core's wire loads, the oscillator bench at slow failed in a model bench run (schematic): band 14 at vctrl 0.3 V ran past its measuring window, because the balanced ring rested at its DC point beyond the 20 ns start, as the duty bench's ring had at slow. The oscillator bench now starts every run with the same 3 fC kick into a1, and at slow it covers 310.1 to 893.9 MHz with at least 75.9 % overlap.
+
 
 2. Charge pump and loop filter
 ==============================
@@ -356,7 +358,7 @@ The ten-cycle runs now run the whole control logic through d_cosim (``bench/fulc
 
 The transistor decks ramped the supply with ``uic`` under preset nodes, which opened the precharge bypass of vcobias and left the floor gate 25 mV low, so the free-running core ran 4.5 % slow and its preset stood 70 to 110 mV of vctrl above the oscillator bench. The decks now start at full supply. In a first trial at tt with ``.ic`` presets alone, ngspice kept an ``.ic`` only on nodes with a capacitor of their own, and the PSP devices started from their own state. The vcobias core node sat at 1.12 V against its DC value of 0.76 V at the first time point, the floor gate fell from 0.7625 to 0.730 V, and the DTC bias rose 106 mV. The free-running core ran 3.8 % slow (735.4 against 764.4 MHz).
 
-Every preset node is now also held at its DC value through a 1 Ω switch for the first 2 ns. The DC stage covers vcobias, the DTC, the PFD in reset, and the pump enabled and disabled. With this, the free-running core at 7 + 23/32 ran +0.44 % from the oscillator bench at tt (775.03 against 771.62 MHz, band 10, 0.580 V), +1.22 % at slow (780.87 against 771.48 MHz, band 15) and +0.20 % at fast (774.02 against 772.48 MHz, band 4), with the DTC of the earlier netlist. The floor gate moved 0.00 mV, the DTC bias under 0.3 mV and vctrl under 1.9 mV up to the release in every run. At slow the oscillator bench deck itself, held at 0.5644 V, gives 773.7 to 774.6 MHz, so the table's interpolation and its 1.5 ns of settling per level account for about 0.4 %, and the core differs from the bench by about 0.8 %. The wire loads of the core change the free frequency by 0.001 %.
+Every preset node is now also held at its DC value through a 1 Ω switch for the first 2 ns. The DC stage covers vcobias, the DTC, the PFD in reset, and the pump enabled and disabled. With this, the free-running core at 7 + 23/32 ran +0.44 % from the oscillator bench at tt (775.03 against 771.62 MHz, band 10, 0.580 V), +1.22 % at slow (780.87 against 771.48 MHz, band 15) and +0.20 % at fast (774.02 against 772.48 MHz, band 4), with the DTC of the earlier netlist. The floor gate moved 0.00 mV, the DTC bias under 0.3 mV and vctrl under 1.9 mV up to the release in every run. At slow the oscillator bench deck itself, held at 0.5644 V, gives 773.7 to 774.6 MHz, so the table's interpolation and its 1.5 ns of settling per level account for about 0.4 %, and the core differs from the bench by about 0.8 %. The wire loads of the core change the free frequency by 0.001 %. The bound of ±0.5 % is a goal of the sign-off configuration, but signoff's goals check reads only the figures of specification rows, so in a trial configuration a goal on a bench's printed figure ended in 'this run measured no figure'. The goal stays, and its pending row starts with 'tool:'.
 
 The ten-cycle run now uses one channel, 7 + 23/32, whose code moves by a quarter of K or more every cycle, reaches above three quarters of K and takes counts 7 and 8. Its harness holds the configuration words in the register block through reset and writes only the control word, and the logic entered track at 163.4 ns against 290 to 330 ns before. The PFD was released at 210 ns, and the run ended 2 ns after the eleventh reference edge, at about 423 ns against 615 ns before. At fast that run had no period off its count and codes (worst −0.009 VCO periods) and the right sign (vctrl −8.1 mV for −570 ps). The codes stepped by 30 LSB or more with a maximum of 100 of K = 109.8, the DTC moved 0.77 ps a period before the entry, and the run took 2,531 s of CPU.
 
