@@ -68,8 +68,11 @@ logic-reset:
 test:
 	$(PYTEST) -q tests
 
+# Every sign-off run starts with an empty stage cache, so each block deck
+# that it needs runs once in that run.
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	rm -rf build/stage_cache
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -146,6 +146,7 @@ meas tran servo_mean avg v(xdtc.servo) from=$&last_start to=$&stop
 meas tran integ_mean avg v(xdtc.integ) from=$&last_start to=$&stop
 meas tran nbias_mean avg v(xdtc.nbias) from=$&last_start to=$&stop
 meas tran ncopy_mean avg v(xdtc.ncopy) from=$&last_start to=$&stop
+meas tran vrefh_mean avg v(xdtc.vrefh) from=$&last_start to=$&stop
 meas tran servo_first avg v(xdtc.servo) from=$&start to=$&first_end
 let servo_drift_mv = (servo_mean - servo_first) * 1e3
 echo "preset_held_v = $&held_end"
@@ -154,9 +155,13 @@ echo "preset_servo_v = $&servo_mean"
 echo "preset_integ_v = $&integ_mean"
 echo "preset_nbias_v = $&nbias_mean"
 echo "preset_ncopy_v = $&ncopy_mean"
+echo "preset_vrefh_v = $&vrefh_mean"
 echo "servo_drift_mv = $&servo_drift_mv"
 
 * delay and deviation per code, for the phase model
+* A vector name in echo runs on through an underscore, so the unit suffix
+* comes from a string variable.
+set suffix = _lsb
 let k = 0
 while k < count
   let c = codes[k]
@@ -164,6 +169,7 @@ while k < count
   let e = deviation[k]
   echo "delay_$&c = $&d"
   echo "inl_$&c = $&e"
+  echo "inl_code_$&c$suffix = $&e"
   let k = k + 1
 end
 .endc

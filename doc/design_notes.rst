@@ -370,6 +370,14 @@ The same run at tt gave 47.1 ps, 12.4 ppm and 1.27 % agreement in the settling r
 
 The clean-clone sign-off run of commit 1ee9ba6 was stopped once the loop bench's settling runs had failed their drift check at every corner. With the reference running from 5 ns the DTC still drifted 10.1, 7.6 and 15.1 ps a period before the logic started at 100 ns (tt, slow, fast). In that run's records the servo's nodes are kicked when the preset hold opens at 2 ns (nbias 9 mV low and ncopy 37 mV low over the first 20 ns at slow), and the servo then settles within about 1 mV only by 300 to 400 ns. At slow the ten-cycle run's drift check read 1468 ps, because the first of its four DTC edges before the entry was the start-up edge at 0.5 ns (3.55 ns of delay against 2.08 ns), and the next three still moved by 8.5, 4.9 and 2.2 ps. The ten cycles themselves had no period off its count and codes (worst 0.035 VCO periods) and the right sign (vctrl −21.8 mV for −865 ps), with code steps of 23 LSB or more, in 1,524 s of CPU. The settling run's logic now starts at 400 ns and its PFD is released at 465 ns, the model's step run takes the same two times, and the ten-cycle run's logic leaves reset at 200 ns, so its entry comes near 260 ns. That costs about 300 ns of each settling run and about 170 ns of each ten-cycle run. In the settling decks of that run, rerun to 410 ns with the logic held in reset, the drift over the three cycles before 400 ns was 1.69, 2.75 and 0.80 ps at tt, slow and fast (2.62, 1.77 and 4.92 ps before 200 ns). At slow it stays near 2.8 ps from 300 ns on, a variation from period to period rather than a settling, so that corner passes the 3 ps check with little margin. In the ten-cycle decks of that run, rerun to 300 ns with the logic's reset ending at 200 ns, the logic entered track at 258.5, 257.3 and 258.8 ns, and the DTC drifted 1.20, 0.55 and 2.32 ps over the three cycles before the entry at tt, slow and fast (1,490, 1,192 and 1,698 s of CPU on a loaded machine). A start that leaves the servo settled is not found yet.
 
+The kick came from the DC point that the loop decks took the DTC's other nodes from. That point was solved with no reference, where the servo has no operating point and its amplifier sat at a rail, so the converter's current mirror (pmir 0.991 V against 0.650 V in operation at slow) and the sink's source node (0.088 V against 0.236 V) were held far from where the preset servo level puts them. At the release the sink's tail node stepped by 0.15 V, nbias rose 11.5 mV and ncopy fell 64 mV, and the servo then took 300 ns to settle. The bias stage now runs after the DTC stage, and a source stands in for the servo amplifier in its DC point. It sets the servo node where the sink gate sits at the DTC bench's nbias, within 1 mV (the stage fails otherwise). Every DTC node then starts from that point, and only held and sample come from the DTC bench. In the settling deck at slow (the decks of the run of 1ee9ba6 with those presets) nbias stayed within 0.4 mV of its preset from the release on, and the code-0 delay within 1.3 ps from 35 ns. Presetting vrefh from the held level made no difference, because the runs start with ref low, when vrefh follows vref through its switch.
+
+With the servo settled, the DTC delay before the logic starts still moves by up to 4 ps from one cycle to the next. The reload edges of the free-running core sweep past the reference, and the delay moves while a reference edge falls near a reload edge, once every 146 ns at 7 + 31/32. In settling decks run to 300 ns with the logic in reset, the largest change over the three cycles before 200 ns was 2.45, 1.48 and 1.11 ps at tt, slow and fast, against 3.60 and 3.57 ps at slow and fast before 100 ns and 3.78 ps at slow before 250 ns. The settling run's logic therefore starts at 200 ns and its PFD is released at 265 ns. At fast the delay settles more slowly, moving 3.3 ps in a cycle near 90 ns and within 1.4 ps from 110 ns, so the ten-cycle run's logic leaves reset at 110 ns. Its entry came at 165.8, 165.2 and 165.9 ns, with 0.52, 0.25 and 1.39 ps over the three cycles before it at tt, slow and fast. With the reset ending at 60 ns the entry came near 119 ns and fast read 3.30 ps. The loop bench at slow (``tclsh scripts/loop.tcl slow`` on the present decks, schematic) then read 1.50 ps in the settling run and 0.23 ps in the ten-cycle run, 40.95 ps, 11.5 ppm and 1.15 % agreement, and the ten cycles had no period off its count and codes (worst −0.022 VCO periods) with the right sign (vctrl −22.1 mV for −869 ps).
+
+The loop and model benches ran the same block decks at each corner, and the fault case on R1 ran all of them again. Both benches now run their block decks through ``scripts/stage_cache.tcl``. A run is kept under ``build/stage_cache`` by a key over the deck's lines, the corner header, the subcircuits of the cell netlist that the deck reaches and every project file that it names, so a second request copies the kept files and a request while the first run is going waits for it. A copied stage leaves ``reused.txt`` and no ``cpu.txt``, so each bench's CPU counts only its own runs. A change to one block changes the key of every deck that reaches it, and the fault case on R1 reruns only the decks that hold the filter. ``make check`` empties the cache first. At slow, with the loop bench and the model bench side by side, the loop bench's model stages took 40 s of CPU against 828 s before, and the model bench 986 s against 1,498 s. The loop and model benches first keyed the DTC stage apart, because the model bench writes the kit's cell netlist into a stage deck whose cells the netlist lacks, and the loop bench wrote its own decks without it. The loop bench now writes its stages as the model bench does.
+
+The free-running core at slow still runs 1.32 % above the oscillator bench (781.64 against 771.48 MHz, band 15, 0.5662 V). The ring with its bias, started from its operating point at that band and vctrl, gives 774.2 MHz at 20 ns and creeps to 777.3 MHz at 380 ns while vring stays at 0.7772 V. The oscillator bench times each level 1.5 ns after its vctrl step, so its table reads low. The same run with the core's loads on ckvco and ckvcob (div2, odiv, the dummy and their routes) gives 774.3 MHz at 20 ns, so the loads are not the cause. The core itself runs 780.1 to 781.7 MHz from 2 to 15 ns, about 0.9 % above the ring with its bias alone, and that difference is not explained.
+
 
 10. Control logic
 =================
@@ -418,6 +426,25 @@ The settling run's first error is −572 ps for the 0.5 ns placed, because the d
 In the sign-off run's fault case with R1 drawn ten times short, the first relock case never locked, and the next case's reset wrote an input while the simulator was still in its read-only phase, which cocotb refuses. The relock command stopped without a figure, so the model bench gave none and the fault counted as not caught. The harness now steps one picosecond out of that phase before the reset writes its inputs.
 
 The model bench took 479 s of wall time and 750 s of CPU at tt with two jobs at once (``tclsh scripts/model.tcl tt``, commit 3d4cd87). The noise stage ran as one job of weight two, so no block deck ran beside its 111 s kick run, and the seven relock outages ran in one process for 100 s, of which the two 100 ms outages took 41 and 42 s. Every noise deck is now a job of its own, the ring deck follows the kick run, noise.json follows all decks, and the longest block deck (cp_tran) starts first. Each relock outage runs in a single-threaded Icarus process of its own with the fixed seeds, and the twelve cold-start cases of about 2 s each share one. A last job for each figure reads the parts and prints the figure as before, and a part that did not finish leaves the figure out, so the bench fails. On the same decks with two jobs every figure and case line was unchanged. Replayed with the first run's CPU per job, the schedule takes 394 s with two jobs and 263 s with three, the default. Building and starting each part costs about 1.5 s of CPU.
+
+The time loop took the DTC's INL as a half sine, sin(π code / 127), scaled to the bench's largest error. ``bench/dtc.sp`` now prints the deviation from its endpoint line at each of its 20 codes (``inl_code_<code>_lsb``), the collection writes them to the parameters as ``dtc_inl_code_lsb``, and the time loop interpolates linearly between them and fails without them. The measured INL is no bow. It rises to 0.35 LSB at code 63 at tt and falls by about 0.3 LSB at the major carry to code 64 (0.41 to −0.03 LSB at fast), with smaller steps at codes 16 and 32.
+
+The following table gives the cold-start and relock figures from the block stages of the clean-clone sign-off run of 1ee9ba6, with the dtc stage rerun (schematic), for both INL models.
+
+==========  =====================  =====================  ==============  ==============
+Corner      Cold start, half sine  Cold start, per code   Relock, half    Relock, per
+                                                          sine            code
+==========  =====================  =====================  ==============  ==============
+tt          60.00 µs (2 unmet)     60.00 µs (2 unmet)     4.30 µs         4.28 µs
+slow        60.00 µs (1 unmet)     30.30 µs               3.66 µs         3.66 µs
+fast        30.36 µs               30.38 µs               3.82 µs         3.80 µs
+==========  =====================  =====================  ==============  ==============
+
+At slow, channel 8 + 0 trains at 8 + 1/8, and its gain is scaled by 8.125/8 and then held, because LMS is gated below 1/64. Over the eight training codes the half sine asks for K 0.38 LSB below T_ckp / t_lsb and the measured INL 0.09 LSB. The trained gain ended 0.99 LSB low with the half sine and 0.38 LSB low with the measured INL, and over eight seeds of the DTC noise the case stayed within 0.97 LSB, so the margin is small.
+
+At tt, channel 6 + 1/2 still ends 1.32 and 1.02 LSB low (27.6 and 33.8 ps). The residue takes only the values 0 and 1/2, so the edges form two groups, code 0 and code K/2, and the measured INL there asks for K 0.51 and 0.34 LSB low. Calibration ends at 110.67 and 90.92 (−0.67 and −0.18 LSB). In track, without dither and with 1/64 LSB steps, K then falls by 0.65 and 0.84 LSB and stops at 110.02 and 90.08, where K/2 is a whole code. The pump's lock point at code 4 is +9.5 ps at the case's vctrl of 0.625 V, so the loop holds the mean feedback edge 9.5 ps early, while the bbpd decides at +1.1 ps with 19 ps of hysteresis. The code-55/56 edges, spread by 5 ps rms by the requantiser against 1.6 ps for code 0, were late in 8 to 28 % of their decisions against 4 to 12 % for code 0, although they were earlier on average, so the updates lowered K until both groups lay below the decision point (−5.0 and −13.9 ps). With the bbpd offset at the loop's mean edge, or with the lock point at zero, both cases converge in 26.6 µs within 0.11 LSB. Zero hysteresis, zero memory and 2 or 5 ps rms of bbpd noise did not help, and over eight DTC-noise seeds 14 of 16 runs stayed unmet. A DTC run at the codes in use read within 0.06 LSB of the interpolation. The fault lies in the track LMS, which gets no information while both groups sit on one side of the bbpd, together with the offset between the pump's lock point and the bbpd. At fast, where the lock point is −35.5 ps, every track decision is late, so track never moves K.
+
+The fractional spur took the gain error as 1/16 LSB where LMS runs and 1 LSB where it is held, and the INL as a square wave of the largest error. It now takes the first harmonic of dK r + INL(K r) over one ramp of the residue, with the INL split into its best line over the codes in use and the deviation about it, and dK as the largest |K − T_ckp / t_lsb| of the time loop's cold-start cases (1.32, 0.76 and 0.63 LSB at tt, slow and fast). From the same parameters the figure is −28.00, −32.08 and −31.79 dBc at tt, slow and fast, against −23.22, −23.60 and −22.04 dBc before.
 
 
 12. Noise estimate

@@ -236,8 +236,8 @@ The calibrated loop (control logic, model and transistor runs at tt, slow and fa
    * - S3
      - The fractional spur stacks an assumed 1 LSB gain error on four times the largest endpoint INL. With per-code INL and the converged gain it is near −32 dBc at slow, still about 7 ps rms of deterministic jitter near integer channels, which is reported nowhere.
      - medium
-     - Not built yet: per-code INL, the residual gain from the time loop, and deterministic jitter stated beside random jitter.
-     - ``model.frac_spur_dbc`` and the datasheet's jitter table, not built yet.
+     - The spur now takes the first harmonic of the gain error and the INL over one ramp of the residue, with the INL per code from the DTC bench less its best line over the codes in use, and the gain error as the largest of the time loop's cold-start cases. Deterministic jitter beside random jitter is not built yet.
+     - ``model.frac_spur_dbc`` (model bench), and the datasheet's jitter table, not built yet.
    * - S4
      - The LMS residual is a constant 1 LSB spread as white noise, while the spur code assumes 1/16 LSB for the same state.
      - low
@@ -246,8 +246,8 @@ The calibrated loop (control logic, model and transistor runs at tt, slow and fa
    * - S5
      - The time loop's DTC INL is an assumed half sine although the bench prints INL per code, the ladder resistance is one constant, and the bbpd is noiseless.
      - low
-     - Not built yet: per-code INL and ladder figures from the benches of the same run.
-     - Logic bench and model rows, not built yet.
+     - The time loop takes the DTC bench's INL at its 20 codes, linear between them, and fails without it. The ladder figures from the benches and a noisy bbpd are not built yet.
+     - Model rows cold_start and relock, and ``tests/test_timeloop.py``. The ladder and bbpd parts, not built yet.
    * - S6
      - The vcobias I·R was 16 % low at slow with the PMOS mirror out of saturation and the NMOS mirror in deep triode, while the comments gave moderate inversion as the sizing reason.
      - medium
@@ -296,8 +296,8 @@ The calibrated loop (control logic, model and transistor runs at tt, slow and fa
    * - S15
      - The loop bench repeated the oscillator and DTC benches and the whole noise stage, and the model bench serialised its stages behind the noise job.
      - medium
-     - The loop bench reuses its own oscillator and DTC stages for the model parameters and runs only the DTC noise deck. The model bench runs each noise deck as a job of its own beside the block decks, with three slots, and each relock outage in a process of its own.
-     - CPU of each bench in the README.
+     - The loop bench reuses its own oscillator and DTC stages for the model parameters and runs only the DTC noise deck. The model bench runs each noise deck as a job of its own beside the block decks, with three slots, and each relock outage in a process of its own. Both benches run their block decks through a stage cache keyed by the deck, the corner header and the subcircuits that the deck reaches, so a deck runs once a sign-off run whichever bench asks first.
+     - CPU of each bench in the README, and ``tests/test_stage_cache.py`` for the cache's keys and reuse.
    * - S16
      - The ten-cycle result gated CI only through the script's exit status.
      - low

@@ -13,6 +13,9 @@ from fulcrum import params
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
+# codes at which bench/dtc.sp measures the delay
+DTC_CODES = (0, 1, 2, 3, 4, 8, 15, 16, 31, 32, 48, 63, 64, 65, 80, 96, 112, 125, 126, 127)
+
 
 class CollectError(Exception):
     pass
@@ -103,6 +106,14 @@ def lock_points(figures):
     return points
 
 
+def dtc_inl_table(figures):
+    """[[code, LSB], ...] from inl_code_<code>_lsb, every measured code present."""
+    missing = [code for code in DTC_CODES if f"inl_code_{code}_lsb" not in figures]
+    if missing:
+        raise CollectError(f"stage dtc printed no inl_code_<code>_lsb for code(s) {', '.join(map(str, missing))}")
+    return [[code, figure(figures, f"inl_code_{code}_lsb", "dtc")] for code in DTC_CODES]
+
+
 def dtc_noise(noise):
     """White delay noise of one DTC edge, from the noise stage's dtc entry."""
     entry = noise.get("dtc")
@@ -153,6 +164,7 @@ def collect(folder, corner, vdd, temp, f_ref, noise_path=None, generated_by=None
         "c2_f": get("lf_check", "c2_pf", 1e-12) + get("cp_tran", "cvctrl_ff", 1e-15),
         "dtc_lsb_s": get("dtc", "lsb_ps", 1e-12),
         "dtc_inl_lsb": abs(get("dtc", "inl_lsb")),
+        "dtc_inl_code_lsb": dtc_inl_table(logs["dtc"]),
         "dtc_memory_s": get("dtc_memory", "memory_spread_ps", 1e-12),
         "dtc_noise_s_rms": dtc_noise(noise),
         "bbpd_offset_s": get("bbpd_offset", "bbpd_offset_ps", 1e-12),

@@ -44,8 +44,15 @@ SCALARS = {
 PUMP_CURRENT = (0.5e-6, 500e-6)
 OSC_FREQUENCY = (10e6, 10e9)
 LOCK_POINT = (-5e-9, 5e-9)
+DTC_CODE = (0, 127)
+DTC_INL = (-16.0, 16.0)
 
 KEYS = {"corner", "bands", "icp_up_a", "icp_dn_a", "lock_point_s", "noise"} | set(SCALARS)
+
+# Stand-in files written before the DTC bench printed its INL per code hold
+# no table. The collection always writes one, and the time loop warns
+# when it is absent.
+OPTIONAL_KEYS = {"dtc_inl_code_lsb"}
 
 
 # ------------------------------------------------------------------------------
@@ -83,6 +90,18 @@ def _pairs(value, where, first_range, second_range, minimum):
     return pairs
 
 
+def _inl_table(value, where):
+    """[[code, INL in LSB], ...] over whole codes from 0 to 127, both ends included."""
+    pairs = _pairs(value, where, DTC_CODE, DTC_INL, 2)
+    for index, pair in enumerate(pairs):
+        if not pair[0].is_integer():
+            raise ParamsError(f"{where}[{index}][0] = {pair[0]:g} is not a whole code")
+        pair[0] = int(pair[0])
+    if pairs[0][0] != DTC_CODE[0] or pairs[-1][0] != DTC_CODE[1]:
+        raise ParamsError(f"{where} must run from code {DTC_CODE[0]} to code {DTC_CODE[1]}")
+    return pairs
+
+
 def _currents(value, where):
     if not isinstance(value, list) or len(value) != ICP_CODES:
         raise ParamsError(f"{where} needs {ICP_CODES} currents, one per icp code")
@@ -99,7 +118,7 @@ def validate(params):
     missing = sorted(KEYS - set(params))
     if missing:
         raise ParamsError(f"missing key(s): {', '.join(missing)}")
-    unknown = sorted(key for key in set(params) - KEYS if not key.startswith("_"))
+    unknown = sorted(key for key in set(params) - KEYS - OPTIONAL_KEYS if not key.startswith("_"))
     if unknown:
         raise ParamsError(f"unknown key(s): {', '.join(unknown)}")
 
@@ -128,6 +147,8 @@ def validate(params):
     checked["icp_up_a"] = _currents(params["icp_up_a"], "icp_up_a")
     checked["icp_dn_a"] = _currents(params["icp_dn_a"], "icp_dn_a")
     checked["lock_point_s"] = _pairs(params["lock_point_s"], "lock_point_s", (0.0, vdd), LOCK_POINT, 1)
+    if "dtc_inl_code_lsb" in params:
+        checked["dtc_inl_code_lsb"] = _inl_table(params["dtc_inl_code_lsb"], "dtc_inl_code_lsb")
 
     if checked["c2_f"] >= checked["c1_f"]:
         raise ParamsError("c2_f must be smaller than c1_f")

@@ -27,30 +27,36 @@ channel). The loop gain at f_ref is far below one, so the feedback does not
 suppress the ripple.
 
 Fractional spur near an integer channel. With F near 0 or 1 the residue r
-ramps once every 1 / F reference periods, and after LMS the DTC leaves two
-periodic errors at the PFD:
+ramps once every 1 / F reference periods, and the code K r sweeps every code
+from 0 to K. After LMS the DTC leaves a periodic timing error at the PFD,
 
-    gain:  r * dK * t_lsb, a sawtooth of dK t_lsb peak to peak, first harmonic
-           dK t_lsb / pi
-    INL:   INL(K r) * t_lsb, bounded by the largest |INL| A, whose first
-           harmonic is at most 4 A t_lsb / pi (a square wave)
+    e(r) = t_lsb (dK r + INL(K r)),   dK = K - T_ckp / t_lsb
 
-The two are added in magnitude. The error is an input to the loop, so the
-oscillator follows it through H(j 2 pi F f_ref) and
+with INL the DTC bench's deviation per code, linear between the measured
+codes. The INL over the codes in use is split into its best straight line,
+s r + b, and the deviation about that line, so
 
-    beta = 2 pi f_vco |H| (dK + 4 A) t_lsb / pi
+    e(r) = t_lsb ((dK + s) r + INL_dev(r))
 
-dK is the residual K error after LMS. Where LMS runs on the channel
-(min(F, 1 - F) >= 1/64) it is the final LMS step of 1/16 LSB. Where LMS is
-held and K comes scaled from a training channel, it is the 1 LSB that the
-training is checked to. The worst is taken over a grid of fractions up to
-1/8 from an integer, every integer N_int from 6 to 8 whose channel lies in
-6.4 to 8.0, and every band in use.
+The offset b only moves the phase. A sawtooth r has a first harmonic of
+1 / pi, and the first harmonic E_1 of e is taken over one ramp of r. The error
+is an input to the loop, so the oscillator follows it through H(j 2 pi F f_ref)
+and
+
+    beta = 2 pi f_vco |H| E_1
+
+dK is bounded by the largest |K - T_ckp / t_lsb| of the time loop's cold-start
+cases when their results are given, and otherwise by the 1 LSB within which a
+cold start counts as converged. The worst of dK = +bound and -bound is taken,
+over a grid of fractions up to 1/8 from an integer, every integer N_int from 6
+to 8 whose channel lies in 6.4 to 8.0, and every band in use.
 """
 
 import argparse
+import json
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -58,10 +64,14 @@ from fulcrum import loopmodel
 from fulcrum import params as params_module
 
 LOCK_POINT_CODE = 4
-LMS_STEP_LSB = 1.0 / 16
-TRAINED_K_ERROR_LSB = 1.0
 LMS_HELD_BELOW = 1.0 / 64
 NEAR_INTEGER = 1.0 / 8
+CODE_MAX = 127
+RAMP_POINTS = 1024
+
+# Without the cold-start results the gain error is taken as the cold start's
+# convergence bound.
+CONVERGED_K_ERROR_LSB = 1.0
 
 
 class SpurError(Exception):
@@ -107,10 +117,50 @@ def reference_spur(params, channel_grid=None):
 # Fractional spur
 # ------------------------------------------------------------------------------
 
-def fractional_beta(f_vco, t_lsb, k_error_lsb, inl_lsb, response):
-    """Peak phase deviation from the DTC's gain and INL errors seen through |H|."""
-    timing = (k_error_lsb + 4 * inl_lsb) * t_lsb / math.pi
+def fractional_beta(f_vco, timing, response):
+    """Peak phase deviation from a timing error whose first harmonic is timing (s), seen through |H|."""
     return 2 * math.pi * f_vco * abs(response) * timing
+
+
+def first_harmonic(r, error):
+    """Peak of the first harmonic of an error sampled evenly over one period of r."""
+    return float(2 * abs(np.mean(error * np.exp(-2j * math.pi * r))))
+
+
+def inl_about_line(inl_table, gain):
+    """r over one ramp, INL_dev(r) and the slope s of the INL's best line over the codes 0 to K, in LSB."""
+    r = (np.arange(RAMP_POINTS) + 0.5) / RAMP_POINTS
+    codes, values = zip(*inl_table)
+    inl = np.interp(np.minimum(gain * r, CODE_MAX), codes, values)
+    slope, offset = np.polyfit(r, inl, 1)
+    return r, inl - (slope * r + offset), slope
+
+
+def ramp_harmonic(inl_table, gain, k_error):
+    """E_1 / t_lsb of (dK + s) r + INL_dev(r), worst over dK = +-k_error."""
+    r, deviation, slope = inl_about_line(inl_table, gain)
+    return max(first_harmonic(r, (slope + sign * k_error) * r + deviation) for sign in (-1, 1))
+
+
+def coldstart_k_error(folder):
+    """Largest |K - T_ckp / t_lsb| over the cold-start cases that the time loop wrote into folder."""
+    paths = sorted(Path(folder).glob("part_*/cases.json"))
+    if not paths:
+        raise SpurError(f"no cold-start results (part_*/cases.json) in {folder}")
+    errors = []
+    for path in paths:
+        try:
+            written = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise SpurError(f"cannot read {path}: {error}") from None
+        if not isinstance(written, dict) or not written.get("done") or not written.get("cases"):
+            raise SpurError(f"{path} holds no finished cold start")
+        for case in written["cases"]:
+            k, target = case.get("k"), case.get("target")
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (k, target)):
+                raise SpurError(f"{path}: case {case.get('name')!r} has no K or no target")
+            errors.append(abs(k - target))
+    return max(errors)
 
 
 def fractions(count=64):
@@ -119,8 +169,11 @@ def fractions(count=64):
     return np.unique(np.concatenate([grid, [LMS_HELD_BELOW * (1 - 1e-9), LMS_HELD_BELOW]]))
 
 
-def fractional_spur(params):
+def fractional_spur(params, k_error=CONVERGED_K_ERROR_LSB):
+    if "dtc_inl_code_lsb" not in params:
+        raise SpurError("the parameters hold no per-code DTC INL (dtc_inl_code_lsb)")
     f_ref = params["f_ref_hz"]
+    t_lsb = params["dtc_lsb_s"]
     worst = None
     for n_int in (6, 7, 8):
         for distance in fractions():
@@ -128,7 +181,8 @@ def fractional_spur(params):
                 if not loopmodel.CHANNEL_LOW <= channel <= loopmodel.CHANNEL_HIGH:
                     continue
                 frequency = 2 * channel * f_ref
-                k_error = TRAINED_K_ERROR_LSB if distance < LMS_HELD_BELOW else LMS_STEP_LSB
+                gain = 1 / (f_ref * channel * t_lsb)
+                harmonic = ramp_harmonic(params["dtc_inl_code_lsb"], gain, k_error)
                 for name in loopmodel.bands_in_use(params["bands"], frequency):
                     points = params["bands"][name]
                     code = loopmodel.icp_choice(loopmodel.counted_kvco(points, params["vdd"], f_ref))
@@ -136,32 +190,36 @@ def fractional_spur(params):
                     kvco = loopmodel.local_kvco(points, frequency)
                     response = loopmodel.closed_loop(distance * f_ref, icp, kvco, channel, params["r1_ohm"],
                                                      params["c1_f"], params["c2_f"], f_ref)
-                    beta = fractional_beta(frequency, params["dtc_lsb_s"], k_error,
-                                           params["dtc_inl_lsb"], response)
+                    beta = fractional_beta(frequency, harmonic * t_lsb, response)
                     if worst is None or beta > worst[0]:
-                        worst = (beta, channel, int(name))
+                        worst = (beta, channel, int(name), harmonic)
     if worst is None:
         raise SpurError("no channel near an integer lies in a band in use")
-    beta, channel, band = worst
-    return {"frac_spur_dbc": dbc(beta), "frac_spur_channel": channel, "frac_spur_band": band}
+    beta, channel, band, harmonic = worst
+    return {"frac_spur_dbc": dbc(beta), "frac_spur_channel": channel, "frac_spur_band": band,
+            "frac_spur_harmonic_lsb": harmonic, "frac_spur_k_error_lsb": k_error}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fulcrum.spurs",
                                      description="Reference and fractional spurs from the block parameters.")
     parser.add_argument("params", help="parameter JSON of one corner")
+    parser.add_argument("--coldstart", help="the time loop's cold-start folder, for the residual K error")
     args = parser.parse_args(argv)
     try:
         data = params_module.load(args.params)
+        k_error = CONVERGED_K_ERROR_LSB if args.coldstart is None else coldstart_k_error(args.coldstart)
         reference = reference_spur(data)
-        fractional = fractional_spur(data)
+        fractional = fractional_spur(data, k_error)
     except (params_module.ParamsError, loopmodel.ModelError, SpurError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    source = "cold-start cases" if args.coldstart else "convergence bound"
     print(f"# reference: charge {reference['ref_charge_fc']:.4f} fC, "
           f"K_vco {reference['ref_kvco_mhz_per_v']:.1f} MHz/V")
     print(f"# fractional: worst at channel {fractional['frac_spur_channel']:.6f}, "
-          f"band {fractional['frac_spur_band']}")
+          f"band {fractional['frac_spur_band']}, first harmonic {fractional['frac_spur_harmonic_lsb']:.3f} LSB "
+          f"with K error +-{k_error:.2f} LSB ({source})")
     print(f"ref_spur_dbc = {reference['ref_spur_dbc']:.2f}")
     print(f"frac_spur_dbc = {fractional['frac_spur_dbc']:.2f}")
     return 0

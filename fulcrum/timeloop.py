@@ -152,29 +152,40 @@ class Oscillator:
 class Dtc:
     """Delay from the counter edge to fbdtc.
 
-    The INL is taken as a bow of sin(pi code / 127) scaled to the measured
-    largest error. The memory term is added to an edge whose count was
-    longer than the one before it, which is how the N = 7 and 8 sequence
-    of the DTC bench spreads the delay at a fixed code.
+        t = t_0 + t_lsb (code + INL(code))
+
+    INL(code) is the DTC bench's deviation from its endpoint line, linear
+    between the measured codes. The memory term is added to an edge whose
+    count was longer than the one before it, which is how the N = 7 and 8
+    sequence of the DTC bench spreads the delay at a fixed code.
     """
 
     def __init__(self, params, lsb=None, rng=None):
         self.lsb = params["dtc_lsb_s"] if lsb is None else lsb
         self.offset = params["divider_delay_s"]
-        self.inl = params["dtc_inl_lsb"]
         self.memory = params["dtc_memory_s"]
         self.noise = params["dtc_noise_s_rms"]
         self.rng = rng or random.Random(SEED)
+        self.inl = inl_per_code(params)
 
     def delay(self, code, count=0, previous_count=0):
         if not 0 <= code <= 127:
             raise TimeLoopError(f"DTC code {code} outside 7 bits")
-        value = self.offset + self.lsb * (code + self.inl * math.sin(math.pi * code / 127))
+        value = self.offset + self.lsb * (code + self.inl[code])
         if count > previous_count > 0:
             value += self.memory
         if self.noise > 0:
             value += self.rng.gauss(0.0, self.noise)
         return value
+
+
+def inl_per_code(params):
+    """INL in LSB at each of the 128 codes."""
+    table = params.get("dtc_inl_code_lsb")
+    if table is None:
+        raise TimeLoopError("the parameters hold no dtc_inl_code_lsb, the DTC bench's INL per code")
+    measured, values = zip(*table)
+    return [float(value) for value in np.interp(range(128), measured, values)]
 
 
 class Bbpd:

@@ -31,11 +31,13 @@ if {[lindex $argv 0] eq "--model-stages"} {
 set channels        {lock {7 63488} moving {7 47104}}
 set ref_hz          50e6
 set phase_error_s   0.5e-9
-# The DTC's servo takes some 300 ns to settle after the start (the preset
-# nodes are kicked when their hold opens), so the settling run's logic starts
-# at 400 ns, when the drift check can pass.
-set logic_start_s   400e-9
-set release_s       465e-9
+# Before the logic starts, the reload edges of the free-running core sweep
+# past the reference, and the DTC delay moves by up to 4 ps in a cycle while
+# a reference edge falls near a reload edge. The settling run's logic starts
+# at 200 ns, between two such passes at every corner, so the drift check
+# sees the servo and not the sweep.
+set logic_start_s   200e-9
+set release_s       265e-9
 set settle_s        2.6e-6
 set full_s          3e-6
 set short_cycles    10
@@ -48,13 +50,13 @@ set free_stop_s     30e-9
 
 # The whole logic of the transistor runs enters track on the third ckdiv
 # falling edge after its reset, because the harness loads the ckdiv side of
-# its settings directly. The reset ends at 200 ns, so the entry comes after
-# the DTC's servo has settled from the start and the drift check over the
-# cycles before it can pass. The run fails if the entry has not come by
-# entry_limit_s.
-set whole_start_s   200e-9
+# its settings directly. The reset ends at 110 ns and the entry follows near
+# 170 ns. At fast the DTC delay still moves by 3.3 ps in a cycle near 90 ns
+# and settles within 1.4 ps by 110 ns. The run fails if the entry has not
+# come by entry_limit_s.
+set whole_start_s   110e-9
 set logic_ref_s     1e-9
-set entry_limit_s   400e-9
+set entry_limit_s   250e-9
 
 # Every preset node is held at its preset until hold_s (see the templates).
 set hold_s          2e-9
@@ -100,13 +102,10 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
 # ------------------------------------------------------------------------------
 # helpers
 # ------------------------------------------------------------------------------
+# Written as the model bench writes its stages, so the two share the run.
 proc bench_stage {name deck} {
     global folder header netlist root
-    set stage_folder [file join $folder $name]
-    file mkdir $stage_folder
-    set body [deck_body [file join $root bench $deck] $root]
-    write_file [file join $stage_folder run.sp] \
-        "* fulcrum-strobe $name stage\n.include $header\n.include $netlist\n$body\n"
+    set stage_folder [model_write_stage $folder $header $netlist $root $name $deck]
     return [list $stage_folder run.sp run.log]
 }
 
@@ -136,8 +135,14 @@ proc channel_hz {channel} {
     return [expr {2.0 * ($n_int + $frac / 65536.0) * $::ref_hz}]
 }
 
+# A stage copied from the stage cache spent no CPU here.
 proc cpu_line {name stage_folder} {
-    puts "${name}_cpu_s = [format %.0f [cpu_seconds $stage_folder]]"
+    if {[file exists [file join $stage_folder reused.txt]]} {
+        puts "${name}_cpu_s = 0"
+        puts "${name}_reused = 1"
+    } else {
+        puts "${name}_cpu_s = [format %.0f [cpu_seconds $stage_folder]]"
+    }
 }
 
 # Port list of a subcircuit, continuation lines joined.
@@ -182,14 +187,23 @@ proc instance_line {instance block map} {
 # because the settling and free-running runs enable it from the start and
 # the whole logic only at the entry. The PFD is in reset, as in every run
 # before the release.
-proc bias_stage {} {
-    global folder header netlist icp_code
+# The DC point of the bias, the pump and the DTC. With no reference the
+# DTC's servo has no operating point of its own, so a source stands in for
+# its amplifier and sets the servo where the sink gate sits at the DTC
+# bench's level. Every node of the DTC then starts where that level puts it.
+proc bias_stage {presets} {
+    global folder header netlist icp_code vdd
     set stage_folder [file join $folder bias]
     file mkdir $stage_folder
     set pump [dict create up up upb upb dn dn dnb dnb pre3 0 pre2 0 pre1 0 pre0 0 vss 0]
     foreach bit {2 1 0} {
         dict set pump icp$bit [expr {($icp_code >> $bit) & 1 ? "vdd" : "0"}]
     }
+    foreach node {nbias ncopy servo} {
+        if {![dict exists $presets $node]} { fail "the DTC stage printed no preset_${node}_v" }
+    }
+    set nbias [dict get $presets nbias]
+    set servo [dict get $presets servo]
     set lines [list "* fulcrum-strobe bias stage" ".include $header" ".include $netlist" \
         "vsup  vdd   0  {vdd}" "vctl  vctrl 0  0.6" \
         "xbias vdd 0 vdd vctrl ibias vring vcobias" "rring vring 0  700" \
@@ -198,6 +212,10 @@ proc bias_stage {} {
         [instance_line xpfd pfd {vss 0 ref 0 fb 0 rst vdd lim 0}] \
         [instance_line xcpon cp [dict merge $pump {en vdd vctrl vctrl}]] \
         [instance_line xcpoff cp [dict merge $pump {en 0 vctrl vctrl}]] \
+        "* servo amplifier stand-in" \
+        "vnbias nbias_target 0 $nbias" \
+        "bservo xdtc.servo 0 v = max(0, min($vdd, $servo + 100 * (v(nbias_target) - v(xdtc.nbias))))" \
+        ".nodeset v(xdtc.servo)=$servo v(xdtc.nbias)=$nbias v(xdtc.ncopy)=[dict get $presets ncopy]" \
         ".control" "op" "print all" ".endc" ".end"]
     write_file [file join $stage_folder run.sp] [join $lines \n]\n
     return [list $stage_folder run.sp run.log]
@@ -227,10 +245,21 @@ proc resistor_nets {block} {
 # ------------------------------------------------------------------------------
 set osc_run [bench_stage osc osc.sp]
 set dtc_run [bench_stage dtc dtc.sp]
-set bias_run [bias_stage]
-wait_for [lmap run [list $osc_run $dtc_run $bias_run] { start_ngspice {*}$run }]
+set osc_handle [start_cached_stage {*}$osc_run $header $netlist]
+wait_for [list [start_cached_stage {*}$dtc_run $header $netlist]]
 set osc [lindex $osc_run 0]
 set dtc [lindex $dtc_run 0]
+
+# The DTC bench prints the servo's slow nodes as it holds them in operation
+# (preset_<node>_v).
+set dtc_presets [dict create]
+foreach line [split [figures [file join $dtc run.log]] \n] {
+    if {[regexp {^preset_(\w+)_v = (\S+)$} $line -> node value]} {
+        dict set dtc_presets $node $value
+    }
+}
+set bias_run [bias_stage $dtc_presets]
+wait_for [list $osc_handle [start_ngspice {*}$bias_run]]
 cpu_line osc $osc
 cpu_line dtc $dtc
 cpu_line bias [lindex $bias_run 0]
@@ -257,13 +286,20 @@ if {[llength $bias_nodes] < 40 || ![dict exists $bias_nodes xdtc.nbias]
     fail "the bias stage printed no operating point"
 }
 
-# The DTC bench prints the DTC's slow nodes as it holds them in operation
-# (preset_<node>_v). They replace the DC point, which has no reference.
-set dtc_presets [dict create]
-foreach line [split [figures [file join $dtc run.log]] \n] {
-    if {[regexp {^preset_(\w+)_v = (\S+)$} $line -> node value]} {
-        dict set dtc_presets $node $value
+# The sampled levels come from the DTC bench, whose reference ran, and the
+# other slow nodes keep the DC point set by the bench's sink gate. The runs
+# start with ref low, when held follows sample and vrefh follows vref.
+set nbias_error [expr {abs([dict get $bias_nodes xdtc.nbias] - [dict get $dtc_presets nbias])}]
+if {$nbias_error > 1e-3} {
+    fail "the bias stage left nbias [format %.1f [expr {$nbias_error * 1e3}]] mV off the DTC bench's"
+}
+dict for {node value} $dtc_presets {
+    if {$node in {held sample}} {
         dict set bias_nodes xdtc.$node $value
+    } elseif {[dict exists $bias_nodes xdtc.$node]} {
+        dict set dtc_presets $node [dict get $bias_nodes xdtc.$node]
+    } else {
+        fail "the bias stage printed no xdtc.$node"
     }
 }
 puts "nbias_dc_v = [format %.4f [dict get $bias_nodes xdtc.nbias]]"
@@ -571,10 +607,7 @@ proc model_stages_cpu {model_folder} {
 
 proc stop_model_stages {} {
     if {![info exists ::model_stages] || [dict get $::model_stages status] ne ""} return
-    foreach id [pid [dict get $::model_stages channel]] {
-        catch {exec pkill -TERM -P $id}
-        catch {exec kill $id}
-    }
+    foreach id [pid [dict get $::model_stages channel]] { kill_tree $id }
 }
 
 set lock_setting [dict get $plan lock]

@@ -10,6 +10,7 @@
 set model_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $model_root scripts corners.tcl]
 source [file join $model_root scripts spice.tcl]
+source [file join $model_root scripts stage_cache.tcl]
 
 # ------------------------------------------------------------------------------
 # stages and the figures each must print
@@ -24,7 +25,12 @@ set model_stages {
     fbdiv_count fbdiv_count.sp  {delay_ps}
     dtc_memory  dtc_memory.sp   {memory_spread_ps}
     pfd         pfd.sp          {reset_pulse_ns wide_threshold_ns lim_cap_ns}
-    dtc         dtc.sp          {lsb_ps inl_lsb range_ns t0_ps}
+    dtc         dtc.sp          {lsb_ps inl_lsb range_ns t0_ps
+                                 inl_code_0_lsb inl_code_1_lsb inl_code_2_lsb inl_code_3_lsb
+                                 inl_code_4_lsb inl_code_8_lsb inl_code_15_lsb inl_code_16_lsb
+                                 inl_code_31_lsb inl_code_32_lsb inl_code_48_lsb inl_code_63_lsb
+                                 inl_code_64_lsb inl_code_65_lsb inl_code_80_lsb inl_code_96_lsb
+                                 inl_code_112_lsb inl_code_125_lsb inl_code_126_lsb inl_code_127_lsb}
     cp_dc       cp_dc.sp        {icp_up_0_ua|icp_up_code0_ua icp_up_1_ua|icp_up_code1_ua
                                  icp_up_2_ua|icp_up_code2_ua icp_up_3_ua|icp_up_code3_ua
                                  icp_up_4_ua|icp_up_code4_ua icp_up_5_ua|icp_up_code5_ua
@@ -232,7 +238,7 @@ proc model_noise_jobs {folder header netlist root corner vdd noise} {
     foreach {name deck} $::noise_decks {
         if {$name ni $stages} continue
         set stage [noise_write_deck $noise_folder $name $header $netlist $root $deck]
-        lappend jobs [list noise_$name 1 [list $tcl $script --stage $stage]]
+        lappend jobs [list noise_$name 1 [list $tcl $script --stage $stage $header $netlist]]
         if {$name eq "isf" && "ring" in $stages} {
             lappend jobs [list noise_ring 1 [list $tcl $script --noise-ring $noise_folder $header $netlist $vdd] \
                               noise_isf]
@@ -279,7 +285,7 @@ proc model_block_stages {folder header netlist root corner vdd {reuse {}} {noise
             continue
         }
         lappend stage_jobs [list $name 1 [list [info nameofexecutable] [file join $root scripts model.tcl] \
-                                              --stage $stage_folder]]
+                                              --stage $stage_folder $header $netlist]]
     }
 
     # The longest block deck leads, and the kick run follows it at once.
@@ -379,7 +385,8 @@ proc model_figures {folder params} {
     }
     set jobs [concat $parts [list \
         [model_python $folder loopmodel fulcrum.loopmodel $params] \
-        [model_python $folder spurs fulcrum.spurs $params] \
+        [concat [model_python $folder spurs fulcrum.spurs $params \
+                     --coldstart [file join $folder timeloop_coldstart]] [list coldstart]] \
         [model_python $folder jitter fulcrum.noise jitter --params $params \
              --noise [file join $folder noise noise.json]]] $merges]
     set results [model_run_jobs $jobs $model_slots]
@@ -450,12 +457,14 @@ if {[lindex $argv 0] in {--stage --noise-ring --noise-collect}} {
     if {[catch {
         switch -- [lindex $argv 0] {
             --stage {
-                run_ngspice [lindex $argv 1] run.sp run.log
+                lassign [lrange $argv 1 end] stage_folder header netlist
+                cached_ngspice $stage_folder run.sp run.log $header $netlist
             }
             --noise-ring {
                 lassign [lrange $argv 1 end] noise_folder header netlist vdd
                 source [file join $model_root scripts noise.tcl]
-                run_ngspice [noise_ring_deck $noise_folder $header $netlist $model_root $vdd] run.sp run.log
+                cached_ngspice [noise_ring_deck $noise_folder $header $netlist $model_root $vdd] \
+                    run.sp run.log $header $netlist
             }
             --noise-collect {
                 lassign [lrange $argv 1 end] noise_folder header corner sources

@@ -156,16 +156,21 @@ proc wait_ngspice {handles} {
     if {[llength $problems]} { error [join $problems \n] }
 }
 
+# A process and every process below it, the deepest first.
+proc kill_tree {id} {
+    if {![catch {exec pgrep -P $id} children]} {
+        foreach child [split [string trim $children] \n] { kill_tree $child }
+    }
+    catch {exec kill $id}
+}
+
 # End every run still going, so a failed script leaves none behind. The
-# pipeline holds the time process, so its ngspice child is ended by parent id.
+# pipeline holds the time process or a stage-cache script, with ngspice below.
 proc stop_ngspice {} {
     foreach handle [array names ::ngspice_run] {
         set run $::ngspice_run($handle)
         if {[dict get $run status] ne ""} continue
-        foreach id [pid [dict get $run channel]] {
-            catch {exec pkill -TERM -P $id}
-            catch {exec kill $id}
-        }
+        foreach id [pid [dict get $run channel]] { kill_tree $id }
         dict set ::ngspice_run($handle) status 1
     }
 }

@@ -123,6 +123,32 @@ def test_c2_above_c1_is_refused():
         params.validate(data)
 
 
+def test_inl_table_round_trip(tmp_path):
+    path = tmp_path / "params.json"
+    data = typical()
+    data["dtc_inl_code_lsb"] = [[0, 0.0], [63, 0.25], [64.0, -0.1], [127, 0.0]]
+    params.dump(data, path)
+    assert params.load(path)["dtc_inl_code_lsb"] == [[0, 0.0], [63, 0.25], [64, -0.1], [127, 0.0]]
+    del data["dtc_inl_code_lsb"]
+    assert "dtc_inl_code_lsb" not in params.validate(data)
+
+
+@pytest.mark.parametrize("table", [
+    [[0, 0.0], [64, 0.2]],                          # ends short of 127
+    [[1, 0.0], [127, 0.0]],                         # starts past 0
+    [[0, 0.0], [63.5, 0.2], [127, 0.0]],            # half a code
+    [[0, 0.0], [64, 0.2], [32, 0.1], [127, 0.0]],   # out of order
+    [[0, 0.0], [64, 30.0], [127, 0.0]],             # out of range
+    [[0, 0.0], [64, "0.2"], [127, 0.0]],            # not a number
+    [[0, 0.0]],                                     # one code
+])
+def test_bad_inl_table_is_refused(table):
+    data = typical()
+    data["dtc_inl_code_lsb"] = table
+    with pytest.raises(ParamsError, match="dtc_inl_code_lsb"):
+        params.validate(data)
+
+
 def test_missing_and_garbled_files(tmp_path):
     with pytest.raises(ParamsError, match="cannot read"):
         params.load(tmp_path / "absent.json")
@@ -145,13 +171,17 @@ def test_typical_case_file_is_valid():
 # collection from stage logs
 # ------------------------------------------------------------------------------
 
+INL_CODES = [(c, 0.0) for c in (0, 1, 2, 3, 4, 8, 15, 16, 31, 32, 48)] + [(63, 0.241112), (64, -0.12)] \
+    + [(c, 0.01) for c in (65, 80, 96, 112, 125, 126)] + [(127, 1.48097E-14)]
+
 LOGS = {
     "cp_dc": "".join(f"icp_up_code{c}_ua = {10 * 1.22**c:.4f}\nicp_dn_code{c}_ua = {10.1 * 1.22**c:.4f}\n"
                      for c in range(8)) + "mismatch_pct = 0.3\nleak_na = 0.0282\n",
     "cp_tran": "".join(f"lock_point_0{v}0_ps = {p}\n" for v, p in zip(range(3, 10), (2, 1, 0, -1, -2, -3, -4.5)))
                + "cvctrl_ff = 102.678\n",
     "lf_check": "r1_kohm = 15.9948\nc1_pf = 50.0381\nc2_pf = 1.12234\n",
-    "dtc": "t0_ps = 1498.31\nlsb_ps = 29.9088\nrange_ns = 3.79842\ninl_lsb = -0.241112\n",
+    "dtc": "t0_ps = 1498.31\nlsb_ps = 29.9088\nrange_ns = 3.79842\ninl_lsb = -0.241112\n"
+           + "".join(f"inl_{c} = {i}\ninl_code_{c}_lsb = {i}\n" for c, i in INL_CODES),
     "dtc_memory": "memory_spread_ps = 1.7\n",
     "bbpd_offset": "bbpd_offset_ps = 1.13725\nbbpd_hysteresis_ps = -19.0295\n",
     "pfd": "reset_pulse_ns = 0.422587\nlim_cap_ns = 1.93006\nwide_threshold_ns = 0.506001\n",
@@ -177,6 +207,9 @@ def test_collect_known_values(tmp_path):
     assert result["c2_f"] == pytest.approx(1.12234e-12 + 102.678e-15)
     assert result["dtc_lsb_s"] == pytest.approx(29.9088e-12)
     assert result["dtc_inl_lsb"] == pytest.approx(0.241112)
+    assert [code for code, _ in result["dtc_inl_code_lsb"]] == [code for code, _ in INL_CODES]
+    assert result["dtc_inl_code_lsb"][11] == [63, pytest.approx(0.241112)]
+    assert result["dtc_inl_code_lsb"][12] == [64, pytest.approx(-0.12)]
     assert result["divider_delay_s"] == pytest.approx((312.68 + 1498.31) * 1e-12)
     assert result["icp_up_a"][4] == pytest.approx(10e-6 * 1.22**4, rel=1e-4)
     assert result["pump_leak_a"] == pytest.approx(0.0282e-9)
@@ -201,6 +234,7 @@ def test_collect_reads_the_short_current_names(tmp_path):
     ("cp_tran", "lock_point", "lock_point"),
     ("fbdiv_count", "delay_ps", "delay_ps"),
     ("cp_dc", "icp_up_code3_ua", "icp_up_3_ua"),
+    ("dtc", "inl_code_48_lsb", "code.s. 48"),
 ])
 def test_collect_names_a_missing_figure(tmp_path, stage, drop, named):
     logs = dict(LOGS)
@@ -213,6 +247,22 @@ def test_collect_refuses_a_figure_with_two_values(tmp_path):
     logs = dict(LOGS)
     logs["dtc"] += "lsb_ps = 31.0\n"
     with pytest.raises(CollectError, match="lsb_ps"):
+        collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+
+
+@pytest.mark.parametrize("garbled", ["inl_code_63_lsb = nan", "inl_code_63_lsb = 0.2 LSB"])
+def test_collect_refuses_an_unreadable_inl(tmp_path, garbled):
+    logs = dict(LOGS)
+    logs["dtc"] = logs["dtc"].replace("inl_code_63_lsb = 0.241112", garbled)
+    assert garbled in logs["dtc"]
+    with pytest.raises(CollectError, match="63"):
+        collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+
+
+def test_collect_refuses_an_inl_with_two_values(tmp_path):
+    logs = dict(LOGS)
+    logs["dtc"] += "inl_code_64_lsb = 0.3\n"
+    with pytest.raises(CollectError, match="inl_code_64_lsb"):
         collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
 
 

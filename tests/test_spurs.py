@@ -2,6 +2,7 @@
 # test_spurs.py  tests of the reference and fractional spurs
 # ==============================================================================
 
+import json
 import math
 from pathlib import Path
 
@@ -22,6 +23,7 @@ def linear_band(f_at_06, slope):
 
 
 def synthetic(lock_points, bands=None, inl=0.25):
+    """A bow of inl LSB at the middle code, as a per-code table."""
     return {
         "f_ref_hz": F_REF, "vdd": 1.2, "r1_ohm": 16e3, "c1_f": C1, "c2_f": C2,
         "bands": bands or {"0": linear_band(720e6, 300e6)},
@@ -29,6 +31,7 @@ def synthetic(lock_points, bands=None, inl=0.25):
         "icp_dn_a": [10e-6 * 1.22**c for c in range(8)],
         "lock_point_s": lock_points,
         "dtc_lsb_s": 30e-12, "dtc_inl_lsb": inl,
+        "dtc_inl_code_lsb": [[code, inl * math.sin(math.pi * code / 127)] for code in range(128)],
     }
 
 
@@ -54,11 +57,33 @@ def test_reference_beta_on_a_bare_capacitor():
 
 def test_fractional_beta_of_one_lsb_gain_error():
     # 1 LSB of 30 ps at 800 MHz: beta = 2 pi 800e6 30e-12 / pi = 0.048
-    beta = spurs.fractional_beta(800e6, 30e-12, 1.0, 0.0, 1.0)
-    assert beta == pytest.approx(0.048)
-    assert spurs.dbc(beta) == pytest.approx(20 * math.log10(0.024))
-    assert spurs.fractional_beta(800e6, 30e-12, 0.0, 0.25, 1.0) == pytest.approx(beta)
-    assert spurs.fractional_beta(800e6, 30e-12, 1.0, 0.0, 0.5j) == pytest.approx(beta / 2)
+    harmonic = spurs.ramp_harmonic([[0, 0.0], [127, 0.0]], 100.0, 1.0)
+    assert harmonic == pytest.approx(1 / math.pi, rel=1e-4)
+    beta = spurs.fractional_beta(800e6, harmonic * 30e-12, 1.0)
+    assert beta == pytest.approx(0.048, rel=1e-4)
+    assert spurs.dbc(beta) == pytest.approx(20 * math.log10(0.024), abs=1e-3)
+    assert spurs.fractional_beta(800e6, harmonic * 30e-12, 0.5j) == pytest.approx(beta / 2)
+
+
+def test_straight_inl_is_taken_up_by_the_gain():
+    # an INL that is a straight line over the codes in use acts as a gain error
+    line = [[0, 0.0], [127, 1.27]]
+    assert spurs.ramp_harmonic(line, 100.0, 0.0) == pytest.approx(1.0 / math.pi, rel=1e-3)
+    _, deviation, slope = spurs.inl_about_line(line, 100.0)
+    assert slope == pytest.approx(1.0) and max(abs(deviation)) < 1e-9
+
+
+def test_first_harmonic_of_a_sine_inl():
+    # INL(K r) = A sin(2 pi r) over the ramp has a first harmonic of exactly A
+    table = [[code, 0.3 * math.sin(2 * math.pi * code / 100)] for code in range(101)] + [[127, 0.0]]
+    assert spurs.ramp_harmonic(table, 100.0, 0.0) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_gain_error_sign_is_the_worse_one():
+    # with a rising INL, the gain error that adds to its slope counts
+    table = [[0, 0.0], [100, 0.5], [127, 0.5]]
+    harmonic = spurs.ramp_harmonic(table, 100.0, 0.25)
+    assert harmonic == pytest.approx(0.75 / math.pi, rel=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -94,8 +119,32 @@ def test_fractional_spur_follows_the_inl():
     small = spurs.fractional_spur(synthetic([[0.6, 1e-12]], bands, inl=0.1))
     large = spurs.fractional_spur(synthetic([[0.6, 1e-12]], bands, inl=0.9))
     assert large["frac_spur_dbc"] > small["frac_spur_dbc"]
-    # held channels carry 1 LSB of K error: (1 + 4 * 0.9) / (1 + 4 * 0.1) = 3.29
-    assert large["frac_spur_dbc"] - small["frac_spur_dbc"] == pytest.approx(20 * math.log10(4.6 / 1.4), abs=0.05)
+    assert large["frac_spur_harmonic_lsb"] > small["frac_spur_harmonic_lsb"] > 1 / math.pi
+    assert spurs.fractional_spur(synthetic([[0.6, 1e-12]], bands, inl=0.1), 0.5)["frac_spur_dbc"] \
+        < small["frac_spur_dbc"]
+
+
+def test_fractional_spur_needs_the_inl_per_code():
+    data = synthetic([[0.6, 1e-12]])
+    del data["dtc_inl_code_lsb"]
+    with pytest.raises(SpurError, match="dtc_inl_code_lsb"):
+        spurs.fractional_spur(data)
+
+
+def test_gain_error_from_the_cold_start(tmp_path):
+    part = tmp_path / "part_00"
+    part.mkdir()
+    cases = [{"name": "a", "k": 110.02, "target": 111.34}, {"name": "b", "k": 92.0, "target": 91.5}]
+    (part / "cases.json").write_text(json.dumps({"done": True, "cases": cases}))
+    assert spurs.coldstart_k_error(tmp_path) == pytest.approx(1.32)
+    (part / "cases.json").write_text(json.dumps({"done": False, "cases": cases}))
+    with pytest.raises(SpurError, match="finished"):
+        spurs.coldstart_k_error(tmp_path)
+    (part / "cases.json").write_text(json.dumps({"done": True, "cases": [{"name": "a", "k": None, "target": 91.5}]}))
+    with pytest.raises(SpurError, match="no K"):
+        spurs.coldstart_k_error(tmp_path)
+    with pytest.raises(SpurError, match="no cold-start"):
+        spurs.coldstart_k_error(tmp_path / "absent")
 
 
 def test_fractional_spur_needs_a_band():
@@ -109,6 +158,6 @@ def test_command_fails_on_a_missing_file(tmp_path, capsys):
 
 
 def test_command_prints_rows(capsys):
-    assert spurs.main([str(CASES / "model_params_tt.json")]) == 0
+    assert spurs.main([str(CASES / "model_params_inl_tt.json")]) == 0
     output = capsys.readouterr().out
     assert "ref_spur_dbc = " in output and "frac_spur_dbc = " in output

@@ -41,7 +41,8 @@ def params():
 def quiet(params):
     """Parameters with the DTC and bbpd noise, INL and memory removed."""
     values = copy.deepcopy(params)
-    values.update(dtc_inl_lsb=0.0, dtc_memory_s=0.0, dtc_noise_s_rms=0.0, bbpd_hysteresis_s=0.0)
+    values.update(dtc_inl_lsb=0.0, dtc_inl_code_lsb=[[0, 0.0], [127, 0.0]], dtc_memory_s=0.0,
+                  dtc_noise_s_rms=0.0, bbpd_hysteresis_s=0.0)
     return values
 
 
@@ -110,14 +111,46 @@ def test_dtc_delay(params):
     assert dtc.delay(10, 8, 7) - dtc.delay(10, 7, 8) == pytest.approx(10e-12, abs=1e-16)
     assert dtc.delay(10, 8, 8) == pytest.approx(dtc.delay(10, 7, 8), abs=1e-16)
 
-    # INL bow peaks at the middle code
-    values["dtc_inl_lsb"] = 0.8
-    dtc = Dtc(values, lsb=30e-12)
-    bow = [dtc.delay(code) - values["divider_delay_s"] - code * 30e-12 for code in range(128)]
-    assert max(abs(value) for value in bow) == pytest.approx(0.8 * 30e-12, rel=1e-3)
-    assert abs(bow[0]) < 1e-16 and abs(bow[127]) < 1e-15
     with pytest.raises(TimeLoopError):
         dtc.delay(128)
+
+
+def test_dtc_inl_between_measured_codes(params):
+    # a step at the major carry, as the DTC bench measures it
+    values = quiet(params)
+    values["dtc_inl_code_lsb"] = [[0, 0.0], [63, 0.42], [64, -0.1], [96, 0.3], [127, 0.0]]
+    dtc = Dtc(values, lsb=30e-12)
+    error = [(dtc.delay(code) - values["divider_delay_s"]) / 30e-12 - code for code in range(128)]
+    assert error[0] == pytest.approx(0.0, abs=1e-9) and error[127] == pytest.approx(0.0, abs=1e-9)
+    assert error[63] == pytest.approx(0.42, abs=1e-9)
+    assert error[64] == pytest.approx(-0.1, abs=1e-9)
+    assert error[21] == pytest.approx(0.14, abs=1e-9)
+    assert error[80] == pytest.approx(0.1, abs=1e-9)
+
+
+def test_dtc_takes_the_case_file_table(params):
+    dtc = Dtc(params)
+    assert dtc.inl[63] == pytest.approx(0.5)
+    assert dtc.inl[80] == pytest.approx(0.0)
+    assert dtc.inl[24] == pytest.approx(0.1 + 0.2 * 8 / 15)
+
+
+def test_dtc_without_a_table_fails(params):
+    values = quiet(params)
+    del values["dtc_inl_code_lsb"]
+    with pytest.raises(TimeLoopError, match="dtc_inl_code_lsb"):
+        Dtc(values, lsb=30e-12)
+
+
+def test_params_refuse_a_bad_inl_table(tmp_path):
+    values = json.loads(PARAMS.read_text())
+    for table in ([[0, 0.0], [64, 0.2]], [[0, 0.0], [63.5, 0.2], [127, 0.0]],
+                  [[0, 0.0], [64, 0.2], [32, 0.1], [127, 0.0]], [[0, 0.0], [64, 20.0], [127, 0.0]]):
+        values["dtc_inl_code_lsb"] = table
+        broken = tmp_path / "broken.json"
+        broken.write_text(json.dumps(values))
+        with pytest.raises(TimeLoopError, match="dtc_inl_code_lsb"):
+            load_params(broken)
 
 
 # ------------------------------------------------------------------------------

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from fulcrum.harness import read_results, run_cases  # noqa: E402
 from bench.logic.cases import CASES  # noqa: E402
 
-PARAMS   = ROOT / "tests" / "cases" / "model_params_tt.json"
+PARAMS   = ROOT / "tests" / "cases" / "model_params_inl_tt.json"
 STAND_IN = ROOT / "tests" / "cases" / "timeloop_params_tt.json"
 
 

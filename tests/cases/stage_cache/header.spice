@@ -1,0 +1,3 @@
+* tt
+.temp 25
+.param vdd=1.2
