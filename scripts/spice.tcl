@@ -115,9 +115,15 @@ proc start_ngspice {folder deck log} {
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
-    set command [list /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b $deck -o $log]
-    set channel [open "|$command 2>@1" r]
+    set handle [watch_run [list /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b $deck -o $log] \
+        $folder $log]
     cd $here
+    return $handle
+}
+
+# A background command that leaves its ngspice log in folder, as a handle.
+proc watch_run {command folder log} {
+    set channel [open "|$command 2>@1" r]
     set handle [incr ::ngspice_count]
     fconfigure $channel -blocking 0
     set ::ngspice_run($handle) [dict create channel $channel folder $folder log $log \

@@ -185,13 +185,7 @@ proc cached_ngspice {folder deck log header netlist} {
 proc start_cached_stage {folder deck log header netlist} {
     set command [list [info nameofexecutable] [file join $::stage_cache_root scripts stage_cache.tcl] \
         $folder $deck $log $header $netlist]
-    set channel [open "|$command 2>@1" r]
-    set handle [incr ::ngspice_count]
-    fconfigure $channel -blocking 0
-    set ::ngspice_run($handle) [dict create channel $channel folder $folder log $log \
-        output "" status ""]
-    fileevent $channel readable [list ngspice_read $handle]
-    return $handle
+    return [watch_run $command $folder $log]
 }
 
 # ------------------------------------------------------------------------------
