@@ -571,7 +571,7 @@ proc transistor_step {channel} {
 proc start_model_stages {model_folder} {
     global header netlist corner vdd osc dtc
     file mkdir $model_folder
-    set command [list [info nameofexecutable] [file join $::root scripts loop.tcl] \
+    set command [list nice -n 10 [info nameofexecutable] [file join $::root scripts loop.tcl] \
         --model-stages $model_folder $header $netlist $corner $vdd [list osc $osc dtc $dtc]]
     set channel [open |[concat $command [list 2>@1]] r]
     fconfigure $channel -blocking 0
@@ -624,11 +624,12 @@ set loop_columns {ref fbdtc ckvco vctrl reload n3 n2 n1 n0
 set settle_columns ref,fbdtc,ckvco,vctrl,reload,pfd_reset
 
 # The settling run's oscillator is the bench fit itself, so its preset is
-# the fit's vctrl.
+# the fit's vctrl. It and the model stages run niced, because the ten-cycle
+# run sets the bench's wall time.
 if {!$full} {
     set settle_run [loop_deck settle lock loop_settle_template.sp settle_logic.vvp 100e-12 \
         [expr {$release_s + $settle_s}] [dict get $lock_setting vctrl] 0]
-    set settle_handle [start_ngspice {*}$settle_run]
+    set settle_handle [start_ngspice {*}$settle_run 10]
     set model_folder [file join $folder model]
     start_model_stages $model_folder
 }

@@ -15,22 +15,17 @@ source [file join $model_root scripts stage_cache.tcl]
 # ------------------------------------------------------------------------------
 # stages and the figures each must print
 # ------------------------------------------------------------------------------
-# Longest first (CPU at tt), so the short decks fill in beside them. A figure
-# written a|b may appear under either name.
+# Longest first (CPU at tt), so the short decks fill in beside them, except
+# the oscillator and DTC decks, which the loop bench runs first and at full
+# priority through the stage cache. A figure written a|b may appear under
+# either name.
 set model_stages {
     cp_tran     cp_tran.sp      {lock_point_030_ps lock_point_040_ps lock_point_050_ps lock_point_060_ps
                                  lock_point_070_ps lock_point_080_ps lock_point_090_ps
                                  qcycle_030_fc qcycle_060_fc qcycle_090_fc cvctrl_ff}
-    osc         osc.sp          {cover_low_mhz cover_high_mhz overlap_min_pct}
     fbdiv_count fbdiv_count.sp  {delay_ps}
     dtc_memory  dtc_memory.sp   {memory_spread_ps}
     pfd         pfd.sp          {reset_pulse_ns wide_threshold_ns lim_cap_ns}
-    dtc         dtc.sp          {lsb_ps inl_lsb range_ns t0_ps
-                                 inl_code_0_lsb inl_code_1_lsb inl_code_2_lsb inl_code_3_lsb
-                                 inl_code_4_lsb inl_code_8_lsb inl_code_15_lsb inl_code_16_lsb
-                                 inl_code_31_lsb inl_code_32_lsb inl_code_48_lsb inl_code_63_lsb
-                                 inl_code_64_lsb inl_code_65_lsb inl_code_80_lsb inl_code_96_lsb
-                                 inl_code_112_lsb inl_code_125_lsb inl_code_126_lsb inl_code_127_lsb}
     cp_dc       cp_dc.sp        {icp_up_0_ua|icp_up_code0_ua icp_up_1_ua|icp_up_code1_ua
                                  icp_up_2_ua|icp_up_code2_ua icp_up_3_ua|icp_up_code3_ua
                                  icp_up_4_ua|icp_up_code4_ua icp_up_5_ua|icp_up_code5_ua
@@ -42,6 +37,13 @@ set model_stages {
                                  mismatch_pct leak_na}
     bbpd_offset bbpd_offset.sp  {bbpd_offset_ps bbpd_hysteresis_ps}
     lf_check    lf_check.sp     {r1_kohm c1_pf c2_pf}
+    osc         osc.sp          {cover_low_mhz cover_high_mhz overlap_min_pct}
+    dtc         dtc.sp          {lsb_ps inl_lsb range_ns t0_ps
+                                 inl_code_0_lsb inl_code_1_lsb inl_code_2_lsb inl_code_3_lsb
+                                 inl_code_4_lsb inl_code_8_lsb inl_code_15_lsb inl_code_16_lsb
+                                 inl_code_31_lsb inl_code_32_lsb inl_code_48_lsb inl_code_63_lsb
+                                 inl_code_64_lsb inl_code_65_lsb inl_code_80_lsb inl_code_96_lsb
+                                 inl_code_112_lsb inl_code_125_lsb inl_code_126_lsb inl_code_127_lsb}
 }
 
 # Jobs side by side, every deck and model case one single-threaded process.
@@ -481,6 +483,13 @@ if {[lindex $argv 0] in {--stage --noise-ring --noise-collect}} {
 
 cd $model_root
 set ::env(PYTHONPATH) $model_root[expr {[info exists ::env(PYTHONPATH)] ? ":$::env(PYTHONPATH)" : ""}]
+
+# The loop bench's transistor runs set CI's wall time, so the model bench
+# and all its jobs run at a lower priority beside them.
+if {[catch {exec renice -n 10 -p [pid]} message]} {
+    puts stderr "model: renice failed: $message"
+}
+
 if {[info exists ::env(SIGNOFF_DIR)]} {
     set corner  $::env(SIGNOFF_CORNER)
     set folder  [file normalize $::env(SIGNOFF_DIR)]

@@ -108,15 +108,17 @@ proc check_log {folder log status output} {
 
 # Start one single-threaded ngspice run in the background. The handle goes to
 # wait_ngspice, which waits for it and checks its log like run_ngspice.
-proc start_ngspice {folder deck log} {
+# A run off the critical path can take a lower priority (nice).
+proc start_ngspice {folder deck log {niceness 0}} {
     write_spiceinit $folder
     set ::env(SPICE_USERINIT_DIR) $folder
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
-    set handle [watch_run [list /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b $deck -o $log] \
-        $folder $log]
+    set command [list /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b $deck -o $log]
+    if {$niceness} { set command [concat [list nice -n $niceness] $command] }
+    set handle [watch_run $command $folder $log]
     cd $here
     return $handle
 }
