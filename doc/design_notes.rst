@@ -378,6 +378,8 @@ The loop and model benches ran the same block decks at each corner, and the faul
 
 The free-running core at slow still runs 1.32 % above the oscillator bench (781.64 against 771.48 MHz, band 15, 0.5662 V). The ring with its bias, started from its operating point at that band and vctrl, gives 774.2 MHz at 20 ns and creeps to 777.3 MHz at 380 ns while vring stays at 0.7772 V. The oscillator bench times each level 1.5 ns after its vctrl step, so its table reads low. The same run with the core's loads on ckvco and ckvcob (div2, odiv, the dummy and their routes) gives 774.3 MHz at 20 ns, so the loads are not the cause. The core itself runs 780.1 to 781.7 MHz from 2 to 15 ns, about 0.9 % above the ring with its bias alone, and that difference is not explained.
 
+In the clean-clone ``.ci/run`` of commit d443246 every bench but the loop bench had finished after 30 minutes, and the three ten-cycle runs then ran alone until 52 minutes, so CI took 55 minutes. Each of those runs is one single-threaded ngspice process, and beside the settling runs, the model stages and the duty samples it had taken 1,493 to 2,157 s of CPU. The settling runs, the loop bench's model stages and the model bench now run at nice 10, and the model bench leaves the oscillator and DTC decks to the loop bench, which needs them first. In the clean-clone run of commit 84e03e4 the ten-cycle runs took 1,376 to 2,067 s, the loop bench finished after 36 to 40 minutes, and CI took 43.6 minutes, with every figure unchanged.
+
 
 10. Control logic
 =================
