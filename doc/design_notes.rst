@@ -374,7 +374,7 @@ The kick came from the DC point that the loop decks took the DTC's other nodes f
 
 With the servo settled, the DTC delay before the logic starts still moves by up to 4 ps from one cycle to the next. The reload edges of the free-running core sweep past the reference, and the delay moves while a reference edge falls near a reload edge, once every 146 ns at 7 + 31/32. In settling decks run to 300 ns with the logic in reset, the largest change over the three cycles before 200 ns was 2.45, 1.48 and 1.11 ps at tt, slow and fast, against 3.60 and 3.57 ps at slow and fast before 100 ns and 3.78 ps at slow before 250 ns. The settling run's logic therefore starts at 200 ns and its PFD is released at 265 ns. At fast the delay settles more slowly, moving 3.3 ps in a cycle near 90 ns and within 1.4 ps from 110 ns, so the ten-cycle run's logic leaves reset at 110 ns. Its entry came at 165.8, 165.2 and 165.9 ns, with 0.52, 0.25 and 1.39 ps over the three cycles before it at tt, slow and fast. With the reset ending at 60 ns the entry came near 119 ns and fast read 3.30 ps. The loop bench at slow (``tclsh scripts/loop.tcl slow`` on the present decks, schematic) then read 1.50 ps in the settling run and 0.23 ps in the ten-cycle run, 40.95 ps, 11.5 ppm and 1.15 % agreement, and the ten cycles had no period off its count and codes (worst −0.022 VCO periods) with the right sign (vctrl −22.1 mV for −869 ps).
 
-The loop and model benches ran the same block decks at each corner, and the fault case on R1 ran all of them again. Both benches now run their block decks through ``scripts/stage_cache.tcl``. A run is kept under ``build/stage_cache`` by a key over the deck's lines, the corner header, the subcircuits of the cell netlist that the deck reaches and every project file that it names, so a second request copies the kept files and a request while the first run is going waits for it. A copied stage leaves ``reused.txt`` and no ``cpu.txt``, so each bench's CPU counts only its own runs. A change to one block changes the key of every deck that reaches it, and the fault case on R1 reruns only the decks that hold the filter. ``make check`` empties the cache first. At slow, with the loop bench and the model bench side by side, the loop bench's model stages took 40 s of CPU against 828 s before, and the model bench 986 s against 1,498 s. The loop and model benches first keyed the DTC stage apart, because the model bench writes the kit's cell netlist into a stage deck whose cells the netlist lacks, and the loop bench wrote its own decks without it. The loop bench now writes its stages as the model bench does.
+The loop and model benches ran the same block decks at each corner, and the fault case on R1 ran all of them again. Both benches now run their block decks through ``scripts/stage_cache.tcl``. A run is kept under ``build/stage_cache`` by a key over the deck's lines, the corner header, the subcircuits of the cell netlist that the deck reaches and every project file that it names, so a second request copies the kept files and a request while the first run is going waits for it. A copied stage leaves ``reused.txt`` and no ``cpu.txt``, so each bench's CPU counts only its own runs. A change to one block changes the key of every deck that reaches it, and the fault case on R1 reruns only the decks that hold the filter. ``make check`` empties the cache first. At slow, with the loop bench and the model bench side by side, the loop bench's model stages took 40 s of CPU against 828 s before, and the model bench 986 s against 1,498 s. The loop bench's earlier links to its own oscillator and DTC stage folders for its model stages are dropped, since the cache serves them. The loop and model benches first keyed the DTC stage apart, because the model bench writes the kit's cell netlist into a stage deck whose cells the netlist lacks, and the loop bench wrote its own decks without it. The loop bench now writes its stages as the model bench does.
 
 The free-running core at slow still runs 1.32 % above the oscillator bench (781.64 against 771.48 MHz, band 15, 0.5662 V). The ring with its bias, started from its operating point at that band and vctrl, gives 774.2 MHz at 20 ns and creeps to 777.3 MHz at 380 ns while vring stays at 0.7772 V. The oscillator bench times each level 1.5 ns after its vctrl step, so its table reads low. The same run with the core's loads on ckvco and ckvcob (div2, odiv, the dummy and their routes) gives 774.3 MHz at 20 ns, so the loads are not the cause. The core itself runs 780.1 to 781.7 MHz from 2 to 15 ns, about 0.9 % above the ring with its bias alone, and that difference is not explained.
 

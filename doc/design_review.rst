@@ -296,7 +296,7 @@ The calibrated loop (control logic, model and transistor runs at tt, slow and fa
    * - S15
      - The loop bench repeated the oscillator and DTC benches and the whole noise stage, and the model bench serialised its stages behind the noise job.
      - medium
-     - The loop bench reuses its own oscillator and DTC stages for the model parameters and runs only the DTC noise deck. The model bench runs each noise deck as a job of its own beside the block decks, with three slots, and each relock outage in a process of its own. Both benches run their block decks through a stage cache keyed by the deck, the corner header and the subcircuits that the deck reaches, so a deck runs once a sign-off run whichever bench asks first.
+     - The loop bench runs only the DTC noise deck for the model parameters. The model bench runs each noise deck as a job of its own beside the block decks, with three slots, and each relock outage in a process of its own. Both benches run their block decks through a stage cache keyed by the deck, the corner header and the subcircuits that the deck reaches, so a deck runs once a sign-off run whichever bench asks first.
      - CPU of each bench in the README, and ``tests/test_stage_cache.py`` for the cache's keys and reuse.
    * - S16
      - The ten-cycle result gated CI only through the script's exit status.

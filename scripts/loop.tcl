@@ -14,11 +14,12 @@ source [file join $root scripts model.tcl]
 # ------------------------------------------------------------------------------
 # model stages, run as a child of the bench
 # ------------------------------------------------------------------------------
-# The bench's own oscillator and DTC stages are reused, and only the DTC
-# noise deck runs, because the model's step run reads no other noise.
+# The bench's own oscillator and DTC stages come from the stage cache, and
+# only the DTC noise deck runs, because the model's step run reads no other
+# noise.
 if {[lindex $argv 0] eq "--model-stages"} {
-    lassign [lrange $argv 1 end] folder header netlist corner vdd reuse
-    set failures [model_block_stages $folder $header $netlist $root $corner $vdd $reuse dtc]
+    lassign [lrange $argv 1 end] folder header netlist corner vdd
+    set failures [model_block_stages $folder $header $netlist $root $corner $vdd dtc]
     foreach failure $failures { puts stderr $failure }
     exit [expr {[llength $failures] ? 1 : 0}]
 }
@@ -566,13 +567,12 @@ proc transistor_step {channel} {
 # ------------------------------------------------------------------------------
 # model stages in a child process
 # ------------------------------------------------------------------------------
-# The stages read nothing of the loop runs, so they go beside them. The
-# oscillator and DTC stages of this bench serve the model as they are.
+# The stages read nothing of the loop runs, so they go beside them.
 proc start_model_stages {model_folder} {
-    global header netlist corner vdd osc dtc
+    global header netlist corner vdd
     file mkdir $model_folder
     set command [list nice -n 10 [info nameofexecutable] [file join $::root scripts loop.tcl] \
-        --model-stages $model_folder $header $netlist $corner $vdd [list osc $osc dtc $dtc]]
+        --model-stages $model_folder $header $netlist $corner $vdd]
     set channel [open |[concat $command [list 2>@1]] r]
     fconfigure $channel -blocking 0
     set ::model_stages [dict create channel $channel output "" status ""]
@@ -593,16 +593,6 @@ proc wait_model_stages {} {
     if {[dict get $::model_stages status]} {
         fail "model stages: [string trim [dict get $::model_stages output]]"
     }
-}
-
-# CPU of the stages that ran here, without the stages linked in for reuse.
-proc model_stages_cpu {model_folder} {
-    set total 0.0
-    foreach child [glob -nocomplain -directory $model_folder -type d *] {
-        if {[file type $child] eq "link"} continue
-        set total [expr {$total + [model_cpu_sum $child]}]
-    }
-    return $total
 }
 
 proc stop_model_stages {} {
@@ -716,7 +706,7 @@ python timeloop step $params --n-int [dict get $lock_setting n_int] \
 set text [python timeloop agree $model_steps $transistor_steps \
     --frac [dict get $lock_setting frac] --phase $phase_error_s]
 puts "agree_pct = [format %.2f [figure $text agree_pct]]"
-puts "model_stages_cpu_s = [format %.0f [model_stages_cpu $model_folder]]"
+puts "model_stages_cpu_s = [format %.0f [model_cpu_sum $model_folder]]"
 
 # ------------------------------------------------------------------------------
 # checks of the ten cycles

@@ -188,8 +188,7 @@ proc model_missing_figures {stage_folder wanted} {
     return $missing
 }
 
-# Reused stages are links to folders whose runs another bench owns, so their
-# CPU is not counted here.
+# A stage copied from the stage cache has no cpu.txt, so it counts nothing.
 proc model_cpu_sum {folder} {
     set total 0.0
     # A failed command leaves a status line above the times.
@@ -201,27 +200,9 @@ proc model_cpu_sum {folder} {
         }
     }
     foreach child [glob -nocomplain -directory $folder -type d *] {
-        if {[file type $child] eq "link"} continue
         set total [expr {$total + [model_cpu_sum $child]}]
     }
     return $total
-}
-
-# A stage's finished folder from another run, linked where the stage would run.
-proc model_reuse_stage {folder name existing} {
-    set existing [file normalize $existing]
-    if {![file isdirectory $existing]} {
-        error "stage $name cannot reuse $existing, which is not a folder"
-    }
-    if {$name ne "noise" && ![file readable [file join $existing run.log]]} {
-        error "stage $name cannot reuse $existing, which holds no run.log"
-    }
-    set target [file join $folder $name]
-    if {[file normalize $target] eq $existing} return
-    file delete -force $target
-    if {[catch {file link -symbolic $target $existing}]} {
-        file copy $existing $target
-    }
 }
 
 # ------------------------------------------------------------------------------
@@ -252,36 +233,24 @@ proc model_noise_jobs {folder header netlist root corner vdd noise} {
 }
 
 # Returns a list of failure messages, empty when every stage ran and printed
-# every figure it should. reuse maps stage names (noise among them) to
-# finished folders that stand in for their runs.
-proc model_block_stages {folder header netlist root corner vdd {reuse {}} {noise all}} {
+# every figure it should. A stage that another bench has run already comes
+# from the stage cache.
+proc model_block_stages {folder header netlist root corner vdd {noise all}} {
     global model_stages model_slots
     set failures {}
     set jobs {}
-    set stage_names [concat [lmap {name deck wanted} $model_stages { set name }] noise]
-
-    dict for {name existing} $reuse {
-        if {$name ni $stage_names} {
-            lappend failures "no stage $name to reuse (stages: [join $stage_names {, }])"
-        } elseif {[catch {model_reuse_stage $folder $name $existing} message]} {
-            lappend failures $message
-        }
-    }
 
     set noise_jobs {}
-    if {![dict exists $reuse noise]} {
-        if {![file readable [file join $root scripts noise.tcl]]} {
-            lappend failures "the noise stage needs scripts/noise.tcl, which does not exist"
-        } elseif {[catch {
-            uplevel #0 [list source [file join $root scripts noise.tcl]]
-            set noise_jobs [model_noise_jobs $folder $header $netlist $root $corner $vdd $noise]
-        } message]} {
-            lappend failures "noise stage: $message"
-        }
+    if {![file readable [file join $root scripts noise.tcl]]} {
+        lappend failures "the noise stage needs scripts/noise.tcl, which does not exist"
+    } elseif {[catch {
+        uplevel #0 [list source [file join $root scripts noise.tcl]]
+        set noise_jobs [model_noise_jobs $folder $header $netlist $root $corner $vdd $noise]
+    } message]} {
+        lappend failures "noise stage: $message"
     }
     set stage_jobs {}
     foreach {name deck wanted} $model_stages {
-        if {[dict exists $reuse $name]} continue
         if {[catch {model_write_stage $folder $header $netlist $root $name $deck} stage_folder]} {
             lappend failures $stage_folder
             continue
@@ -304,7 +273,6 @@ proc model_block_stages {folder header netlist root corner vdd {reuse {}} {noise
     dict for {name result} $results {
         if {![lindex $result 0]} { dict set ran $name 1 }
     }
-    foreach name [dict keys $reuse] { dict set ran $name 1 }
     foreach {name deck wanted} $model_stages {
         if {![dict exists $ran $name]} continue
         set missing [model_missing_figures [file join $folder $name] $wanted]

@@ -250,19 +250,16 @@ def test_collect_refuses_a_figure_with_two_values(tmp_path):
         collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
 
 
-@pytest.mark.parametrize("garbled", ["inl_code_63_lsb = nan", "inl_code_63_lsb = 0.2 LSB"])
-def test_collect_refuses_an_unreadable_inl(tmp_path, garbled):
+@pytest.mark.parametrize("edit, named", [
+    (lambda log: log.replace("inl_code_63_lsb = 0.241112", "inl_code_63_lsb = nan"), "63"),
+    (lambda log: log.replace("inl_code_63_lsb = 0.241112", "inl_code_63_lsb = 0.2 LSB"), "63"),
+    (lambda log: log + "inl_code_64_lsb = 0.3\n", "inl_code_64_lsb"),
+])
+def test_collect_refuses_an_unreadable_inl(tmp_path, edit, named):
     logs = dict(LOGS)
-    logs["dtc"] = logs["dtc"].replace("inl_code_63_lsb = 0.241112", garbled)
-    assert garbled in logs["dtc"]
-    with pytest.raises(CollectError, match="63"):
-        collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
-
-
-def test_collect_refuses_an_inl_with_two_values(tmp_path):
-    logs = dict(LOGS)
-    logs["dtc"] += "inl_code_64_lsb = 0.3\n"
-    with pytest.raises(CollectError, match="inl_code_64_lsb"):
+    logs["dtc"] = edit(logs["dtc"])
+    assert logs["dtc"] != LOGS["dtc"]
+    with pytest.raises(CollectError, match=named):
         collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
 
 
