@@ -187,11 +187,10 @@ proc instance_line {instance block map} {
 # give the preset of every run. The pump is solved enabled and disabled,
 # because the settling and free-running runs enable it from the start and
 # the whole logic only at the entry. The PFD is in reset, as in every run
-# before the release.
-# The DC point of the bias, the pump and the DTC. With no reference the
-# DTC's servo has no operating point of its own, so a source stands in for
-# its amplifier and sets the servo where the sink gate sits at the DTC
-# bench's level. Every node of the DTC then starts where that level puts it.
+# before the release. With no reference the DTC's servo has no operating
+# point of its own, so a source stands in for its amplifier and sets the
+# servo where the sink gate sits at the DTC bench's level. Every node of the
+# DTC then starts where that level puts it.
 proc bias_stage {presets} {
     global folder header netlist icp_code vdd
     set stage_folder [file join $folder bias]

@@ -61,7 +61,7 @@ The CPU of each bench in that run follows. The benches ran side by side on 8 cor
 | loop: ten-cycle run, about 415 ns | 1770 (tt), 1376 (slow), 2067 (fast) |
 | logic, no corners | 320 (124 s of wall time) |
 
-That `.ci/run` took 43.6 minutes of wall time (2,615 s), within the 45-minute bound that holds until the DTC layout and the logic flow join: 2.3 minutes for the install, the logic build and pytest, 40.2 minutes for the specification rows and 2.5 minutes for the two planted faults. Every bench but the loop bench had finished by 29 minutes, and from there the three ten-cycle runs, each a single-threaded ngspice run, set the wall time (the loop bench took 36, 37 and 40 minutes at slow, tt and fast). The settling runs, the loop bench's model stages and the model bench run niced, so the ten-cycle runs keep their cores. The same tree less that priority took 55 minutes (commit d443246, 51.6 minutes for the rows), with every figure of the table equal.
+That `.ci/run` took 43.6 minutes of wall time (2,615 s), within the 45-minute bound that holds until the DTC layout and the logic flow join: 2.3 minutes for the install, the logic build and pytest, 40.2 minutes for the specification rows and 2.5 minutes for the two planted faults. Every bench but the loop bench had finished by 29 minutes, and from there the three ten-cycle runs, each a single-threaded ngspice run, set the wall time (the loop bench took 36, 37 and 40 minutes at slow, tt and fast). The settling runs, the loop bench's model stages and the model bench run niced, so the ten-cycle runs keep their cores. The same tree less that priority took 55 minutes (commit d443246, 51.6 minutes for the rows), with every figure of the table equal. A fresh-clone `.ci/run` of commit 8ab5088, whose only change to the benches drops the loop bench's links to its own stage folders in favour of the cache, gave the same table in 44.1 minutes (2,648 s); its longest bench was the loop bench at fast, 40.7 minutes of wall time and 3,943 s of CPU.
 
 The lock transient of the settling run at tt (schematic blocks, behavioural oscillator) is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt (oscillator bench, schematic) in `doc/plots/ring_tuning_tt.png`, both made by `make plots` from the loop bench of the sign-off run of commit 2024f65; they were not remade from the run of the table. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
 
