@@ -7,7 +7,7 @@ DECK    ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST  ?= python3 -m pytest
 
-.PHONY: all loop loop-full behav bench osc dtc pfd cp odiv model noise logic-bench rtl synth logic-reset test signoff check lock plots noise-plot clean
+.PHONY: all loop loop-full behav bench osc dtc pfd cp odiv model params noise logic-bench rtl synth logic-reset test signoff check lock plots noise-plot clean
 
 # closed loop at one corner, figures on stdout
 all: loop
@@ -33,6 +33,10 @@ osc dtc pfd cp odiv:
 # phase-domain model and its block benches at one corner
 model:
 	tclsh scripts/model.tcl $(CORNER)
+
+# parameter file of the logic bench from the block stages at one corner
+params:
+	tclsh scripts/model.tcl --params $(CORNER) tests/cases/logic_params_$(CORNER).json
 
 # noise stage alone: ring ISF, .noise decks, jitter by source
 noise:

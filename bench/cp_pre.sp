@@ -115,5 +115,27 @@ echo pre_settle_vctrl_up_ns = $&settle_vctrl_up
 echo pre_settle_vctrl_down_ns = $&settle_vctrl_down
 echo pre_settle_ns = $&settle
 echo pre_settle_residue_mv = $&residue
+
+* ladder and R1 drops half a microsecond into each step
+meas tran ladder_up find v(vpre) at=0.6u
+meas tran zero_up find v(xlf.vzero) at=0.6u
+meas tran before_up find v(vpre) at=0.55u
+meas tran after_up find v(vpre) at=0.65u
+meas tran ladder_down find v(vpre) at=12.5u
+meas tran zero_down find v(xlf.vzero) at=12.5u
+meas tran before_down find v(vpre) at=12.45u
+meas tran after_down find v(vpre) at=12.55u
+let drop_up = (const.tap10 - ladder_up) * 1e3
+let r1_drop_up = (ladder_up - zero_up) * 1e3
+let rate_up = (after_up - before_up) / 0.1
+let drop_down = (const.tap6 - ladder_down) * 1e3
+let r1_drop_down = (ladder_down - zero_down) * 1e3
+let rate_down = (after_down - before_down) / 0.1
+echo pre_ladder_drop_up_mv = $&drop_up
+echo pre_r1_drop_up_mv = $&r1_drop_up
+echo pre_slope_up_v_per_us = $&rate_up
+echo pre_ladder_drop_down_mv = $&drop_down
+echo pre_r1_drop_down_mv = $&r1_drop_down
+echo pre_slope_down_v_per_us = $&rate_down
 .endc
 .end

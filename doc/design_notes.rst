@@ -402,6 +402,20 @@ Track has no dither, so the bbpd leaves a dead band around the target, and with 
 
 The K_vco state took 6.15 µs because the hold-tap division ran inside it. The division now runs during acquire, and the state takes 5.8 µs.
 
+The sequencer went from acquire to track without calibrate when lms_enable was cleared in acquire, and it kept the training channel. At 7 + 1/64 the ring then sat 1.57 % off the channel with lock high (logic bench, case ``s9_lms_cleared_in_acquire_7_1_64``). A move from acquire to track now loads the programmed channel and restarts the lock run, as the end of calibration does, and the ring stays within 0.010 % of the channel while lock is high.
+
+power_down cleared bias_enable in the refclk domain at once, so the ring stopped before the settings word reached ckdiv. Lock, oe and pump_enable stayed high, and the ckdiv domain froze in track. The ckdiv side now reports when it holds power_down in reset, and bias_enable falls only then, while lock and oe are gated by the written bit. In case ``s10_power_down_in_track`` the pump is off 0.09 µs after the write and the bias 0.14 µs after it, and the loop locks 30.16 µs after power-up.
+
+Restart, start and channel writes each flipped a toggle, so two of them in one transfer cancelled. After a burst of 6.4 and 7 + 1/2 the loop stayed locked at 7 + 31/32, 6.25 % off the channel written. Each toggle now flips once per transfer for any number of such writes, and the word that the cosim wrapper forces is unchanged. In case ``s11_back_to_back_channel_writes`` track is left 0.18 µs after the burst.
+
+Training ended as soon as lms_fail was set, including a flag left from an earlier calibration, so a later calibration lasted one cycle. In case ``s12_stale_lms_fail_recalibrates`` that calibration lasted 0.34 µs and left K at 72.70 for 81.74. Training now ends early only on a dwell failure of its own, and the case runs 8.32 µs and ends at K 81.64.
+
+An unmet relock case printed only its time, so a held-vctrl step or a missed ref_lost could pass the row. An unmet cold-start or relock case now counts as its run's length (60 or 10 µs), and a figure within the limit from an unmet case stops the bench. Every relock case of the logic bench also checks that band, icp, N, code and K stay frozen in hold and that pre ties once at 50,000 held cycles.
+
+At 6 + 1/2 the residue takes only the values 0 and 1/2, and in track the sign-sign pairs lowered K until K/2 was a whole code, 1.32 and 1.02 LSB below its target at tt (section 11). The pump's lock point holds both edge groups below the bbpd's decision point, and the group at code K/2, spread wider by the requantiser, is late more often, which the pairs read as a gain too high. Track updates are now applied only while the last window of 64 moving edges had 16 to 48 late ones, so a bbpd that sees one side leaves the trained gain alone. A first window of 8 to 56 still let K fall to 110.17. With 16 to 48 the case ended at 110.55 for 111.34 with the 16-edge tap settle below and ends at 111.19 with the 128-edge one, and case ``track_one_sided_bbpd_6_1_2`` holds K within 1 LSB through 100 µs of track.
+
+With the ladder resistance that ``bench/cp_pre.sp`` measures (7.13 kΩ at tt against the 2.4 kΩ assumed before), a tap reaches vctrl with a time constant of about 1.2 µs through the ladder and R1 into C1. After the 16-edge settle the K_vco counts read 14 % low, the sequencer picked icp 3 where the model picks 2, and at 7 + 7/8 with a 19 ps LSB acquire never locked, so case ``dr8_unreachable_7_31_32`` ended in acquire_fail without lms_fail. A settle of 64 edges still read one count low. Each tap now settles 128 edges, the sequencer picks icp 2, the case sets lms_fail within its 120 µs, and cold start takes about 4.8 µs longer (35.10 against 30.30 µs at tt).
+
 11. Phase-domain model and time loop
 ====================================
 
@@ -447,6 +461,16 @@ At slow, channel 8 + 0 trains at 8 + 1/8, and its gain is scaled by 8.125/8 and 
 At tt, channel 6 + 1/2 still ends 1.32 and 1.02 LSB low (27.6 and 33.8 ps). The residue takes only the values 0 and 1/2, so the edges form two groups, code 0 and code K/2, and the measured INL there asks for K 0.51 and 0.34 LSB low. Calibration ends at 110.67 and 90.92 (−0.67 and −0.18 LSB). In track, without dither and with 1/64 LSB steps, K then falls by 0.65 and 0.84 LSB and stops at 110.02 and 90.08, where K/2 is a whole code. The pump's lock point at code 4 is +9.5 ps at the case's vctrl of 0.625 V, so the loop holds the mean feedback edge 9.5 ps early, while the bbpd decides at +1.1 ps with 19 ps of hysteresis. The code-55/56 edges, spread by 5 ps rms by the requantiser against 1.6 ps for code 0, were late in 8 to 28 % of their decisions against 4 to 12 % for code 0, although they were earlier on average, so the updates lowered K until both groups lay below the decision point (−5.0 and −13.9 ps). With the bbpd offset at the loop's mean edge, or with the lock point at zero, both cases converge in 26.6 µs within 0.11 LSB. Zero hysteresis, zero memory and 2 or 5 ps rms of bbpd noise did not help, and over eight DTC-noise seeds 14 of 16 runs stayed unmet. A DTC run at the codes in use read within 0.06 LSB of the interpolation. The fault lies in the track LMS, which gets no information while both groups sit on one side of the bbpd, together with the offset between the pump's lock point and the bbpd. At fast, where the lock point is −35.5 ps, every track decision is late, so track never moves K.
 
 The fractional spur took the gain error as 1/16 LSB where LMS runs and 1 LSB where it is held, and the INL as a square wave of the largest error. It now takes the first harmonic of dK r + INL(K r) over one ramp of the residue, with the INL split into its best line over the codes in use and the deviation about it, and dK as the largest |K − T_ckp / t_lsb| of the time loop's cold-start cases (1.32, 0.76 and 0.63 LSB at tt, slow and fast). From the same parameters the figure is −28.00, −32.08 and −31.79 dBc at tt, slow and fast, against −23.22, −23.60 and −22.04 dBc before.
+
+The jitter was computed at 7 + 31/32 alone, and the pump code was counted at 1.2 V at every corner, so at slow the model took icp 2 where the sequencer picks 3. The figure is now the worst over the loop model's channel grid and every band in use, with the code counted at the corner's supply. The worst case is 9.75 ps at 7.2 in band 10 at tt, 10.26 ps at 7.2 in band 12 at slow and 11.14 ps at 8.0 in band 8 at fast, against 9.04, 9.75 and 9.54 ps at 7 + 31/32 (model bench on the block stages of this tree, schematic).
+
+The random jitter counted a constant LMS residual of 1 LSB as white noise (2.45 ps at slow), while the spur took another gain error for the same state. The DTC's gain error and its INL repeat with the residue, so they are now a deterministic error alone. With each cold-start case's K − T_ckp / t_lsb and the INL per code, the error is taken over one period of the 16-bit fraction, through the closed loop, within 10 kHz to 25 MHz. It is worst just below channel 7, at 5.13, 5.75 and 9.89 ps at tt, slow and fast. The largest gain error of the cold-start cases is applied to every channel, so the figure is a bound.
+
+The fractional spur took ±(largest K error) on top of the INL's slope. It now takes each case's error with its sign, because LMS settles where the gain error takes up part of that slope. The spur is −37.12, −35.93 and −31.41 dBc at tt, slow and fast, so the stretch row of −35 dBc is met at tt and slow and missed at fast.
+
+The time loop tied vctrl through a constant 2.4 kΩ. ``bench/cp_pre.sp`` now prints the ladder drop, the R1 drop and the slope of vctrl half a microsecond into each tap step. With R1 and C2 from the filter bench, the ladder and its tree read 7.13 kΩ at tt, 9.44 kΩ at slow and 5.17 kΩ at fast (the larger of the two steps), and the time loop fails without this figure. No bench measures the bbpd's noise, because its bench is a noiseless transient, so the collection assumes 1 ps rms and the time loop uses it unless a case sets its own. The slower tap settling made the sequencer pick another icp code during K_vco, which section 10 describes.
+
+With the bbpd gate in track, the 128-edge tap settle, the measured ladder and the assumed bbpd noise, cold start takes 35.10, 34.92 and 34.86 µs at tt, slow and fast, and relock 4.28, 3.58 and 3.98 µs. Channel 6 + 1/2 ends at K 111.19 for 111.34 and 90.98 for 91.10 at tt. The new stage costs about 20 s of CPU a corner, and the model bench took 159, 165 and 173 s of CPU at tt, slow and fast with every other stage from the cache.
 
 
 12. Noise estimate

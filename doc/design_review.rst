@@ -212,7 +212,7 @@ The plan was read once more after its logic and verification sections took the f
 6. Findings on the calibrated loop
 ==================================
 
-The calibrated loop (control logic, model and transistor runs at tt, slow and fast) was read by four readers side by side: the model and its figures, the analog netlists and benches, the control logic, and the verification with its CPU budget. Each finding below was traced in the files or in a run of the landed design, and S7, S9, S10 and S11 were reproduced in runs of their own. The following table gives each finding, its severity, the fix, and the test or run that covers it. Findings marked as not built yet have no fix in the design, and each stands in ``signoff/pending``.
+The calibrated loop (control logic, model and transistor runs at tt, slow and fast) was read by four readers side by side: the model and its figures, the analog netlists and benches, the control logic, and the verification with its CPU budget. Each finding below was traced in the files or in a run of the landed design, and S7, S9, S10 and S11 were reproduced in runs of their own. The following table gives each finding, its severity, the fix, and the test or run that covers it. Every finding of this table now has a fix in the design. The datasheet that S3 names is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -231,23 +231,23 @@ The calibrated loop (control logic, model and transistor runs at tt, slow and fa
    * - S2
      - Jitter is computed at 7 + 31/32 in one band, with the pump code counted at 1.2 V rather than at the corner's supply. Over channels and bands it reaches 11.3 ps at slow and 11.8 ps at fast.
      - medium
-     - Not built yet: sweep channels and bands with the logic's own icp choice and report the worst.
-     - ``model.jitter_ps`` over that sweep, not built yet.
+     - The random jitter is the worst over the loop model's channel grid and every band that reaches each channel, with the icp code counted at the corner's own supply. The model bench prints the worst channel and band beside it.
+     - ``model.jitter_ps`` with ``jitter_worst_channel`` and ``jitter_worst_band`` (model bench), and ``tests/test_noise.py``.
    * - S3
      - The fractional spur stacks an assumed 1 LSB gain error on four times the largest endpoint INL. With per-code INL and the converged gain it is near −32 dBc at slow, still about 7 ps rms of deterministic jitter near integer channels, which is reported nowhere.
      - medium
-     - The spur now takes the first harmonic of the gain error and the INL over one ramp of the residue, with the INL per code from the DTC bench less its best line over the codes in use, and the gain error as the largest of the time loop's cold-start cases. Deterministic jitter beside random jitter is not built yet.
-     - ``model.frac_spur_dbc`` (model bench), and the datasheet's jitter table, not built yet.
+     - The spur now takes the first harmonic of the gain error and the INL over one ramp of the residue, with the INL per code from the DTC bench less its best line over the codes in use, and the signed gain error of each of the time loop's cold-start cases. The same error, through the closed loop, is printed as deterministic jitter beside the random jitter, worst over the channels and bands in use.
+     - ``model.frac_spur_dbc`` and ``deterministic_jitter_ps`` (model bench), the README's jitter table, and ``tests/test_spurs.py``. The datasheet is not built yet.
    * - S4
      - The LMS residual is a constant 1 LSB spread as white noise, while the spur code assumes 1/16 LSB for the same state.
      - low
-     - Not built yet: the residual taken from the time loop and treated as a spur.
-     - Model bench, not built yet.
+     - The LMS term is gone from the random jitter. The gain error that the time loop's cold-start cases end with is a periodic error at the fractional frequency, counted in the fractional spur and the deterministic jitter.
+     - ``deterministic_jitter_ps`` and ``model.frac_spur_dbc`` (model bench), ``tests/test_spurs.py`` and ``tests/test_noise.py``.
    * - S5
      - The time loop's DTC INL is an assumed half sine although the bench prints INL per code, the ladder resistance is one constant, and the bbpd is noiseless.
      - low
-     - The time loop takes the DTC bench's INL at its 20 codes, linear between them, and fails without it. The ladder figures from the benches and a noisy bbpd are not built yet.
-     - Model rows cold_start and relock, and ``tests/test_timeloop.py``. The ladder and bbpd parts, not built yet.
+     - The time loop takes the DTC bench's INL at its 20 codes, linear between them, and the ladder resistance that ``bench/cp_pre.sp`` measures, and fails without either. No bench measures the bbpd's noise, so 1 ps rms is assumed in the collection and used by default.
+     - Model rows cold_start and relock, the logic bench on ``tests/cases/logic_params_tt.json`` (made by ``make params``), ``tests/test_timeloop.py`` and ``tests/test_params.py``.
    * - S6
      - The vcobias I·R was 16 % low at slow with the PMOS mirror out of saturation and the NMOS mirror in deep triode, while the comments gave moderate inversion as the sizing reason.
      - medium
@@ -266,23 +266,23 @@ The calibrated loop (control logic, model and transistor runs at tt, slow and fa
    * - S9
      - Clearing lms_enable in acquire sends the sequencer to track on the training channel, and the ring sat 1.57 % off the channel with lock high.
      - medium
-     - Not built yet: any track entry from acquire loads the programmed channel.
-     - Logic-bench case, not built yet.
+     - Any move from acquire to track loads the programmed channel and restarts the lock run.
+     - Logic-bench case ``s9_lms_cleared_in_acquire_7_1_64``. On the unmended RTL lock was high with the ring 1.573 % off the channel.
    * - S10
      - power_down stops the ring before the settings word crosses to ckdiv, so lock, oe and pump_enable stayed high 2 µs after the write.
      - medium
-     - Not built yet: reset the loop logic first, then drop bias_enable, and gate lock and oe.
-     - Logic-bench case, not built yet.
+     - bias_enable falls only once the ckdiv side holds power_down in reset, and lock and oe are gated by the written bit.
+     - Logic-bench case ``s10_power_down_in_track``. On the unmended RTL lock, oe and pump_enable never fell after the write.
    * - S11
      - Two channel writes between handshake launches flip the channel toggle twice, so the new channel is never seen while the registers read it back.
      - medium
-     - Not built yet: one event flag per launch instead of a toggle per write.
-     - Logic-bench case with back-to-back writes, not built yet.
+     - Restart, start and channel writes set a pending flag, and each toggle flips once per launch.
+     - Logic-bench cases ``s11_back_to_back_channel_writes``, ``s11_back_to_back_restarts`` and ``s11_back_to_back_starts``. On the unmended RTL there was no channel change (ring 6.25 % off), no restart and no start.
    * - S12
      - The relock figure passes when a case misses its held-vctrl step or its ref_lost, codes are not checked frozen in hold, several sequences are not exercised, and a stale lms_fail skips recalibration.
      - medium
-     - Not built yet: failing cases print a failing figure, hold-freeze assertions and the missing sequences.
-     - Logic bench and model bench, not built yet.
+     - An unmet cold-start or relock case counts as its run's length, and a figure within the limit from an unmet case stops the bench. Training ends early only on a dwell failure of its own.
+     - ``tests/test_figure_rule.py``; hold-freeze checks in the ``dr9_relock_*`` cases, ``s12_stop_in_kvco_*``, ``s12_stop_in_calibrate_*`` and ``s12_hold_request_in_track`` (these passed on the unmended RTL too, as they add sequences); ``s12_stale_lms_fail_recalibrates``, which on the unmended RTL calibrated for 0.34 µs and left K at 72.70 for 81.74.
    * - S13
      - signoff starts bench points in the order of the locked rows, so the loop bench started 13.5 minutes into CI, while the configuration's comment said otherwise.
      - medium

@@ -5,7 +5,7 @@ fulcrum-strobe control logic registers
 1. Register port
 ================
 
-The register block runs on refclk and holds the configuration of the loop. Its contents cross into the ckdiv domain as one word through a toggle handshake, and the gain, band, pump code and state return the same way. The single-bit status flags return through two-flop synchronisers. A burst of back-to-back writes is carried over as one word, which starts on the first refclk cycle without a write.
+The register block runs on refclk and holds the configuration of the loop. Its contents cross into the ckdiv domain as one word through a toggle handshake, and the gain, band, pump code and state return the same way. The single-bit status flags return through two-flop synchronisers. A burst of back-to-back writes is carried over as one word, which starts on the first refclk cycle without a write. Writes made while a word is in transit are gathered into the next one. A restart, a start_track or an accepted channel gives exactly one event per word, however many such writes the word gathered, and the channel is the last one accepted.
 
 The port is listed in the following table. Every signal is sampled or driven on the rising edge of refclk.
 
@@ -106,7 +106,7 @@ The fields that need more than their name are described in the following table.
    * - output_enable
      - Sets oe in track, and in a hold entered from track.
    * - power_down
-     - Clears bias_enable and holds the sequencer in reset. bias_enable is driven from the refclk domain, because ckdiv stops while the bias is off.
+     - Holds the sequencer in reset. bias_enable is cleared once the ckdiv domain reports that it holds power_down in reset, so the loop logic is parked before the ring stops, which takes a few ckdiv cycles after the word arrives. The lock and oe ports fall on the write itself. Clearing power_down sets bias_enable at once. bias_enable is driven from the refclk domain, because ckdiv stops while the bias is off.
    * - INTEGER write
      - The channel N_int + F must lie from 6 + 26214/65536 (the word nearest 6.4) to 8 + 0. A channel outside that range is refused and sets channel_error, and the previous channel stays in use. An accepted channel clears channel_error and starts a new band search from any state after reset.
    * - DIVIDER write
@@ -177,11 +177,11 @@ The sequencer runs on the falling edge of ckdiv. The counter divides by 9 while 
    * - 3
      - acquire
      - Pre off, sync, pump on, modulator and DTC on at the training channel, K preset loaded. The PFD leaves reset one cycle after sync.
-     - Lock, or a new search after 500 cycles without it.
+     - Lock, or a new search after 500 cycles without it. Lock leads to calibrate, or to track if lms_enable has been cleared, and track then moves to the programmed channel with lim off as it does after calibrate.
    * - 4
      - calibrate
      - LMS with code dither at the training channel. The lock port stays low.
-     - After 400 cycles (8 µs), or as soon as lms_fail is set.
+     - After 400 cycles (8 µs), or as soon as the dwell rule sets lms_fail during the calibration. A flag left from an earlier calibration does not end it.
    * - 5
      - track
      - The programmed channel with lim off until 16 clean cycles have passed since the entry, then lim on. LMS continues unless min(F, 1 − F) < 1/64.

@@ -16,6 +16,9 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+
 # codes at which bench/dtc.sp measures the delay
 DTC_CODES = (0, 1, 2, 3, 4, 8, 15, 16, 31, 32, 48, 63, 64, 65, 80, 96, 112, 125, 126, 127)
 
+# Assumed input-referred noise of the bbpd. No bench measures it, because its deck is a noiseless transient.
+BBPD_NOISE_S_RMS = 1e-12
+
 
 class CollectError(Exception):
     pass
@@ -114,6 +117,26 @@ def dtc_inl_table(figures):
     return [[code, figure(figures, f"inl_code_{code}_lsb", "dtc")] for code in DTC_CODES]
 
 
+def ladder_resistance(figures, r1, c2):
+    """Thevenin resistance of the preset ladder at a tap, the larger of the two
+    steps of bench/cp_pre.sp.
+
+    Half a microsecond into a step the ladder's current flows through R1 into
+    C1 and charges C2, so R = (V_tap - vctrl) / ((vctrl - vzero) / R1 + C2 dvctrl/dt).
+    """
+    values = []
+    for step in ("up", "down"):
+        drop = figure(figures, f"pre_ladder_drop_{step}_mv", "cp_pre") * 1e-3
+        r1_drop = figure(figures, f"pre_r1_drop_{step}_mv", "cp_pre") * 1e-3
+        slope = figure(figures, f"pre_slope_{step}_v_per_us", "cp_pre") * 1e6
+        current = r1_drop / r1 + c2 * slope
+        if drop * current <= 0 or abs(drop) < 1e-3:
+            raise CollectError(f"stage cp_pre: the {step} step gives no ladder resistance "
+                               f"({drop * 1e3:.3f} mV across it for {current * 1e6:.3f} uA)")
+        values.append(drop / current)
+    return max(values)
+
+
 def dtc_noise(noise):
     """White delay noise of one DTC edge, from the noise stage's dtc entry."""
     entry = noise.get("dtc")
@@ -129,10 +152,12 @@ def dtc_noise(noise):
 # Parameters of one corner
 # ------------------------------------------------------------------------------
 
-def collect(folder, corner, vdd, temp, f_ref, noise_path=None, generated_by=None):
+def collect(folder, corner, vdd, temp, f_ref, noise_path=None, generated_by=None, commit=None,
+            stage_decks=None):
     folder = Path(folder)
     logs = {}
-    for stage in ("cp_dc", "cp_tran", "lf_check", "dtc", "dtc_memory", "bbpd_offset", "pfd", "fbdiv_count"):
+    for stage in ("cp_dc", "cp_tran", "cp_pre", "lf_check", "dtc", "dtc_memory", "bbpd_offset", "pfd",
+                  "fbdiv_count"):
         logs[stage] = read_figures(folder / stage / "run.log")
 
     noise_path = Path(noise_path) if noise_path else folder / "noise" / "noise.json"
@@ -148,6 +173,9 @@ def collect(folder, corner, vdd, temp, f_ref, noise_path=None, generated_by=None
     def get(stage, name, scale=1.0):
         return figure(logs[stage], name, stage) * scale
 
+    # the pump's output capacitance sits across C2
+    c2 = get("lf_check", "c2_pf", 1e-12) + get("cp_tran", "cvctrl_ff", 1e-15)
+    r1 = get("lf_check", "r1_kohm", 1e3)
     result = {
         "corner": corner,
         "vdd": vdd,
@@ -158,10 +186,10 @@ def collect(folder, corner, vdd, temp, f_ref, noise_path=None, generated_by=None
         "icp_dn_a": pump_currents(logs["cp_dc"], "dn"),
         "pump_leak_a": get("cp_dc", "leak_na", 1e-9),
         "lock_point_s": lock_points(logs["cp_tran"]),
-        "r1_ohm": get("lf_check", "r1_kohm", 1e3),
+        "r1_ohm": r1,
         "c1_f": get("lf_check", "c1_pf", 1e-12),
-        # the pump's output capacitance sits across C2
-        "c2_f": get("lf_check", "c2_pf", 1e-12) + get("cp_tran", "cvctrl_ff", 1e-15),
+        "c2_f": c2,
+        "ladder_ohm": ladder_resistance(logs["cp_pre"], r1, c2),
         "dtc_lsb_s": get("dtc", "lsb_ps", 1e-12),
         "dtc_inl_lsb": abs(get("dtc", "inl_lsb")),
         "dtc_inl_code_lsb": dtc_inl_table(logs["dtc"]),
@@ -169,6 +197,7 @@ def collect(folder, corner, vdd, temp, f_ref, noise_path=None, generated_by=None
         "dtc_noise_s_rms": dtc_noise(noise),
         "bbpd_offset_s": get("bbpd_offset", "bbpd_offset_ps", 1e-12),
         "bbpd_hysteresis_s": get("bbpd_offset", "bbpd_hysteresis_ps", 1e-12),
+        "bbpd_noise_s_rms": BBPD_NOISE_S_RMS,
         "pfd_reset_pulse_s": get("pfd", "reset_pulse_ns", 1e-9),
         "pfd_wide_threshold_s": get("pfd", "wide_threshold_ns", 1e-9),
         "pfd_lim_cap_s": get("pfd", "lim_cap_ns", 1e-9),
@@ -178,6 +207,12 @@ def collect(folder, corner, vdd, temp, f_ref, noise_path=None, generated_by=None
     }
     if generated_by:
         result["_generated_by"] = generated_by
+    if commit:
+        result["_generated"] = "generated file, not to be edited"
+        result["_commit"] = commit
+        result["_schematic"] = f"block stages on the schematic netlists of spice/ at corner {corner}"
+    if stage_decks:
+        result["_stages"] = dict(stage_decks)
     try:
         return params.validate(result)
     except params.ParamsError as error:
@@ -194,11 +229,20 @@ def main(argv=None):
     parser.add_argument("--f-ref", type=float, default=50e6)
     parser.add_argument("--noise", help="noise.json (default FOLDER/noise/noise.json)")
     parser.add_argument("--generated-by", help="command recorded under _generated_by")
+    parser.add_argument("--commit", help="commit of the decks and blocks, recorded under _commit")
+    parser.add_argument("--stage-deck", action="append", default=[], metavar="STAGE=DECK",
+                        help="deck that a stage ran, recorded under _stages")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
+        stage_decks = []
+        for item in args.stage_deck:
+            stage, separator, deck = item.partition("=")
+            if not separator or not stage or not deck:
+                raise CollectError(f"--stage-deck {item!r} is not STAGE=DECK")
+            stage_decks.append((stage, deck))
         result = collect(args.folder, args.corner, args.vdd, args.temp, args.f_ref,
-                         args.noise, args.generated_by)
+                         args.noise, args.generated_by, args.commit, stage_decks)
         params.dump(result, args.out)
     except (CollectError, params.ParamsError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -21,6 +21,9 @@ CORE_OUTPUTS = ("bias_enable", "pump_enable", "pfd_reset", "limit", "sync", "pre
 STATUS_PORTS = ("lock", "ref_lost")
 OTHER_OUTPUTS = ("m", "mld", "oe", "reg_read_data")
 
+# outputs whose changes are kept with their time and vctrl
+TRACED = CORE_OUTPUTS[:8] + STATUS_PORTS + ("oe",)
+
 FREE_RUN_GAP   = 10e-6
 FREE_RUN_GUARD = 2e-6
 SEGMENT        = 50e-6
@@ -62,7 +65,7 @@ class Bench:
     restarted as the filter state moves.
     """
 
-    def __init__(self, dut, params, reference=None, lsb=None, bbpd_offset=None, bbpd_noise=0.0,
+    def __init__(self, dut, params, reference=None, lsb=None, bbpd_offset=None, bbpd_noise=None,
                  offset_to_lock_point=False, leak_sign=-1, vctrl=None, seed=None):
         import cocotb
         from cocotb.triggers import ReadOnly, Timer
@@ -126,7 +129,7 @@ class Bench:
         changed = {name: values[name] for name in CORE_OUTPUTS if self.outputs.get(name) != values[name]}
         if "pre" in changed:
             self.last_pre_change = self.now()
-        for name in CORE_OUTPUTS[:8] + STATUS_PORTS:
+        for name in TRACED:
             if self.outputs.get(name) != values[name]:
                 self.changes.append((self.now(), name, values[name], self.loop.vctrl))
         self.outputs = values
@@ -307,7 +310,22 @@ def build(folder):
     return runner
 
 
-def run_cases(folder, module, testcases, environment, jobs=1):
+def split_cases(testcases, jobs, weights=None):
+    """Cases in up to jobs groups of about equal weight, heaviest placed first.
+
+    Without weights every case weighs the same and the groups take turns.
+    """
+    weights = weights or {}
+    groups = [[] for _ in range(max(1, jobs))]
+    loads = [0.0] * len(groups)
+    for case in sorted(testcases, key=lambda case: -weights.get(case, 1.0)):
+        lightest = loads.index(min(loads))
+        groups[lightest].append(case)
+        loads[lightest] += weights.get(case, 1.0)
+    return [group for group in groups if group]
+
+
+def run_cases(folder, module, testcases, environment, jobs=1, weights=None):
     """Run cocotb test cases of one module in up to jobs Icarus processes.
 
     Returns {case: passed} from the results files, and the CPU seconds that
@@ -316,8 +334,7 @@ def run_cases(folder, module, testcases, environment, jobs=1):
     folder = Path(folder).resolve()
     build_folder = folder / "sim_build"
     build(build_folder)
-    groups = [testcases[index::jobs] for index in range(jobs)]
-    groups = [group for group in groups if group]
+    groups = split_cases(testcases, jobs, weights)
     processes = []
     for index, group in enumerate(groups):
         run_folder = folder / f"run{index}"
@@ -506,12 +523,17 @@ def model_figures(command, params_path, params, folder=None, jobs=1, run=True):
         else:
             cases += written
 
+    from bench.logic import figures
+    limit = figures.LIMITS_US[command]
     failed = False
     for case in cases:
         value = case.get("us")
+        measured = case.get("measured_us")
         text = "none" if value is None else f"{value:.2f} us"
         if case.get("bound"):
             text = f"not reached, at least {value:.2f} us (the run's length)"
+            if measured is not None:
+                text = f"{measured:.2f} us, counted as {value:.2f} us (the run's length) since the case is unmet"
         if case.get("k") is not None:
             text += f", K {case['k']:.2f} for {case['target']:.2f}"
         if case.get("step_mv") is not None:
@@ -520,6 +542,14 @@ def model_figures(command, params_path, params, folder=None, jobs=1, run=True):
         print(f"# {command} {case['name']}: {text}{'' if case['ok'] else ', UNMET: ' + case['reason']}")
         failed |= not case["ok"]
     print(f"{command}_cpu_s = {cpu:.0f}")
+
+    # An unmet case whose figure meets the limit would let the row pass.
+    passing = [case["name"] for case in cases
+               if not case["ok"] and isinstance(case.get("us"), (int, float)) and case["us"] <= limit]
+    if passing:
+        print(f"timeloop: {command} case(s) {', '.join(passing)} unmet with a figure within {limit} us",
+              file=sys.stderr)
+        return 1
     if unfinished or not cases:
         where = ", ".join(str(part_folder(folder, index) / "run0" / "cocotb.log") for index in unfinished)
         print(f"timeloop: {command} did not finish at {corner}: no results from {where or folder}",

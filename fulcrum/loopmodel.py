@@ -148,7 +148,7 @@ def local_kvco(points, frequency):
     return (f_vco[index + 1] - f_vco[index]) / (vctrl[index + 1] - vctrl[index])
 
 
-def counted_kvco(points, vdd=1.2, f_ref=F_REF):
+def counted_kvco(points, vdd, f_ref=F_REF):
     """K_vco as the sequencer measures it. With the loop open the counter divides
     by 9, and ckdiv edges are counted over 128 reference cycles at the ladder
     taps 6/16 and 10/16 of vdd. The count difference is taken over the nominal
@@ -191,9 +191,9 @@ def bands_in_use(bands, frequency):
 # Sweep over channels and bands
 # ------------------------------------------------------------------------------
 
-def sweep(params, channel_grid=None, gain_scale=1.0):
-    """Loop figures for every channel and band in use, with the sequencer's icp.
-    gain_scale multiplies I_cp K_vco (1.0 for the design)."""
+def settings(params, channel_grid=None):
+    """Band, icp code, I_cp and K_vco of every channel and band in use, as the
+    sequencer sets them at the corner's own supply."""
     f_ref = params["f_ref_hz"]
     grid = channels() if channel_grid is None else np.asarray(channel_grid, dtype=float)
     rows = []
@@ -205,13 +205,22 @@ def sweep(params, channel_grid=None, gain_scale=1.0):
         for name in names:
             points = params["bands"][name]
             code = icp_choice(counted_kvco(points, params["vdd"], f_ref))
-            icp = 0.5 * (params["icp_up_a"][code] + params["icp_dn_a"][code])
-            kvco = local_kvco(points, frequency) * gain_scale
-            figures = loop_figures(icp, kvco, channel, params["r1_ohm"], params["c1_f"],
-                                   params["c2_f"], f_ref)
             rows.append({"channel": float(channel), "band": int(name), "icp_code": code,
-                         "icp_a": icp, "kvco_hz_per_v": kvco,
-                         "vctrl_v": vctrl_at(points, frequency), **figures})
+                         "icp_a": 0.5 * (params["icp_up_a"][code] + params["icp_dn_a"][code]),
+                         "kvco_hz_per_v": local_kvco(points, frequency),
+                         "vctrl_v": vctrl_at(points, frequency)})
+    return rows
+
+
+def sweep(params, channel_grid=None, gain_scale=1.0):
+    """Loop figures for every channel and band in use, with the sequencer's icp.
+    gain_scale multiplies I_cp K_vco (1.0 for the design)."""
+    rows = []
+    for row in settings(params, channel_grid):
+        row["kvco_hz_per_v"] *= gain_scale
+        figures = loop_figures(row["icp_a"], row["kvco_hz_per_v"], row["channel"], params["r1_ohm"],
+                               params["c1_f"], params["c2_f"], params["f_ref_hz"])
+        rows.append({**row, **figures})
     return rows
 
 

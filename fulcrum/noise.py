@@ -23,7 +23,11 @@ a cycle and is seen through the mean of h alpha, where alpha^2 is the flicker
 level over the cycle, so S_t,vco = mean(h sqrt(S_f))^2 / (2 pi f)^2 for each
 device on its own.
 
-The jitter is the root of S_t,out integrated from 10 kHz to 25 MHz.
+The jitter is the root of S_t,out integrated from 10 kHz to 25 MHz, and the
+figure is the worst over every channel and band in use, each with the icp
+that the sequencer picks at the corner's supply. The DTC's residual gain error
+and INL repeat with the residue, so they are deterministic and are taken in
+fulcrum.spurs, not here.
 """
 
 import argparse
@@ -48,25 +52,24 @@ JITTER_HIGH_HZ = 25e6
 # assumed reference floor at 50 MHz
 REFERENCE_FLOOR_DBC = -150.0
 
-# LMS with balanced pairs and code dither stalls within one LSB of its target
-# under a +-15 ps bbpd offset, which is the residual taken here.
-LMS_RESIDUAL_LSB = 1.0
-
 # used when no parameter file is given
 TYPICAL_PARAMS = {
     "corner": "typical",
+    "vdd": 1.2,
     "f_ref_hz": 50e6,
-    "bands": {"10": [[0.3, 650e6], [0.45, 717e6], [0.6, 772e6], [0.75, 826e6], [0.9, 878e6]]},
+    "bands": {"9": [[0.3, 600e6], [0.45, 667e6], [0.6, 722e6], [0.75, 776e6], [0.9, 828e6]],
+              "10": [[0.3, 650e6], [0.45, 717e6], [0.6, 772e6], [0.75, 826e6], [0.9, 878e6]]},
     "icp_up_a": [10e-6 * 1.22**code for code in range(8)],
     "icp_dn_a": [10e-6 * 1.22**code for code in range(8)],
     "r1_ohm": 16e3,
     "c1_f": 50e-12,
     "c2_f": 1.25e-12,
     "dtc_lsb_s": 30e-12,
+    "dtc_inl_code_lsb": [[0, 0.0], [127, 0.0]],
     "pfd_reset_pulse_s": 0.4e-9,
 }
 
-SOURCES = ("ring", "vcobias", "r1", "pump", "dtc_quant", "dtc_ramp", "lms", "ref", "output")
+SOURCES = ("ring", "vcobias", "r1", "pump", "dtc_quant", "dtc_ramp", "ref", "output")
 
 # decks that the noise stage can run: every one, or the DTC deck alone
 NOISE_CHOICES = ("all", "dtc")
@@ -339,25 +342,37 @@ def vcobias_source(frequency, current_psd, kvring, f_vco):
 # ------------------------------------------------------------------------------
 
 def loop_settings(params, channel=CHANNEL):
-    """Band, K_vco, I_cp and ratio of the loop at a channel, as the sequencer
-    would set them. Uses fulcrum.loopmodel when it is there."""
+    """Band, K_vco, I_cp and ratio of the loop at one channel, in the band whose
+    vctrl lies nearest 0.6 V, with the sequencer's icp at the corner's supply."""
     from fulcrum import loopmodel
 
-    f_ref = params["f_ref_hz"]
-    f_vco = 2 * channel * f_ref
+    f_vco = 2 * channel * params["f_ref_hz"]
     names = loopmodel.bands_in_use(params["bands"], f_vco)
     if not names:
         raise NoiseError(f"no band reaches {f_vco / 1e6:.3f} MHz within the vctrl window")
     band = min(names, key=lambda name: abs(loopmodel.vctrl_at(params["bands"][name], f_vco) - 0.6))
-    points = params["bands"][band]
-    kvco = loopmodel.local_kvco(points, f_vco)
     try:
-        code = loopmodel.icp_choice(loopmodel.counted_kvco(points))
-    except loopmodel.ModelError:
-        code = loopmodel.icp_choice(kvco)
-    icp = 0.5 * (params["icp_up_a"][code] + params["icp_dn_a"][code])
-    return {"band": int(band), "vctrl_v": loopmodel.vctrl_at(points, f_vco), "kvco_hz_per_v": kvco,
-            "icp_code": code, "icp_a": icp, "n": channel, "f_vco_hz": f_vco, "f_ref_hz": f_ref,
+        rows = loopmodel.settings({**params, "bands": {band: params["bands"][band]}}, [channel])
+    except loopmodel.ModelError as error:
+        raise NoiseError(str(error)) from None
+    return loop_of(params, rows[0])
+
+
+def loop_cases(params, channel_grid=None):
+    """Loop settings of every channel and band in use, on the grid of fulcrum.loopmodel."""
+    from fulcrum import loopmodel
+    try:
+        rows = loopmodel.settings(params, channel_grid)
+    except loopmodel.ModelError as error:
+        raise NoiseError(str(error)) from None
+    return [loop_of(params, row) for row in rows]
+
+
+def loop_of(params, row):
+    f_ref = params["f_ref_hz"]
+    return {"band": row["band"], "vctrl_v": row["vctrl_v"], "kvco_hz_per_v": row["kvco_hz_per_v"],
+            "icp_code": row["icp_code"], "icp_a": row["icp_a"], "n": row["channel"],
+            "f_vco_hz": 2 * row["channel"] * f_ref, "f_ref_hz": f_ref,
             "r1_ohm": params["r1_ohm"], "c1_f": params["c1_f"], "c2_f": params["c2_f"]}
 
 
@@ -434,10 +449,8 @@ def source_spectra(f, params, noise, loop):
         flicker = log_interp(f, dtc["f_hz"], dtc["flicker_s2_per_hz"])
         spectra["dtc_ramp"] = (2 * per_edge / f_ref + flicker) * reference
 
-    # An LMS gain error of dK LSB leaves dK t_lsb (r - 1/2) of every residue r
-    # uncancelled. The residue is spread evenly over [0, 1), variance 1/12.
-    lms = LMS_RESIDUAL_LSB * lsb
-    spectra["lms"] = (lms**2 / 12) * (2 / f_ref) * np.ones_like(f) * reference
+    # The LMS residual gain error repeats with the residue, so it is a
+    # deterministic error (fulcrum.spurs) and is not summed here.
 
     floor = 2 * 10**(REFERENCE_FLOOR_DBC / 10) / (2 * math.pi * f_ref)**2
     spectra["ref"] = floor * np.ones_like(f) * reference
@@ -474,17 +487,29 @@ def frequency_grid(points=2000):
     return np.logspace(math.log10(JITTER_LOW_HZ), math.log10(JITTER_HIGH_HZ), points)
 
 
-def jitter(params, noise, points=2000):
-    """Jitter in s rms of every source and of their root sum of squares."""
-    if "only" in noise:
-        raise NoiseError(f"noise.json holds only {', '.join(noise['only'])}, "
-                         "and the jitter needs every source of the noise stage")
-    loop = loop_settings(params)
+def jitter_at(params, noise, loop, points=2000):
+    """Jitter in s rms of every source and of their root sum of squares at one loop setting."""
     f = frequency_grid(points)
     spectra = source_spectra(f, params, noise, loop)
     shares = {name: integrate(f, value) for name, value in spectra.items() if value is not None}
     total = math.sqrt(sum(shares[name]**2 for name in SOURCES if name in shares))
-    return total, shares, loop
+    return total, shares
+
+
+def jitter(params, noise, points=2000, channel_grid=None):
+    """Worst jitter over every channel and band in use: its total, its shares
+    by source and its loop setting."""
+    if "only" in noise:
+        raise NoiseError(f"noise.json holds only {', '.join(noise['only'])}, "
+                         "and the jitter needs every source of the noise stage")
+    worst = None
+    for loop in loop_cases(params, channel_grid):
+        total, shares = jitter_at(params, noise, loop, points)
+        if worst is None or total > worst[0]:
+            worst = (total, shares, loop)
+    if worst is None:
+        raise NoiseError("no channel and band in use")
+    return worst
 
 
 def phase_noise_dbc(f_vco, spectrum):
@@ -720,6 +745,7 @@ def _parser():
     budget = commands.add_parser("jitter", help="jitter by source")
     budget.add_argument("--params", help="model parameter JSON (typical values if left out)")
     budget.add_argument("--noise", required=True, help="noise.json")
+    budget.add_argument("--coldstart", help="the time loop's cold-start folder, for the DTC gain error")
     return parser
 
 
@@ -748,7 +774,11 @@ def _jitter(options):
     params, source = load_params(options.params)
     noise = load_noise(options.noise)
     total, shares, loop = jitter(params, noise)
+    single, _ = jitter_at(params, noise, loop_settings(params))
     print(f"jitter_ps = {total * 1e12:.3f}")
+    print(f"jitter_worst_channel = {loop['n']:.5f}")
+    print(f"jitter_worst_band = {loop['band']}")
+    print(f"jitter_single_channel_ps = {single * 1e12:.3f}")
     for name in SOURCES + ("ring_thermal", "ring_flicker"):
         if name in shares:
             print(f"jitter_{name}_ps = {shares[name] * 1e12:.3f}")
@@ -757,8 +787,23 @@ def _jitter(options):
     print(f"loop_icp_code = {loop['icp_code']}")
     print(f"loop_kvco_mhz_per_v = {loop['kvco_hz_per_v'] / 1e6:.2f}")
     print(f"# parameters: {source}")
+    print(f"# single channel: {CHANNEL:.5f} in the band whose vctrl lies nearest 0.6 V")
     if missing:
         print(f"# not in the sum: {', '.join(missing)}")
+    sys.stdout.flush()
+
+    # deterministic part, after the random figures so that they stand if it fails
+    from fulcrum import loopmodel, spurs
+    try:
+        k_errors, origin = spurs.k_errors_of(options.coldstart)
+        periodic = spurs.deterministic_jitter(params, k_errors)
+    except (spurs.SpurError, loopmodel.ModelError) as error:
+        raise NoiseError(f"deterministic jitter: {error}") from None
+    print(f"deterministic_jitter_ps = {periodic['deterministic_jitter_s'] * 1e12:.3f}")
+    print(f"deterministic_jitter_channel = {periodic['deterministic_channel']:.5f}")
+    print(f"deterministic_jitter_band = {periodic['deterministic_band']}")
+    print(f"# deterministic: DTC gain error {periodic['deterministic_k_error_lsb']:+.2f} LSB ({origin}) "
+          "and INL per code, periodic with the residue, through the loop, 10 kHz to 25 MHz")
 
 
 def main(argv=None):

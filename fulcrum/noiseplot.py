@@ -22,7 +22,6 @@ LABELS = {
     "pump": "pump",
     "dtc_quant": "DTC quantization",
     "dtc_ramp": "DTC ramp",
-    "lms": "LMS residual",
     "ref": "reference (assumed)",
     "output": "output path",
 }

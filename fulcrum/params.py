@@ -41,6 +41,15 @@ SCALARS = {
     "divider_delay_s":      (0.0,      20e-9),
 }
 
+# Files written before a bench printed these figures lack them, as they lack
+# dtc_inl_code_lsb. The collection always writes them, and the time loop fails
+# without them.
+#  key                      low        high
+OPTIONAL_SCALARS = {
+    "ladder_ohm":           (10.0,     1e6),
+    "bbpd_noise_s_rms":     (0.0,      1e-10),
+}
+
 PUMP_CURRENT = (0.5e-6, 500e-6)
 OSC_FREQUENCY = (10e6, 10e9)
 LOCK_POINT = (-5e-9, 5e-9)
@@ -49,10 +58,7 @@ DTC_INL = (-16.0, 16.0)
 
 KEYS = {"corner", "bands", "icp_up_a", "icp_dn_a", "lock_point_s", "noise"} | set(SCALARS)
 
-# Stand-in files written before the DTC bench printed its INL per code hold
-# no table. The collection always writes one, and the time loop warns
-# when it is absent.
-OPTIONAL_KEYS = {"dtc_inl_code_lsb"}
+OPTIONAL_KEYS = {"dtc_inl_code_lsb"} | set(OPTIONAL_SCALARS)
 
 
 # ------------------------------------------------------------------------------
@@ -128,6 +134,9 @@ def validate(params):
     checked["corner"] = params["corner"]
     for key, (low, high) in SCALARS.items():
         checked[key] = _in_range(params[key], low, high, key)
+    for key, (low, high) in OPTIONAL_SCALARS.items():
+        if key in params:
+            checked[key] = _in_range(params[key], low, high, key)
     vdd = checked["vdd"]
 
     # tuning points of every band

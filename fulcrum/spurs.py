@@ -45,11 +45,25 @@ and
 
     beta = 2 pi f_vco |H| E_1
 
-dK is bounded by the largest |K - T_ckp / t_lsb| of the time loop's cold-start
-cases when their results are given, and otherwise by the 1 LSB within which a
-cold start counts as converged. The worst of dK = +bound and -bound is taken,
-over a grid of fractions up to 1/8 from an integer, every integer N_int from 6
-to 8 whose channel lies in 6.4 to 8.0, and every band in use.
+dK is taken from the time loop's cold-start cases, each case's K - T_ckp / t_lsb
+with its sign, because LMS settles where the gain error takes up part of the
+INL's slope. Without those results dK is +-1 LSB, the bound within which a
+cold start counts as converged. The worst case is taken over a grid of
+fractions up to 1/8 from an integer, every integer N_int from 6 to 8 whose
+channel lies in 6.4 to 8.0, and every band in use.
+
+Deterministic jitter. The same error e(r) repeats with the residue at every
+channel, not only near an integer. With the fraction as the logic holds it
+(16 bits), the residue repeats after q reference cycles, and the rms time
+error at the output is
+
+    sigma^2 = sum over the lines j f_ref / q inside 10 kHz to 25 MHz of
+              c_j |X_j|^2 |H(j 2 pi j f_ref / q)|^2
+
+with X_j the discrete Fourier transform of e over one period divided by q, and
+c_j = 2 except at 25 MHz (c_j = 1). The worst is taken over the channel grid
+of fulcrum.loopmodel, the channels of the fractional spur, every band in use
+and every dK.
 """
 
 import argparse
@@ -70,8 +84,12 @@ CODE_MAX = 127
 RAMP_POINTS = 1024
 
 # Without the cold-start results the gain error is taken as the cold start's
-# convergence bound.
-CONVERGED_K_ERROR_LSB = 1.0
+# convergence bound, with either sign.
+CONVERGED_K_ERRORS_LSB = (-1.0, 1.0)
+
+FRAC_BITS = 16
+JITTER_LOW_HZ = 10e3
+JITTER_HIGH_HZ = 25e6
 
 
 class SpurError(Exception):
@@ -127,27 +145,37 @@ def first_harmonic(r, error):
     return float(2 * abs(np.mean(error * np.exp(-2j * math.pi * r))))
 
 
+def inl_at(inl_table, codes):
+    """INL in LSB at (fractional) codes, linear between the measured ones."""
+    measured, values = zip(*inl_table)
+    return np.interp(np.minimum(codes, CODE_MAX), measured, values)
+
+
 def inl_about_line(inl_table, gain):
     """r over one ramp, INL_dev(r) and the slope s of the INL's best line over the codes 0 to K, in LSB."""
     r = (np.arange(RAMP_POINTS) + 0.5) / RAMP_POINTS
-    codes, values = zip(*inl_table)
-    inl = np.interp(np.minimum(gain * r, CODE_MAX), codes, values)
+    inl = inl_at(inl_table, gain * r)
     slope, offset = np.polyfit(r, inl, 1)
     return r, inl - (slope * r + offset), slope
 
 
-def ramp_harmonic(inl_table, gain, k_error):
-    """E_1 / t_lsb of (dK + s) r + INL_dev(r), worst over dK = +-k_error."""
-    r, deviation, slope = inl_about_line(inl_table, gain)
-    return max(first_harmonic(r, (slope + sign * k_error) * r + deviation) for sign in (-1, 1))
+def ramp_error(inl_table, gain, k_error, r):
+    """e(r) / t_lsb = dK r + INL((T_ckp / t_lsb + dK) r)."""
+    return k_error * r + inl_at(inl_table, (gain + k_error) * r)
 
 
-def coldstart_k_error(folder):
-    """Largest |K - T_ckp / t_lsb| over the cold-start cases that the time loop wrote into folder."""
+def ramp_harmonic(inl_table, gain, k_errors):
+    """E_1 / t_lsb over one ramp of r, worst over the gain errors dK."""
+    r = (np.arange(RAMP_POINTS) + 0.5) / RAMP_POINTS
+    return max(first_harmonic(r, ramp_error(inl_table, gain, k_error, r)) for k_error in k_errors)
+
+
+def coldstart_k_errors(folder):
+    """K - T_ckp / t_lsb of every cold-start case that the time loop wrote into folder, by case name."""
     paths = sorted(Path(folder).glob("part_*/cases.json"))
     if not paths:
         raise SpurError(f"no cold-start results (part_*/cases.json) in {folder}")
-    errors = []
+    errors = {}
     for path in paths:
         try:
             written = json.loads(path.read_text())
@@ -157,10 +185,11 @@ def coldstart_k_error(folder):
             raise SpurError(f"{path} holds no finished cold start")
         for case in written["cases"]:
             k, target = case.get("k"), case.get("target")
-            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (k, target)):
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                       and math.isfinite(value) for value in (k, target)):
                 raise SpurError(f"{path}: case {case.get('name')!r} has no K or no target")
-            errors.append(abs(k - target))
-    return max(errors)
+            errors[str(case.get("name"))] = k - target
+    return errors
 
 
 def fractions(count=64):
@@ -169,9 +198,22 @@ def fractions(count=64):
     return np.unique(np.concatenate([grid, [LMS_HELD_BELOW * (1 - 1e-9), LMS_HELD_BELOW]]))
 
 
-def fractional_spur(params, k_error=CONVERGED_K_ERROR_LSB):
+def band_loops(params, frequency):
+    """(band, icp, K_vco) of every band in use at a frequency, with the sequencer's icp."""
+    loops = []
+    for name in loopmodel.bands_in_use(params["bands"], frequency):
+        points = params["bands"][name]
+        code = loopmodel.icp_choice(loopmodel.counted_kvco(points, params["vdd"], params["f_ref_hz"]))
+        icp = 0.5 * (params["icp_up_a"][code] + params["icp_dn_a"][code])
+        loops.append((int(name), icp, loopmodel.local_kvco(points, frequency)))
+    return loops
+
+
+def fractional_spur(params, k_errors=CONVERGED_K_ERRORS_LSB):
     if "dtc_inl_code_lsb" not in params:
         raise SpurError("the parameters hold no per-code DTC INL (dtc_inl_code_lsb)")
+    if not len(k_errors):
+        raise SpurError("no gain error to take")
     f_ref = params["f_ref_hz"]
     t_lsb = params["dtc_lsb_s"]
     worst = None
@@ -182,22 +224,107 @@ def fractional_spur(params, k_error=CONVERGED_K_ERROR_LSB):
                     continue
                 frequency = 2 * channel * f_ref
                 gain = 1 / (f_ref * channel * t_lsb)
-                harmonic = ramp_harmonic(params["dtc_inl_code_lsb"], gain, k_error)
-                for name in loopmodel.bands_in_use(params["bands"], frequency):
-                    points = params["bands"][name]
-                    code = loopmodel.icp_choice(loopmodel.counted_kvco(points, params["vdd"], f_ref))
-                    icp = 0.5 * (params["icp_up_a"][code] + params["icp_dn_a"][code])
-                    kvco = loopmodel.local_kvco(points, frequency)
+                harmonic = ramp_harmonic(params["dtc_inl_code_lsb"], gain, k_errors)
+                for band, icp, kvco in band_loops(params, frequency):
                     response = loopmodel.closed_loop(distance * f_ref, icp, kvco, channel, params["r1_ohm"],
                                                      params["c1_f"], params["c2_f"], f_ref)
                     beta = fractional_beta(frequency, harmonic * t_lsb, response)
                     if worst is None or beta > worst[0]:
-                        worst = (beta, channel, int(name), harmonic)
+                        worst = (beta, channel, band, harmonic)
     if worst is None:
         raise SpurError("no channel near an integer lies in a band in use")
     beta, channel, band, harmonic = worst
     return {"frac_spur_dbc": dbc(beta), "frac_spur_channel": channel, "frac_spur_band": band,
-            "frac_spur_harmonic_lsb": harmonic, "frac_spur_k_error_lsb": k_error}
+            "frac_spur_harmonic_lsb": harmonic}
+
+
+# ------------------------------------------------------------------------------
+# Deterministic jitter
+# ------------------------------------------------------------------------------
+
+def fraction_word(channel):
+    """Integer part and 16-bit fraction of a channel, as the register holds it."""
+    whole = math.floor(channel)
+    word = int(round((channel - whole) * 2**FRAC_BITS))
+    if word == 2**FRAC_BITS:
+        whole, word = whole + 1, 0
+    return whole, word
+
+
+def residues(word):
+    """Residue of every reference cycle over one period of the first-order modulator."""
+    period = 2**FRAC_BITS // math.gcd(word, 2**FRAC_BITS) if word else 1
+    return (np.arange(period, dtype=np.int64) * word % 2**FRAC_BITS) / 2**FRAC_BITS
+
+
+def error_lines(error, f_ref):
+    """Frequencies, weights c_j and |X_j|^2 of a periodic error sequence inside the jitter band."""
+    period = error.size
+    spectrum = np.fft.rfft(error - np.mean(error)) / period
+    index = np.arange(spectrum.size)
+    frequency = index * f_ref / period
+    weight = np.where(2 * index == period, 1.0, 2.0)
+    inside = (frequency >= JITTER_LOW_HZ * (1 - 1e-12)) & (frequency <= JITTER_HIGH_HZ * (1 + 1e-12))
+    return frequency[inside], weight[inside] * np.abs(spectrum[inside])**2
+
+
+def deterministic_channels(params):
+    """The loop model's channel grid and the fractional spur's channels, as 16-bit words."""
+    grid = list(loopmodel.channels())
+    for n_int in (6, 7, 8):
+        for distance in fractions():
+            grid += [n_int + distance, n_int + 1 - distance]
+    words = {fraction_word(channel) for channel in grid
+             if loopmodel.CHANNEL_LOW <= channel <= loopmodel.CHANNEL_HIGH}
+    return sorted(whole + word / 2**FRAC_BITS for whole, word in words)
+
+
+def deterministic_jitter(params, k_errors=CONVERGED_K_ERRORS_LSB, channel_grid=None):
+    """Worst rms time error at the output from the DTC's gain error and INL, periodic with the residue."""
+    if "dtc_inl_code_lsb" not in params:
+        raise SpurError("the parameters hold no per-code DTC INL (dtc_inl_code_lsb)")
+    if not len(k_errors):
+        raise SpurError("no gain error to take")
+    f_ref = params["f_ref_hz"]
+    t_lsb = params["dtc_lsb_s"]
+    grid = deterministic_channels(params) if channel_grid is None else channel_grid
+    worst = None
+    for channel in grid:
+        whole, word = fraction_word(channel)
+        channel = whole + word / 2**FRAC_BITS
+        if word == 0:
+            continue
+        r = residues(word)
+        gain = 1 / (f_ref * channel * t_lsb)
+        powers = []
+        for k_error in k_errors:
+            frequency, power = error_lines(t_lsb * ramp_error(params["dtc_inl_code_lsb"], gain, k_error, r), f_ref)
+            powers.append(power)
+        if frequency.size == 0:
+            continue
+
+        # The lines fall at the same frequencies for every dK.
+        powers = np.array(powers)
+        for band, icp, kvco in band_loops(params, 2 * channel * f_ref):
+            response = loopmodel.closed_loop(frequency, icp, kvco, channel, params["r1_ohm"],
+                                             params["c1_f"], params["c2_f"], f_ref)
+            rms = np.sqrt(powers @ np.abs(response)**2)
+            pick = int(np.argmax(rms))
+            if worst is None or rms[pick] > worst[0]:
+                worst = (float(rms[pick]), channel, band, k_errors[pick])
+    if worst is None:
+        raise SpurError("no fractional channel lies in a band in use")
+    rms, channel, band, k_error = worst
+    return {"deterministic_jitter_s": rms, "deterministic_channel": channel,
+            "deterministic_band": band, "deterministic_k_error_lsb": k_error}
+
+
+def k_errors_of(folder):
+    """Gain errors from the cold-start folder, or the convergence bound without one."""
+    if folder is None:
+        return CONVERGED_K_ERRORS_LSB, "convergence bound"
+    errors = coldstart_k_errors(folder)
+    return tuple(errors.values()), "cold-start cases"
 
 
 def main(argv=None):
@@ -208,18 +335,20 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         data = params_module.load(args.params)
-        k_error = CONVERGED_K_ERROR_LSB if args.coldstart is None else coldstart_k_error(args.coldstart)
+        k_errors, source = k_errors_of(args.coldstart)
         reference = reference_spur(data)
-        fractional = fractional_spur(data, k_error)
+        fractional = fractional_spur(data, k_errors)
     except (params_module.ParamsError, loopmodel.ModelError, SpurError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    source = "cold-start cases" if args.coldstart else "convergence bound"
     print(f"# reference: charge {reference['ref_charge_fc']:.4f} fC, "
           f"K_vco {reference['ref_kvco_mhz_per_v']:.1f} MHz/V")
     print(f"# fractional: worst at channel {fractional['frac_spur_channel']:.6f}, "
           f"band {fractional['frac_spur_band']}, first harmonic {fractional['frac_spur_harmonic_lsb']:.3f} LSB "
-          f"with K error +-{k_error:.2f} LSB ({source})")
+          f"with K error {min(k_errors):+.2f} to {max(k_errors):+.2f} LSB ({source})")
+    gain = 1 / (data["f_ref_hz"] * fractional["frac_spur_channel"] * data["dtc_lsb_s"])
+    _, _, slope = inl_about_line(data["dtc_inl_code_lsb"], gain)
+    print(f"# fractional: INL best-line slope over the ramp {slope:+.3f} LSB at that channel")
     print(f"ref_spur_dbc = {reference['ref_spur_dbc']:.2f}")
     print(f"frac_spur_dbc = {fractional['frac_spur_dbc']:.2f}")
     return 0

@@ -16,10 +16,6 @@ import numpy as np
 from fulcrum import params as model_params
 from fulcrum.modulator import ACC_BITS, gain_word, register_trace
 
-# Thevenin resistance of the preset ladder at a tap, from its measured
-# settling (within 2 mV in 0.5 us into 50 pF).
-LADDER_OHM = 2.4e3
-
 LADDER_STEPS  = 16
 CKDIV_HIGH    = 3
 SYNC_LIMIT    = 16
@@ -70,7 +66,7 @@ class LoopFilter:
     and the two-pole solution is then taken from the eigenvalues.
     """
 
-    def __init__(self, r1, c1, c2, ladder_ohm=LADDER_OHM, vctrl=0.0, vzero=None):
+    def __init__(self, r1, c1, c2, ladder_ohm, vctrl=0.0, vzero=None):
         self.r1, self.c1, self.c2, self.ladder_ohm = r1, c1, c2, ladder_ohm
         self.vctrl = vctrl
         self.vzero = vctrl if vzero is None else vzero
@@ -177,6 +173,21 @@ class Dtc:
         if self.noise > 0:
             value += self.rng.gauss(0.0, self.noise)
         return value
+
+
+def ladder_resistance(params):
+    """Thevenin resistance of the preset ladder and its tap switches, from the ladder bench."""
+    value = params.get("ladder_ohm")
+    if value is None:
+        raise TimeLoopError("the parameters hold no ladder_ohm, the ladder bench's resistance at a tap")
+    return value
+
+
+def bbpd_noise_of(params):
+    value = params.get("bbpd_noise_s_rms")
+    if value is None:
+        raise TimeLoopError("the parameters hold no bbpd_noise_s_rms")
+    return value
 
 
 def inl_per_code(params):
@@ -375,21 +386,23 @@ class TimeLoop:
     Between events the pump current is constant, the filter follows its
     exact solution and the ckp phase integrates f_band(vctrl) / 2 (Simpson
     over sub-steps). The counter reloads when the phase reaches the count
-    that the logic presented at the previous reload.
+    that the logic presented at the previous reload. Without bbpd_noise the
+    bbpd has the parameters' noise.
     """
 
-    def __init__(self, params, reference=None, lsb=None, bbpd_offset=None, bbpd_noise=0.0,
+    def __init__(self, params, reference=None, lsb=None, bbpd_offset=None, bbpd_noise=None,
                  offset_to_lock_point=False, vctrl=None, controls=None, leak_sign=-1, seed=SEED):
         params = check_params(params)
         self.params = params
         self.vdd = params["vdd"]
         self.f_ref = params["f_ref_hz"]
         rng = random.Random(seed)
-        self.filter = LoopFilter(params["r1_ohm"], params["c1_f"], params["c2_f"],
+        self.filter = LoopFilter(params["r1_ohm"], params["c1_f"], params["c2_f"], ladder_resistance(params),
                                  vctrl=0.6 * self.vdd / 1.2 if vctrl is None else vctrl)
         self.oscillator = Oscillator(params["bands"], self.vdd)
         self.dtc = Dtc(params, lsb=lsb, rng=random.Random(rng.random()))
         offset = params["bbpd_offset_s"] if bbpd_offset is None else bbpd_offset
+        bbpd_noise = bbpd_noise_of(params) if bbpd_noise is None else bbpd_noise
         self.bbpd = Bbpd(offset, params["bbpd_hysteresis_s"], bbpd_noise, rng=random.Random(rng.random()))
         self.pfd = Pfd(params["pfd_reset_pulse_s"], params["pfd_wide_threshold_s"], params["pfd_lim_cap_s"])
         self.pump = Pump(params, leak_sign)

@@ -42,6 +42,9 @@ module fulcrum_logic (
         1'b0, 4'd8, 1'b0, 3'd4
     };
 
+    // state code of the sequencer's reset state
+    localparam logic [2:0] STATE_RESET = 3'd0;
+
     // ------------------------------------------------------------------------
     // resets
     // ------------------------------------------------------------------------
@@ -71,6 +74,9 @@ module fulcrum_logic (
     logic [22:0] readback;
     logic [3:0]  flags_div;
     logic [3:0]  flags;
+    logic        power_down_written;
+    logic        parked_div;
+    logic        parked;
 
     register_block registers (
         .refclk         (refclk),
@@ -80,9 +86,11 @@ module fulcrum_logic (
         .reg_write_data (reg_write_data),
         .reg_read_data  (reg_read_data),
         .bias_enable    (bias_enable),
+        .power_down     (power_down_written),
         .settings       (settings_ref),
         .launch         (launch),
         .busy           (settings_busy),
+        .parked         (parked),
         .lock           (flags[3]),
         .lms_fail       (flags[2]),
         .ref_lost       (flags[1]),
@@ -134,6 +142,13 @@ module fulcrum_logic (
         .reset_n  (ref_reset_n),
         .data_in  (flags_div),
         .data_out (flags)
+    );
+
+    synchroniser #(.FALLING(1'b0)) parked_sync (
+        .clock    (refclk),
+        .reset_n  (ref_reset_n),
+        .data_in  (parked_div),
+        .data_out (parked)
     );
 
     // ------------------------------------------------------------------------
@@ -232,6 +247,8 @@ module fulcrum_logic (
     logic [2:0]  state_code;
     logic        lms_fail;
     logic        acquire_fail;
+    logic        oe_loop;
+    logic        lock_loop;
 
     sequencer control (
         .ckdiv                (ckdiv),
@@ -270,8 +287,8 @@ module fulcrum_logic (
         .pre                  (pre),
         .icp                  (icp),
         .bnd                  (bnd),
-        .oe                   (oe),
-        .lock                 (lock),
+        .oe                   (oe_loop),
+        .lock                 (lock_loop),
         .open                 (open),
         .run                  (run),
         .align                (align),
@@ -303,7 +320,21 @@ module fulcrum_logic (
     );
 
     assign readback_div = {state_code, bnd, icp, gain};
-    assign flags_div    = {lock, lms_fail, ref_lost, acquire_fail};
+    assign flags_div    = {lock_loop, lms_fail, ref_lost, acquire_fail};
+
+    // ------------------------------------------------------------------------
+    // power down
+    // ------------------------------------------------------------------------
+    // The ckdiv side reports once it holds power_down in reset, and only then
+    // does the register block drop bias_enable and stop the ring. lock and oe
+    // are gated by the written bit itself, so they fall on the write.
+    always_ff @(negedge ckdiv or negedge div_reset_n) begin
+        if (!div_reset_n) parked_div <= 1'b0;
+        else              parked_div <= power_down && state_code == STATE_RESET;
+    end
+
+    assign lock = lock_loop && !power_down_written;
+    assign oe   = oe_loop   && !power_down_written;
 
     // ------------------------------------------------------------------------
     // divisor, DTC code and gain

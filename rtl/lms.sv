@@ -58,6 +58,10 @@ module lms (
     logic               reversed;
     logic               shift_up;
     logic               shift_down;
+    logic [5:0]         window;
+    logic [6:0]         late_count;
+    logic [6:0]         late_total;
+    logic               informed;
 
     // ------------------------------------------------------------------------
     // one update per edge whose residue moved
@@ -70,7 +74,8 @@ module lms (
 
     // A pair is applied once both correlation signs have a vote, so a
     // constant bbpd offset cancels.
-    assign apply = active && ((rising && pending_fall) || (falling && pending_rise));
+    assign apply = active && (train || informed) &&
+                   ((rising && pending_fall) || (falling && pending_rise));
     assign pair  = rising ? 3'(vote) - 3'(vote_fall) : 3'(vote_rise) - 3'(vote);
 
     always_comb begin
@@ -204,6 +209,36 @@ module lms (
     end
 
     assign coarse_done = updates >= COARSE_COUNT;
+
+    assign late_total = late_count + 7'(edge_late);
+
+    // ------------------------------------------------------------------------
+    // bbpd balance in track
+    // ------------------------------------------------------------------------
+    // Track runs without dither. When the pump's lock point sits away from
+    // the bbpd's decision point, both edge groups fall on one side of it and
+    // the group with the wider code spread is late more often, which drags
+    // the gain however well it is set. Track updates are therefore applied
+    // only while the last window of 64 moving edges had 16 to 48 late ones.
+    always_ff @(negedge ckdiv or negedge reset_n) begin
+        if (!reset_n) begin
+            window     <= '0;
+            late_count <= '0;
+            informed   <= 1'b0;
+        end else if (restart || !active) begin
+            window     <= '0;
+            late_count <= '0;
+            informed   <= 1'b0;
+        end else if (rising || falling) begin
+            window <= window + 6'd1;
+            if (window == 6'd63) begin
+                informed   <= late_total >= 7'd16 && late_total <= 7'd48;
+                late_count <= '0;
+            end else begin
+                late_count <= late_total;
+            end
+        end
+    end
 
     // the last four moves of the gain all went the same way
     assign trending = moves_seen == 3'd4 && (moves == 4'b0000 || moves == 4'b1111);

@@ -12,6 +12,7 @@ module register_block (
     input  logic [15:0] reg_write_data,
     output logic [15:0] reg_read_data,
     output logic        bias_enable,
+    output logic        power_down,
 
     // configuration towards ckdiv
     output logic [54:0] settings,
@@ -19,6 +20,7 @@ module register_block (
     input  logic        busy,
 
     // status from ckdiv
+    input  logic        parked,
     input  logic        lock,
     input  logic        lms_fail,
     input  logic        ref_lost,
@@ -51,10 +53,12 @@ module register_block (
     logic        enable;
     logic        hold_request;
     logic        output_enable;
-    logic        power_down;
     logic        restart_toggle;
     logic        start_toggle;
     logic        channel_toggle;
+    logic        restart_pending;
+    logic        start_pending;
+    logic        channel_pending;
     logic [15:0] fraction_written;
     logic [3:0]  n_int;
     logic [15:0] frac;
@@ -78,9 +82,9 @@ module register_block (
             hold_request         <= 1'b0;
             output_enable        <= 1'b0;
             power_down           <= 1'b0;
-            restart_toggle       <= 1'b0;
-            start_toggle         <= 1'b0;
-            channel_toggle       <= 1'b0;
+            restart_pending      <= 1'b0;
+            start_pending        <= 1'b0;
+            channel_pending      <= 1'b0;
             fraction_written     <= 16'd0;
             n_int                <= 4'd8;
             frac                 <= 16'd0;
@@ -100,18 +104,18 @@ module register_block (
                     hold_request  <= reg_write_data[1];
                     output_enable <= reg_write_data[4];
                     power_down    <= reg_write_data[5];
-                    if (reg_write_data[2]) restart_toggle <= !restart_toggle;
-                    if (reg_write_data[3]) start_toggle   <= !start_toggle;
+                    if (reg_write_data[2]) restart_pending <= 1'b1;
+                    if (reg_write_data[3]) start_pending   <= 1'b1;
                 end
                 FRACTION: fraction_written <= reg_write_data;
                 INTEGER: begin
                     if (channel_written >= CHANNEL_MIN && channel_written <= CHANNEL_MAX) begin
-                        n_int          <= reg_write_data[3:0];
-                        frac           <= fraction_written;
-                        channel_toggle <= !channel_toggle;
-                        channel_error  <= 1'b0;
+                        n_int           <= reg_write_data[3:0];
+                        frac            <= fraction_written;
+                        channel_pending <= 1'b1;
+                        channel_error   <= 1'b0;
                     end else begin
-                        channel_error  <= 1'b1;
+                        channel_error   <= 1'b1;
                     end
                 end
                 DIVIDER: m <= reg_write_data[2:0] < 3'd2 ? 3'd2 : reg_write_data[2:0];
@@ -128,12 +132,18 @@ module register_block (
                 end
                 default: ;
             endcase
+        end else if (launch) begin
+            restart_pending <= 1'b0;
+            start_pending   <= 1'b0;
+            channel_pending <= 1'b0;
         end
     end
 
     // The bias enable leaves from this domain, because ckdiv stops while the
-    // bias is off and could not turn it on again.
-    assign bias_enable = !power_down;
+    // bias is off and could not turn it on again. It falls only once the
+    // ckdiv side reports that it has taken power_down and parked in reset,
+    // so the loop logic never freezes in track with the ring stopped.
+    assign bias_enable = !(power_down && parked);
 
     // ------------------------------------------------------------------------
     // transfer to ckdiv
@@ -141,6 +151,21 @@ module register_block (
     // A burst of back-to-back writes goes over as one word: the transfer
     // starts on the first cycle without a write.
     assign launch = pending && !reg_write && !busy;
+
+    // Restart, start and channel writes reach ckdiv as toggles that flip once
+    // per launch, whatever number of such writes the word gathered. A toggle
+    // flipped per write would cancel itself after two writes in one word.
+    always_ff @(posedge refclk or negedge reset_n) begin
+        if (!reset_n) begin
+            restart_toggle <= 1'b0;
+            start_toggle   <= 1'b0;
+            channel_toggle <= 1'b0;
+        end else if (launch) begin
+            restart_toggle <= restart_toggle ^ restart_pending;
+            start_toggle   <= start_toggle   ^ start_pending;
+            channel_toggle <= channel_toggle ^ channel_pending;
+        end
+    end
 
     always_ff @(posedge refclk or negedge reset_n) begin
         if (!reset_n)       pending <= 1'b0;
@@ -150,7 +175,9 @@ module register_block (
 
     assign settings = {
         enable, hold_request, output_enable, power_down,
-        restart_toggle, start_toggle, channel_toggle,
+        restart_toggle ^ restart_pending,
+        start_toggle   ^ start_pending,
+        channel_toggle ^ channel_pending,
         n_int, frac, m,
         k_preset, lms_enable, step_mode,
         band_override_enable, band_override, icp_override_enable, icp_override

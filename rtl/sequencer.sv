@@ -88,6 +88,7 @@ module sequencer (
     // ref edges
     localparam logic [8:0]  RESET_EDGES   = 9'd50;
     localparam logic [8:0]  SETTLE_EDGES  = 9'd16;
+    localparam logic [8:0]  TAP_SETTLE    = 9'd128;
     localparam logic [8:0]  SEARCH_EDGES  = 9'd64;
     localparam logic [8:0]  KVCO_EDGES    = 9'd128;
 
@@ -180,7 +181,10 @@ module sequencer (
 
     // Training runs 400 cycles (8 us). A gain beyond reach runs into its
     // bound well inside that time at the coarse steps, and is flagged there.
-    assign training_done  = timer == TRAIN_LIMIT - 16'd1 || lms_fail;
+    // Only a dwell failure of this training ends it early. lms_fail may still
+    // hold a failure from an earlier calibration, which must not cut this
+    // one short.
+    assign training_done  = timer == TRAIN_LIMIT - 16'd1 || dwell_fail;
 
     // ------------------------------------------------------------------------
     // counting windows
@@ -497,6 +501,16 @@ module sequencer (
                             training     <= 1'b0;
                         end
 
+                        // Acquire goes straight to track when lms_enable was
+                        // cleared after its entry. The loop may then sit at the
+                        // training channel, so the programmed channel is
+                        // acquired as after calibrate, with lim off.
+                        if (state == ACQUIRE) begin
+                            active_frac  <= frac;
+                            training     <= 1'b0;
+                            lock_restart <= training;
+                        end
+
                         // end of training: the mean gain, scaled from a nearby channel
                         if (state == CALIBRATE) begin
                             active_frac  <= frac;
@@ -570,9 +584,13 @@ module sequencer (
                         end
                     end
 
+                    // A ladder tap reaches vctrl through the ladder and R1 into
+                    // C1, a time constant of 1 to 1.5 us, so each tap settles
+                    // 128 edges before its count. After 16 edges the counts
+                    // read K_vco 14 % low and picked the next icp code up.
                     KVCO: begin
                         if (phase == SETTLE) begin
-                            if (ref_window_next >= SETTLE_EDGES) begin
+                            if (ref_window_next >= TAP_SETTLE) begin
                                 phase      <= COUNT;
                                 ref_window <= '0;
                                 cycles     <= '0;

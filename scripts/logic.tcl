@@ -30,6 +30,10 @@ if {![regexp -line {^failures = \d+$} $output]} {
     puts stderr "logic: the cocotb bench printed no failure count"
     set status 1
 }
+if {![regexp -line {^listed_misses = \d+$} $output]} {
+    puts stderr "logic: the cocotb bench printed no count of listed misses"
+    set status 1
+}
 
 # ------------------------------------------------------------------------------
 # reset test

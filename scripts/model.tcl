@@ -2,7 +2,10 @@
 # ==============================================================================
 # model.tcl  block benches and the phase-domain model
 # ==============================================================================
-# usage: tclsh scripts/model.tcl ?CORNER?
+# usage: tclsh scripts/model.tcl ?CORNER? ?FOLDER?
+#        tclsh scripts/model.tcl --params CORNER OUT ?FOLDER?
+# With --params only the block stages and the collection run, and the
+# parameter file of the logic bench is written to OUT.
 # Under signoff the corner, models and cells come from SIGNOFF_* variables.
 # scripts/loop.tcl sources this file for its procs, so the main part at the end
 # runs only when the file is the script itself.
@@ -26,6 +29,8 @@ set model_stages {
     fbdiv_count fbdiv_count.sp  {delay_ps}
     dtc_memory  dtc_memory.sp   {memory_spread_ps}
     pfd         pfd.sp          {reset_pulse_ns wide_threshold_ns lim_cap_ns}
+    cp_pre      cp_pre.sp       {pre_tap_error_mv pre_ladder_drop_up_mv pre_r1_drop_up_mv pre_slope_up_v_per_us
+                                 pre_ladder_drop_down_mv pre_r1_drop_down_mv pre_slope_down_v_per_us}
     cp_dc       cp_dc.sp        {icp_up_0_ua|icp_up_code0_ua icp_up_1_ua|icp_up_code1_ua
                                  icp_up_2_ua|icp_up_code2_ua icp_up_3_ua|icp_up_code3_ua
                                  icp_up_4_ua|icp_up_code4_ua icp_up_5_ua|icp_up_code5_ua
@@ -327,7 +332,8 @@ proc model_figures {folder params} {
     set models [dict create \
         loopmodel {bw_min_mhz bw_max_mhz pm_min_deg} \
         spurs     {ref_spur_dbc frac_spur_dbc} \
-        jitter    {jitter_ps} \
+        jitter    {jitter_ps jitter_worst_channel jitter_worst_band jitter_single_channel_ps
+                   deterministic_jitter_ps deterministic_jitter_channel deterministic_jitter_band} \
         coldstart {coldstart_us} \
         relock    {relock_us}]
     foreach name {OMP_NUM_THREADS OPENBLAS_NUM_THREADS MKL_NUM_THREADS} { set ::env($name) 1 }
@@ -357,8 +363,9 @@ proc model_figures {folder params} {
         [model_python $folder loopmodel fulcrum.loopmodel $params] \
         [concat [model_python $folder spurs fulcrum.spurs $params \
                      --coldstart [file join $folder timeloop_coldstart]] [list coldstart]] \
-        [model_python $folder jitter fulcrum.noise jitter --params $params \
-             --noise [file join $folder noise noise.json]]] $merges]
+        [concat [model_python $folder jitter fulcrum.noise jitter --params $params \
+                     --noise [file join $folder noise noise.json] \
+                     --coldstart [file join $folder timeloop_coldstart]] [list coldstart]]] $merges]
     set results [model_run_jobs $jobs $model_slots]
 
     dict for {label result} $results {
@@ -416,6 +423,42 @@ proc model_bench {folder header netlist root corner vdd temp command} {
 }
 
 # ------------------------------------------------------------------------------
+# parameter file of the logic bench
+# ------------------------------------------------------------------------------
+# The time loop needs the DTC's noise alone, so only the DTC noise deck runs.
+proc model_params_file {root corner out folder command} {
+    global model_stages
+    set values [corner_values $corner]
+    if {$folder eq ""} { set folder [file join $root build params $corner] }
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set header  [file join $folder header.spice]
+    set netlist [file join $folder cells.spice]
+    write_file $header "[corner_header $corner]\n"
+    write_cells $netlist $root
+    set failures [model_block_stages $folder $header $netlist $root $corner [dict get $values vdd] dtc]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+
+    set commit [string trim [exec git -C $root rev-parse HEAD]]
+    if {[catch {exec git -C $root diff --quiet HEAD -- bench spice fulcrum scripts}]} {
+        append commit " with local changes to bench, spice, fulcrum or scripts"
+    }
+    set stages {}
+    foreach {name deck wanted} $model_stages {
+        lappend stages --stage-deck $name=bench/$deck
+    }
+    lappend stages --stage-deck noise_dtc=bench/noise_dtc.sp
+    exec python3 -m fulcrum.collect $folder --corner $corner --vdd [dict get $values vdd] \
+        --temp [dict get $values temp] --out [file normalize $out] \
+        --generated-by $command \
+        --commit $commit {*}$stages 2>@1
+    puts "params = $out"
+    puts "params_cpu_s = [format %.1f [model_cpu_sum $folder]]"
+}
+
+# ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
 if {[file normalize $::argv0] ne [file normalize [info script]]} return
@@ -452,6 +495,20 @@ if {[lindex $argv 0] in {--stage --noise-ring --noise-collect}} {
 cd $model_root
 set ::env(PYTHONPATH) $model_root[expr {[info exists ::env(PYTHONPATH)] ? ":$::env(PYTHONPATH)" : ""}]
 
+if {[lindex $argv 0] eq "--params"} {
+    if {[llength $argv] < 3 || [llength $argv] > 4} {
+        puts stderr "usage: tclsh scripts/model.tcl --params CORNER OUT ?FOLDER?"
+        exit 2
+    }
+    lassign $argv option corner out folder
+    set command "tclsh scripts/model.tcl --params $corner $out"
+    if {[catch {model_params_file $model_root $corner $out $folder $command} message]} {
+        foreach line [split $message \n] { puts stderr "model: $line" }
+        exit 1
+    }
+    exit 0
+}
+
 # The loop bench's transistor runs set CI's wall time, so the model bench
 # and all its jobs run at a lower priority beside them.
 if {[catch {exec renice -n 10 -p [pid]} message]} {
@@ -467,9 +524,11 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
     set temp    $::env(SIGNOFF_TEMP)
     set command "scripts/model.tcl under signoff (bench model), corner $corner"
 } else {
-    set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
+    lassign $argv corner folder
+    if {$corner eq ""} { set corner tt }
     set values [corner_values $corner]
-    set folder [file join $model_root build model $corner]
+    if {$folder eq ""} { set folder [file join $model_root build model $corner] }
+    set folder [file normalize $folder]
     file mkdir $folder
     set header  [file join $folder header.spice]
     set netlist [file join $folder cells.spice]

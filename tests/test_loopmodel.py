@@ -138,7 +138,7 @@ def test_counted_kvco_taps_follow_vdd():
 
 def test_counted_kvco_needs_both_taps():
     with pytest.raises(ModelError):
-        loopmodel.counted_kvco([[0.5, 500e6], [0.9, 600e6]])
+        loopmodel.counted_kvco([[0.5, 500e6], [0.9, 600e6]], 1.2)
 
 
 @pytest.mark.parametrize("kvco, code", [(600e6, 0), (300e6, 3), (272e6, 4), (150e6, 7), (2e9, 0), (50e6, 7)])
@@ -196,6 +196,24 @@ def test_sweep_worst_picks_in_both_orders():
     assert both["bw_max_mhz"] == max(item["bw_max_mhz"] for item in alone)
     assert both["pm_min_deg"] == min(item["pm_min_deg"] for item in alone)
     assert both["loop_cases"] == 2
+
+
+def test_settings_take_icp_at_the_corner_supply():
+    # 370 MHz/V counts 16 steps between the taps at 1.2 V (code 2) and 15 at 1.14 V (code 3)
+    band = {"0": linear_band(720e6, 370e6)}
+    nominal = loopmodel.settings(synthetic(band), [7.2])
+    low = loopmodel.settings({**synthetic(band), "vdd": 1.14}, [7.2])
+    assert nominal[0]["icp_code"] == 2 and low[0]["icp_code"] == 3
+    assert low[0]["icp_a"] == pytest.approx(10e-6 * 1.22**3)
+
+
+def test_sweep_rows_extend_the_settings():
+    data = synthetic({"0": linear_band(700e6, 300e6), "1": linear_band(760e6, 300e6)})
+    rows = loopmodel.sweep(data, [7.0, 7.4])
+    plain = loopmodel.settings(data, [7.0, 7.4])
+    assert [(row["channel"], row["band"], row["icp_code"]) for row in rows] == \
+        [(row["channel"], row["band"], row["icp_code"]) for row in plain]
+    assert all(row["bw_hz"] > 0 for row in rows)
 
 
 def test_sweep_fails_on_an_uncovered_channel():

@@ -229,20 +229,52 @@ def test_band_nearest_the_middle_is_taken_in_either_order():
 def test_total_is_root_sum_of_squares():
     params = dict(noise.TYPICAL_PARAMS)
     sources = {"output": {"edge_white_s_rms": 1e-12}}
-    total, shares, _ = noise.jitter(params, sources)
+    total, shares = noise.jitter_at(params, sources, noise.loop_settings(params))
     assert "ring" not in shares
-    expected = math.sqrt(sum(shares[name]**2 for name in ("dtc_quant", "lms", "ref", "output")))
+    expected = math.sqrt(sum(shares[name]**2 for name in ("dtc_quant", "ref", "output")))
     assert total == pytest.approx(expected, rel=1e-12)
     f_out = 796.875e6 / 2
     assert shares["output"] == pytest.approx(1e-12 * math.sqrt(2 * (25e6 - 10e3) / f_out), rel=1e-6)
 
 
-def test_lms_residual_of_one_lsb():
+def test_random_jitter_leaves_the_lms_residual_out():
     params = dict(noise.TYPICAL_PARAMS)
-    loop = noise.loop_settings(params)
-    f = np.array([10e3])
-    spectra = noise.source_spectra(f, params, {}, loop)
-    assert spectra["lms"][0] == pytest.approx(30e-12**2 / 12 * 2 / 50e6, rel=0.01)
+    spectra = noise.source_spectra(np.array([10e3, 1e6]), params, {}, noise.loop_settings(params))
+    assert "lms" not in spectra and "lms" not in noise.SOURCES
+
+
+def output_only_jitter(params, grid):
+    return noise.jitter(params, {"output": {"edge_white_s_rms": 1e-12}}, channel_grid=grid)
+
+
+@pytest.mark.parametrize("grid", [[6.5, 7.5], [7.5, 6.5]])
+def test_worst_channel_is_taken_in_both_orders(grid):
+    # the output share grows as the forwarded clock slows, so 6.5 is the worst
+    params = dict(noise.TYPICAL_PARAMS)
+    total, shares, loop = output_only_jitter(params, grid)
+    assert loop["n"] == 6.5
+    alone = [noise.jitter_at(params, {"output": {"edge_white_s_rms": 1e-12}}, case)[0]
+             for case in noise.loop_cases(params, grid)]
+    assert total == max(alone) and len(alone) == 4 and min(alone) < 0.8 * total
+
+
+def test_worst_band_is_taken_in_both_orders():
+    # the steeper band keeps icp 0 and widens the loop past the gentle one
+    params = dict(noise.TYPICAL_PARAMS)
+    bands = {"9": [[v, 740e6 + 300e6 * (v - 0.6)] for v in (0.3, 0.45, 0.6, 0.75, 0.9)],
+             "10": [[v, 740e6 + 900e6 * (v - 0.6)] for v in (0.3, 0.45, 0.6, 0.75, 0.9)]}
+    first = output_only_jitter(dict(params, bands=bands), [7.4])
+    second = output_only_jitter(dict(params, bands=dict(reversed(list(bands.items())))), [7.4])
+    assert first[0] == second[0] and first[2]["band"] == second[2]["band"]
+    each = [output_only_jitter(dict(params, bands={name: points}), [7.4])[0] for name, points in bands.items()]
+    assert first[0] == max(each) and min(each) < max(each)
+
+
+def test_loop_settings_take_icp_at_the_corner_supply():
+    # 370 MHz/V counts 16 steps between the taps at 1.2 V (code 2) and 15 at 1.14 V (code 3)
+    band = {"10": [[v, 740e6 + 370e6 * (v - 0.6)] for v in (0.3, 0.45, 0.6, 0.75, 0.9)]}
+    assert noise.loop_settings(dict(noise.TYPICAL_PARAMS, bands=band))["icp_code"] == 2
+    assert noise.loop_settings(dict(noise.TYPICAL_PARAMS, bands=band, vdd=1.14))["icp_code"] == 3
 
 
 # ------------------------------------------------------------------------------
@@ -277,6 +309,50 @@ def test_command_line_prints_shares(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(lines["jitter_ps"]) > float(lines["jitter_output_ps"]) > 0
+    assert float(lines["jitter_ps"]) >= float(lines["jitter_single_channel_ps"]) > 0
+    assert 6.4 <= float(lines["jitter_worst_channel"]) <= 8.0
+    assert lines["jitter_worst_band"] in ("9", "10")
+    assert float(lines["deterministic_jitter_ps"]) > 0
+    assert "jitter_lms_ps" not in lines
+
+
+def case_noise(tmp_path, name):
+    path = tmp_path / "noise.json"
+    path.write_text(json.dumps(json.loads((CASES / name).read_text())["noise"]))
+    return path
+
+
+def run_jitter(*arguments):
+    result = subprocess.run([sys.executable, "-m", "fulcrum.noise", "jitter", *map(str, arguments)],
+                            cwd=ROOT, capture_output=True, text=True)
+    return result, dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+
+def test_command_line_on_a_collected_file(tmp_path):
+    params = CASES / "model_params_inl_tt.json"
+    result, lines = run_jitter("--params", params, "--noise", case_noise(tmp_path, "model_params_inl_tt.json"))
+    assert result.returncode == 0, result.stderr
+    assert float(lines["jitter_ps"]) > float(lines["jitter_single_channel_ps"])
+    assert float(lines["deterministic_jitter_ps"]) > 0
+    assert "convergence bound" in result.stdout
+
+
+def test_slow_corner_counts_icp_at_its_own_supply():
+    # at 1.14 V the sequencer counts the band of 7 + 31/32 as icp 3, where 1.2 V gave 2
+    from fulcrum import loopmodel
+    slow = json.loads((CASES / "model_params_slow.json").read_text())
+    loop = noise.loop_settings(slow)
+    assert loop["icp_code"] == 3
+    points = slow["bands"][str(loop["band"])]
+    assert loopmodel.icp_choice(loopmodel.counted_kvco(points, 1.2)) == 2
+
+
+def test_random_figures_stand_when_the_deterministic_part_fails(tmp_path):
+    # this file predates the INL per code, which the deterministic jitter needs
+    params = CASES / "model_params_tt.json"
+    result, lines = run_jitter("--params", params, "--noise", case_noise(tmp_path, "model_params_tt.json"))
+    assert result.returncode == 1 and "dtc_inl_code_lsb" in result.stderr
+    assert float(lines["jitter_ps"]) > 0 and "deterministic_jitter_ps" not in lines
 
 
 # ------------------------------------------------------------------------------
@@ -382,7 +458,7 @@ def test_dtc_only_noise_serves_the_step_run(tmp_path):
     # collect reads the dtc entry alone, and the step run reads no noise entry
     from fulcrum import collect, params
     written = dtc_only(tmp_path)
-    values = json.loads((CASES / "timeloop_params_tt.json").read_text())
+    values = json.loads((CASES / "timeloop_params_ladder_tt.json").read_text())
     values["noise"] = written
     values["dtc_noise_s_rms"] = collect.dtc_noise(written)
     path = tmp_path / "params.json"

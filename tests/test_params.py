@@ -149,6 +149,23 @@ def test_bad_inl_table_is_refused(table):
         params.validate(data)
 
 
+@pytest.mark.parametrize("key, value", [
+    ("ladder_ohm", 7.2),               # kohm read as ohm
+    ("ladder_ohm", -7.2e3),            # sign
+    ("bbpd_noise_s_rms", 1.0),         # ps read as s
+    ("bbpd_noise_s_rms", "1e-12"),     # not a number
+])
+def test_optional_scalars_are_checked(key, value):
+    data = typical()
+    data[key] = value
+    with pytest.raises(ParamsError, match=key):
+        params.validate(data)
+    data[key] = 7.2e3 if key == "ladder_ohm" else 1e-12
+    assert params.validate(data)[key] == data[key]
+    del data[key]
+    assert key not in params.validate(data)
+
+
 def test_missing_and_garbled_files(tmp_path):
     with pytest.raises(ParamsError, match="cannot read"):
         params.load(tmp_path / "absent.json")
@@ -167,9 +184,34 @@ def test_typical_case_file_is_valid():
     assert "_generated_by" in loaded
 
 
+def test_logic_bench_file_is_generated_from_the_stages():
+    loaded = params.load(CASES / "logic_params_tt.json")
+    assert loaded["corner"] == "tt" and loaded["vdd"] == 1.2
+    assert loaded["_generated_by"].startswith("tclsh scripts/model.tcl --params tt tests/cases/logic_params_tt.json")
+    assert "generated" in loaded["_generated"] and len(loaded["_commit"].split()[0]) == 40
+    assert loaded["_stages"]["cp_pre"] == "bench/cp_pre.sp"
+    assert 1e3 < loaded["ladder_ohm"] < 30e3
+    assert loaded["bbpd_noise_s_rms"] == collect.BBPD_NOISE_S_RMS
+    assert loaded["noise"]["only"] == ["dtc"]
+
+
 # ------------------------------------------------------------------------------
 # collection from stage logs
 # ------------------------------------------------------------------------------
+
+R1_OHM = 15994.8
+C2_TOTAL_F = 1.12234e-12 + 102.678e-15
+
+
+def ladder_log(up_ohm, down_ohm):
+    """cp_pre figures of a ladder with the given resistance on the rising and falling steps."""
+    text = "pre_tap_error_mv = 1.2\n"
+    for step, ohm, r1_drop, slope in (("up", up_ohm, 80.0, 0.05), ("down", down_ohm, -60.0, -0.04)):
+        current = r1_drop * 1e-3 / R1_OHM + C2_TOTAL_F * slope * 1e6
+        text += (f"pre_ladder_drop_{step}_mv = {ohm * current * 1e3:.6f}\n"
+                 f"pre_r1_drop_{step}_mv = {r1_drop}\npre_slope_{step}_v_per_us = {slope}\n")
+    return text
+
 
 INL_CODES = [(c, 0.0) for c in (0, 1, 2, 3, 4, 8, 15, 16, 31, 32, 48)] + [(63, 0.241112), (64, -0.12)] \
     + [(c, 0.01) for c in (65, 80, 96, 112, 125, 126)] + [(127, 1.48097E-14)]
@@ -186,6 +228,7 @@ LOGS = {
     "bbpd_offset": "bbpd_offset_ps = 1.13725\nbbpd_hysteresis_ps = -19.0295\n",
     "pfd": "reset_pulse_ns = 0.422587\nlim_cap_ns = 1.93006\nwide_threshold_ns = 0.506001\n",
     "fbdiv_count": "delay_ps = 312.68\n",
+    "cp_pre": ladder_log(7000.0, 6000.0),
 }
 
 
@@ -220,6 +263,43 @@ def test_collect_known_values(tmp_path):
     assert result["noise"]["ring"] == {}
     assert result["dtc_noise_s_rms"] == pytest.approx(6e-13)
     assert result["_generated_by"] == "test run"
+    assert result["ladder_ohm"] == pytest.approx(7000.0, rel=1e-5)
+    assert result["bbpd_noise_s_rms"] == collect.BBPD_NOISE_S_RMS
+    assert "_commit" not in result and "_stages" not in result
+
+
+@pytest.mark.parametrize("up, down", [(7000.0, 6000.0), (6000.0, 7000.0)])
+def test_ladder_takes_the_larger_step_in_both_orders(tmp_path, up, down):
+    logs = dict(LOGS, cp_pre=ladder_log(up, down))
+    result = collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+    assert result["ladder_ohm"] == pytest.approx(7000.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda log: log.replace("pre_r1_drop_up_mv = 80.0", "pre_r1_drop_up_mv = -80.0"),   # current against the drop
+    lambda log: log.replace("pre_ladder_drop_down_mv", "pre_ladder_drop_down_mv = 0.0\nunused"),
+])
+def test_ladder_refuses_a_step_without_a_resistance(tmp_path, edit):
+    logs = dict(LOGS, cp_pre=edit(LOGS["cp_pre"]))
+    assert logs["cp_pre"] != LOGS["cp_pre"]
+    with pytest.raises(CollectError, match="ladder"):
+        collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+
+
+def test_collect_command_records_the_commit_and_stages(tmp_path):
+    folder = stage_folder(tmp_path)
+    out = tmp_path / "out.json"
+    status = collect.main([str(folder), "--corner", "tt", "--vdd", "1.2", "--temp", "25", "--out", str(out),
+                           "--generated-by", "make params CORNER=tt", "--commit", "0123abc",
+                           "--stage-deck", "cp_pre=bench/cp_pre.sp", "--stage-deck", "dtc=bench/dtc.sp"])
+    assert status == 0
+    written = params.load(out)
+    assert written["_commit"] == "0123abc" and "generated" in written["_generated"]
+    assert written["_stages"] == {"cp_pre": "bench/cp_pre.sp", "dtc": "bench/dtc.sp"}
+    assert written["_generated_by"] == "make params CORNER=tt"
+    status = collect.main([str(folder), "--corner", "tt", "--vdd", "1.2", "--temp", "25",
+                           "--out", str(tmp_path / "bad.json"), "--stage-deck", "cp_pre"])
+    assert status == 1 and not (tmp_path / "bad.json").exists()
 
 
 def test_collect_reads_the_short_current_names(tmp_path):
@@ -235,6 +315,7 @@ def test_collect_reads_the_short_current_names(tmp_path):
     ("fbdiv_count", "delay_ps", "delay_ps"),
     ("cp_dc", "icp_up_code3_ua", "icp_up_3_ua"),
     ("dtc", "inl_code_48_lsb", "code.s. 48"),
+    ("cp_pre", "pre_slope_down", "pre_slope_down_v_per_us"),
 ])
 def test_collect_names_a_missing_figure(tmp_path, stage, drop, named):
     logs = dict(LOGS)

@@ -28,9 +28,10 @@ from fulcrum.timeloop import (
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
-PARAMS = CASES / "timeloop_params_tt.json"
+PARAMS = CASES / "timeloop_params_ladder_tt.json"
 
 R1, C1, C2 = 16e3, 50e-12, 1.25e-12
+LADDER = 7.2e3
 
 
 @pytest.fixture(scope="module")
@@ -42,7 +43,7 @@ def quiet(params):
     """Parameters with the DTC and bbpd noise, INL and memory removed."""
     values = copy.deepcopy(params)
     values.update(dtc_inl_lsb=0.0, dtc_inl_code_lsb=[[0, 0.0], [127, 0.0]], dtc_memory_s=0.0,
-                  dtc_noise_s_rms=0.0, bbpd_hysteresis_s=0.0)
+                  dtc_noise_s_rms=0.0, bbpd_hysteresis_s=0.0, bbpd_noise_s_rms=0.0)
     return values
 
 
@@ -50,7 +51,7 @@ def quiet(params):
 # Loop filter against an integrated ODE
 # ------------------------------------------------------------------------------
 
-def reference_filter(h, current, start, tap=None, ladder=2.4e3):
+def reference_filter(h, current, start, tap=None, ladder=LADDER):
     def slope(_, x):
         vctrl, vzero = x
         into = current - (vctrl - vzero) / R1
@@ -63,14 +64,14 @@ def reference_filter(h, current, start, tap=None, ladder=2.4e3):
 
 @pytest.mark.parametrize("h, current", [(1e-9, 10e-6), (40e-9, -25e-6), (2e-6, 0.7e-9)])
 def test_filter_matches_ode(h, current):
-    loop_filter = LoopFilter(R1, C1, C2, vctrl=0.6, vzero=0.58)
+    loop_filter = LoopFilter(R1, C1, C2, LADDER, vctrl=0.6, vzero=0.58)
     expected = reference_filter(h, current, [0.6, 0.58])
     assert loop_filter.solve(h, current) == pytest.approx(tuple(expected), abs=1e-9)
 
 
 def test_filter_pulse_known_answer():
     # 10 uA for 1 ns lands almost all on C2 (8 mV), then shares over C1 + C2
-    loop_filter = LoopFilter(R1, C1, C2, vctrl=0.6)
+    loop_filter = LoopFilter(R1, C1, C2, LADDER, vctrl=0.6)
     step = loop_filter.advance(1e-9, 10e-6) - 0.6
     assert step == pytest.approx(10e-6 * 1e-9 / C2, rel=0.03)
     settled = loop_filter.advance(2e-6, 0.0) - 0.6
@@ -78,11 +79,45 @@ def test_filter_pulse_known_answer():
 
 
 def test_filter_tie_settles_to_tap():
-    loop_filter = LoopFilter(R1, C1, C2, vctrl=0.45)
+    loop_filter = LoopFilter(R1, C1, C2, LADDER, vctrl=0.45)
     expected = reference_filter(300e-9, 0.0, [0.45, 0.45], tap=0.75)
     assert loop_filter.solve(300e-9, 0.0, tap=0.75) == pytest.approx(tuple(expected), abs=1e-9)
     loop_filter.advance(50e-6, 0.0, tap=0.75)
     assert loop_filter.vctrl == pytest.approx(0.75, abs=1e-6)
+
+
+def test_loop_takes_the_ladder_from_the_parameters(params):
+    loop = TimeLoop(quiet(params), reference=Reference(50e6, windows=[]), vctrl=0.45)
+    assert loop.filter.ladder_ohm == params["ladder_ohm"]
+    values = quiet(params)
+    values["ladder_ohm"] = 2 * params["ladder_ohm"]
+    slower = TimeLoop(values, reference=Reference(50e6, windows=[]), vctrl=0.45)
+    assert slower.filter.solve(300e-9, 0.0, tap=0.75)[0] < loop.filter.solve(300e-9, 0.0, tap=0.75)[0]
+
+
+def test_loop_without_a_ladder_fails(params):
+    values = quiet(params)
+    del values["ladder_ohm"]
+    with pytest.raises(TimeLoopError, match="ladder_ohm"):
+        TimeLoop(values)
+
+
+def test_bbpd_noise_comes_from_the_parameters(params):
+    assert TimeLoop(params).bbpd.noise == params["bbpd_noise_s_rms"] > 0
+    assert TimeLoop(params, bbpd_noise=0.0).bbpd.noise == 0.0
+    values = copy.deepcopy(params)
+    del values["bbpd_noise_s_rms"]
+    assert TimeLoop(values, bbpd_noise=3e-12).bbpd.noise == 3e-12
+    with pytest.raises(TimeLoopError, match="bbpd_noise_s_rms"):
+        TimeLoop(values)
+
+
+def test_bbpd_noise_spreads_the_decisions():
+    # 1 ps rms of noise against a skew of +1 ps decides late in about 84 % of the edges
+    bbpd = Bbpd(0.0, 0.0, 1e-12)
+    late = sum(bbpd.decide(1e-12) for _ in range(4000)) / 4000
+    assert late == pytest.approx(0.841, abs=0.03)
+    assert sum(Bbpd(0.0, 0.0).decide(1e-12) for _ in range(100)) == 100
 
 
 # ------------------------------------------------------------------------------

@@ -10,22 +10,48 @@ from bench.logic import control
 from bench.logic.control import (
     CONTROL,
     ENABLE,
+    FRACTION,
+    GAIN_MAX,
+    GAIN_ONE,
+    HOLD_REQUEST,
     INTEGER,
+    LMS,
+    LMS_ENABLE,
     OUTPUT_ENABLE,
+    POWER_DOWN,
+    RESTART,
+    START,
+    HoldWatch,
     cold_start,
+    hold_checks,
     make_bench,
     params,
     poll,
     relock,
+    sequencer_state,
     start,
+    state_watch,
     target_gain,
+    value_at,
 )
 
 COLD_START = 40e-6
 RELOCK     = 5e-6
 STEP_V     = 10e-3
 LOCK_RUN   = 128
+TRAINING   = 400
 CASES      = []
+
+# CPU of a case in units of an ordinary one, where it differs, so that the
+# bench can spread the long outages over its jobs
+CASE_WEIGHTS = {}
+LONG_OUTAGE  = 14
+LONG_RUN     = 2.5
+
+# Cases that fail and cannot be mended yet, each with its reason. They still
+# run and print, but do not count as failures, and one that passes counts as
+# a stale entry, so the list stays true.
+LISTED_MISSES = {}
 
 
 class Checks:
@@ -43,26 +69,34 @@ class Checks:
         assert not self.failures, "; ".join(self.failures)
 
 
-def case(name):
+def case(name, weight=None):
     """Register a coroutine as the cocotb test of that name."""
     def register(function):
         function.__name__ = function.__qualname__ = name
         test = cocotb.test(name=name)(function)
         globals()[name] = test
         CASES.append(name)
+        if weight is not None:
+            CASE_WEIGHTS[name] = weight
         return test
     return register
 
 
 def quiet(values):
-    """Noiseless parameters: no DTC ramp noise."""
+    """Noiseless parameters: no DTC ramp noise and no bbpd noise."""
     values = copy.deepcopy(values)
     values["dtc_noise_s_rms"] = 0.0
+    values["bbpd_noise_s_rms"] = 0.0
     return values
 
 
 def fmt(value, scale=1e6, unit="us"):
     return "none" if value is None else f"{value * scale:.2f} {unit}"
+
+
+def since(change, moment):
+    """When a change from first_change came after a moment, as text."""
+    return "never" if change is None else f"{fmt(change[0] - moment)} after it"
 
 
 def frequency_error(bench, n_int, frac):
@@ -103,6 +137,34 @@ for label, frac in FRACTIONS:
 
 
 # ------------------------------------------------------------------------------
+# track with the bbpd on one side
+# ------------------------------------------------------------------------------
+# At 6 + 1/2 the edges fall in two groups, code 0 and code K/2, and the
+# pump's measured lock point holds both below the bbpd's decision point. The
+# gain must stay within 1 LSB through a long stay in track, at the two LSBs
+# of the cold-start figure.
+
+for spread in (0.9, 1.1):
+
+    def make(spread=spread):
+        async def run(dut):
+            checks = Checks()
+            values = params()
+            bench = make_bench(dut, values, lsb=values["dtc_lsb_s"] * spread)
+            seconds, record, target = await cold_start(bench, 6, 32768, run_for=60e-6)
+            checks.expect(seconds is not None, "no cold start with K within 1 LSB in 60 us")
+            record = await poll(bench, bench.now() + 100e-6, every=5e-6)
+            worst = max((abs(k - target) for _, _, k in record), default=None)
+            checks.expect(worst is not None and worst <= 1.0,
+                          f"K strays {worst} LSB from {target:.3f} in 100 us of track")
+            checks.expect(record and not any(word["lms_fail"] for _, word, _ in record), "lms_fail set")
+            checks.finish(dut)
+        return run
+
+    case(f"track_one_sided_bbpd_6_1_2_lsb{round(spread * 100)}", LONG_RUN)(make())
+
+
+# ------------------------------------------------------------------------------
 # DR3 integer channels
 # ------------------------------------------------------------------------------
 
@@ -133,7 +195,7 @@ for label, n_int, frac in (("8_0", 8, 0), ("7_1_65536", 7, 1)):
                     checks.finish(dut)
                 return run
 
-            case(name)(make())
+            case(name, LONG_RUN)(make())
 
 
 # ------------------------------------------------------------------------------
@@ -234,9 +296,12 @@ async def dr6_channel_range(dut):
 # DR7 reference lost before track
 # ------------------------------------------------------------------------------
 
-def stopper(condition, gap):
-    """Watcher that stops the reference once condition(bench) holds."""
-    state = {"done": False, "return": None}
+def stopper(condition, gap, hold_watch=False):
+    """Watcher that stops the reference once condition(bench) holds.
+
+    With hold_watch a HoldWatch starts at the stop, under state["watch"].
+    """
+    state = {"done": False, "return": None, "stop": None, "watch": None}
 
     def watch(bench, event):
         if state["done"] or not condition(bench):
@@ -244,11 +309,27 @@ def stopper(condition, gap):
         state["done"] = True
         now = bench.now()
         period = bench.reference.period
-        bench.reference.stop(now + 0.5 * period)
+        state["stop"] = now + 0.5 * period
+        bench.reference.stop(state["stop"])
         back = now + gap
         bench.reference.start(back)
         state["return"] = bench.reference.next_edge(back - 1e-15)
+        if hold_watch:
+            state["watch"] = HoldWatch(bench)
     return watch, state
+
+
+def in_state_for(state, delay):
+    """Condition that the sequencer has stayed in a state for delay seconds."""
+    entered = {}
+
+    def condition(bench):
+        if sequencer_state(bench) != state:
+            entered.clear()
+            return False
+        entered.setdefault("at", bench.now())
+        return bench.now() - entered["at"] >= delay
+    return condition
 
 
 async def final_return_checks(bench, checks, final_return, name):
@@ -396,11 +477,12 @@ for label, outage, leak_sign in (("1us", 1e-6, -1), ("10us", 10e-6, -1), ("100us
             checks.expect(result["step"] is not None and abs(result["step"]) <= STEP_V,
                           f"held vctrl step {fmt(result['step'], 1e3, 'mV')}")
             checks.expect(result["ref_lost"], "ref_lost never set")
+            hold_checks(bench, result["watch"], checks, result["stop"])
             dut._log.info(f"relock {fmt(result['relock'])}, held step {fmt(result['step'], 1e3, 'mV')}")
             checks.finish(dut)
         return run
 
-    case(f"dr9_relock_{label}")(make())
+    case(f"dr9_relock_{label}", LONG_OUTAGE if outage >= 100e-3 else None)(make())
 
 
 # ------------------------------------------------------------------------------
@@ -627,4 +709,285 @@ async def reference_stops_and_returns(dut):
                   f"relock {fmt(result['relock'])}")
     word = await control.status(bench)
     checks.expect(word["lock"] == 1 and word["ref_lost"] == 0, f"status after the return {word}")
+    checks.finish(dut)
+
+
+# ------------------------------------------------------------------------------
+# S9 lms_enable cleared in acquire
+# ------------------------------------------------------------------------------
+
+@case("s9_lms_cleared_in_acquire_7_1_64")
+async def s9_lms_cleared_in_acquire_7_1_64(dut):
+    checks = Checks()
+    n_int, frac = 7, 1024
+    bench = make_bench(dut, params())
+    offsets = []
+
+    def watch(bench, event):
+        if event.pin == "ckdiv" and event.value == 1 and bench.outputs.get("lock"):
+            offsets.append(frequency_error(bench, n_int, frac))
+
+    bench.watchers.append(watch)
+
+    # 7 + 1/64 acquires at the training channel 7 + 1/8, and LMS is turned
+    # off there, so acquire goes to track without calibrate.
+    await start(bench, n_int, frac)
+    await bench.run(bench.release + 30e-6, stop=lambda: bench.outputs.get("pump_enable") == 1)
+    preset = target_gain(bench.params, n_int, frac, bench.params["dtc_lsb_s"])
+    await bench.write(LMS, int(round(preset * GAIN_ONE)))
+    await bench.run(bench.now() + 0.5e-6)
+    checks.expect(sequencer_state(bench) == control.ACQUIRE and int(dut.lms_enable.value) == 0,
+                  f"lms_enable was not cleared in acquire (state {sequencer_state(bench)})")
+
+    await poll(bench, bench.release + 50e-6, every=5e-6)
+    checks.expect(bench.lock_since() is not None, "no lock")
+    worst = max((abs(value) for value in offsets), default=None)
+    checks.expect(worst is not None and worst < 3e-3,
+                  f"lock port high with the ring {worst} away from the channel")
+    checks.expect(abs(frequency_error(bench, n_int, frac)) < 2e-3,
+                  f"the ring ends {frequency_error(bench, n_int, frac):.4f} away from the channel")
+    lock = bench.lock_since()
+    dut._log.info(f"lock {fmt(None if lock is None else lock - bench.release)} after the release, "
+                  f"worst offset with lock high {None if worst is None else round(worst, 5)}, "
+                  f"final offset {frequency_error(bench, n_int, frac):.5f}")
+    checks.finish(dut)
+
+
+# ------------------------------------------------------------------------------
+# S10 power down
+# ------------------------------------------------------------------------------
+
+@case("s10_power_down_in_track")
+async def s10_power_down_in_track(dut):
+    checks = Checks()
+    bench = make_bench(dut, params())
+    visits = state_watch(bench)
+    await start(bench, 7, 63488)
+    await poll(bench, bench.release + 45e-6, every=5e-6)
+    checks.expect(bench.lock_since() is not None and bench.outputs["oe"] == 1, "no lock and oe before power down")
+
+    before = bench.now()
+    await bench.write(CONTROL, ENABLE | OUTPUT_ENABLE | POWER_DOWN)
+    written = bench.now()
+    await bench.run(written + 5e-6)
+
+    # lock and oe fall on the write, the loop logic parks, then the bias goes
+    for name in ("lock", "oe"):
+        fell = bench.first_change(name, 0, after=before)
+        checks.expect(fell is not None and fell[0] <= written,
+                      f"{name} did not fall on the power-down write (fell {since(fell, written)})")
+    pump_off = bench.first_change("pump_enable", 0, after=before)
+    bias_off = bench.first_change("bias_enable", 0, after=before)
+    checks.expect(pump_off is not None and pump_off[0] - written <= 1e-6,
+                  f"pump_enable did not fall within 1 us of the power-down write (fell {since(pump_off, written)})")
+    checks.expect(bias_off is not None and bias_off[0] - written <= 1e-6,
+                  f"bias_enable did not fall within 1 us of the power-down write (fell {since(bias_off, written)})")
+    if pump_off is not None and bias_off is not None:
+        at = bias_off[0]
+        parked = {name: value_at(bench, name, at) for name in ("pump_enable", "pfd_reset", "limit", "pre", "lock", "oe")}
+        state = next((state for time, state, _ in reversed(visits) if time <= at), None)
+        checks.expect(parked == {"pump_enable": 0, "pfd_reset": 1, "limit": 0, "pre": 0, "lock": 0, "oe": 0}
+                      and state == control.RESET_STATE,
+                      f"the loop logic was not in reset when the bias fell: state {state}, {parked}")
+    ticking = [time for time, *_ in bench.samples if bias_off is not None and time > bias_off[0] + 0.1e-6]
+    if ticking:
+        checks.expect(False, f"ckdiv still ran {fmt(ticking[-1] - bias_off[0])} after the bias fell")
+
+    # power up: the bias returns on the write and the loop starts cold
+    before = bench.now()
+    await bench.write(CONTROL, ENABLE | OUTPUT_ENABLE)
+    powered = bench.now()
+    bias_on = bench.first_change("bias_enable", 1, after=before)
+    checks.expect(bias_on is not None and bias_on[0] <= powered, "bias_enable did not rise on the write")
+    await poll(bench, powered + COLD_START + 2e-6, every=5e-6)
+    lock = bench.lock_since()
+    checks.expect(lock is not None and lock - powered <= COLD_START,
+                  f"no lock within 40 us of the power-up write (lock since {fmt(lock)})")
+    dut._log.info(f"after the power-down write: pump off {since(pump_off, written)}, bias off "
+                  f"{since(bias_off, written)}; lock {fmt(None if lock is None else lock - powered)} "
+                  f"after the power-up write")
+    checks.finish(dut)
+
+
+# ------------------------------------------------------------------------------
+# S11 back-to-back writes
+# ------------------------------------------------------------------------------
+
+@case("s11_back_to_back_channel_writes")
+async def s11_back_to_back_channel_writes(dut):
+    checks = Checks()
+    bench = make_bench(dut, params())
+    await start(bench, 7, 63488)
+    await poll(bench, bench.release + 45e-6, every=5e-6)
+    checks.expect(bench.lock_since() is not None, "no lock at 7 + 31/32")
+
+    # 6.4 and then 7 + 1/2 in one burst, so both cross in one word
+    written = bench.now()
+    await control.write_burst(bench, [(FRACTION, 26214), (INTEGER, 6), (FRACTION, 32768), (INTEGER, 7)])
+    await bench.write(LMS, int(round(target_gain(bench.params, 7, 32768, bench.lsb) * GAIN_ONE)) | LMS_ENABLE)
+    await poll(bench, written + COLD_START + 2e-6, every=5e-6)
+    left = bench.first_change("pump_enable", 0, after=written)
+    checks.expect(left is not None and left[0] - written <= 1e-6,
+                  f"track was not left within 1 us of the burst (pump off {since(left, written)})")
+    checks.expect((await bench.read(INTEGER), await bench.read(FRACTION)) == (7, 32768),
+                  "the registers do not read back 7 + 1/2")
+    lock = bench.lock_since()
+    checks.expect(lock is not None and lock > written and lock - written <= COLD_START,
+                  f"no lock at 7 + 1/2 within 40 us of the burst (lock since {fmt(lock)})")
+    checks.expect(abs(frequency_error(bench, 7, 32768)) < 2e-3,
+                  f"the ring is {frequency_error(bench, 7, 32768):.4f} away from 7 + 1/2")
+    dut._log.info(f"track left {since(left, written)}, lock {fmt(None if lock is None else lock - written)} "
+                  f"after the burst, offset {frequency_error(bench, 7, 32768):.5f}")
+    checks.finish(dut)
+
+
+@case("s11_back_to_back_restarts")
+async def s11_back_to_back_restarts(dut):
+    checks = Checks()
+    bench = make_bench(dut, params())
+    visits = state_watch(bench)
+    await start(bench, 7, 63488)
+    await poll(bench, bench.release + 45e-6, every=5e-6)
+    checks.expect(bench.lock_since() is not None, "no lock before the restarts")
+
+    written = bench.now()
+    word = ENABLE | OUTPUT_ENABLE | RESTART
+    await control.write_burst(bench, [(CONTROL, word), (CONTROL, word)])
+    await poll(bench, written + COLD_START + 2e-6, every=5e-6)
+    restarted = [time for time, state, _ in visits if time > written and state == control.RESET_STATE]
+    checks.expect(restarted and restarted[0] - written <= 1e-6,
+                  "the sequencer did not restart within 1 us of the burst")
+    lock = bench.lock_since()
+    checks.expect(lock is not None and lock > written and lock - written <= COLD_START,
+                  f"no lock within 40 us of the restart (lock since {fmt(lock)})")
+    checks.finish(dut)
+
+
+@case("s11_back_to_back_starts")
+async def s11_back_to_back_starts(dut):
+    checks = Checks()
+    bench = make_bench(dut, params())
+    visits = state_watch(bench)
+    await bench.reset(control.RELEASE)
+    await bench.run(bench.now() + 4 * bench.reference.period)
+    await control.set_channel(bench, 7, 63488)
+    await bench.write(LMS, int(round(target_gain(bench.params, 7, 63488, bench.lsb) * GAIN_ONE)) | LMS_ENABLE)
+    await bench.write(control.OVERRIDE, 8 | (1 << 4) | (4 << 5) | (1 << 8))
+
+    written = bench.now()
+    word = ENABLE | OUTPUT_ENABLE | START
+    await control.write_burst(bench, [(CONTROL, word), (CONTROL, word)])
+    await bench.run(written + 1e-6)
+    tracking = [time for time, state, _ in visits if time > written and state == control.TRACK]
+    checks.expect(tracking and tracking[0] - written <= 0.5e-6,
+                  "track was not entered within 0.5 us of the burst")
+    pump_on = bench.first_change("pump_enable", 1, after=written)
+    checks.expect(pump_on is not None and pump_on[0] - written <= 0.5e-6, "the pump was not enabled")
+    checks.finish(dut)
+
+
+# ------------------------------------------------------------------------------
+# S12 reference stopped in K measure and calibrate
+# ------------------------------------------------------------------------------
+
+for label, state, delay in (("kvco", control.KVCO, 2e-6), ("calibrate", control.CALIBRATE, 3e-6)):
+    for span, gap in (("1us", 1e-6), ("100ms", 100e-3)):
+
+        def make(label=label, state=state, delay=delay, gap=gap):
+            async def run(dut):
+                checks = Checks()
+                bench = make_bench(dut, params())
+                watch, stopped = stopper(in_state_for(state, delay), gap, hold_watch=True)
+                bench.watchers.append(watch)
+                await start(bench, 7, 63488)
+                await bench.run(bench.release + 40e-6, stop=lambda: stopped["return"] is not None)
+                checks.expect(stopped["return"] is not None, f"the sequencer never stayed in {label} for "
+                                                             f"{fmt(delay)}")
+                if stopped["return"] is not None:
+                    await final_return_checks(bench, checks, stopped["return"], label)
+                    stopped["watch"].stop()
+                    hold_checks(bench, stopped["watch"], checks, stopped["stop"], label)
+                checks.finish(dut)
+            return run
+
+        case(f"s12_stop_in_{label}_{span}", LONG_OUTAGE if gap >= 100e-3 else None)(make())
+
+
+# ------------------------------------------------------------------------------
+# S12 hold request
+# ------------------------------------------------------------------------------
+
+@case("s12_hold_request_in_track")
+async def s12_hold_request_in_track(dut):
+    checks = Checks()
+    bench = make_bench(dut, params())
+    await start(bench, 7, 63488)
+    await poll(bench, bench.release + 45e-6, every=5e-6)
+    checks.expect(bench.lock_since() is not None, "no lock before the hold request")
+
+    watch = HoldWatch(bench)
+    requested = bench.now()
+    await bench.write(CONTROL, ENABLE | OUTPUT_ENABLE | HOLD_REQUEST)
+    await bench.run(requested + 20e-6)
+    cleared = bench.now()
+    await bench.write(CONTROL, ENABLE | OUTPUT_ENABLE)
+    await bench.run(cleared + RELOCK + 1e-6)
+    watch.stop()
+
+    entry = bench.first_change("pump_enable", 0, after=requested)
+    checks.expect(entry is not None and entry[0] - requested <= 0.5e-6,
+                  "hold was not entered within 0.5 us of the request")
+    dropped = bench.first_change("lock", 0, after=requested)
+    checks.expect(dropped is not None and dropped[0] - requested <= 0.5e-6, "lock port stayed high in hold")
+    checks.expect(bench.first_change("oe", 0, after=requested) is None, "oe fell in a hold entered from track")
+    checks.expect(bench.first_change("ref_lost", 1, after=requested) is None, "ref_lost set with ref running")
+    hold_checks(bench, watch, checks, requested, "hold request")
+    lock = bench.lock_since()
+    checks.expect(lock is not None and cleared < lock and lock - cleared <= RELOCK,
+                  f"relock {fmt(None if lock is None else lock - cleared)} after the hold request was cleared")
+    checks.finish(dut)
+
+
+# ------------------------------------------------------------------------------
+# S12 stale lms_fail
+# ------------------------------------------------------------------------------
+
+@case("s12_stale_lms_fail_recalibrates")
+async def s12_stale_lms_fail_recalibrates(dut):
+    checks = Checks()
+    values = params()
+    n_int, frac = 7, 63488
+    bench = make_bench(dut, values, lsb=19e-12)
+    visits = state_watch(bench)
+
+    # K starts at its bound with an unreachable gain, so the first
+    # calibration ends with lms_fail set
+    await start(bench, n_int, frac, k_preset=GAIN_MAX)
+    record = await poll(bench, bench.release + 60e-6, every=2e-6,
+                        stop=lambda record: record and record[-1][1]["lms_fail"])
+    checks.expect(record and record[-1][1]["lms_fail"], "lms_fail was not set by the unreachable gain")
+
+    # The DTC becomes reachable and the preset 10 % low, then every band slows
+    # by 30 %, so track times out into a new search and a new calibration.
+    lsb = values["dtc_lsb_s"]
+    bench.loop.dtc.lsb = bench.lsb = lsb
+    target = target_gain(values, n_int, frac, lsb)
+    await bench.write(LMS, int(round(0.9 * target * GAIN_ONE)) | LMS_ENABLE)
+    drifted = bench.now()
+    for curve in bench.loop.oscillator.curves.values():
+        curve[1][:] = [0.7 * value for value in curve[1]]
+    await poll(bench, drifted + 70e-6, every=5e-6)
+
+    calibrations = [(time, following[0], following[2]) for (time, state, _), following in zip(visits, visits[1:])
+                    if state == control.CALIBRATE and time > drifted]
+    checks.expect(bool(calibrations), "no calibration after the drift")
+    if calibrations:
+        entered, left, k = calibrations[0]
+        ckdiv = 1.0 / values["f_ref_hz"]
+        checks.expect(left - entered >= (TRAINING - 10) * ckdiv,
+                      f"the calibration after the drift lasted {fmt(left - entered)}, not {TRAINING} cycles")
+        checks.expect(abs(k - target) <= 1.0, f"K {k:.3f} at the end of that calibration, target {target:.3f}")
+        dut._log.info(f"calibration after the drift: {fmt(left - entered)}, K {k:.3f} for {target:.3f}")
+    lock = bench.lock_since()
+    checks.expect(lock is not None and lock > drifted, "no lock after the drift")
     checks.finish(dut)

@@ -24,7 +24,17 @@ HOLD_REQUEST  = 1 << 1
 RESTART       = 1 << 2
 START         = 1 << 3
 OUTPUT_ENABLE = 1 << 4
+POWER_DOWN    = 1 << 5
 LMS_ENABLE    = 1 << 13
+
+# sequencer state codes
+RESET_STATE = 0
+SEARCH      = 1
+KVCO        = 2
+ACQUIRE     = 3
+CALIBRATE   = 4
+TRACK       = 5
+HOLD        = 6
 
 GAIN_ONE  = 64
 GAIN_MAX  = 126
@@ -33,6 +43,12 @@ POLL      = 0.5e-6
 
 RELEASE   = 200e-9
 REF_FIRST = 100e-9
+
+# outputs that hold keeps still with K, and the cycles before it ties vctrl
+FROZEN      = ("bnd", "icp", "n", "code")
+HOLD_TIE    = 50000
+TIE_SLACK   = 0.03
+SETTLE_KICK = 0.2e-6
 
 
 def params():
@@ -68,7 +84,7 @@ def decode_status(word):
 # Bench set-up
 # ------------------------------------------------------------------------------
 
-def make_bench(dut, values, lsb=None, bbpd_offset=None, bbpd_noise=0.0, leak_sign=-1,
+def make_bench(dut, values, lsb=None, bbpd_offset=None, bbpd_noise=None, leak_sign=-1,
                windows=None, vctrl=None, seed=None):
     """Bench on the corner's parameters.
 
@@ -109,6 +125,16 @@ async def start(bench, n_int, frac, k_preset=None, lms=True):
     await bench.write(CONTROL, ENABLE | OUTPUT_ENABLE)
 
 
+async def write_burst(bench, writes, timeout=20e-6):
+    """Register writes on consecutive refclk cycles, so they cross as one word."""
+    operations = [{"write": True, "address": address, "data": data, "done": False}
+                  for address, data in writes]
+    bench.operations.extend(operations)
+    await bench.run(bench.now() + timeout, stop=lambda: operations[-1]["done"])
+    if not all(operation["done"] for operation in operations):
+        raise HarnessError("a burst of register writes did not complete (ref stopped?)")
+
+
 async def status(bench):
     return decode_status(await bench.read(STATUS))
 
@@ -133,6 +159,132 @@ async def poll(bench, until, every=POLL, stop=None):
         word = await status(bench)
         record.append((bench.now(), word, await gain(bench)))
     return record
+
+
+def sequencer_state(bench):
+    """State code of the sequencer, read inside the logic."""
+    return int(bench.dut.control.state_code.value)
+
+
+def state_watch(bench):
+    """Watcher that records (time, state, K) at every change of the sequencer state."""
+    visits = []
+
+    def watch(bench, event):
+        if event.pin != "ckdiv":
+            return
+        state = sequencer_state(bench)
+        if not visits or visits[-1][1] != state:
+            visits.append((bench.now(), state, int(bench.dut.gain_loop.gain.value) / GAIN_ONE))
+
+    bench.watchers.append(watch)
+    return visits
+
+
+class HoldWatch:
+    """Every change of the state, band, icp, N, code, pre and K from its start.
+
+    Value-change triggers see the changes inside a free run too, where the
+    bench itself reads the outputs only between segments. Each signal stops
+    being watched after LIMIT changes, which a frozen hold never reaches.
+    Each change is kept with the loop's vctrl at the time it was seen.
+    """
+
+    LIMIT = 64
+
+    def __init__(self, bench):
+        import cocotb
+        self.bench = bench
+        handles = {name: getattr(bench.dut, name) for name in FROZEN + ("pre",)}
+        handles["K"] = bench.dut.gain_loop.gain
+        handles["state"] = bench.dut.control.state_code
+        now = bench.now()
+        self.changes = [(now, name, int(handle.value), bench.loop.vctrl) for name, handle in handles.items()]
+        self.tasks = [cocotb.start_soon(self._watch(name, handle)) for name, handle in handles.items()]
+
+    async def _watch(self, name, handle):
+        for _ in range(self.LIMIT):
+            await handle.value_change
+            self.changes.append((self.bench.now(), name, int(handle.value), self.bench.loop.vctrl))
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+    def value(self, name, time):
+        """Value of a watched signal at a time, after the changes at that time."""
+        return next((value for moment, which, value, _ in reversed(self.changes)
+                     if which == name and moment <= time), None)
+
+    def between(self, names, start, end):
+        """Changes of the named signals strictly inside (start, end)."""
+        return [(time, name, value) for time, name, value, _ in self.changes
+                if start < time < end and name in names]
+
+    def hold(self, after):
+        """(entry, end, vctrl at the entry) of the first hold after a time, None if none.
+
+        The hold ends at the next change of state, or at the last change seen.
+        """
+        states = sorted((time, value, vctrl) for time, name, value, vctrl in self.changes if name == "state")
+        for index, (time, value, vctrl) in enumerate(states):
+            if value == HOLD and time > after:
+                end = states[index + 1][0] if index + 1 < len(states) else max(moment for moment, *_ in self.changes)
+                return time, end, vctrl
+        return None
+
+
+def value_at(bench, name, time):
+    """Value of a traced output at a time, from the bench's record of changes."""
+    value = None
+    for moment, which, level, _ in bench.changes:
+        if moment > time:
+            break
+        if which == name:
+            value = level
+    return value
+
+
+def hold_checks(bench, watch, checks, after, label="hold", still=False):
+    """Frozen codes and the vctrl tie over the first hold after a time.
+
+    Band, icp, N, code and K must not move between the edge that enters hold
+    and the edge that leaves it. pre must stay off for HOLD_TIE held ckdiv
+    periods and then tie vctrl once, within TIE_SLACK of that time. With
+    still the hold has not ended yet and runs to the present time.
+    """
+    found = watch.hold(after)
+    if not checks.expect(found is not None, f"{label}: hold was never entered"):
+        return
+    entered, end, vctrl = found
+    if still and watch.value("state", bench.now()) == HOLD:
+        end = bench.now()
+
+    moved = watch.between(FROZEN + ("K",), entered, end)
+    if moved:
+        names = ", ".join(sorted({name for _, name, _ in moved}))
+        checks.expect(False, f"{label}: {names} moved in hold, first {(moved[0][0] - entered) * 1e6:.3f} us "
+                             f"after the entry")
+
+    # Held ckdiv period from the frozen N and band and the mean frequency up
+    # to the tie. vctrl is taken from the bench's samples after the entry,
+    # because a hold entered with the pump unlimited starts with a kick on
+    # C2 that relaxes within some 100 ns.
+    n_held, band = watch.value("n", entered), watch.value("bnd", entered)
+    ties = watch.between(("pre",), entered, end)
+    until = ties[0][0] if ties else end
+    levels = [level for time, *_, level in bench.samples if entered + SETTLE_KICK < time < until] or [vctrl]
+    frequency = sum(bench.loop.oscillator.frequency(band, level) for level in levels) / len(levels)
+    tie = HOLD_TIE * 2 * n_held / frequency
+    offsets = [(round((time - entered) * 1e6, 1), value) for time, _, value in ties]
+    bench.dut._log.info(f"{label}: hold {(end - entered) * 1e6:.1f} us, N {n_held}, band {band}, "
+                        f"tie expected at {tie * 1e6:.1f} us, pre changes {offsets}")
+    early = [time for time, _, _ in ties if time - entered < (1 - TIE_SLACK) * tie]
+    checks.expect(not early, f"{label}: pre changed before {HOLD_TIE} held cycles ({tie * 1e6:.1f} us): {offsets}")
+    if end - entered > (1 + TIE_SLACK) * tie:
+        tied = len(ties) == 1 and ties[0][2] != 0 and ties[0][0] - entered <= (1 + TIE_SLACK) * tie
+        checks.expect(tied, f"{label}: pre changes in a hold of {(end - entered) * 1e3:.3f} ms were {offsets}, "
+                            f"not one tie at {tie * 1e6:.1f} us")
 
 
 def converged_since(record, target, tolerance=1.0):
@@ -173,14 +325,17 @@ async def relock(bench, outage, after=10e-6):
 
     Returns a dict with the relock time (None if the lock port is not high
     and steady at the end), the held vctrl step from the last reference
-    edge to hold entry, and whether ref_lost was seen.
+    edge to hold entry, whether ref_lost was seen, the stop time and the
+    HoldWatch of the outage.
     """
     period = bench.reference.period
     stop_at = bench.now() + 0.5 * period
     bench.reference.stop(stop_at)
     back = bench.reference.grid_edge(stop_at + outage)
     bench.reference.start(back - 0.25 * period)
+    watch = HoldWatch(bench)
     await bench.run(back + after)
+    watch.stop()
 
     vctrl_before = None
     for time, vctrl in reversed(bench.loop.ref_edges):
@@ -195,5 +350,7 @@ async def relock(bench, outage, after=10e-6):
         "step": None if hold is None or vctrl_before is None else hold[1] - vctrl_before,
         "ref_lost": lost is not None,
         "return": back,
+        "stop": stop_at,
+        "watch": watch,
     }
     return result

@@ -15,9 +15,12 @@ RELOCK_US     = 5
 STEP_MV       = 10
 
 # A case that never converges is given the length of its run as its figure,
-# a lower bound that fails the row, so the corner still prints a figure.
+# a lower bound that fails the row, so the corner still prints a figure. A
+# case unmet for another cause (lms_fail, a held vctrl step, a missed
+# ref_lost) is counted the same way, whatever its time.
 COLD_RUN_US   = 60
 RELOCK_RUN_US = 10
+LIMITS_US     = {"coldstart": COLD_START_US, "relock": RELOCK_US}
 
 # channel N_int + F as (N_int, F in 2^-16)
 COLD_CHANNELS = [
@@ -39,6 +42,15 @@ OUTAGES = [("1 us", 1e-6, -1), ("10 us", 10e-6, -1), ("100 us", 100e-6, -1),
            ("1 ms", 1e-3, -1), ("10 ms", 10e-3, -1), ("100 ms", 100e-3, -1),
            ("100 ms, leakage into vctrl", 100e-3, 1)]
 RELOCK_CHANNEL = (7, 63488)
+
+
+def counted(case, limit_us, run_us):
+    """An unmet case whose time meets the limit gets the run's length as its figure."""
+    if not case["ok"] and (case["us"] is None or case["us"] <= limit_us):
+        case["measured_us"] = case["us"]
+        case["us"] = run_us
+        case["bound"] = True
+    return case
 
 
 def save(cases, done=False):
@@ -80,11 +92,8 @@ async def coldstart(dut):
                 case["us"] = seconds * 1e6
                 case["ok"] = case["us"] <= COLD_START_US
                 case["reason"] = "" if case["ok"] else f"above {COLD_START_US} us"
-            if case["us"] is None:
-                case["us"] = COLD_RUN_US
-                case["bound"] = True
             case["cpu_s"] = time.process_time() - started
-            cases.append(case)
+            cases.append(counted(case, COLD_START_US, COLD_RUN_US))
             save(cases)
     save(cases, done=True)
     assert all(case["ok"] for case in cases), "a cold start missed its limit"
@@ -115,11 +124,11 @@ async def relock(dut):
             reasons.append(f"held vctrl step {result['step']}")
         if not result["ref_lost"]:
             reasons.append("ref_lost never set")
-        relock_us = RELOCK_RUN_US if result["relock"] is None else result["relock"] * 1e6
-        cases.append({"name": label, "us": relock_us, "bound": result["relock"] is None,
-                      "ok": not reasons, "reason": ", ".join(reasons),
-                      "step_mv": None if result["step"] is None else result["step"] * 1e3,
-                      "cpu_s": time.process_time() - started})
+        case = {"name": label, "us": None if result["relock"] is None else result["relock"] * 1e6,
+                "ok": not reasons, "reason": ", ".join(reasons),
+                "step_mv": None if result["step"] is None else result["step"] * 1e3,
+                "cpu_s": time.process_time() - started}
+        cases.append(counted(case, RELOCK_US, RELOCK_RUN_US))
         save(cases)
     save(cases, done=True)
     assert all(case["ok"] for case in cases), "a relock missed its limit"

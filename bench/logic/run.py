@@ -10,10 +10,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from fulcrum.harness import read_results, run_cases  # noqa: E402
-from bench.logic.cases import CASES  # noqa: E402
+from bench.logic.cases import CASE_WEIGHTS, CASES, LISTED_MISSES  # noqa: E402
 
-PARAMS   = ROOT / "tests" / "cases" / "model_params_inl_tt.json"
-STAND_IN = ROOT / "tests" / "cases" / "timeloop_params_tt.json"
+PARAMS = ROOT / "tests" / "cases" / "logic_params_tt.json"
 
 
 def main():
@@ -24,7 +23,7 @@ def main():
     parser.add_argument("--cases", default=None, help="comma-separated subset")
     args = parser.parse_args()
 
-    params = Path(args.params) if args.params else (PARAMS if PARAMS.exists() else STAND_IN)
+    params = Path(args.params) if args.params else PARAMS
     if not params.exists():
         print(f"logic: no parameter file {params}", file=sys.stderr)
         return 1
@@ -35,10 +34,15 @@ def main():
     if unknown:
         print(f"logic: unknown case {', '.join(unknown)}", file=sys.stderr)
         return 1
+    unlisted = [name for name in LISTED_MISSES if name not in CASES]
+    if unlisted:
+        print(f"logic: listed miss {', '.join(unlisted)} is no case of the bench", file=sys.stderr)
+        return 1
 
     environment = {"TIMELOOP_PARAMS": str(params.resolve())}
     try:
-        outcome, cpu = run_cases(args.folder, "bench.logic.cases", names, environment, jobs=args.jobs)
+        outcome, cpu = run_cases(args.folder, "bench.logic.cases", names, environment, jobs=args.jobs,
+                                 weights=CASE_WEIGHTS)
     except Exception as error:
         print(f"logic: the bench could not run: {error}", file=sys.stderr)
         return 1
@@ -49,12 +53,26 @@ def main():
     for run_folder in sorted(folder.glob("run*")):
         recorded.update(read_results(run_folder / "results.xml"))
         seconds.update(read_results(run_folder / "results.xml", "time"))
+    # A listed miss that fails is reported but not counted. One that passes
+    # is a stale entry and counts, and so does a case without a result.
     missing = [name for name in names if name not in recorded]
+    failures, listed = 0, 0
     for name in names:
-        state = "pass" if outcome[name] else ("no result" if name in missing else "FAILED")
         took = f" ({seconds[name]:.1f} s)" if name in seconds else ""
+        if name in missing:
+            state = "no result"
+        elif name in LISTED_MISSES:
+            state = "FAILED, listed miss" if not outcome[name] else "pass, STALE listed miss"
+        else:
+            state = "pass" if outcome[name] else "FAILED"
+        if name in LISTED_MISSES and not outcome[name] and name not in missing:
+            listed += 1
+            state += f": {LISTED_MISSES[name]}"
+        elif not outcome[name] or name in LISTED_MISSES:
+            failures += 1
         print(f"# case {name}: {state}{took}")
-    print(f"failures = {sum(not outcome[name] for name in names)}")
+    print(f"failures = {failures}")
+    print(f"listed_misses = {listed}")
     print(f"logic_cpu_s = {cpu:.0f}")
     if missing:
         print(f"logic: no result for {', '.join(missing)} (see {folder}/run*/cocotb.log)", file=sys.stderr)

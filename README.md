@@ -27,21 +27,29 @@ The figures below come from the sign-off run that `.ci/run` made on a clean clon
 | lowest closed-loop bandwidth (MHz) | ≥ 0.8 | 1.172 | 1.286 | 1.046 | model bench |
 | highest closed-loop bandwidth (MHz) | ≤ 3.2 | 1.986 | 2.197 | 1.673 | model bench |
 | lowest phase margin (°) | ≥ 50 | 67.6 | 66.7 | 64.6 | model bench |
-| random jitter, 10 kHz to 25 MHz, after LMS (ps rms) | ≤ 15 (stretch 12), slow | 9.36 | 10.05 | 9.84 | model bench, estimate |
+| random jitter, 10 kHz to 25 MHz, worst channel and band (ps rms) | ≤ 15 (stretch 12), slow | 9.75 | 10.26 | 11.14 | model bench, estimate (model bench run on the tree of this commit) |
 | reference spur (dBc) | ≤ −30 | −65.6 | −66.1 | −54.1 | model bench |
-| fractional spur near an integer channel (dBc) | ≤ −35, stretch | −28.0 | −32.1 | −31.8 | model bench (an estimate, not met) |
-| cold start with LMS converged (µs) | ≤ 40 | 60.00 (not met) | 30.30 | 30.38 | model bench, time loop with the RTL |
-| relock after outages of 1 µs to 100 ms (µs) | ≤ 5 | 4.28 | 3.66 | 3.80 | model bench, time loop with the RTL |
+| fractional spur near an integer channel (dBc) | ≤ −35, stretch | −37.1 | −35.9 | −31.4 | model bench, estimate (model bench run on the tree of this commit); fast not met |
+| cold start with LMS converged (µs) | ≤ 40 | 35.10 | 34.92 | 34.86 | model bench, time loop with the RTL (model bench run on the tree of this commit) |
+| relock after outages of 1 µs to 100 ms (µs) | ≤ 5 | 4.28 | 3.58 | 3.98 | model bench, time loop with the RTL (model bench run on the tree of this commit) |
 | phase error at the PFD (ps) | ≤ 100 | 47.6 | 41.0 | 36.4 | settling run at 7 + 31/32, logic started at 200 ns |
 | mean frequency error (ppm) | ≤ 100 | 12.4 | 11.5 | 15.1 | settling run at 7 + 31/32, logic started at 200 ns |
 | model against settling run on a 0.5 ns phase step (%) | ≤ 20 | 1.76 | 1.18 | 7.13 | loop bench, model and settling run |
 | ten cycles on transistors at 7 + 23/32: periods off their count and codes, plus a wrong sign | 0 | 0 | 0 | 0 | every block on transistors, whole logic through d_cosim |
-| logic bench failures (cases) | 0 | 0 | | | logic bench (cocotb around the time loop, tt parameters) |
+| logic bench failures (cases, none listed as a miss) | 0 | 0 of 95 | | | logic bench (cocotb around the time loop, `tests/cases/logic_params_tt.json`) |
 | unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 
 In the ten-cycle runs the worst period was 0.059, 0.022 and 0.063 VCO periods off its count and codes at tt, slow and fast, the codes stepped by 23 LSB or more and reached 76 to 78 of K = 84 to 86, and vctrl moved −13.1, −22.1 and −10.3 mV for first errors of −705, −869 and −650 ps. The DTC's delay moved by at most 1.73, 1.50 and 1.05 ps a cycle before the settling run's logic started and 0.61, 0.23 and 1.56 ps before the ten-cycle run's track entry, against the check's 3 ps. The DTC's nodes now start from a DC point in which a source stands in for the servo amplifier and sets the sink gate to the DTC bench's level, so the servo no longer takes 300 ns to settle (`doc/design_notes.rst`, section 9).
 
-At tt one cold-start channel, 6 + 1/2, settles K 1.32 and 1.02 LSB below T_ckp / t_lsb, so the row fails there with the 60 µs run length as its figure. With the DTC's INL per code in the time loop slow now meets the row. At 6 + 1/2 the edges fall into two groups, code 0 and code K/2, and the sign-sign LMS in track lowers K until both groups sit below the bbpd's decision point, because the pump's lock point holds the edges 9.5 ps early (section 11). The fractional spur takes the first harmonic of the DTC's gain error and its INL about its best line over the codes in use, with the gain error of the time loop's cold-start cases, and it misses its stretch row. The jitter at slow splits into vcobias into vring 8.38 ps, ring 3.52 ps (thermal 2.24, flicker 2.72), LMS residual 2.45 ps, DTC ramp 2.35 ps, pump 1.67 ps, DTC quantization 0.65 ps and the assumed −150 dBc/Hz reference floor 0.20 ps, all after LMS.
+The following table gives the random jitter beside the deterministic jitter that the DTC's gain error and INL leave after LMS, each the worst over the channels and bands in use, from the model bench (model bench run on the tree of this commit). The random figure is an estimate from `.noise` and the ring's impulse sensitivity. The deterministic figure applies the largest gain error of the time loop's cold-start cases to every channel, so it is a bound, and no specification row limits it.
+
+| corner | random jitter (ps rms) | worst channel, band | at 7 + 31/32 (ps rms) | deterministic jitter (ps rms) | worst channel, band |
+|---|---|---|---|---|---|
+| tt | 9.75 | 7.2, band 10 | 9.04 | 5.13 | 6.995, band 10 |
+| slow | 10.26 | 7.2, band 12 | 9.75 | 5.75 | 6.996, band 12 |
+| fast | 11.14 | 8.0, band 8 | 9.54 | 9.89 | 6.995, band 4 |
+
+At slow the worst random case splits into vcobias into vring 9.02 ps, ring 3.78 ps (thermal 2.34, flicker 2.97), DTC ramp 2.29 ps, R1 1.51 ps, pump 1.33 ps, DTC quantization 0.58 ps and the assumed −150 dBc/Hz reference floor 0.19 ps. The pump code is the one the sequencer picks at the corner's own supply. The time loop takes the DTC bench's INL per code and the preset ladder's resistance from `bench/cp_pre.sp`, and it assumes 1 ps rms of bbpd noise, because no bench measures it. In track, LMS updates only while the bbpd sees both sides of its decision point, and each K_vco tap settles 128 reference edges before its count (`doc/design_notes.rst`, sections 10 and 11). The fractional spur misses its stretch row at fast.
 
 Every transistor run starts at full supply with every preset node (bias, DTC and its servo, pump, PFD in reset) held at its DC value for the first 2 ns. The free-running core at 7 + 23/32 ran +0.62 % from the oscillator bench at tt, +1.32 % at slow and +0.30 % at fast, at the same band and vctrl, so slow misses its 0.5 %. About 0.4 % of that is the oscillator bench's table, which times each level 1.5 ns after its vctrl step while the ring still creeps for hundreds of nanoseconds, and the rest is not explained. The bound is a goal of the configuration, which the goals check cannot read (it sees only the figures of specification rows), so it stands in `signoff/pending` with a reason that starts with 'tool:'. The planted faults `tests/faults/lf_r1_length.patch` (R1 drawn ten times short, caught by phase_margin) and `tests/faults/code_misaligned.patch` (the DTC code one modulator cycle out of step, caught by the logic bench) were both caught. Open items and unmet figures stand in `signoff/pending`.
 
