@@ -209,11 +209,15 @@ def band_loops(params, frequency):
     return loops
 
 
-def fractional_spur(params, k_errors=CONVERGED_K_ERRORS_LSB):
+def need_dtc_error(params, k_errors):
     if "dtc_inl_code_lsb" not in params:
         raise SpurError("the parameters hold no per-code DTC INL (dtc_inl_code_lsb)")
     if not len(k_errors):
         raise SpurError("no gain error to take")
+
+
+def fractional_spur(params, k_errors=CONVERGED_K_ERRORS_LSB):
+    need_dtc_error(params, k_errors)
     f_ref = params["f_ref_hz"]
     t_lsb = params["dtc_lsb_s"]
     worst = None
@@ -281,10 +285,7 @@ def deterministic_channels(params):
 
 def deterministic_jitter(params, k_errors=CONVERGED_K_ERRORS_LSB, channel_grid=None):
     """Worst rms time error at the output from the DTC's gain error and INL, periodic with the residue."""
-    if "dtc_inl_code_lsb" not in params:
-        raise SpurError("the parameters hold no per-code DTC INL (dtc_inl_code_lsb)")
-    if not len(k_errors):
-        raise SpurError("no gain error to take")
+    need_dtc_error(params, k_errors)
     f_ref = params["f_ref_hz"]
     t_lsb = params["dtc_lsb_s"]
     grid = deterministic_channels(params) if channel_grid is None else channel_grid

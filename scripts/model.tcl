@@ -422,6 +422,18 @@ proc model_bench {folder header netlist root corner vdd temp command} {
     return $params
 }
 
+# Run folder with the corner header and the cell netlist. Returns the folder,
+# the header and the netlist.
+proc model_run_folder {root corner folder} {
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set header  [file join $folder header.spice]
+    set netlist [file join $folder cells.spice]
+    write_file $header "[corner_header $corner]\n"
+    write_cells $netlist $root
+    return [list $folder $header $netlist]
+}
+
 # ------------------------------------------------------------------------------
 # parameter file of the logic bench
 # ------------------------------------------------------------------------------
@@ -430,12 +442,7 @@ proc model_params_file {root corner out folder command} {
     global model_stages
     set values [corner_values $corner]
     if {$folder eq ""} { set folder [file join $root build params $corner] }
-    set folder [file normalize $folder]
-    file mkdir $folder
-    set header  [file join $folder header.spice]
-    set netlist [file join $folder cells.spice]
-    write_file $header "[corner_header $corner]\n"
-    write_cells $netlist $root
+    lassign [model_run_folder $root $corner $folder] folder header netlist
     set failures [model_block_stages $folder $header $netlist $root $corner [dict get $values vdd] dtc]
     if {[llength $failures]} {
         error [join $failures \n]
@@ -528,12 +535,7 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
     if {$corner eq ""} { set corner tt }
     set values [corner_values $corner]
     if {$folder eq ""} { set folder [file join $model_root build model $corner] }
-    set folder [file normalize $folder]
-    file mkdir $folder
-    set header  [file join $folder header.spice]
-    set netlist [file join $folder cells.spice]
-    write_file $header "[corner_header $corner]\n"
-    write_cells $netlist $model_root
+    lassign [model_run_folder $model_root $corner $folder] folder header netlist
     set vdd  [dict get $values vdd]
     set temp [dict get $values temp]
     set command "tclsh scripts/model.tcl $corner"

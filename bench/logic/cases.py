@@ -54,6 +54,12 @@ LONG_RUN     = 2.5
 LISTED_MISSES = {}
 
 
+async def locked(bench):
+    """Start at 7 + 31/32 and run 45 us, past the cold start."""
+    await start(bench, 7, 63488)
+    await poll(bench, bench.release + 45e-6, every=5e-6)
+
+
 class Checks:
     def __init__(self):
         self.failures = []
@@ -387,8 +393,7 @@ async def dr7_stop_in_acquire(dut):
 async def dr7_stop_during_sync(dut):
     checks = Checks()
     bench = make_bench(dut, params())
-    await start(bench, 7, 63488)
-    await poll(bench, bench.release + 45e-6, every=5e-6)
+    await locked(bench)
     checks.expect(bench.lock_since() is not None, "no lock before the first stop")
 
     # stop, four reference cycles back, stop again, final return
@@ -468,8 +473,7 @@ for label, outage, leak_sign in (("1us", 1e-6, -1), ("10us", 10e-6, -1), ("100us
         async def run(dut):
             checks = Checks()
             bench = make_bench(dut, params(), leak_sign=leak_sign)
-            await start(bench, 7, 63488)
-            await poll(bench, bench.release + 45e-6, every=5e-6)
+            await locked(bench)
             checks.expect(bench.lock_since() is not None, "no lock before the outage")
             result = await relock(bench, outage)
             checks.expect(result["relock"] is not None and result["relock"] <= RELOCK,
@@ -540,8 +544,7 @@ for lsb_ps in (27, 36):
 async def p3_ports_with_reference_stopped(dut):
     checks = Checks()
     bench = make_bench(dut, params())
-    await start(bench, 7, 63488)
-    await poll(bench, bench.release + 45e-6, every=5e-6)
+    await locked(bench)
     checks.expect(bench.outputs["lock"] == 1, "lock port low before the stop")
     stop_at = bench.now()
     bench.reference.stop(stop_at)
@@ -569,8 +572,7 @@ async def p3_ports_with_reference_stopped(dut):
 async def p5_channel_write_in_track(dut):
     checks = Checks()
     bench = make_bench(dut, params())
-    await start(bench, 7, 63488)
-    await poll(bench, bench.release + 45e-6, every=5e-6)
+    await locked(bench)
     checks.expect(bench.lock_since() is not None, "no lock at 7 + 31/32")
     written = bench.now()
     await control.set_channel(bench, 6, 26214)
@@ -591,8 +593,7 @@ async def p5_channel_write_in_track(dut):
 async def p5_drift_out_of_window(dut):
     checks = Checks()
     bench = make_bench(dut, params())
-    await start(bench, 7, 63488)
-    await poll(bench, bench.release + 45e-6, every=5e-6)
+    await locked(bench)
     checks.expect(bench.lock_since() is not None, "no lock before the drift")
     band = bench.outputs["bnd"]
 
@@ -668,8 +669,7 @@ for lsb_ps in (27, 36):
 async def q4_wide_after_return(dut):
     checks = Checks()
     bench = make_bench(dut, params())
-    await start(bench, 7, 63488)
-    await poll(bench, bench.release + 45e-6, every=5e-6)
+    await locked(bench)
     checks.expect(bench.lock_since() is not None, "no lock before the outage")
 
     # outage of 10 us, then a 1 ns reference phase step ten cycles after the return
@@ -700,8 +700,7 @@ async def q4_wide_after_return(dut):
 async def reference_stops_and_returns(dut):
     checks = Checks()
     bench = make_bench(dut, params())
-    await start(bench, 7, 63488)
-    await poll(bench, bench.release + 45e-6, every=5e-6)
+    await locked(bench)
     checks.expect(bench.lock_since() is not None, "no lock before the stop")
     result = await relock(bench, 20e-6)
     checks.expect(result["ref_lost"], "ref_lost never set")
@@ -762,8 +761,7 @@ async def s10_power_down_in_track(dut):
     checks = Checks()
     bench = make_bench(dut, params())
     visits = state_watch(bench)
-    await start(bench, 7, 63488)
-    await poll(bench, bench.release + 45e-6, every=5e-6)
+    await locked(bench)
     checks.expect(bench.lock_since() is not None and bench.outputs["oe"] == 1, "no lock and oe before power down")
 
     before = bench.now()
@@ -817,8 +815,7 @@ async def s10_power_down_in_track(dut):
 async def s11_back_to_back_channel_writes(dut):
     checks = Checks()
     bench = make_bench(dut, params())
-    await start(bench, 7, 63488)
-    await poll(bench, bench.release + 45e-6, every=5e-6)
+    await locked(bench)
     checks.expect(bench.lock_since() is not None, "no lock at 7 + 31/32")
 
     # 6.4 and then 7 + 1/2 in one burst, so both cross in one word
@@ -846,8 +843,7 @@ async def s11_back_to_back_restarts(dut):
     checks = Checks()
     bench = make_bench(dut, params())
     visits = state_watch(bench)
-    await start(bench, 7, 63488)
-    await poll(bench, bench.release + 45e-6, every=5e-6)
+    await locked(bench)
     checks.expect(bench.lock_since() is not None, "no lock before the restarts")
 
     written = bench.now()
@@ -921,8 +917,7 @@ for label, state, delay in (("kvco", control.KVCO, 2e-6), ("calibrate", control.
 async def s12_hold_request_in_track(dut):
     checks = Checks()
     bench = make_bench(dut, params())
-    await start(bench, 7, 63488)
-    await poll(bench, bench.release + 45e-6, every=5e-6)
+    await locked(bench)
     checks.expect(bench.lock_since() is not None, "no lock before the hold request")
 
     watch = HoldWatch(bench)
