@@ -60,7 +60,7 @@ cload ckfwd 0 0.5p
 @IC@
 @HOLD@
 .model hold_switch sw vt={vdd / 2} vh=0 ron=1 roff=1e12
-.options method=trap klu
+.options method=trap klu @TOLERANCE@
 
 .control
 if @FREE_RUN@

@@ -21,7 +21,8 @@ set status 0
 # cocotb cases around the time loop
 # ------------------------------------------------------------------------------
 set start [clock milliseconds]
-if {[catch {exec python3 bench/logic/run.py --folder $folder {*}$argv 2>@1} output]} {
+# Niced, because under sign-off it runs beside the loop bench's transistor runs.
+if {[catch {exec nice -n 10 python3 bench/logic/run.py --folder $folder {*}$argv 2>@1} output]} {
     set status 1
 }
 puts $output

@@ -498,7 +498,7 @@ proc slow_nodes {core vctrl} {
 }
 
 # One run of a template for a channel, with its logic copied beside the deck.
-proc loop_deck {name channel template vvp step stop vctrl free_run {tail 0}} {
+proc loop_deck {name channel template vvp step stop vctrl free_run {tail 0} {tolerance {}}} {
     global root header netlist folder vdd
     set setting [dict get $::plan $channel]
     set whole [expr {$vvp eq "fulcrum_cosim.vvp"}]
@@ -537,7 +537,8 @@ proc loop_deck {name channel template vvp step stop vctrl free_run {tail 0}} {
         @HALF@ [expr {$vdd / 2.0}] @VDD@ $vdd @TREF@ [format %.6e [expr {1.0 / $::ref_hz}]] \
         @PHASE@ [format %.4e $::phase_error_s] @DATA@ wave.txt @SLOW_DATA@ slow.txt \
         @SLOW_NODES@ [join [lmap {key entry} $slow { format v(%s) [lindex $entry 0] }]] \
-        @IC@ [join $ics \n] @HOLD@ $hold @HOLD_END@ [format %.1e $::hold_s]]
+        @IC@ [join $ics \n] @HOLD@ $hold @HOLD_END@ [format %.1e $::hold_s] \
+        @TOLERANCE@ $tolerance]
     set stage_folder [file join $folder $name]
     file mkdir $stage_folder
     file copy -force [file join [dict get $setting logic] $vvp] $stage_folder
@@ -614,11 +615,12 @@ set settle_columns ref,fbdtc,ckvco,vctrl,reload,pfd_reset
 
 # The settling run's oscillator is the bench fit itself, so its preset is
 # the fit's vctrl. It and the model stages run niced, because the ten-cycle
-# run sets the bench's wall time.
+# run sets the bench's wall time, and the settling run less so than the
+# model stages, because it is the next longest.
 if {!$full} {
     set settle_run [loop_deck settle lock loop_settle_template.sp settle_logic.vvp 100e-12 \
         [expr {$release_s + $settle_s}] [dict get $lock_setting vctrl] 0]
-    set settle_handle [start_ngspice {*}$settle_run 10]
+    set settle_handle [start_ngspice {*}$settle_run 5]
     set model_folder [file join $folder model]
     start_model_stages $model_folder
 }
@@ -661,10 +663,13 @@ if {$full} {
 # ------------------------------------------------------------------------------
 # ten transistor cycles
 # ------------------------------------------------------------------------------
-# The run ends 2 ns after the last reference edge that the checks read.
+# The run ends 2 ns after the last reference edge that the checks read. Its
+# periods are checked to a tenth of a VCO period, so it runs at reltol 2e-3:
+# in a 100 ns trial at fast that moved the ring's edges by 0.2 ps a cycle
+# against the default and saved 22 % of the CPU.
 set short_run [loop_deck short moving loop_template.sp fulcrum_cosim.vvp \
     [transistor_step moving] $short_stop [dict get $plan moving preset] 0 \
-    [expr {$short_cycles * $tref + 2e-9}]]
+    [expr {$short_cycles * $tref + 2e-9}] reltol=2e-3]
 set short_handle [start_ngspice {*}$short_run]
 
 wait_model_stages
