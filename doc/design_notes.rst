@@ -380,6 +380,8 @@ The free-running core at slow still runs 1.32 % above the oscillator bench (781.
 
 In the clean-clone ``.ci/run`` of commit d443246 every bench but the loop bench had finished after 30 minutes, and the three ten-cycle runs then ran alone until 52 minutes, so CI took 55 minutes. Each of those runs is one single-threaded ngspice process, and beside the settling runs, the model stages and the duty samples it had taken 1,493 to 2,157 s of CPU. The settling runs, the loop bench's model stages and the model bench now run at nice 10, and the model bench leaves the oscillator and DTC decks to the loop bench, which needs them first. In the clean-clone run of commit 84e03e4 the ten-cycle runs took 1,376 to 2,067 s, the loop bench finished after 36 to 40 minutes, and CI took 43.6 minutes, with every figure unchanged.
 
+With the model and logic repairs, CI took 51.7 minutes in the clean-clone run of commit 3879730 (2,823 s for the rows). Its ten-cycle runs took 2,109, 1,606 and 2,461 s of CPU against 1,770, 1,376 and 2,067 s at 84e03e4 on the same decks, the niced settling runs at tt and slow ended 3 and 10 minutes after their ten-cycle runs, and the logic bench took 506 s of CPU against 320 s. In a 100 ns trial of the ten-cycle deck at fast, reltol 2e-3 took 450 s of CPU against 577 s and moved the ring's edges by 15 ps over 77 periods, 0.2 ps a period, while trtol 14 changed nothing. The ten-cycle run now runs at reltol 2e-3, which its check of a tenth of a VCO period allows, the settling run at nice 5 and the logic bench at nice 10. In the clean-clone run of commit 147cf7e the ten-cycle runs took 1,873, 1,466 and 2,230 s, only 9 % less than before on the loaded machine, the worst period moved from 0.063 to 0.065 VCO periods at fast, and CI took 50.3 minutes (2,662 s for the rows). The 45-minute bound is not met.
+
 
 10. Control logic
 =================

@@ -7,7 +7,7 @@ fulcrum-strobe is a fractional-N ring-oscillator clock generator in IHP SG13G2 t
  ref ---->| PFD |------>|  CP  |--+--->| vcobias |------>|  ring  |----+-----------------+
  (50 MHz) +-----+       +------+  |    +---------+       | 4b band|    |                 |
             ^  ^                  LF (R1 C1 C2)          +--------+    v                 v
-            |  |                                                    +------+ ckp    +--------+ ckodiv +-------+
+            |                                                    +------+ ckp    +--------+ ckodiv +-------+
             |  +--- fbdtc ---+<--[ DTC 7b ]<--- reload ---[ fbdiv ]<-| div2 |        |  odiv  |------->| ckbuf |--> ckfwd
             |                |       ^ code             4b down ^    +------+        | M 2..7 |        +-------+
             +--[ bbpd ]<-----+       |                  counter | n                  +--------+
@@ -16,7 +16,7 @@ fulcrum-strobe is a fractional-N ring-oscillator clock generator in IHP SG13G2 t
 
 ## Results
 
-The figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 84e03e4 (`signoff run signoff/fulcrum.toml`, ended SIGNOFF OPEN), at the limits file's corners: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads, including route capacitors between the blocks at the core level; nothing is drawn or extracted yet. Model figures come from the phase-domain model fed by the block benches of the same run and corner, and the cold-start and relock figures from its event-driven time loop running the control RTL in Icarus through cocotb, with the DTC bench's INL per code. The pump benches take their bias from vcobias, as the core does. Jitter and phase noise are estimates from `.noise`, the ring's impulse sensitivity (charge kicks in one transient) and DTC quantization, not from a noisy transient. The lock figures come from the settling run (behavioural oscillator and dividers fitted to the oscillator bench at that corner, PFD, pump, filter, DTC, sampling flip-flop and bias on transistors, the modulator and code path of the logic with a fixed K through d_cosim), measured over the last whole modulator periods, at least 64 reference cycles. The ten-cycle run has every block on transistors and the whole control logic in Icarus through d_cosim, started in track by its harness at 7 + 23/32 with LMS acting.
+The figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 147cf7e (`signoff run signoff/fulcrum.toml`, ended SIGNOFF OPEN), at the limits file's corners: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads, including route capacitors between the blocks at the core level; nothing is drawn or extracted yet. Model figures come from the phase-domain model fed by the block benches of the same run and corner, and the cold-start and relock figures from its event-driven time loop running the control RTL in Icarus through cocotb, with the DTC bench's INL per code. The pump benches take their bias from vcobias, as the core does. Jitter and phase noise are estimates from `.noise`, the ring's impulse sensitivity (charge kicks in one transient) and DTC quantization, not from a noisy transient. The lock figures come from the settling run (behavioural oscillator and dividers fitted to the oscillator bench at that corner, PFD, pump, filter, DTC, sampling flip-flop and bias on transistors, the modulator and code path of the logic with a fixed K through d_cosim), measured over the last whole modulator periods, at least 64 reference cycles. The ten-cycle run has every block on transistors and the whole control logic in Icarus through d_cosim, started in track by its harness at 7 + 23/32 with LMS acting.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -27,21 +27,21 @@ The figures below come from the sign-off run that `.ci/run` made on a clean clon
 | lowest closed-loop bandwidth (MHz) | ≥ 0.8 | 1.172 | 1.286 | 1.046 | model bench |
 | highest closed-loop bandwidth (MHz) | ≤ 3.2 | 1.986 | 2.197 | 1.673 | model bench |
 | lowest phase margin (°) | ≥ 50 | 67.6 | 66.7 | 64.6 | model bench |
-| random jitter, 10 kHz to 25 MHz, worst channel and band (ps rms) | ≤ 15 (stretch 12), slow | 9.75 | 10.26 | 11.14 | model bench, estimate (model bench run on the tree of this commit) |
+| random jitter, 10 kHz to 25 MHz, worst channel and band (ps rms) | ≤ 15 (stretch 12), slow | 9.75 | 10.26 | 11.14 | model bench, estimate |
 | reference spur (dBc) | ≤ −30 | −65.6 | −66.1 | −54.1 | model bench |
-| fractional spur near an integer channel (dBc) | ≤ −35, stretch | −37.1 | −35.9 | −31.4 | model bench, estimate (model bench run on the tree of this commit); fast not met |
-| cold start with LMS converged (µs) | ≤ 40 | 35.10 | 34.92 | 34.86 | model bench, time loop with the RTL (model bench run on the tree of this commit) |
-| relock after outages of 1 µs to 100 ms (µs) | ≤ 5 | 4.28 | 3.58 | 3.98 | model bench, time loop with the RTL (model bench run on the tree of this commit) |
+| fractional spur near an integer channel (dBc) | ≤ −35, stretch | −37.1 | −35.9 | −31.4 | model bench, estimate; fast not met |
+| cold start with LMS converged (µs) | ≤ 40 | 35.10 | 34.92 | 34.86 | model bench, time loop with the RTL |
+| relock after outages of 1 µs to 100 ms (µs) | ≤ 5 | 4.28 | 3.58 | 3.98 | model bench, time loop with the RTL |
 | phase error at the PFD (ps) | ≤ 100 | 47.6 | 41.0 | 36.4 | settling run at 7 + 31/32, logic started at 200 ns |
 | mean frequency error (ppm) | ≤ 100 | 12.4 | 11.5 | 15.1 | settling run at 7 + 31/32, logic started at 200 ns |
 | model against settling run on a 0.5 ns phase step (%) | ≤ 20 | 1.76 | 1.18 | 7.13 | loop bench, model and settling run |
 | ten cycles on transistors at 7 + 23/32: periods off their count and codes, plus a wrong sign | 0 | 0 | 0 | 0 | every block on transistors, whole logic through d_cosim |
-| logic bench failures (cases, none listed as a miss) | 0 | 0 of 95 | | | logic bench (cocotb around the time loop, `tests/cases/logic_params_tt.json`) |
+| logic bench failures (cases, none listed as a miss) | 0 | 0 of 96 | | | logic bench (cocotb around the time loop, `tests/cases/logic_params_tt.json`) |
 | unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 
-In the ten-cycle runs the worst period was 0.059, 0.022 and 0.063 VCO periods off its count and codes at tt, slow and fast, the codes stepped by 23 LSB or more and reached 76 to 78 of K = 84 to 86, and vctrl moved −13.1, −22.1 and −10.3 mV for first errors of −705, −869 and −650 ps. The DTC's delay moved by at most 1.73, 1.50 and 1.05 ps a cycle before the settling run's logic started and 0.61, 0.23 and 1.56 ps before the ten-cycle run's track entry, against the check's 3 ps. The DTC's nodes now start from a DC point in which a source stands in for the servo amplifier and sets the sink gate to the DTC bench's level, so the servo no longer takes 300 ns to settle (`doc/design_notes.rst`, section 9).
+In the ten-cycle runs, which run at reltol 2e-3, the worst period was 0.060, 0.022 and 0.065 VCO periods off its count and codes at tt, slow and fast, the codes stepped by 23 LSB or more and reached 76 to 78 of K = 84 to 86, and vctrl moved −12.7, −21.7 and −10.1 mV for first errors of −700, −863 and −648 ps. The DTC's delay moved by at most 1.73, 1.50 and 1.05 ps a cycle before the settling run's logic started and 0.56, 0.18 and 1.46 ps before the ten-cycle run's track entry, against the check's 3 ps. The DTC's nodes now start from a DC point in which a source stands in for the servo amplifier and sets the sink gate to the DTC bench's level, so the servo no longer takes 300 ns to settle (`doc/design_notes.rst`, section 9).
 
-The following table gives the random jitter beside the deterministic jitter that the DTC's gain error and INL leave after LMS, each the worst over the channels and bands in use, from the model bench (model bench run on the tree of this commit). The random figure is an estimate from `.noise` and the ring's impulse sensitivity. The deterministic figure applies the largest gain error of the time loop's cold-start cases to every channel, so it is a bound, and no specification row limits it.
+The following table gives the random jitter beside the deterministic jitter that the DTC's gain error and INL leave after LMS, each the worst over the channels and bands in use, from the model bench of the same sign-off run. The random figure is an estimate from `.noise` and the ring's impulse sensitivity. The deterministic figure applies the largest gain error of the time loop's cold-start cases to every channel, so it is a bound, and no specification row limits it.
 
 | corner | random jitter (ps rms) | worst channel, band | at 7 + 31/32 (ps rms) | deterministic jitter (ps rms) | worst channel, band |
 |---|---|---|---|---|---|
@@ -59,17 +59,17 @@ The CPU of each bench in that run follows. The benches ran side by side on 8 cor
 
 | bench | CPU per corner or sample (s) |
 |---|---|
-| osc | no CPU record (signoff runs the deck); the loop bench's oscillator stage, the same deck, took 95 (tt), 87 (slow) and 109 (fast) |
-| odiv, per mismatch sample | no CPU record (signoff runs the deck); 2.3 to 3.4 minutes of wall time each, 30 samples in 27.7 minutes |
-| model (the block and noise decks that it ran first, model, cold start and relock; in this run the pump transient and noise decks) | 560 (tt), 545 (slow), 560 (fast), about 22 minutes of wall time each at low priority |
-| loop: oscillator, DTC and bias stages | 226 (tt), 219 (slow), 240 (fast) |
-| loop: model stages (the block decks that it ran first, the others from the cache) | 373 (tt), 367 (slow), 371 (fast) |
-| loop: free-running core, 30 ns | 133 (tt), 109 (slow), 160 (fast) |
-| loop: settling run, 2.87 µs | 951 (tt), 877 (slow), 995 (fast) |
-| loop: ten-cycle run, about 415 ns | 1770 (tt), 1376 (slow), 2067 (fast) |
-| logic, no corners | 320 (124 s of wall time) |
+| osc | no CPU record (signoff runs the deck); the loop bench's oscillator stage, the same deck, took 118 (tt), 109 (slow) and 140 (fast) |
+| odiv, per mismatch sample | no CPU record (signoff runs the deck); the last of the 30 samples ended 38.4 minutes into the rows |
+| model (the block and noise decks that it ran first, model, cold start and relock) | 737 (tt), 716 (slow), 732 (fast), about 38 minutes of wall time each at low priority |
+| loop: oscillator, DTC and bias stages | 281 (tt), 275 (slow), 301 (fast) |
+| loop: model stages (the block decks that it ran first, the others from the cache) | 528 (tt), 516 (slow), 528 (fast) |
+| loop: free-running core, 30 ns | 161 (tt), 130 (slow), 193 (fast) |
+| loop: settling run, 2.87 µs | 1375 (tt), 1246 (slow), 1428 (fast) |
+| loop: ten-cycle run, about 415 ns, reltol 2e-3 | 1873 (tt), 1466 (slow), 2230 (fast) |
+| logic, no corners | 554 (227 s of wall time, niced) |
 
-That `.ci/run` took 43.6 minutes of wall time (2,615 s), within the 45-minute bound that holds until the DTC layout and the logic flow join: 2.3 minutes for the install, the logic build and pytest, 40.2 minutes for the specification rows and 2.5 minutes for the two planted faults. Every bench but the loop bench had finished by 29 minutes, and from there the three ten-cycle runs, each a single-threaded ngspice run, set the wall time (the loop bench took 36, 37 and 40 minutes at slow, tt and fast). The settling runs, the loop bench's model stages and the model bench run niced, so the ten-cycle runs keep their cores. The same tree less that priority took 55 minutes (commit d443246, 51.6 minutes for the rows), with every figure of the table equal. A fresh-clone `.ci/run` of commit 8ab5088, whose only change to the benches drops the loop bench's links to its own stage folders in favour of the cache, gave the same table in 44.1 minutes (2,648 s); its longest bench was the loop bench at fast, 40.7 minutes of wall time and 3,943 s of CPU.
+That `.ci/run` took 50.3 minutes of wall time (3,016 s), above the 45-minute bound that holds until the DTC layout and the logic flow join: about 1 minute for the install, the logic build and pytest, 44.4 minutes for the specification rows and 4.8 minutes for the two planted faults. The loop bench took 41.3, 43.3 and 44.0 minutes at slow, tt and fast, and its ten-cycle run at fast set the wall time. The run of commit 3879730, the same design with the ten-cycle run at the default reltol, the settling run at nice 10 and the logic bench at normal priority, took 51.7 minutes (2,823 s for the rows) with the same table. Its ten-cycle runs took 2,109, 1,606 and 2,461 s of CPU, against 1,770, 1,376 and 2,067 s in the 43.6-minute run of commit 84e03e4, and the logic bench grew from 320 to 506 s of CPU with its new cases. The bound is unmet and stands in `signoff/pending` (`doc/design_notes.rst`, section 9).
 
 The lock transient of the settling run at tt (schematic blocks, behavioural oscillator) is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt (oscillator bench, schematic) in `doc/plots/ring_tuning_tt.png`, both made by `make plots` from the loop bench of the sign-off run of commit 2024f65; they were not remade from the run of the table. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
 
