@@ -84,6 +84,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the XSPI
 | `make loop-full CORNER=tt` | 3 µs closed loop with every block on transistors (several hours of CPU) |
 | `make behav` | behavioural closed loop around the same logic (development deck) |
 | `make bench DECK=bench/NAME.sp CORNER=tt` | one bench deck at one corner |
+| `make params CORNER=tt` | the logic bench's parameter file, `tests/cases/logic_params_tt.json`, from the block stages at that corner |
 | `make lock` | refreshes the copies of the locked files from `../shared/lock` |
 
 `.ci/run` installs what CI needs and runs `make check`.
