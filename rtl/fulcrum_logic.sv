@@ -42,9 +42,6 @@ module fulcrum_logic (
         1'b0, 4'd8, 1'b0, 3'd4
     };
 
-    // state code of the sequencer's reset state
-    localparam logic [2:0] STATE_RESET = 3'd0;
-
     // ------------------------------------------------------------------------
     // resets
     // ------------------------------------------------------------------------
@@ -245,6 +242,7 @@ module fulcrum_logic (
     logic [12:0] gain_average;
     logic        dwell_fail;
     logic [2:0]  state_code;
+    logic        parked_loop;
     logic        lms_fail;
     logic        acquire_fail;
     logic        oe_loop;
@@ -301,6 +299,7 @@ module fulcrum_logic (
         .gain_load_value      (gain_load_value),
         .lock_restart         (lock_restart),
         .state_code           (state_code),
+        .parked               (parked_loop),
         .lms_fail             (lms_fail),
         .acquire_fail         (acquire_fail)
     );
@@ -330,7 +329,7 @@ module fulcrum_logic (
     // are gated by the written bit itself, so they fall on the write.
     always_ff @(negedge ckdiv or negedge div_reset_n) begin
         if (!div_reset_n) parked_div <= 1'b0;
-        else              parked_div <= power_down && state_code == STATE_RESET;
+        else              parked_div <= parked_loop;
     end
 
     assign lock = lock_loop && !power_down_written;

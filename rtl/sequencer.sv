@@ -66,6 +66,7 @@ module sequencer (
 
     // status
     output logic [2:0]  state_code,
+    output logic        parked,
     output logic        lms_fail,
     output logic        acquire_fail
 );
@@ -169,6 +170,9 @@ module sequencer (
     logic        training_done;
 
     assign state_code = state;
+
+    // power_down taken and the loop held in reset, so the bias may stop
+    assign parked     = power_down && state == RESET;
     assign channel    = {n_int, frac};
 
     // ------------------------------------------------------------------------
