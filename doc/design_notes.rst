@@ -382,6 +382,8 @@ In the clean-clone ``.ci/run`` of commit d443246 every bench but the loop bench 
 
 With the model and logic repairs, CI took 51.7 minutes in the clean-clone run of commit 3879730 (2,823 s for the rows). Its ten-cycle runs took 2,109, 1,606 and 2,461 s of CPU against 1,770, 1,376 and 2,067 s at 84e03e4 on the same decks, the niced settling runs at tt and slow ended 3 and 10 minutes after their ten-cycle runs, and the logic bench took 506 s of CPU against 320 s. In a 100 ns trial of the ten-cycle deck at fast, reltol 2e-3 took 450 s of CPU against 577 s and moved the ring's edges by 15 ps over 77 periods, 0.2 ps a period, while trtol 14 changed nothing. The ten-cycle run now runs at reltol 2e-3, which its check of a tenth of a VCO period allows, the settling run at nice 5 and the logic bench at nice 10. In the clean-clone run of commit 147cf7e the ten-cycle runs took 1,873, 1,466 and 2,230 s, only 9 % less than before on the loaded machine, the worst period moved from 0.063 to 0.065 VCO periods at fast, and CI took 50.3 minutes (2,662 s for the rows). The 45-minute bound is not met.
 
+The rejected time points of the ten-cycle run came from the truncation tolerance of the devices' small charges. ngspice floors the charge tolerance at chgtol, 1e-14 C by default, and in a 60 ns trial of the ten-cycle deck at fast at reltol 2e-3 (every block on transistors, logic in reset) 1,054 of 4,584 time points were rejected and device loading took 90 % of the CPU. In the same trial chgtol 3e-14, 5e-14 and 1e-13 took 178, 157 and 146 s of CPU against 242 s, and moved the ring's edges by 0.52, 0.80 and 0.88 ps a period against the default tolerances (0.19 ps at reltol 2e-3 alone); twice and four times the maximum step changed the CPU by under 4 %. The whole ten-cycle run at fast on this machine then took 1,499, 1,270 and 1,088 s against 1,781 s, each with no period off its count and codes and the right sign. Before the entry the DTC delay stepped 3.12, 3.30, 1.46, 0.04 and −1.13 ps from cycle to cycle at the default, 3.71, 2.62, 1.23, −0.46 and −0.67 ps at 3e-14, and up to 2.3 and 2.8 ps off the default at 5e-14 and 1e-13, which the 3 ps drift check would read as settling. The ten-cycle run now runs at chgtol 3e-14. The settling run, no longer the shorter of the two long runs of the loop bench, runs at normal priority, and the logic bench runs one Icarus process a core, so that in the fault phase, where it runs alone, it takes every core.
+
 
 10. Control logic
 =================

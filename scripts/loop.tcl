@@ -614,13 +614,12 @@ set loop_columns {ref fbdtc ckvco vctrl reload n3 n2 n1 n0
 set settle_columns ref,fbdtc,ckvco,vctrl,reload,pfd_reset
 
 # The settling run's oscillator is the bench fit itself, so its preset is
-# the fit's vctrl. It and the model stages run niced, because the ten-cycle
-# run sets the bench's wall time, and the settling run less so than the
-# model stages, because it is the next longest.
+# the fit's vctrl. The settling and ten-cycle runs set the bench's wall time,
+# so the model stages run niced and these two do not.
 if {!$full} {
     set settle_run [loop_deck settle lock loop_settle_template.sp settle_logic.vvp 100e-12 \
         [expr {$release_s + $settle_s}] [dict get $lock_setting vctrl] 0]
-    set settle_handle [start_ngspice {*}$settle_run 5]
+    set settle_handle [start_ngspice {*}$settle_run]
     set model_folder [file join $folder model]
     start_model_stages $model_folder
 }
@@ -664,12 +663,18 @@ if {$full} {
 # ten transistor cycles
 # ------------------------------------------------------------------------------
 # The run ends 2 ns after the last reference edge that the checks read. Its
-# periods are checked to a tenth of a VCO period, so it runs at reltol 2e-3:
-# in a 100 ns trial at fast that moved the ring's edges by 0.2 ps a cycle
-# against the default and saved 22 % of the CPU.
+# periods are checked to a tenth of a VCO period, about 130 ps, so it runs at
+# reltol 2e-3 and chgtol 3e-14. The default chgtol of 1e-14 C floors the
+# truncation tolerance of the devices' small charges, and in a 60 ns trial
+# of this deck at fast (reltol 2e-3) it rejected 1,054 of 4,584 time points.
+# With chgtol 3e-14 the whole run at fast took 1,499 s of CPU against 1,781
+# s, with the same counts, codes and sign, and the DTC delay's five steps
+# from cycle to cycle before the entry differed from the run at the default
+# by at most 0.7 ps. chgtol 5e-14 and 1e-13 took 1,270 and 1,088 s, but
+# moved those steps by up to 2.3 and 2.8 ps, near the drift check's 3 ps.
 set short_run [loop_deck short moving loop_template.sp fulcrum_cosim.vvp \
     [transistor_step moving] $short_stop [dict get $plan moving preset] 0 \
-    [expr {$short_cycles * $tref + 2e-9}] reltol=2e-3]
+    [expr {$short_cycles * $tref + 2e-9}] "reltol=2e-3 chgtol=3e-14"]
 set short_handle [start_ngspice {*}$short_run]
 
 wait_model_stages

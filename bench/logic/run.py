@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -19,9 +20,15 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 bench/logic/run.py")
     parser.add_argument("--params", default=None)
     parser.add_argument("--folder", default=str(ROOT / "build" / "timeloop" / "logic"))
-    parser.add_argument("--jobs", type=int, default=3)
+    # One Icarus process a core: the bench runs niced, so beside the loop
+    # bench's transistor runs it takes only idle cores, and in the fault
+    # phase, where it runs alone, it takes them all.
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--cases", default=None, help="comma-separated subset")
     args = parser.parse_args()
+    if args.jobs < 1:
+        print(f"logic: --jobs must be 1 or more, not {args.jobs}", file=sys.stderr)
+        return 1
 
     params = Path(args.params) if args.params else PARAMS
     if not params.exists():
