@@ -83,7 +83,15 @@ signoff:
 	done
 	@echo "== pending"; cat signoff/pending
 
-check: rtl test signoff
+# pytest runs beside the sign-off run, whose benches take every core from
+# the start, and its log follows the pending list. Either failing fails.
+check: rtl
+	@mkdir -p build
+	@$(PYTEST) -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; tests_status=$$?; \
+	echo "== pytest"; cat build/pytest.log; \
+	test $$status -eq 0 && test $$tests_status -eq 0
 
 # ------------------------------------------------------------------------------
 # housekeeping

@@ -15,7 +15,11 @@ odiv and ckbuf duty cycle for M from 2 to 7, driven by the ring at 800 MHz
 .csparam link   = {load}
 .csparam start_shift = {shift}
 
-.options method=trap klu
+* The duty rows allow 48 to 52 %, so the deck runs at reltol 2e-3 and chgtol
+* 3e-14: at tt without mismatch that moved every duty by 0.06 % or less and
+* the ckbuf skew by 1 ps against the default tolerances, and took 11 % less
+* CPU (127.5 against 142.5 s).
+.options method=trap klu reltol=2e-3 chgtol=3e-14
 
 * ------------------------------------------------------------------------------
 * Supplies
