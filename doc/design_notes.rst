@@ -384,6 +384,10 @@ With the model and logic repairs, CI took 51.7 minutes in the clean-clone run of
 
 The rejected time points of the ten-cycle run came from the truncation tolerance of the devices' small charges. ngspice floors the charge tolerance at chgtol, 1e-14 C by default, and in a 60 ns trial of the ten-cycle deck at fast at reltol 2e-3 (every block on transistors, logic in reset) 1,054 of 4,584 time points were rejected and device loading took 90 % of the CPU. In the same trial chgtol 3e-14, 5e-14 and 1e-13 took 178, 157 and 146 s of CPU against 242 s, and moved the ring's edges by 0.52, 0.80 and 0.88 ps a period against the default tolerances (0.19 ps at reltol 2e-3 alone); twice and four times the maximum step changed the CPU by under 4 %. The whole ten-cycle run at fast on this machine then took 1,499, 1,270 and 1,088 s against 1,781 s, each with no period off its count and codes and the right sign. Before the entry the DTC delay stepped 3.12, 3.30, 1.46, 0.04 and −1.13 ps from cycle to cycle at the default, 3.71, 2.62, 1.23, −0.46 and −0.67 ps at 3e-14, and up to 2.3 and 2.8 ps off the default at 5e-14 and 1e-13, which the 3 ps drift check would read as settling. The ten-cycle run now runs at chgtol 3e-14. The settling run, no longer the shorter of the two long runs of the loop bench, runs at normal priority, and the logic bench runs one Icarus process a core, so that in the fault phase, where it runs alone, it takes every core.
 
+The settling run keeps the default tolerances. In 400 ns pieces of the settling deck at fast with the logic in reset, the DTC's code-0 delay moved by at most 3.83 ps from one cycle to the next at the defaults (165 s of CPU), and by up to 10.1 ps at chgtol 3e-14 (139 s), 13.5 ps at reltol 2e-3 (115 s) and 16.2 ps with a 200 ps maximum step (146 s). A whole settling run at fast at reltol 2e-3 and chgtol 3e-14 read 60.3 ps of phase error and 14.9 ps of DTC drift against 36.4 and 1.05 ps, and took 835 s against 1,094 s.
+
+In the clean-clone ``.ci/run`` of commit 31084e8 the ten-cycle runs took 1,338, 1,172 and 1,620 s of CPU at tt, slow and fast, with no period off its count and codes, and the faults took 150 s against 290 s, but CI still took 48.0 minutes (2,660 s for the rows). The loop benches ended after 37 minutes, and every core was busy until the rows ended: the CPU that the benches recorded came to about 13,400 s, and the 30 duty samples, the oscillator bench and the logic bench to about 6,000 s more, while trial runs took about 1,300 s beside them. The rows' wall time is therefore set by the CPU of all the benches together, not by one run. pytest (about 65 s) now runs beside the sign-off run, and the output-divider deck runs at reltol 2e-3 and chgtol 3e-14: at tt without mismatch that moved every duty by 0.06 % or less and the ckbuf skew by 1 ps, and took 128 s of CPU against 143 s. A free-running window of 8 to 20 ns was tried in place of 10 to 30 ns on the runs of 31084e8: it read the frequency within 0.04 %, but the change between its halves rose from 26 to 404 ppm at fast and from 331 to 862 ppm at slow, so the window stays. In the clean-clone run of commit 7ef72d0 CI took 39.6 minutes (2,373 s: 2,230 s for the rows and 134 s for the faults), with every row figure of the run of 147cf7e unchanged but the duty, whose range over the 30 samples reads 49.02 to 50.71 % against 49.01 to 50.72 %. The loop bench took 31.5, 31.4 and 34.9 minutes at tt, slow and fast, and the last duty sample ended 33.3 minutes into the rows.
+
 
 10. Control logic
 =================
