@@ -21,12 +21,12 @@ set status 0
 # cocotb cases around the time loop
 # ------------------------------------------------------------------------------
 set start [clock milliseconds]
-# Niced, because under sign-off it runs beside the loop bench's transistor runs.
-if {[catch {exec nice -n 10 python3 bench/logic/run.py --folder $folder {*}$argv 2>@1} output]} {
+set timing [file join $folder cpu_cases.txt]
+if {[catch {exec /usr/bin/time -f "%U %S" -o $timing python3 bench/logic/run.py --folder $folder \
+        {*}$argv 2>@1} output]} {
     set status 1
 }
 puts $output
-puts "logic_wall_s = [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]"
 if {![regexp -line {^failures = \d+$} $output]} {
     puts stderr "logic: the cocotb bench printed no failure count"
     set status 1
@@ -46,11 +46,29 @@ if {![file readable $reset_script]} {
 }
 
 # A reset test that ran prints its figure even when it exits non-zero.
-catch {exec tclsh $reset_script 2>@1} output
+catch {exec /usr/bin/time -f "%U %S" -o [file join $folder cpu_reset.txt] tclsh $reset_script 2>@1} output
 puts $output
 if {![regexp -line {^unknown_outputs = \d+$} $output]} {
     puts stderr "logic: the reset test printed no unknown_outputs"
-    exit 1
+    set status 1
 }
+
+# ------------------------------------------------------------------------------
+# time
+# ------------------------------------------------------------------------------
+# /usr/bin/time writes a status line above the times of a failed command.
+set cpu 0.0
+foreach name {cpu_cases.txt cpu_reset.txt} {
+    set path [file join $folder $name]
+    if {[catch {open $path r} channel]} continue
+    set fields [lindex [split [string trim [read $channel]] \n] end]
+    close $channel
+    if {[llength $fields] == 2 && [string is double -strict [lindex $fields 0]]
+            && [string is double -strict [lindex $fields 1]]} {
+        set cpu [expr {$cpu + [lindex $fields 0] + [lindex $fields 1]}]
+    }
+}
+puts "logic_cpu_s = [format %.0f $cpu]"
+puts "logic_wall_s = [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]"
 
 exit $status

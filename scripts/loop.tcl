@@ -14,12 +14,13 @@ source [file join $root scripts model.tcl]
 # ------------------------------------------------------------------------------
 # model stages, run as a child of the bench
 # ------------------------------------------------------------------------------
-# The bench's own oscillator and DTC stages come from the stage cache, and
-# only the DTC noise deck runs, because the model's step run reads no other
-# noise.
+# The model's step run needs every block stage but the oscillator and DTC,
+# which the bench has run already, and no noise deck.
+set step_stages {cp_tran fbdiv_count dtc_memory pfd cp_pre cp_dc bbpd_offset lf_check}
+
 if {[lindex $argv 0] eq "--model-stages"} {
     lassign [lrange $argv 1 end] folder header netlist corner vdd
-    set failures [model_block_stages $folder $header $netlist $root $corner $vdd dtc]
+    set failures [model_block_stages $folder $header $netlist $root $corner $vdd none $step_stages]
     foreach failure $failures { puts stderr $failure }
     exit [expr {[llength $failures] ? 1 : 0}]
 }
@@ -43,6 +44,7 @@ set settle_s        2.6e-6
 set full_s          3e-6
 set short_cycles    10
 set drift_limit_ps  3.0
+set free_offset_limit_pct 0.5
 
 # The free-running core starts at full supply and runs its window once the
 # ring has started.
@@ -91,6 +93,7 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
 } else {
     set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
     set folder [file join $root build loop [expr {$full ? "$corner-full" : $corner}]]
+    file delete -force $folder
     file mkdir $folder
     set header  [file join $folder header.spice]
     set netlist [file join $folder cells.spice]
@@ -103,7 +106,7 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
 # ------------------------------------------------------------------------------
 # helpers
 # ------------------------------------------------------------------------------
-# Written as the model bench writes its stages, so the two share the run.
+# Written as the model bench writes its stages
 proc bench_stage {name deck} {
     global folder header netlist root
     set stage_folder [model_write_stage $folder $header $netlist $root $name $deck]
@@ -124,8 +127,10 @@ proc figure {text name} {
     fail "no figure $name"
 }
 
+# Each command is timed into a file of its own, so the bench's CPU counts it.
 proc python {module args} {
-    if {[catch {exec python3 -m fulcrum.$module {*}$args} result]} {
+    set timing [file join $::folder cpu_python_[incr ::python_runs].txt]
+    if {[catch {exec /usr/bin/time -f "%U %S" -o $timing python3 -m fulcrum.$module {*}$args} result]} {
         fail "$module [lindex $args 0]: $result"
     }
     return $result
@@ -136,14 +141,8 @@ proc channel_hz {channel} {
     return [expr {2.0 * ($n_int + $frac / 65536.0) * $::ref_hz}]
 }
 
-# A stage copied from the stage cache spent no CPU here.
 proc cpu_line {name stage_folder} {
-    if {[file exists [file join $stage_folder reused.txt]]} {
-        puts "${name}_cpu_s = 0"
-        puts "${name}_reused = 1"
-    } else {
-        puts "${name}_cpu_s = [format %.0f [cpu_seconds $stage_folder]]"
-    }
+    puts "${name}_cpu_s = [format %.0f [cpu_seconds $stage_folder]]"
 }
 
 # Port list of a subcircuit, continuation lines joined.
@@ -245,8 +244,8 @@ proc resistor_nets {block} {
 # ------------------------------------------------------------------------------
 set osc_run [bench_stage osc osc.sp]
 set dtc_run [bench_stage dtc dtc.sp]
-set osc_handle [start_cached_stage {*}$osc_run $header $netlist]
-wait_for [list [start_cached_stage {*}$dtc_run $header $netlist]]
+set osc_handle [start_ngspice {*}$osc_run]
+wait_for [list [start_ngspice {*}$dtc_run]]
 set osc [lindex $osc_run 0]
 set dtc [lindex $dtc_run 0]
 
@@ -571,33 +570,53 @@ proc transistor_step {channel} {
 proc start_model_stages {model_folder} {
     global header netlist corner vdd
     file mkdir $model_folder
-    set command [list nice -n 10 [info nameofexecutable] [file join $::root scripts loop.tcl] \
+    set command [list [info nameofexecutable] [file join $::root scripts loop.tcl] \
         --model-stages $model_folder $header $netlist $corner $vdd]
     set channel [open |[concat $command [list 2>@1]] r]
     fconfigure $channel -blocking 0
-    set ::model_stages [dict create channel $channel output "" status ""]
+    set ::model_child [dict create channel $channel output "" status ""]
     fileevent $channel readable model_stages_read
 }
 
 proc model_stages_read {} {
-    set channel [dict get $::model_stages channel]
-    dict append ::model_stages output [read $channel]
+    set channel [dict get $::model_child channel]
+    dict append ::model_child output [read $channel]
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
-    dict set ::model_stages status [catch {close $channel}]
-    set ::model_stages_done 1
+    dict set ::model_child status [catch {close $channel}]
+    set ::model_child_done 1
 }
 
 proc wait_model_stages {} {
-    if {[dict get $::model_stages status] eq ""} { vwait ::model_stages_done }
-    if {[dict get $::model_stages status]} {
-        fail "model stages: [string trim [dict get $::model_stages output]]"
+    if {[dict get $::model_child status] eq ""} { vwait ::model_child_done }
+    if {[dict get $::model_child status]} {
+        fail "model stages: [string trim [dict get $::model_child output]]"
     }
 }
 
 proc stop_model_stages {} {
-    if {![info exists ::model_stages] || [dict get $::model_stages status] ne ""} return
-    foreach id [pid [dict get $::model_stages channel]] { kill_tree $id }
+    if {![info exists ::model_child] || [dict get $::model_child status] ne ""} return
+    foreach id [pid [dict get $::model_child channel]] { kill_tree $id }
+}
+
+# The bench's own oscillator and DTC logs go beside the model stages, without
+# their CPU, which the bench has counted once.
+proc share_stage {name model_folder} {
+    set from [file join $::folder $name]
+    set to [file join $model_folder $name]
+    file mkdir $to
+    foreach file {run.log osc_table.txt} {
+        if {[file exists [file join $from $file]]} {
+            file copy -force [file join $from $file] $to
+        }
+    }
+}
+
+# The settling run that the step run is compared with is a transient, whose
+# devices are silent, so the model's DTC runs without noise as well.
+proc write_silent_noise {path} {
+    set note "no noise: the step run is compared with a noiseless transient"
+    write_file $path "{\"_note\": \"$note\", \"dtc\": {\"edge_white_s_rms\": 0.0}}\n"
 }
 
 set lock_setting [dict get $plan lock]
@@ -614,8 +633,7 @@ set loop_columns {ref fbdtc ckvco vctrl reload n3 n2 n1 n0
 set settle_columns ref,fbdtc,ckvco,vctrl,reload,pfd_reset
 
 # The settling run's oscillator is the bench fit itself, so its preset is
-# the fit's vctrl. The settling and ten-cycle runs set the bench's wall time,
-# so the model stages run niced and these two do not.
+# the fit's vctrl.
 if {!$full} {
     set settle_run [loop_deck settle lock loop_settle_template.sp settle_logic.vvp 100e-12 \
         [expr {$release_s + $settle_s}] [dict get $lock_setting vctrl] 0]
@@ -637,6 +655,12 @@ set text [python loopruns free [file join $free wave.txt] --vdd $vdd \
 foreach name {free_mhz free_change_ppm bench_mhz vctrl_window_v free_offset_pct} {
     puts "$name = [figure $text $name]"
 }
+
+# The core must run within 0.5 % of the oscillator bench at the same band and
+# vctrl. A miss is reported here and fails no row.
+set free_offset [figure $text free_offset_pct]
+puts [format "free-running core %+.2f %% from the oscillator bench, %s the %.1f %% bound" $free_offset \
+    [expr {abs($free_offset) <= $free_offset_limit_pct ? "within" : "outside"}] $free_offset_limit_pct]
 drift_lines free $transistor_channel free $free_stop_s
 dict set plan $transistor_channel preset [figure $text vctrl_window_v]
 set moving [dict get $plan $transistor_channel]
@@ -678,8 +702,12 @@ set short_run [loop_deck short moving loop_template.sp fulcrum_cosim.vvp \
 set short_handle [start_ngspice {*}$short_run]
 
 wait_model_stages
+share_stage osc $model_folder
+share_stage dtc $model_folder
+set silent [file join $model_folder silent_noise.json]
+write_silent_noise $silent
 set params [file join $model_folder params.json]
-python collect $model_folder --corner $corner --vdd $vdd --temp $temp \
+python collect $model_folder --corner $corner --vdd $vdd --temp $temp --noise $silent \
     --generated-by "tclsh scripts/loop.tcl $corner" --out $params
 
 wait_for [list $settle_handle]
@@ -770,5 +798,6 @@ if {[catch {exec python3 -m fulcrum.plots lock [file join $settle wave.txt] \
         --title "settling run (behavioural oscillator and dividers), $corner, 7 + 31/32"} message]} {
     fail "lock plot: $message"
 }
-puts "bench_wall_s = [format %.0f [expr {([clock milliseconds] - $bench_start) / 1000.0}]]"
+puts "loop_cpu_s = [format %.0f [model_cpu_sum $folder]]"
+puts "loop_wall_s = [format %.0f [expr {([clock milliseconds] - $bench_start) / 1000.0}]]"
 if {[llength $problems]} { fail [join $problems "; "] }

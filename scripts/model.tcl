@@ -13,15 +13,12 @@
 set model_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $model_root scripts corners.tcl]
 source [file join $model_root scripts spice.tcl]
-source [file join $model_root scripts stage_cache.tcl]
 
 # ------------------------------------------------------------------------------
 # stages and the figures each must print
 # ------------------------------------------------------------------------------
-# Longest first (CPU at tt), so the short decks fill in beside them, except
-# the oscillator and DTC decks, which the loop bench runs first and at full
-# priority through the stage cache. A figure written a|b may appear under
-# either name.
+# Longest first (CPU at tt), so the short decks fill in beside them. A figure
+# written a|b may appear under either name.
 set model_stages {
     cp_tran     cp_tran.sp      {lock_point_030_ps lock_point_040_ps lock_point_050_ps lock_point_060_ps
                                  lock_point_070_ps lock_point_080_ps lock_point_090_ps
@@ -52,10 +49,9 @@ set model_stages {
 }
 
 # Jobs side by side, every deck and model case one single-threaded process.
-# In CI three model corners and three loop benches share 8 cores with the
-# odiv samples, so three each keeps them all moving without crowding the
-# loop's long runs. MODEL_JOBS sets another count, such as 8 for one corner
-# alone.
+# signoff already runs one bench point a core, so a bench keeps only a few
+# processes of its own in flight. MODEL_JOBS sets another count, such as 8
+# for one corner alone.
 set model_slots [expr {[info exists ::env(MODEL_JOBS)] ? $::env(MODEL_JOBS) : 3}]
 
 # ------------------------------------------------------------------------------
@@ -193,7 +189,7 @@ proc model_missing_figures {stage_folder wanted} {
     return $missing
 }
 
-# A stage copied from the stage cache has no cpu.txt, so it counts nothing.
+# CPU of every timed run below a folder
 proc model_cpu_sum {folder} {
     set total 0.0
     # A failed command leaves a status line above the times.
@@ -238,24 +234,32 @@ proc model_noise_jobs {folder header netlist root corner vdd noise} {
 }
 
 # Returns a list of failure messages, empty when every stage ran and printed
-# every figure it should. A stage that another bench has run already comes
-# from the stage cache.
-proc model_block_stages {folder header netlist root corner vdd {noise all}} {
+# every figure it should. stages names the block stages to run (all of
+# model_stages by default), and noise the noise decks (all, dtc or none).
+proc model_block_stages {folder header netlist root corner vdd {noise all} {stages {}}} {
     global model_stages model_slots
     set failures {}
     set jobs {}
+    set known [lmap {name deck wanted} $model_stages { set name }]
+    if {![llength $stages]} { set stages $known }
+    foreach name $stages {
+        if {$name ni $known} { lappend failures "no block stage $name" }
+    }
 
     set noise_jobs {}
-    if {![file readable [file join $root scripts noise.tcl]]} {
-        lappend failures "the noise stage needs scripts/noise.tcl, which does not exist"
-    } elseif {[catch {
-        uplevel #0 [list source [file join $root scripts noise.tcl]]
-        set noise_jobs [model_noise_jobs $folder $header $netlist $root $corner $vdd $noise]
-    } message]} {
-        lappend failures "noise stage: $message"
+    if {$noise ne "none"} {
+        if {![file readable [file join $root scripts noise.tcl]]} {
+            lappend failures "the noise stage needs scripts/noise.tcl, which does not exist"
+        } elseif {[catch {
+            uplevel #0 [list source [file join $root scripts noise.tcl]]
+            set noise_jobs [model_noise_jobs $folder $header $netlist $root $corner $vdd $noise]
+        } message]} {
+            lappend failures "noise stage: $message"
+        }
     }
     set stage_jobs {}
     foreach {name deck wanted} $model_stages {
+        if {$name ni $stages} continue
         if {[catch {model_write_stage $folder $header $netlist $root $name $deck} stage_folder]} {
             lappend failures $stage_folder
             continue
@@ -330,7 +334,6 @@ proc model_part_count {figure} {
 proc model_figures {folder params} {
     global model_slots
     set models [dict create \
-        loopmodel {bw_min_mhz bw_max_mhz pm_min_deg} \
         spurs     {ref_spur_dbc frac_spur_dbc} \
         jitter    {jitter_ps jitter_worst_channel jitter_worst_band jitter_single_channel_ps
                    deterministic_jitter_ps deterministic_jitter_channel deterministic_jitter_band} \
@@ -360,7 +363,6 @@ proc model_figures {folder params} {
                                     --folder $part_folder --merge] [list $needs]]
     }
     set jobs [concat $parts [list \
-        [model_python $folder loopmodel fulcrum.loopmodel $params] \
         [concat [model_python $folder spurs fulcrum.spurs $params \
                      --coldstart [file join $folder timeloop_coldstart]] [list coldstart]] \
         [concat [model_python $folder jitter fulcrum.noise jitter --params $params \
@@ -423,9 +425,10 @@ proc model_bench {folder header netlist root corner vdd temp command} {
 }
 
 # Run folder with the corner header and the cell netlist. Returns the folder,
-# the header and the netlist.
+# the header and the netlist. An earlier run's files are removed first.
 proc model_run_folder {root corner folder} {
     set folder [file normalize $folder]
+    file delete -force $folder
     file mkdir $folder
     set header  [file join $folder header.spice]
     set netlist [file join $folder cells.spice]
@@ -478,13 +481,13 @@ if {[lindex $argv 0] in {--stage --noise-ring --noise-collect}} {
         switch -- [lindex $argv 0] {
             --stage {
                 lassign [lrange $argv 1 end] stage_folder header netlist
-                cached_ngspice $stage_folder run.sp run.log $header $netlist
+                run_ngspice $stage_folder run.sp run.log
             }
             --noise-ring {
                 lassign [lrange $argv 1 end] noise_folder header netlist vdd
                 source [file join $model_root scripts noise.tcl]
-                cached_ngspice [noise_ring_deck $noise_folder $header $netlist $model_root $vdd] \
-                    run.sp run.log $header $netlist
+                run_ngspice [noise_ring_deck $noise_folder $header $netlist $model_root $vdd] \
+                    run.sp run.log
             }
             --noise-collect {
                 lassign [lrange $argv 1 end] noise_folder header corner sources
@@ -514,12 +517,6 @@ if {[lindex $argv 0] eq "--params"} {
         exit 1
     }
     exit 0
-}
-
-# The loop bench's transistor runs set CI's wall time, so the model bench
-# and all its jobs run at a lower priority beside them.
-if {[catch {exec renice -n 10 -p [pid]} message]} {
-    puts stderr "model: renice failed: $message"
 }
 
 if {[info exists ::env(SIGNOFF_DIR)]} {

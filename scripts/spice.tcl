@@ -108,8 +108,7 @@ proc check_log {folder log status output} {
 
 # Start one single-threaded ngspice run in the background. The handle goes to
 # wait_ngspice, which waits for it and checks its log like run_ngspice.
-# A run off the critical path can take a lower priority (nice).
-proc start_ngspice {folder deck log {niceness 0}} {
+proc start_ngspice {folder deck log} {
     write_spiceinit $folder
     set ::env(SPICE_USERINIT_DIR) $folder
     set ::env(PDK) ihp-sg13g2
@@ -117,7 +116,6 @@ proc start_ngspice {folder deck log {niceness 0}} {
     set here [pwd]
     cd $folder
     set command [list /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b $deck -o $log]
-    if {$niceness} { set command [concat [list nice -n $niceness] $command] }
     set handle [watch_run $command $folder $log]
     cd $here
     return $handle
@@ -173,7 +171,7 @@ proc kill_tree {id} {
 }
 
 # End every run still going, so a failed script leaves none behind. The
-# pipeline holds the time process or a stage-cache script, with ngspice below.
+# pipeline holds the time process, with ngspice below.
 proc stop_ngspice {} {
     foreach handle [array names ::ngspice_run] {
         set run $::ngspice_run($handle)

@@ -1,3 +1,0 @@
-* tt
-.temp 25
-.param vdd=1.2
