@@ -20,10 +20,12 @@ DC, and its bandwidth is the highest frequency where |H| falls through -3 dB.
 import argparse
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
+from fulcrum import collect
 from fulcrum import params as params_module
 
 F_REF = 50e6
@@ -188,6 +190,43 @@ def bands_in_use(bands, frequency):
 
 
 # ------------------------------------------------------------------------------
+# Loop parameters from the block stages
+# ------------------------------------------------------------------------------
+
+def stage_params(folder, vdd, f_ref=F_REF):
+    """The parameters that the loop gain reads, from the stage folders osc,
+    cp_dc, cp_tran and lf_check. The pump's output capacitance (cp_tran) sits
+    across C2, as in the parameter file of the model bench."""
+    folder = Path(folder)
+    try:
+        logs = {stage: collect.read_figures(folder / stage / "run.log")
+                for stage in ("cp_dc", "cp_tran", "lf_check")}
+        r1 = collect.figure(logs["lf_check"], "r1_kohm", "lf_check") * 1e3
+        c1 = collect.figure(logs["lf_check"], "c1_pf", "lf_check") * 1e-12
+        c2 = (collect.figure(logs["lf_check"], "c2_pf", "lf_check") * 1e-12
+              + collect.figure(logs["cp_tran"], "cvctrl_ff", "cp_tran") * 1e-15)
+        loop = {
+            "vdd": params_module._in_range(vdd, *params_module.SCALARS["vdd"], "vdd"),
+            "f_ref_hz": params_module._in_range(f_ref, *params_module.SCALARS["f_ref_hz"], "f_ref_hz"),
+            "bands": collect.read_osc_table(folder / "osc" / "osc_table.txt"),
+            "icp_up_a": params_module._currents(collect.pump_currents(logs["cp_dc"], "up"), "icp_up_a"),
+            "icp_dn_a": params_module._currents(collect.pump_currents(logs["cp_dc"], "dn"), "icp_dn_a"),
+        }
+        for key, value in (("r1_ohm", r1), ("c1_f", c1), ("c2_f", c2)):
+            loop[key] = params_module._in_range(value, *params_module.SCALARS[key], key)
+        for name, points in loop["bands"].items():
+            params_module._pairs(points, f"bands[{name}]", (0.0, loop["vdd"]), params_module.OSC_FREQUENCY, 2)
+            frequencies = [point[1] for point in points]
+            if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+                raise ModelError(f"band {name} of the oscillator stage does not rise with vctrl")
+    except (collect.CollectError, params_module.ParamsError) as error:
+        raise ModelError(str(error)) from None
+    if loop["c2_f"] >= loop["c1_f"]:
+        raise ModelError("C2 with the pump's capacitance is not smaller than C1")
+    return loop
+
+
+# ------------------------------------------------------------------------------
 # Sweep over channels and bands
 # ------------------------------------------------------------------------------
 
@@ -248,11 +287,20 @@ def worst_rows(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fulcrum.loopmodel",
                                      description="Bandwidth and phase margin over every channel and band in use.")
-    parser.add_argument("params", help="parameter JSON of one corner")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("params", nargs="?", help="parameter JSON of one corner")
+    source.add_argument("--stages", help="folder of the osc, cp_dc, cp_tran and lf_check stages")
+    parser.add_argument("--vdd", type=float, help="supply of the corner, with --stages")
+    parser.add_argument("--f-ref", type=float, default=F_REF, help="reference frequency, with --stages")
     parser.add_argument("--step", type=float, default=CHANNEL_STEP, help="channel grid step")
     args = parser.parse_args(argv)
+    if args.stages and args.vdd is None:
+        parser.error("--stages needs --vdd")
     try:
-        data = params_module.load(args.params)
+        if args.stages:
+            data = stage_params(args.stages, args.vdd, args.f_ref)
+        else:
+            data = params_module.load(args.params)
         rows = sweep(data, channels(step=args.step))
         figures = summary(rows)
     except (params_module.ParamsError, ModelError) as error:

@@ -233,3 +233,95 @@ def test_command_prints_rows(capsys):
     output = capsys.readouterr().out
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
         assert f"{name} = " in output
+
+
+# ------------------------------------------------------------------------------
+# Loop parameters from the block stages
+# ------------------------------------------------------------------------------
+
+def write_stages(folder, cvctrl="250", up=None, bands=None):
+    """Stage folders as the dynamics bench leaves them: R1 16 kohm, C1 50 pF,
+    C2 1 pF plus 250 fF of pump, codes of 10 uA times 1.22 per step."""
+    up = up if up is not None else [10 * 1.22**code for code in range(8)]
+    bands = bands if bands is not None else {"0": linear_band(720e6, 300e6), "1": linear_band(790e6, 300e6)}
+    for stage in ("osc", "cp_dc", "cp_tran", "lf_check"):
+        (folder / stage).mkdir(parents=True, exist_ok=True)
+    (folder / "lf_check" / "run.log").write_text("r1_kohm = 16\nc1_pf = 50\nc2_pf = 1.0\n")
+    (folder / "cp_tran" / "run.log").write_text(f"lock_point_060_ps = 3.1\ncvctrl_ff = {cvctrl}\n")
+    lines = [f"icp_up_{code}_ua = {value}" for code, value in enumerate(up)]
+    lines += [f"icp_dn_code{code}_ua = {10 * 1.22**code}" for code in range(8)]
+    (folder / "cp_dc" / "run.log").write_text("\n".join(lines) + "\n")
+    table = ["# band vctrl MHz"]
+    for name, points in bands.items():
+        table += [f"{name} {vctrl} {frequency / 1e6}" for vctrl, frequency in points]
+    (folder / "osc" / "osc_table.txt").write_text("\n".join(table) + "\n")
+
+
+def test_stage_params_read_the_logs(tmp_path):
+    write_stages(tmp_path)
+    loop = loopmodel.stage_params(tmp_path, 1.2)
+    assert loop["r1_ohm"] == pytest.approx(16e3)
+    assert loop["c1_f"] == pytest.approx(50e-12)
+    assert loop["c2_f"] == pytest.approx(1.25e-12)
+    assert loop["icp_up_a"][4] == pytest.approx(10e-6 * 1.22**4)
+    assert loop["icp_dn_a"][7] == pytest.approx(10e-6 * 1.22**7)
+    assert loop["bands"]["1"][2] == pytest.approx([0.6, 790e6])
+    assert loop["vdd"] == 1.2 and loop["f_ref_hz"] == F_REF
+
+
+def test_stage_params_give_the_figures_of_the_same_parameters(tmp_path):
+    bands = {"0": linear_band(720e6, 300e6), "1": linear_band(790e6, 300e6)}
+    write_stages(tmp_path, bands=bands)
+    from_stages = loopmodel.summary(loopmodel.sweep(loopmodel.stage_params(tmp_path, 1.2), [7.2, 7.6]))
+    direct = loopmodel.summary(loopmodel.sweep(synthetic(bands), [7.2, 7.6]))
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
+        assert from_stages[name] == pytest.approx(direct[name], rel=1e-9)
+
+
+@pytest.mark.parametrize("stage", ["osc", "cp_dc", "cp_tran", "lf_check"])
+def test_stage_params_fail_on_a_missing_stage(tmp_path, stage):
+    write_stages(tmp_path)
+    for path in (tmp_path / stage).iterdir():
+        path.unlink()
+    with pytest.raises(ModelError):
+        loopmodel.stage_params(tmp_path, 1.2)
+
+
+def test_stage_params_fail_on_garbled_logs(tmp_path):
+    write_stages(tmp_path, cvctrl="nan fF")
+    with pytest.raises(ModelError, match="cvctrl_ff"):
+        loopmodel.stage_params(tmp_path, 1.2)
+    write_stages(tmp_path)
+    with open(tmp_path / "lf_check" / "run.log", "a") as log:
+        log.write("r1_kohm = 1.6\n")
+    with pytest.raises(ModelError, match="r1_kohm"):
+        loopmodel.stage_params(tmp_path, 1.2)
+    write_stages(tmp_path)
+    (tmp_path / "osc" / "osc_table.txt").write_text("0 0.3\n")
+    with pytest.raises(ModelError):
+        loopmodel.stage_params(tmp_path, 1.2)
+
+
+def test_stage_params_fail_on_currents_out_of_order(tmp_path):
+    currents = [10 * 1.22**code for code in range(8)]
+    currents[3], currents[4] = currents[4], currents[3]
+    write_stages(tmp_path, up=currents)
+    with pytest.raises(ModelError, match="icp_up_a"):
+        loopmodel.stage_params(tmp_path, 1.2)
+
+
+def test_stage_params_fail_on_a_falling_band(tmp_path):
+    write_stages(tmp_path, bands={"0": linear_band(720e6, -300e6)})
+    with pytest.raises(ModelError):
+        loopmodel.stage_params(tmp_path, 1.2)
+
+
+def test_command_on_stages(tmp_path, capsys):
+    bands = {str(band): linear_band(640e6 + 40e6 * band, 300e6) for band in range(6)}
+    write_stages(tmp_path, bands=bands)
+    assert loopmodel.main(["--stages", str(tmp_path), "--vdd", "1.2", "--step", "0.4"]) == 0
+    output = capsys.readouterr().out
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "loop_cases"):
+        assert f"{name} = " in output
+    with pytest.raises(SystemExit):
+        loopmodel.main(["--stages", str(tmp_path)])
