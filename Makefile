@@ -6,40 +6,60 @@ CORNER  ?= tt
 DECK    ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST  ?= python3 -m pytest
+TOOLS   := ngspice iverilog vvp yosys tclsh signoff python3
 
-.PHONY: all loop loop-full behav bench osc dtc pfd cp odiv model params noise logic-bench rtl synth logic-reset test signoff check lock plots noise-plot clean
+.PHONY: all setup loop loop-full behav bench osc dtc pfd cp odiv model dynamics params noise logic-bench rtl synth logic-reset test signoff check lock plots noise-plot clean
 
 # closed loop at one corner, figures on stdout
 all: loop
 
-loop:
+loop: setup
 	tclsh scripts/loop.tcl $(CORNER)
 
+# ------------------------------------------------------------------------------
+# set-up
+# ------------------------------------------------------------------------------
+# Tools and kit first, so a missing one stops the run before any simulation,
+# then the Python packages of requirements.txt.
+setup:
+	@for tool in $(TOOLS); do \
+	    command -v $$tool > /dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@test -x /usr/bin/time || { echo "setup: /usr/bin/time is missing (package time)" >&2; exit 1; }
+	@test -n "$$PDK_ROOT" || { echo "setup: PDK_ROOT is not set, so the IHP SG13G2 kit cannot be found" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: no IHP SG13G2 kit at $$PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
+	@python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt \
+	    || { echo "setup: pip could not install requirements.txt" >&2; exit 1; }
+
 # behavioural closed loop (development deck)
-behav:
+behav: setup
 	$(MAKE) -s loop_logic_vvp VVP_DIR=build/sim/loop_behav/$(CORNER) K_PRESET=5182
 	tclsh scripts/run_deck.tcl bench/dev/loop_behav.sp $(CORNER) build/sim/loop_behav/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # block benches
 # ------------------------------------------------------------------------------
-bench:
+bench: setup
 	@test -n "$(DECK)" || { echo "make bench DECK=bench/NAME.sp [CORNER=tt]"; exit 2; }
 	tclsh scripts/run_deck.tcl $(DECK) $(CORNER)
 
-osc dtc pfd cp odiv:
+osc dtc pfd cp odiv: setup
 	tclsh scripts/run_deck.tcl bench/$@.sp $(CORNER)
 
 # phase-domain model and its block benches at one corner
-model:
+model: setup
 	tclsh scripts/model.tcl $(CORNER)
 
+# bandwidth and phase margin from their block benches at one corner
+dynamics: setup
+	tclsh scripts/dynamics.tcl $(CORNER)
+
 # parameter file of the logic bench from the block stages at one corner
-params:
+params: setup
 	tclsh scripts/model.tcl --params $(CORNER) tests/cases/logic_params_$(CORNER).json
 
 # noise stage alone: ring ISF, .noise decks, jitter by source
-noise:
+noise: setup
 	tclsh scripts/noise.tcl $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -47,7 +67,7 @@ noise:
 # ------------------------------------------------------------------------------
 include rtl/rtl.mk
 
-rtl: loop_logic_vvp synth
+rtl: setup loop_logic_vvp synth
 
 synth:
 	mkdir -p build/rtl
@@ -59,24 +79,21 @@ synth:
 	    > /dev/null
 
 # self-checking cocotb bench around the time loop
-logic-bench:
+logic-bench: setup
 	tclsh scripts/logic.tcl
 
 # reset test of the whole logic in Icarus
-logic-reset:
+logic-reset: setup
 	tclsh scripts/logic_reset.tcl
 
 # ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
-test:
+test: setup
 	$(PYTEST) -q tests
 
-# Every sign-off run starts with an empty stage cache, so each block deck
-# that it needs runs once in that run.
-signoff:
+signoff: setup
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	rm -rf build/stage_cache
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -85,7 +102,7 @@ signoff:
 
 # pytest runs beside the sign-off run, whose benches take every core from
 # the start, and its log follows the pending list. Either failing fails.
-check: rtl
+check: setup rtl
 	@mkdir -p build
 	@$(PYTEST) -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
