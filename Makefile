@@ -28,7 +28,7 @@ setup:
 	@test -x /usr/bin/time || { echo "setup: /usr/bin/time is missing (package time)" >&2; exit 1; }
 	@test -n "$$PDK_ROOT" || { echo "setup: PDK_ROOT is not set, so the IHP SG13G2 kit cannot be found" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: no IHP SG13G2 kit at $$PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
-	@python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt \
+	@python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt \
 	    || { echo "setup: pip could not install requirements.txt" >&2; exit 1; }
 
 # behavioural closed loop (development deck)
