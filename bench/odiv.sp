@@ -65,22 +65,26 @@ ikick  0 xring.a1 pwl(0 0 10p 50u 70p 50u 80p 0)
 * ------------------------------------------------------------------------------
 * Divisor steps
 * ------------------------------------------------------------------------------
-* Each step holds m, pulses mld long enough for one reload of the old M, and
-* leaves room for two periods of the new M. Every time is shifted by 2 ns for
-* the ring's start.
-* M            2      3      4      5      6      7
-* start (ns)   0      22.5   40     61.25  86.25  115
-vm2  m2_source  0 pwl(0 0 {shift+40n} 0 {shift+40.05n} {vdd})
-vm1  m1_source  0 pwl(0 {vdd} {shift+40n} {vdd} {shift+40.05n} 0 {shift+86.25n} 0 {shift+86.3n} {vdd})
-vm0  m0_source  0 pwl(0 0 {shift+22.5n} 0 {shift+22.55n} {vdd} {shift+40n} {vdd} {shift+40.05n} 0
-+                     {shift+61.25n} 0 {shift+61.3n} {vdd} {shift+86.25n} {vdd} {shift+86.3n} 0
-+                     {shift+115n} 0 {shift+115.05n} {vdd})
+* m changes at the start of each step, and mld rises 0.5 ns later for the old
+* M plus 4 ck periods. The window of the new M opens 0.75 ns after mld falls
+* and closes one and a half of its periods later at 780 MHz, plus 0.5 ns. The
+* first step loads M = 2 from the power-up state and holds it until the
+* ckbuf and power windows have closed. Every time is shifted by 2 ns for the
+* ring's start.
+* M              2      3      4      5      6      7
+* start (ns)     0      21.5   36.75  55     76.5   101.25
+* window (ns)    16.25  30.25  46.75  66.25  89     115
+vm2  m2_source  0 pwl(0 0 {shift+36.75n} 0 {shift+36.8n} {vdd})
+vm1  m1_source  0 pwl(0 {vdd} {shift+36.75n} {vdd} {shift+36.8n} 0 {shift+76.5n} 0 {shift+76.55n} {vdd})
+vm0  m0_source  0 pwl(0 0 {shift+21.5n} 0 {shift+21.55n} {vdd} {shift+36.75n} {vdd} {shift+36.8n} 0
++                     {shift+55n} 0 {shift+55.05n} {vdd} {shift+76.5n} {vdd} {shift+76.55n} 0
++                     {shift+101.25n} 0 {shift+101.3n} {vdd})
 vmld mld_source 0 pwl(0 0 {shift+0.5n} 0 {shift+0.55n} {vdd} {shift+15.5n} {vdd} {shift+15.55n} 0
-+                     {shift+23n} 0 {shift+23.05n} {vdd} {shift+30.5n} {vdd} {shift+30.55n} 0
-+                     {shift+40.5n} 0 {shift+40.55n} {vdd} {shift+49.25n} {vdd} {shift+49.3n} 0
-+                     {shift+61.75n} 0 {shift+61.8n} {vdd} {shift+71.75n} {vdd} {shift+71.8n} 0
-+                     {shift+86.75n} 0 {shift+86.8n} {vdd} {shift+98n} {vdd} {shift+98.05n} 0
-+                     {shift+115.5n} 0 {shift+115.55n} {vdd} {shift+128n} {vdd} {shift+128.05n} 0)
++                     {shift+22n} 0 {shift+22.05n} {vdd} {shift+29.5n} {vdd} {shift+29.55n} 0
++                     {shift+37.25n} 0 {shift+37.3n} {vdd} {shift+46n} {vdd} {shift+46.05n} 0
++                     {shift+55.5n} 0 {shift+55.55n} {vdd} {shift+65.5n} {vdd} {shift+65.55n} 0
++                     {shift+77n} 0 {shift+77.05n} {vdd} {shift+88.25n} {vdd} {shift+88.3n} 0
++                     {shift+101.75n} 0 {shift+101.8n} {vdd} {shift+114.25n} {vdd} {shift+114.3n} 0)
 voe  oe_source  0 {vdd}
 xm2  m2  m2_source  bench 0 sg13g2_buf_1
 xm1  m1  m1_source  bench 0 sg13g2_buf_1
@@ -169,7 +173,7 @@ alter vctl dc=$&vctrl_v
 * ------------------------------------------------------------------------------
 * Duty run
 * ------------------------------------------------------------------------------
-let duty_stop = start_shift + 147.5e-9
+let duty_stop = start_shift + 129e-9
 tran 25p $&duty_stop 0 25p
 
 * ring frequency, duty and output skew while M = 2 is in force
@@ -187,19 +191,33 @@ if abs(fcheck_mhz - target) > 20
   echo error: the ring runs at $&fcheck_mhz MHz in the duty run
 end
 
-* duty and ratio for each M, one period after the change
+* Duty and ratio for each M over the first whole period in its window,
+* started by whichever edge comes first. A period that is not M ck periods
+* long means the window caught the old divisor.
 let duty = vector(6)
 let ratio_error = vector(6)
-compose settled values 16.25n 31.25n 50n 72.5n 98.75n 128.75n
+compose settled values 16.25n 30.25n 46.75n 66.25n 89n 115n
 let settled = settled + start_shift
 let k = 0
 while k < 6
   let start = settled[k]
-  meas tran rise_first  when v(forwarded)=$&half rise=1 td=$&start
-  meas tran fall_first  when v(forwarded)=$&half fall=1 td=$&rise_first
-  meas tran rise_second when v(forwarded)=$&half rise=1 td=$&fall_first
-  let duty[k] = 100*(fall_first - rise_first)/(rise_second - rise_first)
-  let ratio_error[k] = abs((rise_second - rise_first)/tin - (k + 2))
+  meas tran rise_first when v(forwarded)=$&half rise=1 td=$&start
+  meas tran fall_first when v(forwarded)=$&half fall=1 td=$&start
+  if rise_first lt fall_first
+    meas tran closing when v(forwarded)=$&half rise=1 td=$&fall_first
+    let high = fall_first - rise_first
+    let period = closing - rise_first
+  else
+    meas tran closing when v(forwarded)=$&half fall=1 td=$&rise_first
+    let high = closing - rise_first
+    let period = closing - fall_first
+  end
+  let duty[k] = 100*high/period
+  let ratio_error[k] = abs(period/tin - (k + 2))
+  if ratio_error[k] > 0.25
+    let divisor = k + 2
+    echo error: the window of M = $&divisor holds a period of $&period s
+  end
   let k = k + 1
 end
 let duty_m2_pct = duty[0]
