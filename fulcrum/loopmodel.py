@@ -195,16 +195,17 @@ def bands_in_use(bands, frequency):
 
 def stage_params(folder, vdd, f_ref=F_REF):
     """The parameters that the loop gain reads, from the stage folders osc,
-    cp_dc, cp_tran and lf_check. The pump's output capacitance (cp_tran) sits
-    across C2, as in the parameter file of the model bench."""
+    cp_dc, cp_load and lf_check. The pump's output capacitance (cvctrl_ff, the
+    AC run of bench/cp_tran.sp) sits across C2, as in the parameter file of
+    the model bench."""
     folder = Path(folder)
     try:
         logs = {stage: collect.read_figures(folder / stage / "run.log")
-                for stage in ("cp_dc", "cp_tran", "lf_check")}
+                for stage in ("cp_dc", "cp_load", "lf_check")}
         r1 = collect.figure(logs["lf_check"], "r1_kohm", "lf_check") * 1e3
         c1 = collect.figure(logs["lf_check"], "c1_pf", "lf_check") * 1e-12
         c2 = (collect.figure(logs["lf_check"], "c2_pf", "lf_check") * 1e-12
-              + collect.figure(logs["cp_tran"], "cvctrl_ff", "cp_tran") * 1e-15)
+              + collect.figure(logs["cp_load"], "cvctrl_ff", "cp_load") * 1e-15)
         loop = {
             "vdd": params_module._in_range(vdd, *params_module.SCALARS["vdd"], "vdd"),
             "f_ref_hz": params_module._in_range(f_ref, *params_module.SCALARS["f_ref_hz"], "f_ref_hz"),
@@ -289,7 +290,7 @@ def main(argv=None):
                                      description="Bandwidth and phase margin over every channel and band in use.")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("params", nargs="?", help="parameter JSON of one corner")
-    source.add_argument("--stages", help="folder of the osc, cp_dc, cp_tran and lf_check stages")
+    source.add_argument("--stages", help="folder of the osc, cp_dc, cp_load and lf_check stages")
     parser.add_argument("--vdd", type=float, help="supply of the corner, with --stages")
     parser.add_argument("--f-ref", type=float, default=F_REF, help="reference frequency, with --stages")
     parser.add_argument("--step", type=float, default=CHANNEL_STEP, help="channel grid step")

@@ -13,9 +13,30 @@ source [file join $root scripts model.tcl]
 # ------------------------------------------------------------------------------
 # block stages that the loop gain reads
 # ------------------------------------------------------------------------------
-# The oscillator gives K_vco per band, the pump its currents and its output
-# capacitance, and the filter R1, C1 and C2. No noise deck runs.
-set dynamics_stages {osc cp_dc cp_tran lf_check}
+# The oscillator gives K_vco per band, the pump its currents and the filter
+# R1, C1 and C2. No noise deck runs.
+set dynamics_stages {osc cp_dc lf_check}
+
+# The pump's output capacitance sits across C2. bench/cp_tran.sp measures it
+# in an AC run at its end, after a 105 ns transient that the loop gain does
+# not read, so the stage cp_load keeps that deck's circuit and only its
+# analyses from the ac line on. The sources then hold their dc values, UP and
+# DN off, which is where the deck takes its AC run.
+proc write_load_stage {folder header netlist root} {
+    set stage [model_write_stage $folder $header $netlist $root cp_load cp_tran.sp]
+    set lines [split [read_file [file join $stage run.sp]] \n]
+    set start [lsearch -regexp $lines {^\s*\.control\s*$}]
+    set stop [lsearch -regexp $lines {^\s*\.endc\s*$}]
+    set ac [lsearch -regexp [lrange $lines $start end] {^\s*ac\s}]
+    if {$start < 0 || $stop < $start || $ac < 0} {
+        error "bench/cp_tran.sp has no AC run in its control block"
+    }
+    set ac [expr {$start + $ac}]
+    if {$ac > $stop} { error "bench/cp_tran.sp has no AC run in its control block" }
+    set kept [concat [lrange $lines 0 $start] [lrange $lines $ac end]]
+    write_file [file join $stage run.sp] [join $kept \n]
+    return $stage
+}
 
 cd $root
 set ::env(PYTHONPATH) $root[expr {[info exists ::env(PYTHONPATH)] ? ":$::env(PYTHONPATH)" : ""}]
@@ -43,7 +64,21 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
 # ------------------------------------------------------------------------------
 # stages, then the loop gain over every channel and band in use
 # ------------------------------------------------------------------------------
-set failures [model_block_stages $folder $header $netlist $root $corner $vdd none $dynamics_stages]
+set failures {}
+set load_run {}
+if {[catch {write_load_stage $folder $header $netlist $root} load_stage]} {
+    lappend failures "stage cp_load: $load_stage"
+} else {
+    set load_run [start_ngspice $load_stage run.sp run.log]
+}
+lappend failures {*}[model_block_stages $folder $header $netlist $root $corner $vdd none $dynamics_stages]
+if {[llength $load_run]} {
+    if {[catch {wait_ngspice [list $load_run]} message]} {
+        lappend failures "stage cp_load: $message"
+    } elseif {[llength [model_missing_figures $load_stage cvctrl_ff]]} {
+        lappend failures "stage cp_load (bench/cp_tran.sp) printed no cvctrl_ff"
+    }
+}
 
 if {![llength $failures]} {
     set timing [file join $folder cpu_loopmodel.txt]
@@ -62,7 +97,7 @@ if {![llength $failures]} {
 # ------------------------------------------------------------------------------
 # time
 # ------------------------------------------------------------------------------
-foreach name $dynamics_stages {
+foreach name [concat $dynamics_stages cp_load] {
     if {[file isdirectory [file join $folder $name]]} {
         puts "cpu_${name}_s = [format %.1f [model_cpu_sum [file join $folder $name]]]"
     }

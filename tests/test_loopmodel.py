@@ -244,10 +244,10 @@ def write_stages(folder, cvctrl="250", up=None, bands=None):
     C2 1 pF plus 250 fF of pump, codes of 10 uA times 1.22 per step."""
     up = up if up is not None else [10 * 1.22**code for code in range(8)]
     bands = bands if bands is not None else {"0": linear_band(720e6, 300e6), "1": linear_band(790e6, 300e6)}
-    for stage in ("osc", "cp_dc", "cp_tran", "lf_check"):
+    for stage in ("osc", "cp_dc", "cp_load", "lf_check"):
         (folder / stage).mkdir(parents=True, exist_ok=True)
     (folder / "lf_check" / "run.log").write_text("r1_kohm = 16\nc1_pf = 50\nc2_pf = 1.0\n")
-    (folder / "cp_tran" / "run.log").write_text(f"lock_point_060_ps = 3.1\ncvctrl_ff = {cvctrl}\n")
+    (folder / "cp_load" / "run.log").write_text(f"cvctrl_ff = {cvctrl}\n")
     lines = [f"icp_up_{code}_ua = {value}" for code, value in enumerate(up)]
     lines += [f"icp_dn_code{code}_ua = {10 * 1.22**code}" for code in range(8)]
     (folder / "cp_dc" / "run.log").write_text("\n".join(lines) + "\n")
@@ -278,7 +278,7 @@ def test_stage_params_give_the_figures_of_the_same_parameters(tmp_path):
         assert from_stages[name] == pytest.approx(direct[name], rel=1e-9)
 
 
-@pytest.mark.parametrize("stage", ["osc", "cp_dc", "cp_tran", "lf_check"])
+@pytest.mark.parametrize("stage", ["osc", "cp_dc", "cp_load", "lf_check"])
 def test_stage_params_fail_on_a_missing_stage(tmp_path, stage):
     write_stages(tmp_path)
     for path in (tmp_path / stage).iterdir():
