@@ -32,6 +32,7 @@ proc corner_header {name {mismatch 0}} {
     lappend lines ".lib $models/cornerCAP.lib cap_[dict get $values cap]"
     lappend lines ".lib $models/cornerHBT.lib hbt_[dict get $values hbt]"
     lappend lines ".lib $models/cornerDIO.lib dio_tt"
+    lappend lines ".include $models/sg13g2_bondpad.lib"
     lappend lines ".option seed=1"
     lappend lines ".temp [dict get $values temp]"
     lappend lines ".param vdd=[dict get $values vdd]"
