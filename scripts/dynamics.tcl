@@ -65,19 +65,18 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
 # stages, then the loop gain over every channel and band in use
 # ------------------------------------------------------------------------------
 set failures {}
-set load_run {}
+set extra {}
 if {[catch {write_load_stage $folder $header $netlist $root} load_stage]} {
     lappend failures "stage cp_load: $load_stage"
 } else {
-    set load_run [start_ngspice $load_stage run.sp run.log]
+    set extra [list [list cp_load 1 [list [info nameofexecutable] [file join $root scripts model.tcl] \
+                                         --stage $load_stage $header $netlist]]]
 }
-lappend failures {*}[model_block_stages $folder $header $netlist $root $corner $vdd none $dynamics_stages]
-if {[llength $load_run]} {
-    if {[catch {wait_ngspice [list $load_run]} message]} {
-        lappend failures "stage cp_load: $message"
-    } elseif {[llength [model_missing_figures $load_stage cvctrl_ff]]} {
-        lappend failures "stage cp_load (bench/cp_tran.sp) printed no cvctrl_ff"
-    }
+lappend failures {*}[model_block_stages $folder $header $netlist $root $corner $vdd none \
+                         $dynamics_stages $extra]
+if {[llength $extra] && ![llength $failures]
+        && [llength [model_missing_figures $load_stage cvctrl_ff]]} {
+    lappend failures "stage cp_load (bench/cp_tran.sp) printed no cvctrl_ff"
 }
 
 if {![llength $failures]} {

@@ -235,8 +235,9 @@ proc model_noise_jobs {folder header netlist root corner vdd noise} {
 
 # Returns a list of failure messages, empty when every stage ran and printed
 # every figure it should. stages names the block stages to run (all of
-# model_stages by default), and noise the noise decks (all, dtc or none).
-proc model_block_stages {folder header netlist root corner vdd {noise all} {stages {}}} {
+# model_stages by default), noise the noise decks (all, dtc or none), and
+# extra holds more jobs {name weight command} that run among them.
+proc model_block_stages {folder header netlist root corner vdd {noise all} {stages {}} {extra {}}} {
     global model_stages model_slots
     set failures {}
     set jobs {}
@@ -269,7 +270,7 @@ proc model_block_stages {folder header netlist root corner vdd {noise all} {stag
     }
 
     # The longest block deck leads, and the kick run follows it at once.
-    set jobs [concat [lrange $stage_jobs 0 0] $noise_jobs [lrange $stage_jobs 1 end]]
+    set jobs [concat [lrange $stage_jobs 0 0] $noise_jobs [lrange $stage_jobs 1 end] $extra]
 
     set results [model_run_jobs $jobs $model_slots]
     dict for {name result} $results {
