@@ -122,7 +122,7 @@ lock:
 LOOP_DIR  ?= build/loop/$(CORNER)
 MODEL_DIR ?= build/model/slow
 
-plots:
+plots: setup
 	python3 -m fulcrum.plots lock $(LOOP_DIR)/settle/wave.txt doc/plots/loop_lock_$(CORNER).png \
 	    --vdd $$(awk '/^.param vdd=/ {sub(/.*=/, ""); print}' $(LOOP_DIR)/header.spice) \
 	    --columns ref,fbdtc,ckvco,vctrl,reload,pfd_reset \
@@ -130,7 +130,7 @@ plots:
 	python3 -m fulcrum.plots tuning $(LOOP_DIR)/osc/osc_table.txt doc/plots/ring_tuning_$(CORNER).png \
 	    --title "ring tuning curves, $(CORNER) (bench/osc.sp, schematic)"
 
-noise-plot:
+noise-plot: setup
 	python3 -m fulcrum.noiseplot --params $(MODEL_DIR)/params.json --noise $(MODEL_DIR)/noise/noise.json \
 	    --out doc/plots/phase_noise_slow.png \
 	    --title "phase noise by source, model bench at slow (estimate: .noise, ISF kicks, DTC quantization)"
@@ -139,5 +139,5 @@ clean:
 	rm -rf build
 
 # whole 3 us closed loop on transistors, far longer than CI allows
-loop-full:
+loop-full: setup
 	tclsh scripts/loop.tcl $(CORNER) --full
