@@ -10,6 +10,7 @@ module logic_reset_tb;
     logic        rst_n          = 1'b1;
     logic        wide           = 1'b0;
     logic        bbq            = 1'b0;
+    logic        late           = 1'b0;
     logic        reg_write      = 1'b0;
     logic [3:0]  reg_address    = 4'h0;
     logic [15:0] reg_write_data = 16'h0000;
@@ -25,6 +26,7 @@ module logic_reset_tb;
     logic [3:0]  bnd;
     logic [3:0]  n;
     logic [6:0]  code;
+    logic [4:0]  trim;
     logic [2:0]  m;
     logic        mld;
     logic        oe;
@@ -40,14 +42,14 @@ module logic_reset_tb;
     // ------------------------------------------------------------------------
     // unknown bits per output
     // ------------------------------------------------------------------------
-    localparam int OUTPUTS = 16;
+    localparam int OUTPUTS = 17;
 
     logic [OUTPUTS-1:0] unknown = '0;
 
     string names [OUTPUTS] = '{
         "reg_read_data", "bias_enable", "pump_enable", "pfd_reset", "limit",
-        "sync", "pre", "icp", "bnd", "n", "code", "m", "mld", "oe", "lock",
-        "ref_lost"
+        "sync", "pre", "icp", "bnd", "n", "code", "trim", "m", "mld", "oe",
+        "lock", "ref_lost"
     };
 
     task automatic check(input string moment);
@@ -56,7 +58,7 @@ module logic_reset_tb;
             $isunknown(reg_read_data), $isunknown(bias_enable), $isunknown(pump_enable),
             $isunknown(pfd_reset), $isunknown(limit), $isunknown(sync), $isunknown(pre),
             $isunknown(icp), $isunknown(bnd), $isunknown(n), $isunknown(code),
-            $isunknown(m), $isunknown(mld), $isunknown(oe), $isunknown(lock),
+            $isunknown(trim), $isunknown(m), $isunknown(mld), $isunknown(oe), $isunknown(lock),
             $isunknown(ref_lost)
         };
         for (int index = 0; index < OUTPUTS; index++)

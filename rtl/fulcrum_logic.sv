@@ -9,6 +9,7 @@ module fulcrum_logic (
     input  logic        rst_n,
     input  logic        wide,
     input  logic        bbq,
+    input  logic        late,
 
     input  logic        reg_write,
     input  logic [3:0]  reg_address,
@@ -25,6 +26,7 @@ module fulcrum_logic (
     output logic [3:0]  bnd,
     output logic [3:0]  n,
     output logic [6:0]  code,
+    output logic [4:0]  trim,
     output logic [2:0]  m,
     output logic        mld,
     output logic        oe,
@@ -74,28 +76,35 @@ module fulcrum_logic (
     logic        power_down_written;
     logic        parked_div;
     logic        parked;
+    logic        trim_override_enable;
+    logic [4:0]  trim_override;
+    logic        trim_fail;
 
     register_block registers (
-        .refclk         (refclk),
-        .reset_n        (ref_reset_n),
-        .reg_write      (reg_write),
-        .reg_address    (reg_address),
-        .reg_write_data (reg_write_data),
-        .reg_read_data  (reg_read_data),
-        .bias_enable    (bias_enable),
-        .power_down     (power_down_written),
-        .settings       (settings_ref),
-        .launch         (launch),
-        .busy           (settings_busy),
-        .parked         (parked),
-        .lock           (flags[3]),
-        .lms_fail       (flags[2]),
-        .ref_lost       (flags[1]),
-        .acquire_fail   (flags[0]),
-        .state          (readback[22:20]),
-        .band           (readback[19:16]),
-        .icp            (readback[15:13]),
-        .gain           (readback[12:0])
+        .refclk               (refclk),
+        .reset_n              (ref_reset_n),
+        .reg_write            (reg_write),
+        .reg_address          (reg_address),
+        .reg_write_data       (reg_write_data),
+        .reg_read_data        (reg_read_data),
+        .bias_enable          (bias_enable),
+        .power_down           (power_down_written),
+        .settings             (settings_ref),
+        .launch               (launch),
+        .busy                 (settings_busy),
+        .parked               (parked),
+        .trim_override_enable (trim_override_enable),
+        .trim_override        (trim_override),
+        .trim                 (trim),
+        .trim_fail            (trim_fail),
+        .lock                 (flags[3]),
+        .lms_fail             (flags[2]),
+        .ref_lost             (flags[1]),
+        .acquire_fail         (flags[0]),
+        .state                (readback[22:20]),
+        .band                 (readback[19:16]),
+        .icp                  (readback[15:13]),
+        .gain                 (readback[12:0])
     );
 
     // ------------------------------------------------------------------------
@@ -247,6 +256,9 @@ module fulcrum_logic (
     logic        acquire_fail;
     logic        oe_loop;
     logic        lock_loop;
+    logic        trim_run;
+    logic        trim_done_ref;
+    logic        trim_done;
 
     sequencer control (
         .ckdiv                (ckdiv),
@@ -273,6 +285,7 @@ module fulcrum_logic (
         .gain                 (gain),
         .gain_average         (gain_average),
         .dwell_fail           (dwell_fail),
+        .trim_done            (trim_done),
         .divide_start         (divide_start),
         .dividend             (dividend),
         .divisor              (divisor),
@@ -298,6 +311,7 @@ module fulcrum_logic (
         .gain_load            (gain_load),
         .gain_load_value      (gain_load_value),
         .lock_restart         (lock_restart),
+        .trim_run             (trim_run),
         .state_code           (state_code),
         .parked               (parked_loop),
         .lms_fail             (lms_fail),
@@ -319,6 +333,30 @@ module fulcrum_logic (
     );
 
     assign readback_div = {state_code, bnd, icp, gain};
+
+    // ------------------------------------------------------------------------
+    // DTC trim
+    // ------------------------------------------------------------------------
+    // The search runs on refclk, where late is launched, and only its start
+    // and end cross to ckdiv.
+    trim_train trim_search (
+        .refclk          (refclk),
+        .ref_reset_n     (ref_reset_n),
+        .run             (trim_run),
+        .late            (late),
+        .override_enable (trim_override_enable),
+        .override_value  (trim_override),
+        .trim            (trim),
+        .done            (trim_done_ref),
+        .fail            (trim_fail)
+    );
+
+    synchroniser #(.FALLING(1'b1)) trim_done_sync (
+        .clock    (ckdiv),
+        .reset_n  (div_reset_n),
+        .data_in  (trim_done_ref),
+        .data_out (trim_done)
+    );
     assign flags_div    = {lock_loop, lms_fail, ref_lost, acquire_fail};
 
     // ------------------------------------------------------------------------

@@ -21,6 +21,10 @@ module register_block (
 
     // status from ckdiv
     input  logic        parked,
+    output logic        trim_override_enable,
+    output logic [4:0]  trim_override,
+    input  logic [4:0]  trim,
+    input  logic        trim_fail,
     input  logic        lock,
     input  logic        lms_fail,
     input  logic        ref_lost,
@@ -42,6 +46,7 @@ module register_block (
     localparam logic [3:0] OVERRIDE = 4'h5;
     localparam logic [3:0] STATUS   = 4'h8;
     localparam logic [3:0] GAIN     = 4'h9;
+    localparam logic [3:0] TRIM     = 4'hA;
 
     // channel limits in 2^-16: 6 + 26214/65536 is the word nearest 6.4
     localparam logic [19:0] CHANNEL_MIN = 20'd419430;
@@ -96,6 +101,8 @@ module register_block (
             band_override_enable <= 1'b0;
             icp_override         <= 3'd4;
             icp_override_enable  <= 1'b0;
+            trim_override        <= 5'd16;
+            trim_override_enable <= 1'b0;
             channel_error        <= 1'b0;
         end else if (reg_write) begin
             case (reg_address)
@@ -129,6 +136,8 @@ module register_block (
                     band_override_enable <= reg_write_data[4];
                     icp_override         <= reg_write_data[7:5];
                     icp_override_enable  <= reg_write_data[8];
+                    trim_override        <= reg_write_data[13:9];
+                    trim_override_enable <= reg_write_data[14];
                 end
                 default: ;
             endcase
@@ -196,11 +205,13 @@ module register_block (
                 INTEGER:  reg_read_data <= {12'd0, n_int};
                 DIVIDER:  reg_read_data <= {13'd0, m};
                 LMS:      reg_read_data <= {step_mode, lms_enable, k_preset};
-                OVERRIDE: reg_read_data <= {7'd0, icp_override_enable, icp_override,
+                OVERRIDE: reg_read_data <= {1'b0, trim_override_enable, trim_override,
+                                            icp_override_enable, icp_override,
                                             band_override_enable, band_override};
                 STATUS:   reg_read_data <= {1'b0, icp, band, state,
                                             acquire_fail, channel_error, ref_lost, lms_fail, lock};
                 GAIN:     reg_read_data <= {3'd0, gain};
+                TRIM:     reg_read_data <= {10'd0, trim_fail, trim};
                 default:  reg_read_data <= '0;
             endcase
         end

@@ -35,6 +35,7 @@ FULCRUM_SOURCES = \
     $(RTL_DIR)/divider.sv \
     $(RTL_DIR)/divisor_load.sv \
     $(RTL_DIR)/register_block.sv \
+    $(RTL_DIR)/trim_train.sv \
     $(RTL_DIR)/sequencer.sv \
     $(RTL_DIR)/fulcrum_logic.sv
 

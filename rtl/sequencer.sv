@@ -32,6 +32,7 @@ module sequencer (
     input  logic [12:0] gain,
     input  logic [12:0] gain_average,
     input  logic        dwell_fail,
+    input  logic        trim_done,
 
     // shared divider
     output logic        divide_start,
@@ -63,6 +64,7 @@ module sequencer (
     output logic        gain_load,
     output logic [12:0] gain_load_value,
     output logic        lock_restart,
+    output logic        trim_run,
 
     // status
     output logic [2:0]  state_code,
@@ -88,6 +90,7 @@ module sequencer (
     // ------------------------------------------------------------------------
     // ref edges
     localparam logic [8:0]  RESET_EDGES   = 9'd50;
+    localparam logic [8:0]  TRIM_EDGES    = 9'd4;
     localparam logic [8:0]  SETTLE_EDGES  = 9'd16;
     localparam logic [8:0]  TAP_SETTLE    = 9'd128;
     localparam logic [8:0]  SEARCH_EDGES  = 9'd64;
@@ -149,6 +152,7 @@ module sequencer (
     logic [1:0]  fail_count;
     logic [3:0]  active_n_int;
     logic [15:0] active_frac;
+    logic        trim_pending;
 
     logic [19:0] channel;
     logic        needs_training;
@@ -277,7 +281,7 @@ module sequencer (
         end else begin
             case (state)
                 RESET: begin
-                    go         = ref_window_next >= RESET_EDGES;
+                    go         = ref_window_next >= RESET_EDGES && !trim_pending;
                     next_state = SEARCH;
                 end
                 SEARCH: begin
@@ -557,9 +561,14 @@ module sequencer (
                 case (state)
 
                     RESET: begin
-                        if (enable && !power_down) begin
+                        // The count saturates, because trim training may
+                        // outlast the reset budget.
+                        if (enable && !power_down && !ref_lost) begin
                             pre        <= TAP_MID;
-                            ref_window <= ref_window_next;
+                            ref_window <= ref_window_next >= RESET_EDGES ? RESET_EDGES : ref_window_next;
+                        end else if (enable && !power_down) begin
+                            pre        <= TAP_MID;
+                            ref_window <= '0;
                         end else begin
                             pre        <= 4'd0;
                             ref_window <= '0;
@@ -666,6 +675,29 @@ module sequencer (
                     default: ;
                 endcase
             end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // DTC trim training
+    // ------------------------------------------------------------------------
+    // Trim is trained in reset after a logic reset or a power down, once the
+    // monitor has seen 4 ref edges since the last loss. It is frozen in every
+    // other state and through restarts, channel writes and holds. A loss of
+    // ref drops trim_run, which resets the search, and the search starts
+    // again from its MSB when the reference is back.
+    always_ff @(negedge ckdiv or negedge reset_n) begin
+        if (!reset_n) begin
+            trim_pending <= 1'b1;
+            trim_run     <= 1'b0;
+        end else begin
+            if (power_down)
+                trim_pending <= 1'b1;
+            else if (trim_run && trim_done)
+                trim_pending <= 1'b0;
+
+            trim_run <= trim_pending && !(trim_run && trim_done) && state == RESET &&
+                        enable && !power_down && !ref_lost && ref_window_next >= TRIM_EDGES;
         end
     end
 

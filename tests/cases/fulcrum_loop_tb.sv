@@ -42,6 +42,7 @@ module fulcrum_loop_tb;
     logic        rst_n  = 1'b1;
     logic        wide   = 1'b0;
     logic        bbq    = 1'b0;
+    logic        late   = 1'b0;
     logic        reg_write      = 1'b0;
     logic [3:0]  reg_address    = 4'h0;
     logic [15:0] reg_write_data = 16'h0000;
@@ -57,6 +58,7 @@ module fulcrum_loop_tb;
     logic [3:0]  bnd;
     logic [3:0]  n;
     logic [6:0]  code;
+    logic [4:0]  trim;
     logic [2:0]  m;
     logic        mld;
     logic        oe;
@@ -64,6 +66,15 @@ module fulcrum_loop_tb;
     logic        ref_lost;
 
     fulcrum_logic dut (.*);
+
+    // ------------------------------------------------------------------------
+    // DTC replica
+    // ------------------------------------------------------------------------
+    // Judged on every ref edge, late while trim is below TRIM_TARGET, so the
+    // search ends at TRIM_TARGET - 1. The DTC's LSB does not follow trim here.
+    localparam int TRIM_TARGET = 14;
+
+    always @(posedge refclk) late <= #0.2 (trim < TRIM_TARGET);
 
     // ------------------------------------------------------------------------
     // oscillator phase
