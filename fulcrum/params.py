@@ -39,6 +39,15 @@ SCALARS = {
     "pfd_wide_threshold_s": (10e-12,   10e-9),
     "pfd_lim_cap_s":        (100e-12,  50e-9),
     "divider_delay_s":      (0.0,      20e-9),
+    "dtc_replica_s":        (0.5e-9,   1e-6),
+    "dtc_late_window_s":    (0.5e-9,   1e-6),
+}
+
+# trained trim and the sink fingers at trim 0, whole numbers
+#  key                      low        high
+COUNTS = {
+    "dtc_trim_code":        (0,        31),
+    "dtc_trim_base":        (1,        1024),
 }
 
 # Files written before a bench printed these figures lack them, as they lack
@@ -56,7 +65,7 @@ LOCK_POINT = (-5e-9, 5e-9)
 DTC_CODE = (0, 127)
 DTC_INL = (-16.0, 16.0)
 
-KEYS = {"corner", "bands", "icp_up_a", "icp_dn_a", "lock_point_s", "noise"} | set(SCALARS)
+KEYS = {"corner", "bands", "icp_up_a", "icp_dn_a", "lock_point_s", "noise"} | set(SCALARS) | set(COUNTS)
 
 OPTIONAL_KEYS = {"dtc_inl_code_lsb"} | set(OPTIONAL_SCALARS)
 
@@ -79,6 +88,13 @@ def _in_range(value, low, high, where):
     if not low <= value <= high:
         raise ParamsError(f"{where} = {value:g} is outside {low:g} to {high:g}")
     return value
+
+
+def _count(value, low, high, where):
+    value = _in_range(value, low, high, where)
+    if not value.is_integer():
+        raise ParamsError(f"{where} = {value:g} is not a whole number")
+    return int(value)
 
 
 def _pairs(value, where, first_range, second_range, minimum):
@@ -123,7 +139,11 @@ def validate(params):
         raise ParamsError("parameters must be a JSON object")
     missing = sorted(KEYS - set(params))
     if missing:
-        raise ParamsError(f"missing key(s): {', '.join(missing)}")
+        hint = ""
+        if set(missing) & set(COUNTS) or {"dtc_replica_s", "dtc_late_window_s"} & set(missing):
+            hint = (" (the DTC trim keys come from the DTC bench's trim_code, trim_base, replica_ns"
+                    " and late_window_ns)")
+        raise ParamsError(f"missing key(s): {', '.join(missing)}{hint}")
     unknown = sorted(key for key in set(params) - KEYS - OPTIONAL_KEYS if not key.startswith("_"))
     if unknown:
         raise ParamsError(f"unknown key(s): {', '.join(unknown)}")
@@ -137,6 +157,8 @@ def validate(params):
     for key, (low, high) in OPTIONAL_SCALARS.items():
         if key in params:
             checked[key] = _in_range(params[key], low, high, key)
+    for key, (low, high) in COUNTS.items():
+        checked[key] = _count(params[key], low, high, key)
     vdd = checked["vdd"]
 
     # tuning points of every band

@@ -18,6 +18,7 @@ from fulcrum.modulator import ACC_BITS, gain_word, register_trace
 
 LADDER_STEPS  = 16
 CKDIV_HIGH    = 3
+LATE_DELAY    = 0.2e-9
 SYNC_LIMIT    = 16
 MAX_SUBSTEP   = 5e-9
 PHASE_TOL     = 1e-9
@@ -146,14 +147,20 @@ class Oscillator:
 # ------------------------------------------------------------------------------
 
 class Dtc:
-    """Delay from the counter edge to fbdtc.
+    """Delay from the counter edge to fbdtc, and the replica ramp's trip time.
 
-        t = t_0 + t_lsb (code + INL(code))
+        t = t_0 + t_lsb(trim) (code + INL(code))
+        t_lsb(trim) = t_lsb (base + trained) / (base + trim)
 
-    INL(code) is the DTC bench's deviation from its endpoint line, linear
-    between the measured codes. The memory term is added to an edge whose
-    count was longer than the one before it, which is how the N = 7 and 8
-    sequence of the DTC bench spreads the delay at a fixed code.
+    trim counts the sink fingers added to the base ones, so the ramp's slope
+    is proportional to base + trim. t_lsb is the LSB at the trained code,
+    the bench's own or the one a case gives, and the replica's trip time
+    scales from the bench's figure at that code in the same way. t_0 holds
+    the counter's delay and does not scale. INL(code) is the DTC bench's
+    deviation from its endpoint line, linear between the measured codes. The
+    memory term is added to an edge whose count was longer than the one
+    before it, which is how the N = 7 and 8 sequence of the DTC bench
+    spreads the delay at a fixed code.
     """
 
     def __init__(self, params, lsb=None, rng=None):
@@ -161,18 +168,48 @@ class Dtc:
         self.offset = params["divider_delay_s"]
         self.memory = params["dtc_memory_s"]
         self.noise = params["dtc_noise_s_rms"]
+        self.trained = trim_figure(params, "dtc_trim_code")
+        self.base = trim_figure(params, "dtc_trim_base")
+        self.replica = trim_figure(params, "dtc_replica_s")
+        self.window = trim_figure(params, "dtc_late_window_s")
         self.rng = rng or random.Random(SEED)
         self.inl = inl_per_code(params)
 
-    def delay(self, code, count=0, previous_count=0):
+    def scale(self, trim=None):
+        """Delay per LSB at trim over the one at the trained code."""
+        if trim is None:
+            return 1.0
+        if not 0 <= trim <= 31:
+            raise TimeLoopError(f"DTC trim {trim} outside 5 bits")
+        return (self.base + self.trained) / (self.base + trim)
+
+    def lsb_at(self, trim=None):
+        return self.lsb * self.scale(trim)
+
+    def late(self, trim, elapsed, period):
+        """Whether the replica started at trim has not tripped after elapsed seconds.
+
+        The replica is judged over the window in a whole reference period,
+        and a longer gap between its start and the judging edge adds to it.
+        """
+        return self.replica * self.scale(trim) > self.window + (elapsed - period)
+
+    def delay(self, code, count=0, previous_count=0, trim=None):
         if not 0 <= code <= 127:
             raise TimeLoopError(f"DTC code {code} outside 7 bits")
-        value = self.offset + self.lsb * (code + self.inl[code])
+        value = self.offset + self.lsb_at(trim) * (code + self.inl[code])
         if count > previous_count > 0:
             value += self.memory
         if self.noise > 0:
             value += self.rng.gauss(0.0, self.noise)
         return value
+
+
+def trim_figure(params, key):
+    value = params.get(key)
+    if value is None:
+        raise TimeLoopError(f"the parameters hold no {key}, a figure of the DTC bench's trim training")
+    return value
 
 
 def ladder_resistance(params):
@@ -371,6 +408,7 @@ class Controls:
     bnd: int = 8
     n: int = 9
     code: int = 0
+    trim: int = None
 
 
 @dataclass
@@ -408,6 +446,8 @@ class TimeLoop:
         self.pump = Pump(params, leak_sign)
         self.reference = reference or Reference(self.f_ref)
         self.controls = controls or Controls()
+        if self.controls.trim is None:
+            self.controls.trim = self.dtc.trained
 
         # With offset_to_lock_point the bbpd offset counts from the skew at
         # which the pump delivers no net charge, wherever vctrl puts it.
@@ -427,12 +467,20 @@ class TimeLoop:
         self.ref_fall = math.inf
         self.queue = []
         self.sequence = 0
+        self.cancelled = set()
+        self.pending_edge = None
         self.current = self._pump_current()
+
+        # replica ramp and its late flip-flop
+        self.replica_start = None
+        self.late = 0
+        self.late_pin = 0
 
         # records
         self.ref_edges = []
         self.fb_edges = []
         self.wide_times = []
+        self.dropped_edges = []
 
     # --------------------------------------------------------------------------
     # continuous part
@@ -510,6 +558,7 @@ class TimeLoop:
     def _schedule(self, time, kind, side=None, data=None):
         self.sequence += 1
         heapq.heappush(self.queue, (time, self.sequence, kind, side, data))
+        return self.sequence
 
     def _pfd_edge(self, side):
         if self.controls.pfd_reset:
@@ -568,12 +617,32 @@ class TimeLoop:
         self.ref_fall = self.time + self.reference.period / 2
         self.ref_edges.append((self.time, self.filter.vctrl))
         self._pfd_edge("up")
+        self._replica()
         if self.in_reload and self.waiting:
 
             # two ckp flip-flops see the edge, the reload ends one period later
             self.release_phase = min(max(CKDIV_HIGH, math.floor(self.phase) + 3), SYNC_LIMIT)
             self.waiting = False
         return Event(self.time, "refclk", 1)
+
+    def _replica(self):
+        """Replica ramp on alternate reference periods, judged at the edge after its start.
+
+        It starts with the trim that the logic presents before the edge, and
+        late follows each judgement one flip-flop delay after the edge.
+        """
+        if not self.controls.bias_enable:
+            self.replica_start = None
+            return
+        if self.replica_start is None:
+            self.replica_start = (self.time, self.controls.trim)
+            return
+        started, trim = self.replica_start
+        self.replica_start = None
+        late = int(self.dtc.late(trim, self.time - started, self.reference.period))
+        if late != self.late:
+            self.late = late
+            self._schedule(self.time + LATE_DELAY, "late", data=late)
 
     def _phase_event(self):
         if not self.in_reload:
@@ -587,12 +656,24 @@ class TimeLoop:
             self.waiting = bool(self.controls.sync)
             self.held = self.waiting
             self.release_phase = None if self.waiting else CKDIV_HIGH
-            delay = self.dtc.delay(self.controls.code, self.count, self.previous_count)
+            delay = self.dtc.delay(self.controls.code, self.count, self.previous_count, self.controls.trim)
             fb_time = self.time + delay
-            self._schedule(fb_time, "fb", data=self.controls.code)
+            fb = self._schedule(fb_time, "fb", data=self.controls.code)
             lock_point = self.pump.lock_point(self.filter.vctrl)
-            self._schedule(max(fb_time + lock_point, self.time), "pfd_fb")
+            pfd = self._schedule(max(fb_time + lock_point, self.time), "pfd_fb")
+            self.pending_edge = (self.time, fb_time, fb, pfd)
             return Event(self.time, "ckdiv", 1)
+
+        # The DTC ramp resets when reload falls, so an edge that has not
+        # fired by then is lost. Its delay counts from the counter's ckp
+        # edge and holds the counter's own delay, which also delays the fall
+        # of reload, so the model drops an edge somewhat early.
+        if self.pending_edge is not None:
+            reload, fb_time, fb, pfd = self.pending_edge
+            self.pending_edge = None
+            if fb_time > self.time:
+                self.cancelled.update((fb, pfd))
+                self.dropped_edges.append((reload, fb_time - reload, self.time - reload))
 
         # release: the count runs on to its reload
         if self.waiting:
@@ -610,7 +691,13 @@ class TimeLoop:
         return Event(self.time, "ckdiv", 0)
 
     def _timed_event(self):
-        time, _, kind, side, data = heapq.heappop(self.queue)
+        time, sequence, kind, side, data = heapq.heappop(self.queue)
+        if sequence in self.cancelled:
+            self.cancelled.discard(sequence)
+            return None
+        if kind == "late":
+            self.late_pin = data
+            return Event(time, "late", data)
         if kind == "fb":
             reference = self._nearest_ref(time)
             skew = None if reference is None else time - reference
@@ -676,6 +763,10 @@ class TimeLoop:
             raise TimeLoopError("free run with the pump enabled")
         self.pfd.clear()
         self.queue = []
+        self.cancelled = set()
+        self.pending_edge = None
+        self.replica_start = None
+        self.late = self.late_pin
         self.current = self._pump_current()
 
         # The counter phase restarts below, so only the filter is advanced.
@@ -710,13 +801,16 @@ class FixedLogic:
 
 
 def step_run(params, n_int, frac, gain, band, vctrl, phase, cycles, icp=4,
-             logic_start=LOGIC_START, release=RELEASE):
+             logic_start=LOGIC_START, release=RELEASE, lsb=None, dropped=None):
     """Phase error at every reference edge after a phase step from a preset loop.
 
     As in the settling run, the counter runs from time zero, the logic is
     held in reset (n = n_int, code 0) until logic_start. From the release the
     PFD stays in reset until half a reference period before the paired
-    feedback edge, and the first reference edge is placed phase after it. lim stays high, the pump is on and the ladder is off.
+    feedback edge, and the first reference edge is placed phase after it.
+    lim stays high, the pump is on and the ladder is off. lsb sets the
+    DTC's LSB at the trained trim, and a list given as dropped receives
+    the feedback edges that the DTC lost as (reload time, delay, high time).
     """
     if cycles < 1:
         raise TimeLoopError("at least one cycle is needed")
@@ -729,7 +823,7 @@ def step_run(params, n_int, frac, gain, band, vctrl, phase, cycles, icp=4,
     controls = Controls(pump_enable=1, pfd_reset=1, limit=1, sync=0, pre=0, icp=icp, bnd=band,
                         n=n_int, code=0)
     reference = Reference(f_ref, first=0.0, windows=[])
-    loop = TimeLoop(params, reference=reference, vctrl=vctrl, controls=controls)
+    loop = TimeLoop(params, reference=reference, vctrl=vctrl, controls=controls, lsb=lsb)
 
     # free-running feedback edges up to the release
     last_fb = None
@@ -769,6 +863,8 @@ def step_run(params, n_int, frac, gain, band, vctrl, phase, cycles, icp=4,
         if event.pin == "ckdiv" and event.value == 0:
             loop.set_controls(**logic.ckdiv_fall())
 
+    if dropped is not None:
+        dropped.extend(loop.dropped_edges)
     ref_times = np.array([time for time, _ in loop.ref_edges])
     fb_times = np.array([time for time, _, _ in loop.fb_edges])
     if ref_times.size < cycles or fb_times.size == 0:

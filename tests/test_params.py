@@ -33,6 +33,7 @@ def typical():
         "bbpd_offset_s": 1e-12, "bbpd_hysteresis_s": -19e-12,
         "pfd_reset_pulse_s": 0.42e-9, "pfd_wide_threshold_s": 0.5e-9, "pfd_lim_cap_s": 1.93e-9,
         "divider_delay_s": 1.8e-9,
+        "dtc_trim_code": 15, "dtc_trim_base": 24, "dtc_replica_s": 18.2e-9, "dtc_late_window_s": 18e-9,
         "noise": {},
     }
 
@@ -223,6 +224,7 @@ LOGS = {
                + "cvctrl_ff = 102.678\n",
     "lf_check": "r1_kohm = 15.9948\nc1_pf = 50.0381\nc2_pf = 1.12234\n",
     "dtc": "t0_ps = 1498.31\nlsb_ps = 29.9088\nrange_ns = 3.79842\ninl_lsb = -0.241112\n"
+           + "trim_code = 13\ntrim_base = 24\nreplica_ns = 18.3127\nlate_window_ns = 17.9\n"
            + "".join(f"inl_{c} = {i}\ninl_code_{c}_lsb = {i}\n" for c, i in INL_CODES),
     "dtc_memory": "memory_spread_ps = 1.7\n",
     "bbpd_offset": "bbpd_offset_ps = 1.13725\nbbpd_hysteresis_ps = -19.0295\n",
@@ -266,6 +268,10 @@ def test_collect_known_values(tmp_path):
     assert result["ladder_ohm"] == pytest.approx(7000.0, rel=1e-5)
     assert result["bbpd_noise_s_rms"] == collect.BBPD_NOISE_S_RMS
     assert "_commit" not in result and "_stages" not in result
+    assert result["dtc_trim_code"] == 13 and isinstance(result["dtc_trim_code"], int)
+    assert result["dtc_trim_base"] == 24
+    assert result["dtc_replica_s"] == pytest.approx(18.3127e-9)
+    assert result["dtc_late_window_s"] == pytest.approx(17.9e-9)
 
 
 @pytest.mark.parametrize("up, down", [(7000.0, 6000.0), (6000.0, 7000.0)])
@@ -316,6 +322,10 @@ def test_collect_reads_the_short_current_names(tmp_path):
     ("cp_dc", "icp_up_code3_ua", "icp_up_3_ua"),
     ("dtc", "inl_code_48_lsb", "code.s. 48"),
     ("cp_pre", "pre_slope_down", "pre_slope_down_v_per_us"),
+    ("dtc", "trim_code", "trim_code"),
+    ("dtc", "trim_base", "trim_base"),
+    ("dtc", "replica_ns", "replica_ns"),
+    ("dtc", "late_window_ns", "late_window_ns"),
 ])
 def test_collect_names_a_missing_figure(tmp_path, stage, drop, named):
     logs = dict(LOGS)
@@ -378,3 +388,56 @@ def test_collect_command_fails_on_a_missing_stage(tmp_path, capsys):
     assert "pfd" in capsys.readouterr().err
     assert not (tmp_path / "out.json").exists()
 
+
+
+# ------------------------------------------------------------------------------
+# DTC trim figures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key", ["dtc_trim_code", "dtc_trim_base", "dtc_replica_s", "dtc_late_window_s"])
+def test_missing_trim_key_is_named(key):
+    data = typical()
+    del data[key]
+    with pytest.raises(ParamsError, match=key):
+        params.validate(data)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("dtc_trim_code", 32),             # beyond 5 bits
+    ("dtc_trim_code", -1),             # sign
+    ("dtc_trim_code", 12.5),           # not a whole code
+    ("dtc_trim_code", "15"),           # not a number
+    ("dtc_trim_base", 0),              # no base fingers
+    ("dtc_trim_base", 23.5),           # not a whole number of fingers
+    ("dtc_replica_s", 18.2),           # ns read as s
+    ("dtc_late_window_s", 18e-12),     # ps read as ns
+    ("dtc_late_window_s", -18e-9),     # sign
+])
+def test_garbled_trim_key_is_refused(key, value):
+    data = typical()
+    data[key] = value
+    with pytest.raises(ParamsError, match=key):
+        params.validate(data)
+
+
+@pytest.mark.parametrize("edit, named", [
+    (lambda log: log.replace("trim_code = 13", "trim_code = 13.5"), "dtc_trim_code"),
+    (lambda log: log.replace("trim_code = 13", "trim_code = 40"), "dtc_trim_code"),
+    (lambda log: log.replace("late_window_ns = 17.9", "late_window_ns = 17900"), "dtc_late_window_s"),
+    (lambda log: log.replace("replica_ns = 18.3127", "replica_ns = fast"), "replica_ns"),
+    (lambda log: log + "trim_code = 14\n", "trim_code"),
+])
+def test_collect_refuses_garbled_trim_figures(tmp_path, edit, named):
+    logs = dict(LOGS)
+    logs["dtc"] = edit(logs["dtc"])
+    assert logs["dtc"] != LOGS["dtc"]
+    with pytest.raises(CollectError, match=named):
+        collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+
+
+def test_whole_trim_counts_are_kept_as_integers():
+    data = typical()
+    data["dtc_trim_code"], data["dtc_trim_base"] = 15.0, 24.0
+    checked = params.validate(data)
+    assert checked["dtc_trim_code"] == 15 and isinstance(checked["dtc_trim_code"], int)
+    assert checked["dtc_trim_base"] == 24 and isinstance(checked["dtc_trim_base"], int)

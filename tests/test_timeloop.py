@@ -150,6 +150,61 @@ def test_dtc_delay(params):
         dtc.delay(128)
 
 
+def test_dtc_trim_scales_the_lsb(params):
+    # 24 base fingers, trained at 15: the slope follows 24 + trim
+    values = quiet(params)
+    values.update(dtc_trim_base=24, dtc_trim_code=15)
+    dtc = Dtc(values, lsb=30e-12)
+    assert dtc.lsb_at(15) == pytest.approx(30e-12)
+    assert dtc.lsb_at(31) == pytest.approx(30e-12 * 39 / 55)
+    assert dtc.lsb_at(0) == pytest.approx(30e-12 * 39 / 24)
+    assert dtc.delay(64, trim=0) - values["divider_delay_s"] == pytest.approx(64 * 30e-12 * 39 / 24, abs=1e-16)
+    assert dtc.delay(64) == pytest.approx(dtc.delay(64, trim=15), abs=1e-16)
+    with pytest.raises(TimeLoopError):
+        dtc.delay(10, trim=32)
+
+
+def test_replica_late_below_the_trained_code(params):
+    # trip 18.2 ns at code 15 against an 18 ns window: code 16 trips at 17.745 ns
+    values = quiet(params)
+    values.update(dtc_trim_base=24, dtc_trim_code=15, dtc_replica_s=18.2e-9, dtc_late_window_s=18e-9)
+    dtc = Dtc(values)
+    period = 20e-9
+    assert dtc.late(15, period, period)
+    assert not dtc.late(16, period, period)
+    assert dtc.late(0, period, period)
+    assert not dtc.late(31, period, period)
+
+    # a judging edge that comes late gives the replica time to trip
+    assert not dtc.late(15, period + 1e-9, period)
+
+
+def test_replica_judges_alternate_edges(params):
+    values = quiet(params)
+    reference = Reference(50e6, first=10e-9)
+    loop = TimeLoop(values, reference=reference, vctrl=0.6, controls=Controls(n=9, bnd=8, pre=8, trim=0))
+    events = []
+    while len(events) < 2:
+        event = loop.advance()
+        if event.pin == "late":
+            events.append(event)
+            loop.set_controls(trim=31)
+
+    # judged on the second edge, then started again on the third and judged on the fourth
+    assert events[0].value == 1 and events[0].time == pytest.approx(30e-9 + 0.2e-9)
+    assert events[1].value == 0 and events[1].time == pytest.approx(70e-9 + 0.2e-9)
+
+
+def test_params_without_a_trim_figure_fail(tmp_path):
+    for key in ("dtc_trim_code", "dtc_trim_base", "dtc_replica_s", "dtc_late_window_s"):
+        values = json.loads(PARAMS.read_text())
+        del values[key]
+        broken = tmp_path / "broken.json"
+        broken.write_text(json.dumps(values))
+        with pytest.raises(TimeLoopError, match=key):
+            load_params(broken)
+
+
 def test_dtc_inl_between_measured_codes(params):
     # a step at the major carry, as the DTC bench measures it
     values = quiet(params)
@@ -318,6 +373,46 @@ def test_loop_cancels_the_fraction(params):
     assert np.max(np.abs(errors[-64:] - np.mean(errors[-64:]))) < 2 * values["dtc_lsb_s"]
     _, halved = step_run(values, 7, 63488, gain / 2, 8, 0.5455, 0.5e-9, 400)
     assert np.max(np.abs(halved[-64:] - np.mean(halved[-64:]))) > 10 * values["dtc_lsb_s"]
+
+
+def slow_params():
+    """Slow-corner parameters of the sign-off run, with a flat INL and a ladder added.
+
+    The file predates both figures. The runs below keep the ladder off.
+    """
+    values = quiet(load_params(CASES / "model_params_slow.json"))
+    values.update(ladder_ohm=LADDER)
+    return values
+
+
+@pytest.mark.parametrize("corner", ["slow", "tt"])
+def test_doubled_gain_does_not_lock(params, corner):
+    # K set for the trained LSB while the DTC runs at twice it, from lock at
+    # 7 + 31/32. At slow the top codes pass the 3 ckp periods of reload and
+    # are lost, so the loop slips; at tt every edge still fires, but the
+    # error swings by a whole ckp period, far past the wide threshold.
+    values = slow_params() if corner == "slow" else quiet(params)
+    oscillator = Oscillator(values["bands"], values["vdd"])
+    f_lock = 2 * (7 + 31 / 32) * 50e6
+    band = 15 if corner == "slow" else 8
+    vctrl = oscillator.vctrl_for(band, f_lock)
+    gain = 2 / f_lock / values["dtc_lsb_s"]
+    wide = values["pfd_reset_pulse_s"] + values["pfd_wide_threshold_s"]
+
+    dropped = []
+    _, errors = step_run(values, 7, 63488, gain, band, vctrl, 0.0, 200, dropped=dropped)
+    assert not dropped
+    assert np.max(np.abs(errors[-64:] - np.mean(errors[-64:]))) < 2 * values["dtc_lsb_s"]
+
+    dropped = []
+    _, errors = step_run(values, 7, 63488, gain, band, vctrl, 0.0, 200, lsb=2 * values["dtc_lsb_s"],
+                         dropped=dropped)
+    assert np.max(np.abs(errors[-64:])) > 2 * wide
+    if corner == "slow":
+        assert len(dropped) >= 5
+        assert all(delay > high for _, delay, high in dropped)
+    else:
+        assert not dropped
 
 
 def test_loop_counts_n(params):
