@@ -17,12 +17,13 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL_TOP = "fulcrum_logic"
 
 # logic outputs that act on the core, and the ckdiv-domain status ports
-CORE_OUTPUTS = ("bias_enable", "pump_enable", "pfd_reset", "limit", "sync", "pre", "icp", "bnd", "n", "code")
+CORE_OUTPUTS = ("bias_enable", "pump_enable", "pfd_reset", "limit", "sync", "pre", "icp", "bnd", "n", "code",
+                "trim")
 STATUS_PORTS = ("lock", "ref_lost")
 OTHER_OUTPUTS = ("m", "mld", "oe", "reg_read_data")
 
 # outputs whose changes are kept with their time and vctrl
-TRACED = CORE_OUTPUTS[:8] + STATUS_PORTS + ("oe",)
+TRACED = CORE_OUTPUTS[:8] + ("trim",) + STATUS_PORTS + ("oe",)
 
 FREE_RUN_GAP   = 10e-6
 FREE_RUN_GUARD = 2e-6
@@ -157,7 +158,8 @@ class Bench:
         except RuntimeError:
             await self._timer(1, "ps")
         for name, value in (("rst_n", 0), ("refclk", 0), ("ckdiv", 0), ("wide", 0), ("bbq", 0),
-                            ("reg_write", 0), ("reg_address", 0), ("reg_write_data", 0)):
+                            ("late", self.loop.late_pin), ("reg_write", 0), ("reg_address", 0),
+                            ("reg_write_data", 0)):
             getattr(dut, name).value = value
         await self._timer(1, "ps")
         await self._settle_and_read()
@@ -536,6 +538,8 @@ def model_figures(command, params_path, params, folder=None, jobs=1, run=True):
                 text = f"{measured:.2f} us, counted as {value:.2f} us (the run's length) since the case is unmet"
         if case.get("k") is not None:
             text += f", K {case['k']:.2f} for {case['target']:.2f}"
+        if case.get("trim") is not None:
+            text += f", trim {case['trim']}"
         if case.get("step_mv") is not None:
             text += f", held vctrl step {case['step_mv']:.2f} mV"
         text += f", {case.get('cpu_s', 0):.1f} s CPU"

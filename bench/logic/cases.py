@@ -32,6 +32,7 @@ from bench.logic.control import (
     start,
     state_watch,
     target_gain,
+    trim_changes,
     value_at,
 )
 
@@ -985,4 +986,233 @@ async def s12_stale_lms_fail_recalibrates(dut):
         dut._log.info(f"calibration after the drift: {fmt(left - entered)}, K {k:.3f} for {target:.3f}")
     lock = bench.lock_since()
     checks.expect(lock is not None and lock > drifted, "no lock after the drift")
+    checks.finish(dut)
+
+
+# ------------------------------------------------------------------------------
+# DTC trim training
+# ------------------------------------------------------------------------------
+
+def left_reset(visits, after):
+    """Time of the first state change out of reset after a time, None if none."""
+    return next((time for time, state, _ in visits if time > after and state != control.RESET_STATE), None)
+
+
+def trim_run_watch(bench):
+    """Watcher that records every ckdiv edge at which the search is requested."""
+    requests = []
+
+    def watch(bench, event):
+        if event.pin == "ckdiv" and int(bench.dut.trim_run.value):
+            requests.append(bench.now())
+
+    bench.watchers.append(watch)
+    return requests
+
+
+async def trim_result_checks(bench, checks, visits, after, label):
+    """The trained code at the exit from reset is the bench's own, and unflagged."""
+    exit_time = left_reset(visits, after)
+    if not checks.expect(exit_time is not None, f"{label}: the sequencer never left reset"):
+        return
+    code = value_at(bench, "trim", exit_time)
+    expected = bench.params["dtc_trim_code"]
+    checks.expect(code == expected, f"{label}: trim {code} at the exit from reset, the DTC bench trained {expected}")
+    late = trim_changes(bench, exit_time)
+    checks.expect(not late, f"{label}: trim moved after reset, first to {late[0][1] if late else None}")
+    word = await control.trim_status(bench)
+    checks.expect(word == {"trim": expected, "trim_fail": 0}, f"{label}: TRIM register reads {word}")
+
+
+@case("trim_trained_in_reset_7_31_32")
+async def trim_trained_in_reset_7_31_32(dut):
+    checks = Checks()
+    bench = make_bench(dut, params())
+    visits = state_watch(bench)
+    seconds, record, target = await cold_start(bench, 7, 63488, run_for=45e-6)
+    checks.expect(seconds is not None and seconds <= COLD_START,
+                  f"cold start {fmt(seconds)} (K {record[-1][2] if record else None}, target {target:.2f})")
+    changes = trim_changes(bench, bench.release)
+    checks.expect(len(changes) >= 5, f"trim changed {len(changes)} times in training")
+    await trim_result_checks(bench, checks, visits, bench.release, "cold start")
+    exit_time = left_reset(visits, bench.release)
+    if exit_time is not None:
+        dut._log.info(f"trim {[value for _, value in changes]}, reset left {fmt(exit_time - bench.release)} "
+                      f"after the release")
+    checks.finish(dut)
+
+
+@case("trim_waits_for_reference")
+async def trim_waits_for_reference(dut):
+    checks = Checks()
+    bench = make_bench(dut, params())
+    visits = state_watch(bench)
+    requests = trim_run_watch(bench)
+    gap = 20e-6
+    stopped = {}
+
+    # The register writes need refclk, so the reference stops as soon as the
+    # enable reaches the ckdiv side, before the monitor has seen 4 edges.
+    def stop(bench, event):
+        if not stopped and event.pin == "ckdiv" and int(bench.dut.enable.value):
+            stopped["at"] = bench.now() + 0.5 * bench.reference.period
+            bench.reference.stop(stopped["at"])
+            bench.reference.start(bench.now() + gap)
+            stopped["back"] = bench.reference.next_edge(bench.now() + gap - 1e-15)
+
+    bench.watchers.append(stop)
+    await start(bench, 7, 63488)
+    await bench.run(bench.release + 5e-6, stop=lambda: "back" in stopped)
+    if not checks.expect("back" in stopped, "the enable never reached the ckdiv side"):
+        checks.finish(dut)
+        return
+    await bench.run(stopped["back"] - 0.1e-6)
+
+    # nothing starts while the reference is away
+    quiet_from = stopped["at"] + 0.5e-6
+    checks.expect(not trim_changes(bench, bench.release), f"trim moved without a reference: {trim_changes(bench)}")
+    checks.expect(not [time for time in requests if time > quiet_from], "the search was requested without a reference")
+    checks.expect(left_reset(visits, bench.release) is None, "the sequencer left reset without a reference")
+    for name, value in (("pump_enable", 0), ("bnd", 8), ("pfd_reset", 1), ("trim", control.TRIM_RESET)):
+        checks.expect(bench.outputs[name] == value, f"{name} is {bench.outputs[name]} without a reference")
+
+    await final_return_checks(bench, checks, stopped["back"], "late start")
+    await trim_result_checks(bench, checks, visits, stopped["back"], "late start")
+    checks.finish(dut)
+
+
+# A stop during training drops the search request, which resets the search,
+# and the search starts again from its MSB once the monitor sees the
+# reference back. A pause too short for the monitor goes unseen by the
+# sequencer, and the search must still end on the bench's code.
+for label, gap in (("stop", 5e-6), ("pause", 50e-9)):
+
+    def make(gap=gap, label=label):
+        async def run(dut):
+            checks = Checks()
+            bench = make_bench(dut, params())
+            visits = state_watch(bench)
+            stopped = {}
+
+            def stop(bench, event):
+                if stopped or event.pin != "refclk" or event.value != 1:
+                    return
+                if int(bench.dut.trim_run.value) and len(trim_changes(bench, bench.release)) >= 2:
+                    stopped["at"] = bench.now() + 0.5 * bench.reference.period
+                    bench.reference.stop(stopped["at"])
+                    bench.reference.start(stopped["at"] + gap)
+                    stopped["back"] = bench.reference.next_edge(stopped["at"] + gap - 1e-15)
+
+            bench.watchers.append(stop)
+            await start(bench, 7, 63488)
+            await bench.run(bench.release + 5e-6, stop=lambda: "back" in stopped)
+            if not checks.expect("back" in stopped, "training never reached its second trial"):
+                checks.finish(dut)
+                return
+            await bench.run(stopped["back"] + COLD_START + 2e-6)
+
+            back = stopped["back"]
+            exit_time = left_reset(visits, bench.release)
+            checks.expect(exit_time is not None and exit_time > back,
+                          f"reset left {fmt(None if exit_time is None else exit_time - back)} after the return")
+            if label == "stop":
+                checks.expect(bench.first_change("ref_lost", 1, after=stopped["at"]) is not None,
+                              "ref_lost never seen")
+                again = [value for _, value in trim_changes(bench, back)]
+                checks.expect(again[:1] == [control.TRIM_RESET] and len(again) >= 6,
+                              f"the search did not start again from its MSB: trim took {again} after the return")
+            lock = bench.lock_since()
+            checks.expect(lock is not None and lock - back <= COLD_START,
+                          f"no lock within 40 us of the return (lock since {fmt(lock)})")
+            await trim_result_checks(bench, checks, visits, back, f"reference {label}")
+            dut._log.info(f"trim {[value for _, value in trim_changes(bench, bench.release)]}, "
+                          f"reference {label} {fmt(stopped['at'] - bench.release)} after the release")
+            checks.finish(dut)
+        return run
+
+    case(f"trim_reference_{label}_in_training")(make())
+
+
+@case("trim_frozen_through_hold_and_restart")
+async def trim_frozen_through_hold_and_restart(dut):
+    checks = Checks()
+    bench = make_bench(dut, params())
+    await locked(bench)
+    checks.expect(bench.lock_since() is not None, "no lock at 7 + 31/32")
+    trained = bench.outputs["trim"]
+    mark = bench.now()
+    requests = trim_run_watch(bench)
+
+    # hold by request, then a restart from reset, then a channel write
+    await bench.write(CONTROL, ENABLE | OUTPUT_ENABLE | HOLD_REQUEST)
+    await bench.run(bench.now() + 5e-6)
+    await bench.write(CONTROL, ENABLE | OUTPUT_ENABLE)
+    await poll(bench, bench.now() + 10e-6, every=5e-6)
+    checks.expect(bench.lock_since() is not None, "no lock after the hold")
+
+    restart = bench.now()
+    await bench.write(CONTROL, ENABLE | OUTPUT_ENABLE | RESTART)
+    await poll(bench, restart + 45e-6, every=5e-6)
+    lock = bench.lock_since()
+    checks.expect(lock is not None and lock > restart, "no lock after the restart")
+
+    written = bench.now()
+    await control.set_channel(bench, 6, 26214)
+    await bench.write(LMS, int(round(target_gain(bench.params, 6, 26214, bench.lsb) * GAIN_ONE)) | LMS_ENABLE)
+    await poll(bench, written + 45e-6, every=5e-6)
+    lock = bench.lock_since()
+    checks.expect(lock is not None and lock > written, "no lock after the channel write")
+
+    moved = trim_changes(bench, mark)
+    checks.expect(not moved, f"trim moved from {trained}: {moved[:4]}")
+    checks.expect(not requests, f"the search was requested {fmt(requests[0] - mark) if requests else ''} after lock")
+    word = await control.trim_status(bench)
+    checks.expect(word["trim"] == trained, f"TRIM register reads {word}, trained {trained}")
+    checks.finish(dut)
+
+
+# A replica that is late at every code, or at none, ends the search at a
+# bound with trim_fail set, and the sequencer carries on.
+for label, replica in (("slow", 40e-9), ("fast", 8e-9)):
+
+    def make(label=label, replica=replica):
+        async def run(dut):
+            checks = Checks()
+            values = params()
+            values["dtc_replica_s"] = replica
+            bench = make_bench(dut, values)
+            visits = state_watch(bench)
+            await start(bench, 7, 63488)
+            await bench.run(bench.release + 3e-6)
+            word = await control.trim_status(bench)
+            bound = 31 if label == "slow" else 0
+            checks.expect(word == {"trim": bound, "trim_fail": 1}, f"TRIM register reads {word}")
+            checks.expect(left_reset(visits, bench.release) is not None, "the sequencer stayed in reset")
+            checks.finish(dut)
+        return run
+
+    case(f"trim_out_of_range_{label}_replica")(make())
+
+
+@case("trim_override_skips_training")
+async def trim_override_skips_training(dut):
+    checks = Checks()
+    bench = make_bench(dut, params())
+    visits = state_watch(bench)
+    requests = trim_run_watch(bench)
+    await bench.reset(control.RELEASE)
+    await bench.run(bench.now() + 4 * bench.reference.period)
+    await bench.write(control.OVERRIDE, 0x0088 | (9 << control.TRIM_SHIFT) | control.TRIM_OVERRIDE)
+    checks.expect(bench.outputs["trim"] == 9, f"trim port {bench.outputs['trim']} after the override")
+    await control.set_channel(bench, 7, 63488)
+    await bench.write(CONTROL, ENABLE | OUTPUT_ENABLE)
+    await bench.run(bench.now() + 3e-6)
+    checks.expect(left_reset(visits, bench.release) is not None, "the sequencer stayed in reset")
+    # The request lasts for the search reset's two ref edges and the done
+    # flag's synchroniser, about 8 ckdiv cycles, where a search takes 30 ref cycles.
+    checks.expect(len(requests) <= 12, f"the search was requested for {len(requests)} ckdiv cycles")
+    values = [value for _, value in trim_changes(bench, bench.release)]
+    checks.expect(values == [9], f"trim took {values} after the release")
+    word = await control.trim_status(bench)
+    checks.expect(word == {"trim": 9, "trim_fail": 0}, f"TRIM register reads {word}")
     checks.finish(dut)

@@ -18,6 +18,7 @@ LMS      = 0x4
 OVERRIDE = 0x5
 STATUS   = 0x8
 GAIN     = 0x9
+TRIM     = 0xA
 
 ENABLE        = 1 << 0
 HOLD_REQUEST  = 1 << 1
@@ -26,6 +27,11 @@ START         = 1 << 3
 OUTPUT_ENABLE = 1 << 4
 POWER_DOWN    = 1 << 5
 LMS_ENABLE    = 1 << 13
+
+# trim override in OVERRIDE
+TRIM_SHIFT    = 9
+TRIM_OVERRIDE = 1 << 14
+TRIM_RESET    = 16
 
 # sequencer state codes
 RESET_STATE = 0
@@ -45,7 +51,7 @@ RELEASE   = 200e-9
 REF_FIRST = 100e-9
 
 # outputs that hold keeps still with K, and the cycles before it ties vctrl
-FROZEN      = ("bnd", "icp", "n", "code")
+FROZEN      = ("bnd", "icp", "n", "code", "trim")
 HOLD_TIE    = 50000
 TIE_SLACK   = 0.03
 SETTLE_KICK = 0.2e-6
@@ -78,6 +84,10 @@ def decode_status(word):
         "band":          (word >> 8) & 15,
         "icp":           (word >> 12) & 7,
     }
+
+
+def decode_trim(word):
+    return {"trim": word & 31, "trim_fail": (word >> 5) & 1}
 
 
 # ------------------------------------------------------------------------------
@@ -141,6 +151,15 @@ async def status(bench):
 
 async def gain(bench):
     return (await bench.read(GAIN)) / GAIN_ONE
+
+
+async def trim_status(bench):
+    return decode_trim(await bench.read(TRIM))
+
+
+def trim_changes(bench, after=0.0):
+    """(time, trim) of every change of the trim port after a time."""
+    return [(time, value) for time, name, value, _ in bench.changes if name == "trim" and time > after]
 
 
 async def poll(bench, until, every=POLL, stop=None):
@@ -325,8 +344,8 @@ async def relock(bench, outage, after=10e-6):
 
     Returns a dict with the relock time (None if the lock port is not high
     and steady at the end), the held vctrl step from the last reference
-    edge to hold entry, whether ref_lost was seen, the stop time and the
-    HoldWatch of the outage.
+    edge to hold entry, whether ref_lost was seen, the stop time, the
+    changes of trim from the stop on and the HoldWatch of the outage.
     """
     period = bench.reference.period
     stop_at = bench.now() + 0.5 * period
@@ -346,6 +365,7 @@ async def relock(bench, outage, after=10e-6):
     lost = bench.first_change("ref_lost", 1, after=stop_at)
     lock = bench.lock_since()
     result = {
+        "trim_moved": trim_changes(bench, stop_at),
         "relock": None if lock is None or lock < back else lock - back,
         "step": None if hold is None or vctrl_before is None else hold[1] - vctrl_before,
         "ref_lost": lost is not None,

@@ -70,6 +70,7 @@ async def coldstart(dut):
             seconds, record, target = await control.cold_start(bench, n_int, frac)
             name = f"{label}, t_lsb {lsb * 1e12:.1f} ps"
             k_end = record[-1][2] if record else None
+            trimmed = await control.trim_status(bench)
             flagged = next((poll for poll, word, _ in record if word["lms_fail"]), None)
             case = {"name": name, "us": None, "ok": False, "k": k_end, "target": target,
                     "lms_fail_us": None if flagged is None else (flagged - bench.release) * 1e6}
@@ -83,6 +84,8 @@ async def coldstart(dut):
                 else:
                     case["reason"] = (f"T_ckp / t_lsb {target:.2f} lies beyond K's bound of "
                                       f"{control.GAIN_MAX} and lms_fail was not set within {COLD_START_US} us")
+            elif trimmed["trim_fail"]:
+                case["reason"] = f"trim training ended flagged at code {trimmed['trim']}"
             elif seconds is None:
                 lock = bench.lock_since()
                 lock_text = "low at the end" if lock is None else f"high from {(lock - bench.release) * 1e6:.2f} us"
@@ -92,6 +95,7 @@ async def coldstart(dut):
                 case["us"] = seconds * 1e6
                 case["ok"] = case["us"] <= COLD_START_US
                 case["reason"] = "" if case["ok"] else f"above {COLD_START_US} us"
+            case["trim"] = trimmed["trim"]
             case["cpu_s"] = time.process_time() - started
             cases.append(counted(case, COLD_START_US, COLD_RUN_US))
             save(cases)
@@ -124,6 +128,8 @@ async def relock(dut):
             reasons.append(f"held vctrl step {result['step']}")
         if not result["ref_lost"]:
             reasons.append("ref_lost never set")
+        if result["trim_moved"]:
+            reasons.append(f"trim moved to {result['trim_moved'][0][1]} after the stop")
         case = {"name": label, "us": None if result["relock"] is None else result["relock"] * 1e6,
                 "ok": not reasons, "reason": ", ".join(reasons),
                 "step_mv": None if result["step"] is None else result["step"] * 1e3,
