@@ -71,8 +71,8 @@ The registers are listed in the following table. Reserved bits read 0 and should
    * - 0x5
      - OVERRIDE
      - read, write
-     - 0x0088
-     - [3:0] band, [4] band_override, [7:5] icp, [8] icp_override
+     - 0x2088
+     - [3:0] band, [4] band_override, [7:5] icp, [8] icp_override, [13:9] trim, [14] trim_override
    * - 0x8
      - STATUS
      - read
@@ -83,6 +83,11 @@ The registers are listed in the following table. Reserved bits read 0 and should
      - read
      - 0x1600
      - [12:0] DTC gain K in units of 1/64 LSB
+   * - 0xA
+     - TRIM
+     - read
+     - 0x0010
+     - [4:0] DTC trim, [5] trim_fail
 
 3. Fields
 =========
@@ -117,6 +122,8 @@ The fields that need more than their name are described in the following table.
      - Band search is skipped and the band field is used. The K_vco counts are still taken.
    * - icp_override
      - The icp field replaces the pump code chosen from the K_vco counts.
+   * - trim_override
+     - The trim field drives the DTC's trim at once, and a search that has not yet run is skipped. It serves runs started with start_track, which never pass through the reset state.
 
 4. Status
 =========
@@ -145,9 +152,15 @@ The status flags are listed in the following table. lock and ref_lost are also p
    * - acquire_fail
      - synchroniser
      - Set after three consecutive lock timeouts of 10 µs in acquire or track. Cleared by restart, by an accepted channel and by start_track.
+   * - trim_fail
+     - refclk
+     - Set when a trim search ends with code 31 still late, with code 0 not late, or after three searches whose checks failed (section 8). Cleared when a search starts.
    * - state, band, icp, GAIN
      - handshake
      - Refreshed continuously while both clocks run.
+   * - TRIM
+     - refclk
+     - The trim port itself.
 
 5. Sequencer
 ============
@@ -164,8 +177,8 @@ The sequencer runs on the falling edge of ckdiv. The counter divides by 9 while 
      - Exit
    * - 0
      - reset
-     - Bias on, pump off, PFD in reset, band 8, pre 8/16 of vdd once enabled.
-     - 50 ref cycles after enable.
+     - Bias on, pump off, PFD in reset, band 8, pre 8/16 of vdd once enabled. The DTC trim is trained here after a logic reset or a power_down (section 8).
+     - 50 ref cycles after enable, counted again from zero after a loss of reference, and not before the trim search has ended.
    * - 1
      - band search
      - Binary search on bnd from band 8. Each trial settles for 16 ref cycles and counts ckdiv edges over 64 ref cycles. A count above 64 (N_int + F) / 9 clears the trial bit.
@@ -245,4 +258,35 @@ During training a pseudo-random dither of 0, 1 or 2 LSB (chances 1/4, 1/2 and 1/
 7. Starting in track
 ====================
 
-A closed-loop run can start in track from preset band, icp and K. The writes are FRACTION, INTEGER, DIVIDER, LMS (K preset and lms_enable), OVERRIDE (band and icp with both override bits) and then CONTROL with enable, start_track and output_enable. The register block leaves reset on the second rising refclk edge after rst_n rises. With the writes on consecutive cycles from the third edge, track is entered at most 14 refclk cycles after the release with ckdiv at 40 MHz or more before the entry (13 at 44 to 50 MHz). A slower ckdiv delays it, and at slow, where band 8 and N = 9 give about 28 MHz, the loop bench saw the entry 281 to 285 ns after the release. The entry edge is the ckdiv falling edge on which pump_enable rises. That edge aligns the modulator as described in section 6, and sync is not raised, so the counter keeps the phase that the run has placed. bench/fulcrum_cosim.sv makes these writes for d_cosim.
+A closed-loop run can start in track from preset band, icp and K. The writes are FRACTION, INTEGER, DIVIDER, LMS (K preset and lms_enable), OVERRIDE (band, icp and the DTC's trained trim, with their override bits) and then CONTROL with enable, start_track and output_enable. The register block leaves reset on the second rising refclk edge after rst_n rises. With the writes on consecutive cycles from the third edge, track is entered at most 14 refclk cycles after the release with ckdiv at 40 MHz or more before the entry (13 at 44 to 50 MHz). A slower ckdiv delays it, and at slow, where band 8 and N = 9 give about 28 MHz, the loop bench saw the entry 281 to 285 ns after the release. The entry edge is the ckdiv falling edge on which pump_enable rises. That edge aligns the modulator as described in section 6, and sync is not raised, so the counter keeps the phase that the run has placed. bench/fulcrum_cosim.sv makes these writes for d_cosim. A run started in track never passes through the reset state, so the trim search does not run there and trim must come from OVERRIDE.
+
+8. DTC trim
+===========
+
+The DTC's ramp and its replica ramp each sink base + trim fingers, so a higher trim makes both faster and the LSB smaller. The DTC samples, at a ref rising edge, whether the replica started at an earlier ref rising edge has tripped, and drives late high when it has not, which means too few fingers. The logic trains trim by a binary search on late and then holds it, so no analog node keeps the servo's state.
+
+The search runs on refclk. The DTC launches late on a rising edge of ref, and the logic retimes it on the falling edge. Each trial lasts 4 ref cycles: its code is applied on the first rising edge and judged on the 4th from the judgement that the DTC made on the 3rd, which leaves room for a replica that runs on alternate periods. The search starts at code 16 and decides the bits MSB first. A late trial keeps its bit, a trial that is not late clears it, and the result is the largest code that is still late. Two more trials then check that the result + 1 is not late and that the result is. A failed check repeats the search, at most three searches in all. A clean search takes 28 ref cycles after the two-edge release of its reset.
+
+The search runs in the reset state after a logic reset or a power_down, once the reference monitor has seen 4 ref edges since enable or since its last loss. The sequencer leaves reset only after the search has ended. A loss of reference resets the search at once, also with ref stopped, and the search starts again from its MSB when the reference is back. A pause too short for the monitor's loss detection is not seen by the sequencer, and the checks after the search repeat a search that it disturbed. Trim is frozen in every other state, through hold, restart, start_track and channel writes, and the temperature drift of the ramp is then carried by K.
+
+The outcomes of a search are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Case
+     - trim
+     - trim_fail
+   * - late at the result, not late at result + 1
+     - result
+     - 0
+   * - late at every code
+     - 31
+     - 1
+   * - not late at any code
+     - 0
+     - 1
+   * - checks failed in three searches
+     - last result
+     - 1
