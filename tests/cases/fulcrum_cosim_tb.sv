@@ -18,7 +18,7 @@ module fulcrum_cosim_tb;
     logic        refclk = 1'b0;
     logic        ckdiv  = 1'b0;
     logic [31:0] dout;
-    logic [17:0] status;
+    logic [22:0] status;
     int          ref_cycles = 0;
 
     fulcrum_cosim #(
@@ -29,7 +29,7 @@ module fulcrum_cosim_tb;
         .ICP      (ICP),
         .M        (M)
     ) dut (
-        .din    ({rst_n, refclk, ckdiv, 1'b0, BBQ}),
+        .din    ({rst_n, refclk, ckdiv, 1'b0, BBQ, 1'b0}),
         .dout   (dout),
         .status (status)
     );
