@@ -86,6 +86,13 @@ async def coldstart(dut):
                                       f"{control.GAIN_MAX} and lms_fail was not set within {COLD_START_US} us")
             elif trimmed["trim_fail"]:
                 case["reason"] = f"trim training ended flagged at code {trimmed['trim']}"
+
+            # The model's replica scales with the fingers from the DTC bench's
+            # trip time at its trained code, so a search that ends elsewhere
+            # means that the bench's trim figures do not fit that scaling.
+            elif trimmed["trim"] != values["dtc_trim_code"]:
+                case["reason"] = (f"trim trained to {trimmed['trim']}, the DTC bench trained "
+                                  f"{values['dtc_trim_code']}")
             elif seconds is None:
                 lock = bench.lock_since()
                 lock_text = "low at the end" if lock is None else f"high from {(lock - bench.release) * 1e6:.2f} us"
