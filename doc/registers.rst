@@ -267,7 +267,7 @@ The DTC's ramp and its replica ramp each sink base + trim fingers, so a higher t
 
 The search runs on refclk. The DTC launches late on a rising edge of ref, and the logic retimes it on the falling edge. Each trial lasts 4 ref cycles: its code is applied on the first rising edge and judged on the 4th from the judgement that the DTC made on the 3rd, which leaves room for a replica that runs on alternate periods. The search starts at code 16 and decides the bits MSB first. A late trial keeps its bit, a trial that is not late clears it, and the result is the largest code that is still late. Two more trials then check that the result + 1 is not late and that the result is. A failed check repeats the search, at most three searches in all. A clean search takes 28 ref cycles after the two-edge release of its reset.
 
-The search runs in the reset state after a logic reset or a power_down, once the reference monitor has seen 4 ref edges since enable or since its last loss. The sequencer leaves reset only after the search has ended. A loss of reference resets the search at once, also with ref stopped, and the search starts again from its MSB when the reference is back. A pause too short for the monitor's loss detection is not seen by the sequencer, and the checks after the search repeat a search that it disturbed. Trim is frozen in every other state, through hold, restart, start_track and channel writes, and the temperature drift of the ramp is then carried by K.
+The search runs in the reset state after a logic reset or a power_down, once the reference monitor has seen 4 ref edges since enable or since its last loss. The sequencer leaves reset only after the search has ended. start_track leaves the reset state at once, so a search that it leaves pending runs at the next pass through reset. A loss of reference resets the search at once, also with ref stopped, and the search starts again from its MSB when the reference is back. A pause too short for the monitor's loss detection is not seen by the sequencer, and the checks after the search repeat a search that it disturbed. Trim is frozen in every other state, through hold, restart, start_track and channel writes, and the temperature drift of the ramp is then carried by K.
 
 The outcomes of a search are listed in the following table.
 
