@@ -1216,3 +1216,20 @@ async def trim_override_skips_training(dut):
     word = await control.trim_status(bench)
     checks.expect(word == {"trim": 9, "trim_fail": 0}, f"TRIM register reads {word}")
     checks.finish(dut)
+
+
+# The DTC at twice the LSB that the K preset assumes, as a servo drifted in
+# hold would leave it. Every edge still fires at tt, but the residue is
+# cancelled twice over, so acquire never locks and LMS never starts.
+@case("dtc_gain_doubled_no_lock", LONG_RUN)
+async def dtc_gain_doubled_no_lock(dut):
+    checks = Checks()
+    values = params()
+    bench = make_bench(dut, values, lsb=2 * values["dtc_lsb_s"])
+    await start(bench, 7, 63488, k_preset=target_gain(values, 7, 63488, values["dtc_lsb_s"]))
+    record = await poll(bench, bench.release + 90e-6, every=5e-6)
+    checks.expect(not any(lock for _, lock, *_ in bench.samples), "the lock port rose")
+    checks.expect(record and record[-1][1]["acquire_fail"], "acquire_fail not set in 90 us")
+    dut._log.info(f"{len(bench.loop.dropped_edges)} edges lost at the fall of reload, "
+                  f"{len(bench.loop.wide_times)} wide samples")
+    checks.finish(dut)
