@@ -942,20 +942,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fulcrum.timeloop")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    for name in ("coldstart", "relock"):
-        command = commands.add_parser(name)
-        command.add_argument("params")
-        command.add_argument("--folder", default=None)
-        command.add_argument("--jobs", type=int, default=1,
-                             help="parts side by side, each in a single-threaded process of its own")
-        which = command.add_mutually_exclusive_group()
-        which.add_argument("--part", type=int, help="run this part alone, into FOLDER/part_NN")
-        which.add_argument("--merge", action="store_true",
-                           help="print the figure from the parts already run into FOLDER")
-
-    parts = commands.add_parser("parts")
-    parts.add_argument("figure", choices=("coldstart", "relock"))
-
     step = commands.add_parser("step")
     step.add_argument("params")
     step.add_argument("--n-int", type=int, required=True)
@@ -993,24 +979,6 @@ def main(argv=None):
             transistor = read_trajectory(args.transistor)[:, 1]
             value = agreement_pct(model, transistor, modulator_period(args.frac), args.phase)
             print(f"agree_pct = {value:.2f}")
-        elif args.command == "parts":
-            from fulcrum import harness
-            print(f"parts = {harness.figure_part_count(args.figure)}")
-        else:
-            from fulcrum import harness
-            params = load_params(args.params)
-            if args.part is None:
-                return harness.model_figures(args.command, args.params, params, args.folder,
-                                             jobs=args.jobs, run=not args.merge)
-            folder = harness.figure_folder(args.command, params, args.folder)
-            try:
-                finished = harness.run_figure_part(args.command, args.part, args.params, folder)
-            except harness.HarnessError as error:
-                raise TimeLoopError(str(error)) from error
-            if finished is None:
-                print(f"timeloop: {args.command} part {args.part} did not finish "
-                      f"(see {harness.part_folder(folder, args.part)})", file=sys.stderr)
-                return 1
     except (TimeLoopError, ValueError) as error:
         print(f"timeloop: {error}", file=sys.stderr)
         return 1

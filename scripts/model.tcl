@@ -317,7 +317,7 @@ proc model_figure_lines {output names} {
 }
 
 proc model_part_count {figure} {
-    if {[catch {exec python3 -m fulcrum.timeloop parts $figure 2>@1} output]
+    if {[catch {exec python3 -m bench.logic.figures parts $figure 2>@1} output]
             || ![regexp -line {^parts = (\d+)$} $output -> count]} {
         error "the parts of $figure could not be listed: $output"
     }
@@ -352,11 +352,11 @@ proc model_figures {folder params} {
         # cold start is one part of about 30 s and goes first.
         set needs {}
         for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
-            lappend parts [model_python $folder ${figure}_$index fulcrum.timeloop $figure $params \
+            lappend parts [model_python $folder ${figure}_$index bench.logic.figures $figure $params \
                                --folder $part_folder --part $index]
             lappend needs ${figure}_$index
         }
-        lappend merges [concat [model_python $folder $figure fulcrum.timeloop $figure $params \
+        lappend merges [concat [model_python $folder $figure bench.logic.figures $figure $params \
                                     --folder $part_folder --merge] [list $needs]]
     }
     set jobs [concat $parts [list \

@@ -5,13 +5,12 @@
 import json
 
 from bench.logic import figures
-from fulcrum import harness
 
 
 def write_parts(folder, cases):
     """Every relock part holds the same list of cases."""
-    for index in range(harness.figure_part_count("relock")):
-        part = harness.part_folder(folder, index)
+    for index in range(figures.figure_part_count("relock")):
+        part = figures.part_folder(folder, index)
         part.mkdir(parents=True)
         (part / "cases.json").write_text(json.dumps({"done": True, "cases": cases}))
         (part / "run.json").write_text(json.dumps({"cpu_s": 1.0}))
@@ -25,7 +24,7 @@ def held_step_case():
 def test_unmet_case_counts_as_the_run_length(tmp_path, capsys):
     case = figures.counted(held_step_case(), figures.RELOCK_US, figures.RELOCK_RUN_US)
     write_parts(tmp_path, [case])
-    status = harness.model_figures("relock", "unused.json", {"corner": "tt"}, tmp_path, run=False)
+    status = figures.model_figures("relock", "unused.json", {"corner": "tt"}, tmp_path, run=False)
     output = capsys.readouterr().out
     assert status == 0
     assert "relock_us = 10.00" in output
@@ -39,7 +38,7 @@ def test_met_case_keeps_its_time():
 
 def test_unmet_case_with_a_passing_figure_fails(tmp_path, capsys):
     write_parts(tmp_path, [held_step_case()])
-    status = harness.model_figures("relock", "unused.json", {"corner": "tt"}, tmp_path, run=False)
+    status = figures.model_figures("relock", "unused.json", {"corner": "tt"}, tmp_path, run=False)
     captured = capsys.readouterr()
     assert status == 1
     assert "unmet with a figure within 5 us" in captured.err

@@ -519,7 +519,8 @@ def test_params_refused(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_worst_case_in_both_orders():
-    from fulcrum.harness import HarnessError, worst
+    from bench.logic.figures import worst
+    from fulcrum.harness import HarnessError
     assert worst([3.2, 17.5, 9.0]) == 17.5
     assert worst([17.5, 3.2, 9.0][::-1]) == 17.5
     with pytest.raises(HarnessError):
@@ -570,7 +571,8 @@ def test_bbpd_offset_to_lock_point(params, relative, expected):
 
 def test_figure_part_cut_down():
     from types import SimpleNamespace
-    from fulcrum.harness import HarnessError, figure_parts, select_figure_part
+    from bench.logic.figures import figure_parts, select_figure_part
+    from fulcrum.harness import HarnessError
     figures = SimpleNamespace(OUTAGES=["1 us", "1 ms", "100 ms"], COLD_CHANNELS=["6.4", "8 + 0"],
                               LSB_SPREAD=(0.9, 1.1), relock="relock test", coldstart="cold test")
     assert figure_parts(figures, "coldstart") == [{}]
@@ -586,7 +588,7 @@ def test_figure_part_cut_down():
 
 
 def test_unfinished_part_gives_no_figure(tmp_path, capsys):
-    from fulcrum.harness import model_figures, part_folder
+    from bench.logic.figures import model_figures, part_folder
     done = part_folder(tmp_path, 0)
     done.mkdir()
     (done / "cases.json").write_text(json.dumps({"done": True, "cases": [
