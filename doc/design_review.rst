@@ -296,10 +296,85 @@ The calibrated loop (control logic, model and transistor runs at tt, slow and fa
    * - S15
      - The loop bench repeated the oscillator and DTC benches and the whole noise stage, and the model bench serialised its stages behind the noise job.
      - medium
-     - The loop bench runs only the DTC noise deck for the model parameters. The model bench runs each noise deck as a job of its own beside the block decks, with three slots, and each relock outage in a process of its own. Both benches run their block decks through a stage cache keyed by the deck, the corner header and the subcircuits that the deck reaches, so a deck runs once a sign-off run whichever bench asks first.
-     - CPU of each bench in the README, and ``tests/test_stage_cache.py`` for the cache's keys and reuse.
+     - The loop bench runs no noise deck. The model bench runs each noise deck as a job of its own beside the block decks, with three slots, and each relock outage in a process of its own. The stage cache that first served this fix was removed again under S17.
+     - CPU of each bench in the README.
    * - S16
      - The ten-cycle result gated CI only through the script's exit status.
      - low
      - Row lock_transistor_cycles on ``loop.transistor_errors`` in the locked limits, printed by the loop bench.
      - That row at tt, slow and fast.
+
+7. Findings on the loop on honest conditions
+============================================
+
+The landed loop was read again with its netlists, decks, model, logic and CI runs. S18 and S19 were reproduced in transient and DC runs of the DTC with its analog servo, S20 in a time-loop run with the code-4 lock point scaled to the code in use, and S23 in two clean-clone CI runs, one beside other work and one alone. S24 to S28 were found by reading the changed plan and by arithmetic. The following table gives each finding, its severity, the fix, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S17
+     - The loop and model benches shared block-deck results through a stage cache, so one bench waited on and copied the other's runs.
+     - high
+     - The stage cache is removed. Each bench writes and runs the decks that it reads in its own run folder, which a development run empties first, and nothing is kept between benches or runs. The loop bench runs its oscillator, DTC and bias stages and the block decks of the model's step run, and no noise deck.
+     - CPU and wall time of each bench in the README, from the clean-clone sign-off run.
+   * - S18
+     - With the reference stopped, the analog servo's held sample leaked away. After a long hold the DTC gain was about 2.5 times too high and the top codes did not fire.
+     - high
+     - The servo's state is the digital code trim, the number of sink fingers in the ramp and in a replica ramp. The logic trains it in reset and freezes it in every other state, so no analog node holds the DTC's gain.
+     - ``bench/dtc_recovery.sp`` at tt, slow and fast (code-127 delay after a DC start at the trained trim against its value before), the model's relock row with trim frozen, and the logic-bench case ``trim_frozen_through_hold_and_restart``.
+   * - S19
+     - A reference that stopped high left the servo tracking, and code 127 jumped by 368 ps at the return.
+     - medium-high
+     - The replica runs from one rising edge of ref to the next and the late flop samples it at a rising edge, so the duty and the level at which ref stops do not enter.
+     - ``bench/dtc_recovery.sp`` with ref paused high and low for 300 ns at tt, slow and fast: code-127 delay in the first period after the return within 2 ps of its value before.
+   * - S20
+     - The time loop applied the pump's code-4 lock point to every icp code, while the sequencer picks codes 1 to 3 at fast.
+     - high
+     - ``bench/cp_tran.sp`` measures the lock point at every icp code at vctrl 0.3, 0.6 and 0.9 V, and the time loop takes the table of the code in use.
+     - Model rows cold_start and relock at every corner, and the cold start at fast over the six cold-start channels at 0.9 and 1.1 times the LSB (``doc/design_notes.rst``, section 10).
+   * - S21
+     - The README said that LMS acts in the ten-cycle run, which is too short for a track update.
+     - medium
+     - The README says that K keeps its preset value through that run. The logic bench prints the share of track time with the update gate open at each corner's parameters, and a gate that stays shut stands in ``signoff/pending``.
+     - ``track_gate_open_pct_<corner>`` of the logic bench.
+   * - S22
+     - The time loop imported the cocotb harness, and the harness imported the logic bench, which imported both back.
+     - low
+     - The figure commands and their parts moved to ``bench/logic/figures.py``. The model package imports nothing from ``bench/``, and the time loop nothing from the harness.
+     - ``tests/test_imports.py``, which reads every import of ``fulcrum/`` and ``bench/logic/`` and fails on such an import or on any circle.
+   * - S23
+     - A clean-clone CI run failed after 73 minutes beside about 1,000 CPU-s of other work, because the niced model bench waited on cache entries of the loop bench and passed its time limit.
+     - medium
+     - No bench waits on another and none is niced. Each bench keeps at most three of its own jobs in flight, and each bench's time limit is at least twice its measured wall time.
+     - Clean-clone ``.ci/run`` with each bench's CPU and wall time in the README.
+   * - S24
+     - A servo that judges the reference's absence from its own ramp cannot tell a missing reference from a ramp that runs too fast, and locks itself out.
+     - high
+     - Digital trim (S18). The DTC judges no absence. The logic's reference monitor starts and restarts the search, and a search whose check windows fail is repeated, at most three times, before trim_fail is set.
+     - ``bench/dtc.sp`` (trained code, range and LSB at tt, slow and fast), ``tests/test_trim_train.py``, and the logic-bench cases ``trim_waits_for_reference`` and ``trim_reference_*_in_training``.
+   * - S25
+     - An analog held node cannot hold 2 ps over 100 ms, and the time loop's DTC always returned an edge, so a DTC with a wrong gain could not slip in the model.
+     - high
+     - Digital trim (S18). The time loop drops an edge whose delay passes the reload's high time of 3 ckp periods, as the counter does.
+     - Model relock over outages of 1 µs to 100 ms with trim frozen, ``tests/test_timeloop.py::test_doubled_gain_does_not_lock`` and the logic-bench case ``dtc_gain_doubled_no_lock``.
+   * - S26
+     - At fast's low pump codes the lock point and the bbpd's hysteresis could leave LMS a dead zone of 1.1 to 1.8 LSB with the ±1 LSB training dither.
+     - high
+     - With the measured lock point per code, the existing dither converges at fast. Wider dithers of 0 to 4 and 0 to 7 LSB spread the trained K by more than 1 LSB within the 400-cycle training, so the dither is unchanged, and the small margin stands in ``signoff/pending``.
+     - Model cold start at fast over the six cold-start channels at 0.9 and 1.1 times the LSB, at the fixed seed and three others.
+   * - S27
+     - Without the cache, the planted R1 fault would rerun the whole model bench at every corner.
+     - high
+     - Bandwidth and phase margin moved to the bench ``dynamics`` (oscillator, pump and filter decks and the model's loop gain), so the R1 fault reruns only that bench. The output-divider deck holds each divisor only for its load and one period.
+     - Rows loop_bandwidth_min, loop_bandwidth_max and phase_margin on ``dynamics.*``, the fault ``lf_r1_length``, and the CPU sum in the README.
+   * - S28
+     - The relock figure treated the DTC's recovery as one curve of gain against time and ignored the servo's state.
+     - medium
+     - Digital trim (S18). Trim frozen in hold leaves no servo recovery to model.
+     - The relock row of S25.
