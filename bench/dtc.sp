@@ -1,6 +1,6 @@
-dtc testbench: delay over code at 50 MHz
+dtc testbench: trim training, delay over code, pauses and drift at 50 MHz
 * ==============================================================================
-* dtc.sp  DTC delay, LSB, INL, slope and power
+* dtc.sp  DTC trim, delay, LSB, INL, recovery and drift
 * ==============================================================================
 .include ../spice/dtc.spice
 .include ../spice/vcobias.spice
@@ -10,8 +10,8 @@ dtc testbench: delay over code at 50 MHz
 * ------------------------------------------------------------------------------
 vsup   vdd    0      {vdd}
 vdut   vddd   0      {vdd}
-* The DTC is biased by its own vcobias, as in the loop, because the LSB
-* follows the bias current and an ideal 10 uA gave an LSB 7 % long at tt.
+* The DTC is biased by its own vcobias, as in the loop, because the finger
+* current follows the bias current.
 vbctrl bias_vctrl 0   0.6
 xbias  vdd 0 vdd bias_vctrl ibias bias_vring vcobias
 rbring bias_vring 0   700
@@ -23,54 +23,132 @@ rbring bias_vring 0   700
 vclk   clk    0      pulse(0 {vdd} 1n 40p 40p 7.46n 20n)
 xbin   in     clk    vdd 0 sg13g2_buf_2
 
-* ref rises 3 ns after in, near the fired edge as in lock
+* ref rises 3 ns after in, near the fired edge as in lock. It is held high
+* from 824 to 1134 ns and low from 1214 to 1524 ns, 300 ns past its own
+* edges, while in runs on.
 vrefgen refgen 0     pulse(0 {vdd} 4n 50p 50p 9.95n 20n)
 rrefgen refgen refpad 50
-xrefrx ref    refpad vdd 0 sg13g2_buf_2
+xrefrx refrx  refpad vdd 0 sg13g2_buf_2
+vpaush pausehi 0     pwl(0 0 826n 0 826.04n {vdd} 1130n {vdd} 1130.04n 0)
+vpausl pauseok 0     pwl(0 {vdd} 1218n {vdd} 1218.04n 0 1520n 0 1520.04n {vdd})
+xrefhi refhi  refrx  pausehi vdd 0 sg13g2_or2_1
+xreflo ref    refhi  pauseok vdd 0 sg13g2_and2_1
 
-* The servo settles for 30 periods at code 0. The next six periods alternate
-* codes 0 and 127, and the code steps 12 ns into each period.
-.param warm = 600n
-.csparam warm = {warm}
-vcs6  cs6 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 352n 0 352.04n {vdd}) td={warm}
-vcs5  cs5 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 292n 0 292.04n {vdd} 352n {vdd} 352.04n 0 412n 0 412.04n {vdd}) td={warm}
-vcs4  cs4 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 252n 0 252.04n {vdd} 292n {vdd} 292.04n 0 312n 0 312.04n {vdd} 352n {vdd} 352.04n 0 392n 0 392.04n {vdd} 412n {vdd} 412.04n 0 432n 0 432.04n {vdd}) td={warm}
-vcs3  cs3 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 212n 0 212.04n {vdd} 252n {vdd} 252.04n 0 272n 0 272.04n {vdd} 292n {vdd} 292.04n 0 332n 0 332.04n {vdd} 352n {vdd} 352.04n 0 452n 0 452.04n {vdd}) td={warm}
-vcs2  cs2 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 192n 0 192.04n {vdd} 212n {vdd} 212.04n 0 232n 0 232.04n {vdd} 252n {vdd} 252.04n 0 272n 0 272.04n {vdd} 292n {vdd} 292.04n 0 332n 0 332.04n {vdd} 352n {vdd} 352.04n 0 452n 0 452.04n {vdd}) td={warm}
-vcs1  cs1 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 152n 0 152.04n {vdd} 192n {vdd} 192.04n 0 232n 0 232.04n {vdd} 252n {vdd} 252.04n 0 272n 0 272.04n {vdd} 292n {vdd} 292.04n 0 332n 0 332.04n {vdd} 352n {vdd} 352.04n 0 472n 0 472.04n {vdd}) td={warm}
-vcs0  cs0 0 pwl(0n 0 12n 0 12.04n {vdd} 32n {vdd} 32.04n 0 52n 0 52.04n {vdd} 72n {vdd} 72.04n 0 92n 0 92.04n {vdd} 112n {vdd} 112.04n 0 132n 0 132.04n {vdd} 152n {vdd} 152.04n 0 172n 0 172.04n {vdd} 192n {vdd} 192.04n 0 232n 0 232.04n {vdd} 252n {vdd} 252.04n 0 272n 0 272.04n {vdd} 292n {vdd} 292.04n 0 332n 0 332.04n {vdd} 352n {vdd} 352.04n 0 372n 0 372.04n {vdd} 392n {vdd} 392.04n 0 452n 0 452.04n {vdd} 472n {vdd} 472.04n 0 492n 0 492.04n {vdd}) td={warm}
-xbc6   code6  cs6    vdd 0 sg13g2_buf_1
-xbc5   code5  cs5    vdd 0 sg13g2_buf_1
-xbc4   code4  cs4    vdd 0 sg13g2_buf_1
-xbc3   code3  cs3    vdd 0 sg13g2_buf_1
-xbc2   code2  cs2    vdd 0 sg13g2_buf_1
-xbc1   code1  cs1    vdd 0 sg13g2_buf_1
-xbc0   code0  cs0    vdd 0 sg13g2_buf_1
+* Trim trials run from 0 to 403.5 ns at code 0. The codes of the INL table
+* follow, one a period from the rise of in at 421 ns, each set 12 ns into
+* the period before, and code 127 stays from 801 ns. vforce holds every bit
+* high in the short runs from DC.
+vcs6  cs6 0 pwl(0n 0 653n 0 653.04n {vdd})
+vcs5  cs5 0 pwl(0n 0 593n 0 593.04n {vdd} 653n {vdd} 653.04n 0 713n 0 713.04n {vdd})
+vcs4  cs4 0 pwl(0n 0 553n 0 553.04n {vdd} 593n {vdd} 593.04n 0 613n 0 613.04n {vdd} 653n {vdd}
++ 653.04n 0 693n 0 693.04n {vdd} 713n {vdd} 713.04n 0 733n 0 733.04n {vdd})
+vcs3  cs3 0 pwl(0n 0 513n 0 513.04n {vdd} 553n {vdd} 553.04n 0 573n 0 573.04n {vdd} 593n {vdd}
++ 593.04n 0 633n 0 633.04n {vdd} 653n {vdd} 653.04n 0 753n 0 753.04n {vdd})
+vcs2  cs2 0 pwl(0n 0 493n 0 493.04n {vdd} 513n {vdd} 513.04n 0 533n 0 533.04n {vdd} 553n {vdd}
++ 553.04n 0 573n 0 573.04n {vdd} 593n {vdd} 593.04n 0 633n 0 633.04n {vdd} 653n {vdd} 653.04n 0
++ 753n 0 753.04n {vdd})
+vcs1  cs1 0 pwl(0n 0 453n 0 453.04n {vdd} 493n {vdd} 493.04n 0 533n 0 533.04n {vdd} 553n {vdd}
++ 553.04n 0 573n 0 573.04n {vdd} 593n {vdd} 593.04n 0 633n 0 633.04n {vdd} 653n {vdd} 653.04n 0
++ 773n 0 773.04n {vdd})
+vcs0  cs0 0 pwl(0n 0 433n 0 433.04n {vdd} 453n {vdd} 453.04n 0 473n 0 473.04n {vdd} 493n {vdd}
++ 493.04n 0 533n 0 533.04n {vdd} 553n {vdd} 553.04n 0 573n 0 573.04n {vdd} 593n {vdd} 593.04n 0
++ 633n 0 633.04n {vdd} 653n {vdd} 653.04n 0 673n 0 673.04n {vdd} 693n {vdd} 693.04n 0 753n 0
++ 753.04n {vdd} 773n {vdd} 773.04n 0 793n 0 793.04n {vdd})
+vforce force  0      0
+xbc6   code6  cs6    force vdd 0 sg13g2_or2_1
+xbc5   code5  cs5    force vdd 0 sg13g2_or2_1
+xbc4   code4  cs4    force vdd 0 sg13g2_or2_1
+xbc3   code3  cs3    force vdd 0 sg13g2_or2_1
+xbc2   code2  cs2    force vdd 0 sg13g2_or2_1
+xbc1   code1  cs1    force vdd 0 sg13g2_or2_1
+xbc0   code0  cs0    force vdd 0 sg13g2_or2_1
+
+* trim levels, set by the search below
+vtrim4 ts4    0      0
+vtrim3 ts3    0      0
+vtrim2 ts2    0      0
+vtrim1 ts1    0      0
+vtrim0 ts0    0      0
+xbt4   trim4  ts4    vdd 0 sg13g2_buf_1
+xbt3   trim3  ts3    vdd 0 sg13g2_buf_1
+xbt2   trim2  ts2    vdd 0 sg13g2_buf_1
+xbt1   trim1  ts1    vdd 0 sg13g2_buf_1
+xbt0   trim0  ts0    vdd 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * device and load
 * ------------------------------------------------------------------------------
-xdtc   vddd 0 ibias ref in code6 code5 code4 code3 code2 code1 code0 out dtc
+xdtc   vddd 0 ibias ref in code6 code5 code4 code3 code2 code1 code0
++ trim4 trim3 trim2 trim1 trim0 out late dtc
 cpfd   out    0      15f
 cwire  out    0      10f
+clate  late   0      5f
 
-* The servo starts near its final state at tt, slow and fast, with its ramp
-* where ref at 4 ns leaves it, so the first sample is already close.
-.ic v(xdtc.sample)={vdd/3} v(xdtc.held)={vdd/3} v(xdtc.servo)={0.455+2.1*(1.2-vdd)} v(xdtc.integ)={0.455+2.1*(1.2-vdd)} v(xdtc.sramp)={0.82*vdd}
-
+.csparam vdd = {vdd}
 .options method=trap
-.tran 5p {520n+warm} 0 25p
+.tran 5p 1590n 0 25p
 
 .control
-run
+* The node vdd hides the parameter once a run has its plot.
+set supply = "$&vdd"
+let half = $supply / 2
+let trim_base = 16
+
+* ------------------------------------------------------------------------------
+* trim search
+* ------------------------------------------------------------------------------
+* The logic's search: MSB first, each trial held for four reference
+* periods, the bit kept while late is high. late is read 0.5 ns before the
+* edge that ends the trial, as the logic's flop sees it.
+let trim_code = 0
+let weight = 16
+let finish = 83.5e-9
+let started = 0
+foreach source vtrim4 vtrim3 vtrim2 vtrim1 vtrim0
+  alter $source dc = $supply
+  stop when time > $&finish
+  if started eq 0
+    run
+    let started = 1
+  else
+    resume
+  end
+  delete all
+  let last = length(time) - 1
+  let late_level = v(late)[last]
+  if late_level gt half
+    let trim_code = trim_code + weight
+  else
+    alter $source dc = 0
+  end
+  echo "trim_trial_$&weight = $&late_level"
+  let weight = weight / 2
+  let finish = finish + 80e-9
+end
+resume
+
+* ------------------------------------------------------------------------------
+* replica at the trained code
+* ------------------------------------------------------------------------------
+meas tran run_start when v(xdtc.run)=$&half rise=1 td=430n
+let before_run = run_start - 2n
+meas tran replica_start when v(ref)=$&half rise=1 td=$&before_run
+meas tran replica_trip when v(xdtc.rtrip)=$&half rise=1 td=$&run_start
+let after_start = replica_start + 1n
+meas tran judge_edge when v(ref)=$&half rise=1 td=$&after_start
+let replica_ns = (replica_trip - replica_start) * 1e9
+let late_window_ns = (judge_edge - replica_start) * 1e9
+let next_start = judge_edge + 1n
+meas tran late_trained find v(late) at=$&next_start
+
+* ------------------------------------------------------------------------------
+* delay per code
+* ------------------------------------------------------------------------------
 compose codes values 0 1 2 3 4 8 15 16 31 32 48 63 64 65 80 96 112 125 126 127
 let count = length(codes)
-let skip = 6 + warm / 20e-9
-let half = v(vdd)[0] / 2
+let skip = 21
 let delays = vector(count)
 let falls = vector(count)
-
-* delay per code
 let k = 0
 while k < count
   let edge = k + skip + 1
@@ -93,27 +171,56 @@ end
 
 * ramp slope at the trip point, codes 0 and 127
 let first = skip + 1
-let last = skip + count
+let last_code = skip + count
 meas tran trip0 when v(xdtc.trip)=$&half rise=$&first
-meas tran trip127 when v(xdtc.trip)=$&half rise=$&last
+meas tran trip127 when v(xdtc.trip)=$&half rise=$&last_code
 let early = trip0 - 50e-12
-let late = trip0 + 50e-12
+let late_time = trip0 + 50e-12
 meas tran ramp0a find v(xdtc.ramp) at=$&early
-meas tran ramp0b find v(xdtc.ramp) at=$&late
+meas tran ramp0b find v(xdtc.ramp) at=$&late_time
 let early = trip127 - 50e-12
-let late = trip127 + 50e-12
+let late_time = trip127 + 50e-12
 meas tran ramp127a find v(xdtc.ramp) at=$&early
-meas tran ramp127b find v(xdtc.ramp) at=$&late
+meas tran ramp127b find v(xdtc.ramp) at=$&late_time
 let slope0 = (ramp0a - ramp0b) / 100e-12
 let slope127 = (ramp127a - ramp127b) / 100e-12
 
 * supply power over the measured periods
-let start = skip * 20e-9
-let first_end = start + 20e-9
-let stop = 520e-9 + warm
-meas tran idut avg i(vdut) from=$&start to=$&stop
+meas tran idut avg i(vdut) from=420n to=820n
 
-* figures
+* ------------------------------------------------------------------------------
+* code 127 before and after the pauses of ref
+* ------------------------------------------------------------------------------
+* Periods 42 and 61 come just before the pauses, 58 to 60 and 78 to 80 just
+* after ref returns.
+let pause_high_step = 0
+let pause_low_step = 0
+meas tran before_high trig v(in) val=$&half rise=42 targ v(out) val=$&half rise=42
+meas tran before_low trig v(in) val=$&half rise=61 targ v(out) val=$&half rise=61
+foreach edge 58 59 60
+  meas tran after trig v(in) val=$&half rise=$edge targ v(out) val=$&half rise=$edge
+  let step = abs(after - before_high)
+  if step gt pause_high_step
+    let pause_high_step = step
+  end
+end
+foreach edge 78 79 80
+  meas tran after trig v(in) val=$&half rise=$edge targ v(out) val=$&half rise=$edge
+  let step = abs(after - before_low)
+  if step gt pause_low_step
+    let pause_low_step = step
+  end
+end
+meas tran pause_run avg v(xdtc.run) from=900n to=1100n
+meas tran ref_high_min min v(ref) from=830n to=1130n
+meas tran ref_low_max max v(ref) from=1220n to=1520n
+if ref_high_min lt half or ref_low_max gt half
+  echo "error: ref did not pause"
+end
+
+* ------------------------------------------------------------------------------
+* figures of the trained DTC
+* ------------------------------------------------------------------------------
 let t0_ps = delays[0] * 1e12
 let lsb_ps = (delays[count-1] - delays[0]) / 127 * 1e12
 let range_ns = (delays[count-1] - delays[0]) * 1e9
@@ -123,9 +230,21 @@ let slope_v_per_ns = slope0 * 1e-9
 if slope127 < slope0
   let slope_v_per_ns = slope127 * 1e-9
 end
-let power_mw = -idut * v(vdd)[0] * 1e3
+let power_mw = -idut * $supply * 1e3
 let t127_ns = delays[count-1] * 1e9
 let release_ps = vecmax(falls) * 1e12
+let before_ps = before_high * 1e12
+let pause_high_step_ps = pause_high_step * 1e12
+let pause_low_step_ps = pause_low_step * 1e12
+let replica_during_pause = pause_run / $supply
+set trained_before = "$&before_high"
+set high_step = "$&pause_high_step_ps"
+set low_step = "$&pause_low_step_ps"
+echo "trim_code = $&trim_code"
+echo "trim_base = $&trim_base"
+echo "replica_ns = $&replica_ns"
+echo "late_window_ns = $&late_window_ns"
+echo "late_trained = $&late_trained"
 echo "t0_ps = $&t0_ps"
 echo "lsb_ps = $&lsb_ps"
 echo "range_ns = $&range_ns"
@@ -134,29 +253,9 @@ echo "slope_v_per_ns = $&slope_v_per_ns"
 echo "power_mw = $&power_mw"
 echo "t127_ns = $&t127_ns"
 echo "release_ps = $&release_ps"
-
-* preset of the servo's slow nodes for the loop decks
-* held and sample are read in the move phase of the last period, 3 ns before
-* ref rises, and the others are averaged over the last period.
-let last_start = stop - 20e-9
-let move_end = stop - 17e-9
-meas tran held_end find v(xdtc.held) at=$&move_end
-meas tran sample_end find v(xdtc.sample) at=$&move_end
-meas tran servo_mean avg v(xdtc.servo) from=$&last_start to=$&stop
-meas tran integ_mean avg v(xdtc.integ) from=$&last_start to=$&stop
-meas tran nbias_mean avg v(xdtc.nbias) from=$&last_start to=$&stop
-meas tran ncopy_mean avg v(xdtc.ncopy) from=$&last_start to=$&stop
-meas tran vrefh_mean avg v(xdtc.vrefh) from=$&last_start to=$&stop
-meas tran servo_first avg v(xdtc.servo) from=$&start to=$&first_end
-let servo_drift_mv = (servo_mean - servo_first) * 1e3
-echo "preset_held_v = $&held_end"
-echo "preset_sample_v = $&sample_end"
-echo "preset_servo_v = $&servo_mean"
-echo "preset_integ_v = $&integ_mean"
-echo "preset_nbias_v = $&nbias_mean"
-echo "preset_ncopy_v = $&ncopy_mean"
-echo "preset_vrefh_v = $&vrefh_mean"
-echo "servo_drift_mv = $&servo_drift_mv"
+echo "pause_high_step_ps = $&pause_high_step_ps"
+echo "pause_low_step_ps = $&pause_low_step_ps"
+echo "replica_during_pause = $&replica_during_pause"
 
 * delay and deviation per code, for the phase model
 * A vector name in echo runs on through an underscore, so the unit suffix
@@ -171,6 +270,68 @@ while k < count
   echo "inl_$&c = $&e"
   echo "inl_code_$&c$suffix = $&e"
   let k = k + 1
+end
+
+* ------------------------------------------------------------------------------
+* code 127 from the DC state of a long hold
+* ------------------------------------------------------------------------------
+alter vforce dc = $supply
+tran 5p 10n 0 25p
+let half = $supply / 2
+meas tran hold_first trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+let hold_step_ps = abs(hold_first - $trained_before) * 1e12
+echo "hold_step_ps = $&hold_step_ps"
+
+let recovery_errors = 0
+foreach step $high_step $low_step $&hold_step_ps
+  if $step gt 2
+    let recovery_errors = recovery_errors + 1
+  end
+end
+echo "recovery_errors = $&recovery_errors"
+if recovery_errors gt 0
+  echo "error: code 127 moved by more than 2 ps after a pause or a hold"
+end
+set recovery = "$&recovery_errors"
+
+* ------------------------------------------------------------------------------
+* trained code at both ends of the temperature range
+* ------------------------------------------------------------------------------
+* Two periods from DC at codes 0 and 127, the second one measured. K is the
+* gain that the loop needs at channels 6.4 and 8 + 0.
+set drift_errors = 0
+set unit = _ns
+foreach temperature -40 125
+  set name = hot
+  if $temperature lt 0
+    set name = cold
+  end
+  option temp = $temperature
+  alter vforce dc = 0
+  tran 5p 28n 0 25p
+  let half = $supply / 2
+  meas tran drift_zero trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=2
+  set zero = "$&drift_zero"
+  alter vforce dc = $supply
+  tran 5p 28n 0 25p
+  let half = $supply / 2
+  meas tran drift_top trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=2
+  let drift_range = (drift_top - $zero) * 1e9
+  let drift_lsb = drift_range / 127
+  let k640 = 3.125 / drift_lsb
+  let k800 = 2.5 / drift_lsb
+  let errors = $drift_errors
+  if k640 gt 118 or k800 lt 8
+    let errors = errors + 1
+  end
+  set drift_errors = "$&errors"
+  echo "range_$name$unit = $&drift_range"
+  echo "k_640_$name = $&k640"
+  echo "k_800_$name = $&k800"
+end
+echo "drift_errors = $drift_errors"
+if $drift_errors gt 0
+  echo "error: K leaves 8 to 118 with trim frozen at an end of the temperature range"
 end
 .endc
 .end

@@ -6,7 +6,7 @@ dtc testbench: delay memory over a count sequence of 7 and 8
 .include ../spice/vcobias.spice
 
 .param tck   = 2.5098n
-.param warm_count = 36
+.param warm_count = 21
 .param start = {5n+warm_count*8*tck}
 .param edge  = 40p
 .csparam high = {3*tck}
@@ -89,7 +89,7 @@ vrl    reload_source 0 pwl(0 0
 + {start+417*tck} 0 {start+417*tck+edge} {vdd} {start+420*tck} {vdd} {start+420*tck+edge} 0
 + )
 
-* Before the sequence, 36 counts of 8 let the servo settle with in running.
+* Before the sequence, 21 counts of 8 run while trim is trained.
 vwarm  warm_pulse  0 pulse(0 {vdd} 5n {edge} {edge} {3*tck-edge} {8*tck})
 vwen   warm_enable 0 pwl(0 {vdd} {start-4*tck} {vdd} {start-4*tck+edge} 0)
 xwand  warm        warm_pulse warm_enable vdd 0 sg13g2_and2_1
@@ -116,21 +116,62 @@ xbc0   code0  cs5    vdd 0 sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * device and load
 * ------------------------------------------------------------------------------
-xdtc   vddd 0 ibias ref in code6 code5 code4 code3 code2 code1 code0 out dtc
+* trim levels, set by the search below
+vtrim4 ts4    0      0
+vtrim3 ts3    0      0
+vtrim2 ts2    0      0
+vtrim1 ts1    0      0
+vtrim0 ts0    0      0
+xbt4   trim4  ts4    vdd 0 sg13g2_buf_1
+xbt3   trim3  ts3    vdd 0 sg13g2_buf_1
+xbt2   trim2  ts2    vdd 0 sg13g2_buf_1
+xbt1   trim1  ts1    vdd 0 sg13g2_buf_1
+xbt0   trim0  ts0    vdd 0 sg13g2_buf_1
+
+xdtc   vddd 0 ibias ref in code6 code5 code4 code3 code2 code1 code0
++ trim4 trim3 trim2 trim1 trim0 out late dtc
 cpfd   out    0      15f
 cwire  out    0      10f
 
-* The servo starts near its final state at tt, slow and fast, with its ramp
-* where ref at 8 ns leaves it, so the first sample is already close. The
-* operating point at slow_cold needs the state of the servo's flop.
-.ic v(xdtc.spent)=0 v(xdtc.sample)={vdd/3} v(xdtc.held)={vdd/3} v(xdtc.servo)={0.455+2.1*(1.2-vdd)} v(xdtc.integ)={0.455+2.1*(1.2-vdd)} v(xdtc.sramp)={0.96*vdd}
+clate  late   0      5f
 
+.csparam vdd = {vdd}
 .options method=trap
 .tran 25p {1062n+warm_count*8*tck} 0 25p
 
 .control
-run
-let half = v(vdd)[0] / 2
+* The node vdd hides the parameter once a run has its plot.
+set supply = "$&vdd"
+let half = $supply / 2
+
+* trim search as the logic runs it, MSB first, four reference periods a bit
+let trim_code = 0
+let weight = 16
+let finish = 87.5e-9
+let started = 0
+foreach source vtrim4 vtrim3 vtrim2 vtrim1 vtrim0
+  alter $source dc = $supply
+  stop when time > $&finish
+  if started eq 0
+    run
+    let started = 1
+  else
+    resume
+  end
+  delete all
+  let last = length(time) - 1
+  let late_level = v(late)[last]
+  if late_level gt half
+    let trim_code = trim_code + weight
+  else
+    alter $source dc = 0
+  end
+  let weight = weight / 2
+  let finish = finish + 80e-9
+end
+resume
+echo "trim_code = $&trim_code"
+
 let count = 55
 let delays = vector(count)
 

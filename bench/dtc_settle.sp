@@ -6,7 +6,7 @@ dtc testbench: settling after power-up at a fixed code
 .include ../spice/vcobias.spice
 
 .csparam first = 41n
-.csparam count = 94
+.csparam count = 30
 
 * ------------------------------------------------------------------------------
 * supplies and bias
@@ -26,6 +26,11 @@ vclk   clk    0      pulse(0 {vdd} 41n 40p 40p 7.46n 20n)
 xbin   in     clk    vdd 0 sg13g2_buf_2
 xbc    code   vdd    vdd 0 sg13g2_buf_1
 
+* The logic trains trim once the reference is seen. Here trim starts at 16,
+* near the middle of the trained codes, from the ramped supply.
+xbt4   trimhi vdd    vdd 0 sg13g2_buf_1
+xbt0   trimlo 0      vdd 0 sg13g2_buf_1
+
 * ref rises 3 ns after in, from the ramped supply like the rest
 vrefgen refgen 0     pulse(0 {vdd} 44n 50p 50p 9.95n 20n)
 rrefgen refgen refpad 50
@@ -34,12 +39,14 @@ xrefrx ref    refpad vdd 0 sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * device and load
 * ------------------------------------------------------------------------------
-xdtc   vddd 0 ibias ref in code code code code code code code out dtc
+xdtc   vddd 0 ibias ref in code code code code code code code
++ trimhi trimlo trimlo trimlo trimlo out late dtc
+clate  late   0      5f
 cpfd   out    0      15f
 cwire  out    0      10f
 
 .options method=trap
-.tran 5p 1940n 0 25p uic
+.tran 5p 640n 0 25p uic
 
 .control
 run

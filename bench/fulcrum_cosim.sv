@@ -5,11 +5,11 @@
 
 // d_cosim maps its bridge vectors MSB first onto din and then onto dout and
 // status, in port order:
-//   din    [4] rst_n  [3] refclk  [2] ckdiv  [1] wide  [0] bbq
+//   din    [5] rst_n  [4] refclk  [3] ckdiv  [2] wide  [1] bbq  [0] late
 //   dout   [31] bias_enable  [30] pump_enable  [29] pfd_reset  [28] limit
 //          [27] sync         [26:23] pre       [22:20] icp     [19:16] bnd
 //          [15:12] n         [11:5] code       [4:2] m         [1] mld   [0] oe
-//   status [17] lock  [16] ref_lost  [15:0] reg_read_data
+//   status [22:18] trim  [17] lock  [16] ref_lost  [15:0] reg_read_data
 //
 // The Icarus shim of d_cosim carries at most 32 bits a port, so the outputs
 // are split over two ports. The d_cosim output vector still runs over both.
@@ -19,11 +19,12 @@ module fulcrum_cosim #(
     parameter logic [12:0] K_PRESET = 13'd5120,
     parameter logic [3:0]  BAND     = 4'd8,
     parameter logic [2:0]  ICP      = 3'd4,
-    parameter logic [2:0]  M        = 3'd2
+    parameter logic [2:0]  M        = 3'd2,
+    parameter logic [4:0]  TRIM     = 5'd16
 ) (
-    input  logic [4:0]  din,
+    input  logic [5:0]  din,
     output logic [31:0] dout,
-    output logic [17:0] status
+    output logic [22:0] status
 );
 
     logic        rst_n;
@@ -50,14 +51,19 @@ module fulcrum_cosim #(
     logic        oe;
     logic        lock;
     logic        ref_lost;
+    logic        late;
+    logic [4:0]  trim;
 
-    assign {rst_n, refclk, ckdiv, wide, bbq} = din;
+    assign {rst_n, refclk, ckdiv, wide, bbq, late} = din;
 
     fulcrum_logic logic_top (.*);
 
+    // The DTC's trained code, until the logic drives trim itself
+    assign trim = TRIM;
+
     assign dout   = {bias_enable, pump_enable, pfd_reset, limit, sync, pre, icp, bnd,
                      n, code, m, mld, oe};
-    assign status = {lock, ref_lost, reg_read_data};
+    assign status = {trim, lock, ref_lost, reg_read_data};
 
     // ------------------------------------------------------------------------
     // configuration held through reset

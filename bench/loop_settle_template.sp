@@ -16,11 +16,10 @@ vss      vss   0  0
 * ------------------------------------------------------------------------------
 * reference: 50 MHz generator behind 50 ohm and a receiver buffer
 * ------------------------------------------------------------------------------
-* The generator runs from 5 ns, as the chip's reference would, because the
-* DTC's servo times every reference period and drifts without one. The PFD
-* ignores it while held in reset. At the placement the pulse is moved, so
-* the generator stays low until the placed edge, one long period whose
-* sample the servo skips.
+* The generator runs from 5 ns, as the chip's reference would, and clocks
+* the DTC's replica, which the frozen trim leaves without effect on the
+* delay. The PFD ignores it while held in reset. At the placement the pulse
+* is moved, so the generator stays low until the placed edge.
 vrefgen  refgen  0  pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 rrefgen  refgen  refpad  50
 xrefrx   ref refpad vdd vss sg13g2_buf_2
@@ -48,6 +47,7 @@ vcntrst  start_n   0  pwl(0 0 4n 0 4.05n {vdd})
 xbias  vdd vss bias_enable vctrl ibias vring vcobias
 rring  vring 0 700
 @DTC@
+cwlate late  0 20f  $ route to the logic, as in the core
 xpfd   vdd vss ref fbdtc pfd_reset limit up upb dn dnb wide pfd
 xbbpd  vdd vss ref fbdtc bbq bbpd
 @PUMP@

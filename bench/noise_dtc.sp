@@ -31,31 +31,28 @@ xbc2     code2  hi     vdd    0      sg13g2_buf_1
 xbc1     code1  hi     vdd    0      sg13g2_buf_1
 xbc0     code0  hi     vdd    0      sg13g2_buf_1
 
+* trim 16, near the middle of the trained codes
+vlo      lo     0      0
+xbt4     trim4  hi     vdd    0      sg13g2_buf_1
+xbt3     trim3  lo     vdd    0      sg13g2_buf_1
+xbt2     trim2  lo     vdd    0      sg13g2_buf_1
+xbt1     trim1  lo     vdd    0      sg13g2_buf_1
+xbt0     trim0  lo     vdd    0      sg13g2_buf_1
+
 * ------------------------------------------------------------------------------
 * DTC with its ramp held
 * ------------------------------------------------------------------------------
 
-xdtc     vdd    0      ibias  ref    in     code6  code5  code4  code3  code2  code1  code0  out    dtc
+xdtc     vdd    0      ibias  ref    in     code6  code5  code4  code3  code2  code1  code0
++ trim4  trim3  trim2  trim1  trim0  out    late   dtc
+clate    late   0      5f
 cpfd     out    0      15f
 cwire    out    0      10f
 vframp   xdtc.ramp 0   dc 0.6 ac 1
 hsense   sense  0      vframp 1
 
-* ------------------------------------------------------------------------------
-* Reference and servo hold
-* ------------------------------------------------------------------------------
-* The servo needs reference edges, which the operating point and .noise
-* lack. A transient settles it first, and rhold then holds its output at the
-* settled level.
-
-vrefgen  refgen 0      pulse(0 {vdd} 4n 50p 50p 9.95n 20n)
-rrefgen  refgen refpad 50
-xrefrx   ref    refpad vdd    0      sg13g2_buf_2
-rhold    xdtc.servo servo_hold 1e12
-vhold    servo_hold 0  dc 0
-
-.ic v(xdtc.spent)=0 v(xdtc.sample)={vdd/3} v(xdtc.held)={vdd/3} v(xdtc.servo)={0.455+2.1*(1.2-vdd)}
-+ v(xdtc.integ)={0.455+2.1*(1.2-vdd)} v(xdtc.sramp)={0.82*vdd}
+* The replica alone uses ref, and its gate node is its own.
+xrefrx   ref    lo     vdd    0      sg13g2_buf_2
 
 .control
 set num_threads=1
@@ -71,24 +68,6 @@ let ramp_time_ns = 0
 let slope_v_per_ns = 0
 let comparator_input_uv = 0
 let level = 0
-let servo_level = 0
-
-* ------------------------------------------------------------------------------
-* Servo level
-* ------------------------------------------------------------------------------
-
-tran 25p 700n 0 25p
-meas tran servo_mean avg v(xdtc.servo) from=680n to=700n
-meas tran servo_early avg v(xdtc.servo) from=580n to=600n
-let servo_level = servo_mean
-let servo_drift_mv = abs(servo_mean - servo_early) * 1e3
-if servo_drift_mv gt 1
-  echo "error: the servo still moves by more than 1 mV over the last 100 ns"
-end
-setplot const
-destroy all
-alter rhold = 1
-alter vhold dc = $&servo_level
 
 * ------------------------------------------------------------------------------
 * Trip point and comparator gain
@@ -143,7 +122,6 @@ destroy all
 let ramp_time_ns = (supply - trip_level)*ramp_capacitance_pf*1e-12/(sink_current_ua*1e-6)*1e9
 let slope_v_per_ns = sink_current_ua*1e-6/(ramp_capacitance_pf*1e-12)*1e-9
 
-echo servo_v = $&servo_level
 echo vtrip_v = $&trip_level
 echo comparator_gain = $&gain
 echo comparator_input_uv = $&comparator_input_uv

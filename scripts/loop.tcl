@@ -36,7 +36,7 @@ set phase_error_s   0.5e-9
 # past the reference, and the DTC delay moves by up to 4 ps in a cycle while
 # a reference edge falls near a reload edge. The settling run's logic starts
 # at 200 ns, between two such passes at every corner, so the drift check
-# sees the servo and not the sweep.
+# sees the DTC's own settling and not the sweep.
 set logic_start_s   200e-9
 set release_s       265e-9
 set settle_s        2.6e-6
@@ -180,6 +180,15 @@ proc instance_line {instance block map} {
     return [wrapped [concat $instance $nets $block]]
 }
 
+# Levels of a bus, MSB first, as port and level pairs.
+proc bit_levels {prefix value count} {
+    set levels {}
+    for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend levels $prefix$bit [expr {($value >> $bit) & 1}]
+    }
+    return $levels
+}
+
 # ------------------------------------------------------------------------------
 # DC point of the bias, pump, PFD and DTC
 # ------------------------------------------------------------------------------
@@ -187,35 +196,29 @@ proc instance_line {instance block map} {
 # give the preset of every run. The pump is solved enabled and disabled,
 # because the settling and free-running runs enable it from the start and
 # the whole logic only at the entry. The PFD is in reset, as in every run
-# before the release. With no reference the DTC's servo has no operating
-# point of its own, so a source stands in for its amplifier and sets the
-# servo where the sink gate sits at the DTC bench's level. Every node of the
-# DTC then starts where that level puts it.
-proc bias_stage {presets} {
-    global folder header netlist icp_code vdd
+# before the release. The DTC holds its trained trim, which sets no node
+# but its switch gates, so its sink and replica gates have a DC point of
+# their own.
+proc bias_stage {trim} {
+    global folder header netlist icp_code
     set stage_folder [file join $folder bias]
     file mkdir $stage_folder
     set pump [dict create up up upb upb dn dn dnb dnb pre3 0 pre2 0 pre1 0 pre0 0 vss 0]
     foreach bit {2 1 0} {
         dict set pump icp$bit [expr {($icp_code >> $bit) & 1 ? "vdd" : "0"}]
     }
-    foreach node {nbias ncopy servo} {
-        if {![dict exists $presets $node]} { fail "the DTC stage printed no preset_${node}_v" }
+    set dtc [dict create vss 0 ref 0 code6 0 code5 0 code4 0 code3 0 code2 0 code1 0 code0 0]
+    foreach {port level} [bit_levels trim $trim 5] {
+        dict set dtc $port [expr {$level ? "vdd" : "0"}]
     }
-    set nbias [dict get $presets nbias]
-    set servo [dict get $presets servo]
     set lines [list "* fulcrum-strobe bias stage" ".include $header" ".include $netlist" \
         "vsup  vdd   0  {vdd}" "vctl  vctrl 0  0.6" \
         "xbias vdd 0 vdd vctrl ibias vring vcobias" "rring vring 0  700" \
         "vin   in    0  0" \
-        [instance_line xdtc dtc {vss 0 ref 0 code6 0 code5 0 code4 0 code3 0 code2 0 code1 0 code0 0}] \
+        [instance_line xdtc dtc $dtc] \
         [instance_line xpfd pfd {vss 0 ref 0 fb 0 rst vdd lim 0}] \
         [instance_line xcpon cp [dict merge $pump {en vdd vctrl vctrl}]] \
         [instance_line xcpoff cp [dict merge $pump {en 0 vctrl vctrl}]] \
-        "* servo amplifier stand-in" \
-        "vnbias nbias_target 0 $nbias" \
-        "bservo xdtc.servo 0 v = max(0, min($vdd, $servo + 100 * (v(nbias_target) - v(xdtc.nbias))))" \
-        ".nodeset v(xdtc.servo)=$servo v(xdtc.nbias)=$nbias v(xdtc.ncopy)=[dict get $presets ncopy]" \
         ".control" "op" "print all" ".endc" ".end"]
     write_file [file join $stage_folder run.sp] [join $lines \n]\n
     return [list $stage_folder run.sp run.log]
@@ -250,15 +253,13 @@ wait_for [list [start_cached_stage {*}$dtc_run $header $netlist]]
 set osc [lindex $osc_run 0]
 set dtc [lindex $dtc_run 0]
 
-# The DTC bench prints the servo's slow nodes as it holds them in operation
-# (preset_<node>_v).
-set dtc_presets [dict create]
-foreach line [split [figures [file join $dtc run.log]] \n] {
-    if {[regexp {^preset_(\w+)_v = (\S+)$} $line -> node value]} {
-        dict set dtc_presets $node $value
-    }
+# Every closed-loop deck holds the trim that the DTC stage trained.
+set trim_code [figure [figures [file join $dtc run.log]] trim_code]
+if {$trim_code != round($trim_code) || $trim_code < 0 || $trim_code > 31} {
+    fail "DTC trim code of $trim_code"
 }
-set bias_run [bias_stage $dtc_presets]
+set trim_code [expr {int(round($trim_code))}]
+set bias_run [bias_stage $trim_code]
 wait_for [list $osc_handle [start_ngspice {*}$bias_run]]
 cpu_line osc $osc
 cpu_line dtc $dtc
@@ -282,26 +283,11 @@ foreach line [split [read_file [file join [lindex $bias_run 0] run.log]] \n] {
     }
 }
 if {[llength $bias_nodes] < 40 || ![dict exists $bias_nodes xdtc.nbias]
+        || ![dict exists $bias_nodes xdtc.ncopy]
         || ![dict exists $bias_nodes xbias.fgate] || ![dict exists $bias_nodes xcpoff.enb]} {
     fail "the bias stage printed no operating point"
 }
-
-# The sampled levels come from the DTC bench, whose reference ran, and the
-# other slow nodes keep the DC point set by the bench's sink gate. The runs
-# start with ref low, when held follows sample and vrefh follows vref.
-set nbias_error [expr {abs([dict get $bias_nodes xdtc.nbias] - [dict get $dtc_presets nbias])}]
-if {$nbias_error > 1e-3} {
-    fail "the bias stage left nbias [format %.1f [expr {$nbias_error * 1e3}]] mV off the DTC bench's"
-}
-dict for {node value} $dtc_presets {
-    if {$node in {held sample}} {
-        dict set bias_nodes xdtc.$node $value
-    } elseif {[dict exists $bias_nodes xdtc.$node]} {
-        dict set dtc_presets $node [dict get $bias_nodes xdtc.$node]
-    } else {
-        fail "the bias stage printed no xdtc.$node"
-    }
-}
+puts "trim_code = $trim_code"
 puts "nbias_dc_v = [format %.4f [dict get $bias_nodes xdtc.nbias]]"
 puts "fgate_dc_v = [format %.4f [dict get $bias_nodes xbias.fgate]]"
 
@@ -368,9 +354,11 @@ dict for {channel setting} $channels {
     set logic [file join $folder logic_$channel]
     set targets [expr {$channel eq $transistor_channel ? {loop_logic_vvp cosim_vvp} : {settle_logic_vvp}}]
     foreach target $targets {
+        # The harness drives trim from its TRIM parameter, which rtl.mk does not pass.
+        set compiler [expr {$target eq "cosim_vvp" ? "iverilog -P fulcrum_cosim.TRIM=$trim_code" : "iverilog"}]
         if {[catch {exec make -s -C $root $target VVP_DIR=$logic \
                 N_INT=$n_int FRAC=$frac K_PRESET=$k_preset \
-                BAND=$band ICP=$icp_code M=$m_divide 2>@1} message]} {
+                BAND=$band ICP=$icp_code M=$m_divide IVERILOG=$compiler 2>@1} message]} {
             fail "logic build: $message"
         }
     }
@@ -381,13 +369,6 @@ dict for {channel setting} $channels {
 # ------------------------------------------------------------------------------
 # closed-loop decks
 # ------------------------------------------------------------------------------
-proc bit_levels {prefix value count} {
-    set levels {}
-    for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend levels $prefix$bit [expr {($value >> $bit) & 1}]
-    }
-    return $levels
-}
 
 # Register bits that stay put while only the modulator and code path run.
 # Every preset bit is low, which leaves vctrl free.
@@ -395,7 +376,7 @@ proc static_lines {band} {
     set levels [dict create bias_enable 1 pump_enable 1 limit 1 sync 0 mld 1 oe 1 \
         logic_pfd_reset 0]
     set levels [dict merge $levels [bit_levels icp $::icp_code 3] [bit_levels bnd $band 4] \
-        [bit_levels m $::m_divide 3]]
+        [bit_levels m $::m_divide 3] [bit_levels trim $::trim_code 5]]
     foreach port [subckt_ports [file join $::root spice fulcrum_core.spice] fulcrum_core] {
         if {[regexp {^pre\d+$} $port]} { dict set levels $port 0 }
     }
@@ -413,7 +394,7 @@ proc whole_levels {band} {
         mld 0 oe 0 lock 0 ref_lost 0]
     set levels [dict merge $levels [bit_levels pre 0 4] [bit_levels icp $::icp_code 3] \
         [bit_levels bnd $band 4] [bit_levels n 9 4] [bit_levels code 0 7] \
-        [bit_levels m $::m_divide 3]]
+        [bit_levels m $::m_divide 3] [bit_levels trim $::trim_code 5]]
     return $levels
 }
 
@@ -488,13 +469,10 @@ proc hold_lines {ics} {
 
 # Slow nodes whose drift from the preset is printed, with their presets.
 proc slow_nodes {core vctrl} {
-    set nodes [dict create fgate [list ${core}xbias.fgate [dict get $::bias_nodes xbias.fgate]] \
+    return [dict create fgate [list ${core}xbias.fgate [dict get $::bias_nodes xbias.fgate]] \
         nbias [list ${core}xdtc.nbias [dict get $::bias_nodes xdtc.nbias]] \
+        dtc_ncopy [list ${core}xdtc.ncopy [dict get $::bias_nodes xdtc.ncopy]] \
         vctrl [list vctrl $vctrl]]
-    dict for {node value} $::dtc_presets {
-        if {$node ne "nbias"} { dict set nodes dtc_$node [list ${core}xdtc.$node $value] }
-    }
-    return $nodes
 }
 
 # One run of a template for a channel, with its logic copied beside the deck.

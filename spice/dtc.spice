@@ -2,7 +2,8 @@
 * dtc.spice  constant-slope DTC with capacitor start level
 * ==============================================================================
 
-.subckt dtc vdd vss ibias ref in code6 code5 code4 code3 code2 code1 code0 out
+.subckt dtc vdd vss ibias ref in code6 code5 code4 code3 code2 code1 code0
++ trim4 trim3 trim2 trim1 trim0 out late
 
 * ------------------------------------------------------------------------------
 * input drive
@@ -29,112 +30,104 @@ xmsw   ramp  sw    tail vss  sg13_lv_nmos w=24u l=0.13u ng=12 as=8.16p  ad=8.16p
 * the previous count.
 xdump  dump  sw    vdd vss sg13g2_inv_2            $ dump follows sw, so the two overlap at the ramp start
 xmdump vdd   dump  tail vss  sg13_lv_nmos w=24u l=0.13u ng=12 as=8.16p  ad=8.16p  ps=56.16u  pd=56.16u  $ same as xmsw, tail stays put
-xmsrc  tail  nbias deg  vss  sg13_lv_nmos w=31u l=0.5u  ng=31 as=10.54p ad=10.54p ps=83.08u  pd=83.08u  $ 31 fingers of the servo copy, about 300 uA
-xrsrc  deg   vss   vss  rppd w=8u l=19.6u          $ 645 ohm, 0.2 V of degeneration against sink noise
 xcfix  ramp  vss   cap_cmim w=26u l=26u            $ 1.0 pF, holds the code-0 start above the trip point
 
 * ------------------------------------------------------------------------------
-* reference phases
+* ramp sink
 * ------------------------------------------------------------------------------
-* track  ref and its delayed copy both high, the sample follows the servo ramp
-* move   both low, the sample is passed to the held node
-* rstb   low between the fall of ref and the fall of the delayed copy
-xrefb  refb  ref   vdd vss sg13g2_inv_1            $ one light load on ref
-xrefi  refi  refb  vdd vss sg13g2_inv_1
-xdly1  refm  refi  vdd vss sg13g2_dlygate4sd3_1    $ two cells, about 0.8 ns at tt
-xdly2  refd  refm  vdd vss sg13g2_dlygate4sd3_1
-xrefdb refdb refd  vdd vss sg13g2_inv_1
-xtrack track refb  refdb spent vdd vss sg13g2_nor3_1
-xmove  move  refi  refd  vdd vss sg13g2_nor2_1
+* Every finger is four units (0.5u/0.5u, 80 kohm of degeneration, about
+* 2.4 uA at tt) behind a series switch, so trim moves no gate node. The base
+* switch is always on to match the others. Fingers = 16 + trim.
+xms0   tail   vdd   md0   vss  sg13_lv_nmos w=32u l=0.13u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u  $ base, 16 fingers
+xmi0   md0    nbias ms0   vss  sg13_lv_nmos w=32u l=0.5u  ng=64 as=10.88p ad=10.88p ps=107.5u pd=107.5u
+xmr0   ms0    vss   vss   rppd w=8u l=38.4u                                                           $ 1.25 kohm
+xms5   tail   tr4   md5   vss  sg13_lv_nmos w=32u l=0.13u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u  $ trim4, 16 fingers
+xmi5   md5    nbias ms5   vss  sg13_lv_nmos w=32u l=0.5u  ng=64 as=10.88p ad=10.88p ps=107.5u pd=107.5u
+xmr5   ms5    vss   vss   rppd w=8u l=38.4u
+xms4   tail   tr3   md4   vss  sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p  ad=5.44p  ps=42.88u pd=42.88u  $ trim3, 8 fingers
+xmi4   md4    nbias ms4   vss  sg13_lv_nmos w=16u l=0.5u  ng=32 as=5.44p  ad=5.44p  ps=53.76u pd=53.76u
+xmr4   ms4    vss   vss   rppd w=4u l=38.4u                                                           $ 2.5 kohm
+xms3   tail   tr2   md3   vss  sg13_lv_nmos w=8u  l=0.13u ng=8  as=2.72p  ad=2.72p  ps=21.44u pd=21.44u  $ trim2, 4 fingers
+xmi3   md3    nbias ms3   vss  sg13_lv_nmos w=8u  l=0.5u  ng=16 as=2.72p  ad=2.72p  ps=26.88u pd=26.88u
+xmr3   ms3    vss   vss   rppd w=2u l=38.4u                                                           $ 5 kohm
+xms2   tail   tr1   md2   vss  sg13_lv_nmos w=4u  l=0.13u ng=4  as=1.36p  ad=1.36p  ps=10.72u pd=10.72u  $ trim1, 2 fingers
+xmi2   md2    nbias ms2   vss  sg13_lv_nmos w=4u  l=0.5u  ng=8  as=1.36p  ad=1.36p  ps=13.44u pd=13.44u
+xmr2   ms2    vss   vss   rppd w=1u l=38.4u                                                           $ 10 kohm
+xms1   tail   tr0   md1   vss  sg13_lv_nmos w=2u  l=0.13u ng=2  as=0.68p  ad=0.68p  ps=5.36u  pd=5.36u   $ trim0, 1 finger
+xmi1   md1    nbias ms1   vss  sg13_lv_nmos w=2u  l=0.5u  ng=4  as=0.68p  ad=0.68p  ps=6.72u  pd=6.72u
+xmr1   ms1    vss   vss   rppd w=1u l=76.7u                                                           $ 20 kohm
 
-* The reset starts one buffer later than the end of track, so the sampling
-* switch is open before the servo ramp is pulled back to vdd.
-xlate  late  refb  vdd vss sg13g2_buf_1
-xrst   rstb  late  refd  vdd vss sg13g2_nand2_1
-
-* ------------------------------------------------------------------------------
-* servo ramp
-* ------------------------------------------------------------------------------
-* One sink finger with its share of the ramp switch discharges its own cap
-* from vdd over a reference period less the reset. The servo holds its end
-* level at vdd/3, so the finger current is 2/3 vdd times xcs over that time
-* and the LSB is set by the ratio of the unit to xcs.
-xmfr   sramp rstb  vdd  vdd  sg13_lv_pmos w=4u  l=0.13u ng=2  as=1.36p  ad=1.36p  ps=9.36u   pd=9.36u   $ restores 0.8 V within 0.3 ns
-xmfw   sramp vdd   ftail vss sg13_lv_nmos w=0.78u l=0.13u ng=1 as=0.27p ad=0.27p  ps=2.24u   pd=2.24u   $ one finger's share of xmsw, always on
-xmfs   ftail ncopy fdeg vss  sg13_lv_nmos w=1u  l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ one xmsrc finger
-xrfs   fdeg  vss   vss  rppd w=1u l=76.7u          $ 31 times xrsrc
-xcs    sramp vss   cap_cmim w=12.1u l=12.1u        $ 0.22 pF, sets the LSB against the 7.8 fF unit
-
-* After a pause of ref the servo ramp has run down to vss. A flop checks it
-* at the rising edge of ref and skips that sample. The first sample after a
-* 340 ns pause once moved code 127 by 360 ps.
-xmsp   spentx sramp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p  ad=0.1p   ps=1.28u   pd=1.28u   $ trips near 0.47 V at tt, the ramp is near 0.8 V at the check
-xmsn   spentx sramp vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p  ad=0.1p   ps=1.28u   pd=1.28u
-xspent spent spentb refi spentx vdd vdd vss sg13g2_dfrbp_1
-
-* ------------------------------------------------------------------------------
-* sample and hold
-* ------------------------------------------------------------------------------
-* Both hold caps have their plus plate on vss. The plate node inside
-* cap_cmim then sits on vss, and an .ic on sample or held is kept under uic.
-xms1   sample track sramp vss sg13_lv_nmos w=1u  l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ the sample lags the ramp by about 0.2 ns
-xch1   vss   sample cap_cmim w=8.16u l=8.16u       $ 0.1 pF
-xms2   held  move  sample vss sg13_lv_nmos w=1u  l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ matches xms1
-xch2   vss   held  cap_cmim w=5.77u l=5.77u        $ 0.05 pF, two thirds of the sample passed each period
-
-* The reference input of the amplifier passes an equal switch and caps. xms2
-* kicked held by 13 mV whenever move fell, and the servo then rippled at the
-* reference rate, so the delay followed the phase of in against ref.
-xcref  vss   vref  cap_cmim w=8.16u l=8.16u        $ matches xch1
-xms3   vrefh move  vref  vss sg13_lv_nmos w=1u  l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ matches xms2
-xch3   vss   vrefh cap_cmim w=5.77u l=5.77u        $ matches xch2
-
-* ------------------------------------------------------------------------------
-* servo amplifier
-* ------------------------------------------------------------------------------
-xrv1   vdd   vtop  vss  rppd w=1u l=100u           $ three equal units, 15 uA
-xrv2   vtop  vref  vss  rppd w=1u l=100u
-xrv3   vref  vss   vss  rppd w=1u l=100u
-
-* tail and base current from ibias
-xmref  pbias ibias vss  vss  sg13_lv_nmos w=1u  l=1u    ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ half the ibias diode, about 5 uA
-xmpd   pbias pbias vdd  vdd  sg13_lv_pmos w=8u  l=2u    ng=2  as=2.72p  ad=2.72p  ps=17.36u  pd=17.36u
-xmtail common pbias vdd vdd  sg13_lv_pmos w=0.8u l=2u   ng=1  as=0.27p  ad=0.27p  ps=2.28u   pd=2.28u   $ 0.5 uA, sets gm near 5 uS
-xmbase nbias pbias vdd  vdd  sg13_lv_pmos w=6u  l=2u    ng=2  as=2.04p  ad=2.04p  ps=13.36u  pd=13.36u  $ 3.8 uA, the converter adds the rest and stays on at fast_hot_low
-
-* integrating amplifier
-xmpa   oa    held common vdd  sg13_lv_pmos w=2u  l=1u    ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u   $ small gate on the 0.05 pF held node
-xmpb   servo vrefh common vdd  sg13_lv_pmos w=2u  l=1u    ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-xmna   oa    oa    vss  vss  sg13_lv_nmos w=1u  l=2u    ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ long for gain
-xmnb   servo oa    vss  vss  sg13_lv_nmos w=1u  l=2u    ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-
-* The resistor adds a step to the integrated error. Without it the lag of the
-* sink bias made the servo ring for more than 600 ns.
-xrz    servo integ vss  rppd w=0.5u l=96u          $ 50 kohm
-xcint  vss   integ cap_cmim w=23.1u l=23.1u        $ 0.8 pF, the servo settles in about 20 periods
-xcp    vss   servo cap_cmim w=14.1u l=14.1u        $ 0.3 pF, 15 ns against the ripple that the step passes
+* trim buffers
+xtb4   tr4   trim4 vdd vss sg13g2_buf_1            $ static, light load on the logic
+xtb3   tr3   trim3 vdd vss sg13g2_buf_1
+xtb2   tr2   trim2 vdd vss sg13g2_buf_1
+xtb1   tr1   trim1 vdd vss sg13g2_buf_1
+xtb0   tr0   trim0 vdd vss sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * sink bias
 * ------------------------------------------------------------------------------
-xmcv   pmir  servo cdeg vss  sg13_lv_nmos w=4u  l=1u    ng=2  as=1.36p  ad=1.36p  ps=9.36u   pd=9.36u   $ wide, a low gate leaves the amplifier headroom at slow_cold
-xrcv   cdeg  vss   vss  rppd w=1u l=104u           $ 27 kohm, 0.2 V at the top of the range
-xmpc   pmir  pmir  vdd  vdd  sg13_lv_pmos w=8u  l=1u    ng=2  as=2.72p  ad=2.72p  ps=17.36u  pd=17.36u
-xmpr   nbias pmir  vdd  vdd  sg13_lv_pmos w=8u  l=1u    ng=2  as=2.72p  ad=2.72p  ps=17.36u  pd=17.36u  $ 1:1 into the replica
+xmref  pbias ibias vss  vss  sg13_lv_nmos w=1u  l=1u  ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ half the ibias diode, about 5 uA
+xmpd   pbias pbias vdd  vdd  sg13_lv_pmos w=8u  l=2u  ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+* Every ramp edge kicks nbias through the sink's overlap, and the mean of
+* those kicks follows the code and the reference activity. The diode is eight
+* units, so nbias sits low enough in impedance that a pause or a hold moves
+* code 127 by less than 2 ps.
+xmpn   nbias pbias vdd  vdd  sg13_lv_pmos w=28u  l=2u  ng=8 as=9.52p ad=9.52p ps=61.44u pd=61.44u  $ eight units' current, about 18 uA
+xmnd   nbias nbias nds  vss  sg13_lv_nmos w=4u   l=0.5u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u  $ eight sink units
+xrnd   nds   vss   vss  rppd w=1u l=38.4u          $ 10 kohm
+xcnb   vss   nbias cap_cmim w=25.8u l=25.8u        $ 1.0 pF, plus plate on vss
 
-* replica of one sink finger
-xmrep  nbias nbias rdeg vss  sg13_lv_nmos w=1u  l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ one xmsrc finger
-xrrep  rdeg  vss   vss  rppd w=1u l=76.7u          $ 31 times xrsrc
-xcbias vss   nbias cap_cmim w=25.8u l=25.8u        $ 1.0 pF against switching kicks, plus plate on vss as for the holds
+* The replica's gate has its own diode, so the replica's switching never
+* reaches the ramp sink's gate.
+xmpc   ncopy pbias vdd  vdd  sg13_lv_pmos w=3.5u l=2u  ng=1 as=1.19p ad=1.19p ps=7.68u  pd=7.68u   $ one eighth of xmpn
+xmcd   ncopy ncopy cds  vss  sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ one sink unit
+xrcd   cds   vss   vss  rppd w=1u l=307.7u         $ 80 kohm
+xccp   vss   ncopy cap_cmim w=14.1u l=14.1u        $ 0.3 pF
 
-* The servo finger has its own gate node, a second copy of the replica. Its
-* drain jumps by 0.2 V at each servo reset, and on nbias that kick moved the
-* delay by up to 2 ps whenever the reference fell during a ramp.
-xmpr2  ncopy pmir  vdd  vdd  sg13_lv_pmos w=8u  l=1u    ng=2  as=2.72p  ad=2.72p  ps=17.36u  pd=17.36u  $ matches xmpr
-xmbas2 ncopy pbias vdd  vdd  sg13_lv_pmos w=6u  l=2u    ng=2  as=2.04p  ad=2.04p  ps=13.36u  pd=13.36u  $ matches xmbase
-xmrep2 ncopy ncopy rdeg2 vss sg13_lv_nmos w=1u  l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   $ matches xmrep
-xrrep2 rdeg2 vss   vss  rppd w=1u l=76.7u          $ matches xrrep
-xccopy vss   ncopy cap_cmim w=14.1u l=14.1u        $ 0.3 pF, a 7 ns pole inside the servo loop
+* ------------------------------------------------------------------------------
+* replica ramp
+* ------------------------------------------------------------------------------
+* One unit for each ramp finger, switched by the same trim. The replica runs
+* from one rising edge of ref to the next and is reset over the following
+* period, so every judgement spans a whole reference period.
+xrefb  refb  ref   vdd vss sg13g2_inv_1            $ one light load on ref
+xrefi  refi  refb  vdd vss sg13g2_inv_2            $ clocks both flops
+xphase phase phaseb refi phaseb vdd vdd vss sg13g2_dfrbp_1
+xrunb  runb  phase vdd vss sg13g2_inv_2
+xrun   run   runb  vdd vss sg13g2_inv_2
+
+xmrr   rr    run   vdd  vdd  sg13_lv_pmos w=4u  l=0.13u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u  $ back at vdd within 2 ns of the run's end
+xmrw   rr    run   rtail vss sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u  $ 150 uA at most
+xmrd   vdd   runb  rtail vss sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u  $ same as xmrw, rtail stays put
+xcr    rr    vss   cap_cmim w=41u l=41u            $ 2.52 pF, sets the LSB against the 7.8 fF unit
+
+xrs0   rtail vdd   rd0   vss  sg13_lv_nmos w=8u  l=0.13u ng=8  as=2.72p ad=2.72p ps=21.44u pd=21.44u  $ base, 16 units
+xri0   rd0   ncopy rs0   vss  sg13_lv_nmos w=8u  l=0.5u  ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
+xrr0   rs0   vss   vss   rppd w=2u l=38.4u                                                          $ 5 kohm
+xrs5   rtail tr4   rd5   vss  sg13_lv_nmos w=8u  l=0.13u ng=8  as=2.72p ad=2.72p ps=21.44u pd=21.44u  $ trim4, 16 units
+xri5   rd5   ncopy rs5   vss  sg13_lv_nmos w=8u  l=0.5u  ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
+xrr5   rs5   vss   vss   rppd w=2u l=38.4u
+xrs4   rtail tr3   rd4   vss  sg13_lv_nmos w=4u  l=0.13u ng=4  as=1.36p ad=1.36p ps=10.72u pd=10.72u  $ trim3, 8 units
+xri4   rd4   ncopy rs4   vss  sg13_lv_nmos w=4u  l=0.5u  ng=8  as=1.36p ad=1.36p ps=13.44u pd=13.44u
+xrr4   rs4   vss   vss   rppd w=1u l=38.4u                                                          $ 10 kohm
+xrs3   rtail tr2   rd3   vss  sg13_lv_nmos w=2u  l=0.13u ng=2  as=0.68p ad=0.68p ps=5.36u  pd=5.36u   $ trim2, 4 units
+xri3   rd3   ncopy rs3   vss  sg13_lv_nmos w=2u  l=0.5u  ng=4  as=0.68p ad=0.68p ps=6.72u  pd=6.72u
+xrr3   rs3   vss   vss   rppd w=1u l=76.7u                                                          $ 20 kohm
+xrs2   rtail tr1   rd2   vss  sg13_lv_nmos w=1u  l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ trim1, 2 units
+xri2   rd2   ncopy rs2   vss  sg13_lv_nmos w=1u  l=0.5u  ng=2  as=0.34p ad=0.34p ps=3.36u  pd=3.36u
+xrr2   rs2   vss   vss   rppd w=1u l=153.8u                                                         $ 40 kohm
+xrs1   rtail tr0   rd1   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u   $ trim0, 1 unit
+xri1   rd1   ncopy rs1   vss  sg13_lv_nmos w=0.5u l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xrr1   rs1   vss   vss   rppd w=1u l=307.7u                                                         $ 80 kohm
+
+* judgement
+xmtn   rtrip rr    vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ trips near vdd/2
+xmtp   rtrip rr    vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtrb   rtripb rtrip vdd vss sg13g2_inv_1           $ high while the replica has not tripped
+xhold  judge rlate rtripb phase vdd vss sg13g2_mux2_1
+xjudge rlate rlateb refi judge vdd vdd vss sg13g2_dfrbp_1
+xlout  late  rlate vdd vss sg13g2_buf_1            $ drives the route to the logic
 
 * ------------------------------------------------------------------------------
 * start-level DAC
@@ -186,7 +179,7 @@ cwsw   sw    vss 3f
 cwdump dump  vss 3f
 cwfire fired vss 2f
 cwindb indb  vss 8f
-cwtail tail  vss 3f
+cwtail tail  vss 8f
 cwb6   bot6  vss 8f
 cwb5   bot5  vss 5f
 cwb4   bot4  vss 4f
@@ -196,18 +189,18 @@ cwb1   bot1  vss 2f
 cwb0   bot0  vss 2f
 cwtrip trip  vss 2f
 cwout  out   vss 5f
-cwref  refb  vss 2f
-cwrefd refd  vss 2f
-cwtrk  track vss 2f
-cwspnt spent vss 2f
-cwmove move  vss 2f
-cwrst  rstb  vss 3f
-cwsrmp sramp vss 5f
-cwsmp  sample vss 2f
-cwheld held  vss 2f
-cwvrfh vrefh vss 2f
-cwserv servo vss 3f
-cwint  integ vss 2f
 cwnb   nbias vss 5f
 cwncp  ncopy vss 2f
+cwtr4  tr4   vss 4f
+cwtr3  tr3   vss 3f
+cwtr2  tr2   vss 2f
+cwtr1  tr1   vss 2f
+cwtr0  tr0   vss 2f
+cwrefi refi  vss 3f
+cwrun  run   vss 3f
+cwrunb runb  vss 2f
+cwrr   rr    vss 10f
+cwrtl  rtail vss 4f
+cwrtr  rtrip vss 2f
+cwlate late  vss 2f
 .ends dtc

@@ -5,8 +5,8 @@
 
 .subckt fulcrum_core vdd vss ref bias_enable pump_enable pfd_reset limit
 + pre3 pre2 pre1 pre0 icp2 icp1 icp0 bnd3 bnd2 bnd1 bnd0 n3 n2 n1 n0 sync
-+ code6 code5 code4 code3 code2 code1 code0 m2 m1 m0 mld oe
-+ vctrl ckdiv wide bbq ckfwd
++ code6 code5 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0
++ m2 m1 m0 mld oe vctrl ckdiv wide bbq late ckfwd
 
 * bias and oscillator
 xbias  vdd vss bias_enable vctrl ibias vring vcobias
@@ -16,7 +16,8 @@ xring  vring vdd vss bnd3 bnd2 bnd1 bnd0 ckvco ckvcob ring
 xdiv2  vdd vss ckvco ckp ckpb div2
 xdummy ckvcob_dummy ckvcob vdd vss sg13g2_inv_2  $ same 3.72 um of clock gate as div2, loads ckvcob like ckvco
 xfbdiv vdd vss ckp n3 n2 n1 n0 sync ref reload ckdiv fbdiv
-xdtc   vdd vss ibias ref reload code6 code5 code4 code3 code2 code1 code0 fbdtc dtc
+xdtc   vdd vss ibias ref reload code6 code5 code4 code3 code2 code1 code0
++ trim4 trim3 trim2 trim1 trim0 fbdtc late dtc
 
 * detectors, pump and filter
 xpfd   vdd vss ref fbdtc pfd_reset limit up upb dn dnb wide pfd
@@ -46,4 +47,5 @@ cwdnb    dnb    vss 10f
 cwibias  ibias  vss 30f  $ vcobias to cp and the DTC, about 150 um
 cwckodiv ckodiv vss 10f  $ odiv to ckbuf, about 50 um
 cwckdiv  ckdiv  vss 20f  $ fbdiv to the logic at the core edge, about 100 um
+cwlate   late   vss 20f  $ DTC to the logic at the core edge, about 100 um
 .ends fulcrum_core
