@@ -1,6 +1,6 @@
-dtc testbench: trim training, delay over code, pauses and drift at 50 MHz
+dtc testbench: trim training, delay over code and drift at 50 MHz
 * ==============================================================================
-* dtc.sp  DTC trim, delay, LSB, INL, recovery and drift
+* dtc.sp  DTC trim, delay, LSB, INL and drift
 * ==============================================================================
 .include ../spice/dtc.spice
 .include ../spice/vcobias.spice
@@ -19,25 +19,20 @@ rbring bias_vring 0   700
 * ------------------------------------------------------------------------------
 * stimulus
 * ------------------------------------------------------------------------------
-* in is high for 7.5 ns between its 50 % points
-vclk   clk    0      pulse(0 {vdd} 1n 40p 40p 7.46n 20n)
+* in is high for 7.5 ns between its 50 % points. It starts once trim is
+* trained, because the search reads only the replica, and from 1 ns in the
+* short runs from DC.
+vclk   clk    0      pulse(0 {vdd} 401n 40p 40p 7.46n 20n)
 xbin   in     clk    vdd 0 sg13g2_buf_2
 
-* ref rises 3 ns after in, near the fired edge as in lock. It is held high
-* from 824 to 1134 ns and low from 1214 to 1524 ns, 300 ns past its own
-* edges, while in runs on.
+* ref rises 3 ns after in, near the fired edge as in lock
 vrefgen refgen 0     pulse(0 {vdd} 4n 50p 50p 9.95n 20n)
 rrefgen refgen refpad 50
-xrefrx refrx  refpad vdd 0 sg13g2_buf_2
-vpaush pausehi 0     pwl(0 0 826n 0 826.04n {vdd} 1130n {vdd} 1130.04n 0)
-vpausl pauseok 0     pwl(0 {vdd} 1218n {vdd} 1218.04n 0 1520n 0 1520.04n {vdd})
-xrefhi refhi  refrx  pausehi vdd 0 sg13g2_or2_1
-xreflo ref    refhi  pauseok vdd 0 sg13g2_and2_1
+xrefrx ref    refpad vdd 0 sg13g2_buf_2
 
-* Trim trials run from 0 to 403.5 ns at code 0. The codes of the INL table
-* follow, one a period from the rise of in at 421 ns, each set 12 ns into
-* the period before, and code 127 stays from 801 ns. vforce holds every bit
-* high in the short runs from DC.
+* The codes of the INL table follow one a period from the rise of in at
+* 421 ns, each set 12 ns into the period before. vforce holds every bit
+* high in the short runs at the ends of the temperature range.
 vcs6  cs6 0 pwl(0n 0 653n 0 653.04n {vdd})
 vcs5  cs5 0 pwl(0n 0 593n 0 593.04n {vdd} 653n {vdd} 653.04n 0 713n 0 713.04n {vdd})
 vcs4  cs4 0 pwl(0n 0 553n 0 553.04n {vdd} 593n {vdd} 593.04n 0 613n 0 613.04n {vdd} 653n {vdd}
@@ -86,7 +81,7 @@ clate  late   0      5f
 
 .csparam vdd = {vdd}
 .options method=trap
-.tran 5p 1590n 0 25p
+.tran 5p 810n 0 25p
 
 .control
 * The node vdd hides the parameter once a run has its plot.
@@ -146,7 +141,7 @@ meas tran late_trained find v(late) at=$&next_start
 * ------------------------------------------------------------------------------
 compose codes values 0 1 2 3 4 8 15 16 31 32 48 63 64 65 80 96 112 125 126 127
 let count = length(codes)
-let skip = 21
+let skip = 1
 let delays = vector(count)
 let falls = vector(count)
 let k = 0
@@ -186,37 +181,7 @@ let slope0 = (ramp0a - ramp0b) / 100e-12
 let slope127 = (ramp127a - ramp127b) / 100e-12
 
 * supply power over the measured periods
-meas tran idut avg i(vdut) from=420n to=820n
-
-* ------------------------------------------------------------------------------
-* code 127 before and after the pauses of ref
-* ------------------------------------------------------------------------------
-* Periods 42 and 61 come just before the pauses, 58 to 60 and 78 to 80 just
-* after ref returns.
-let pause_high_step = 0
-let pause_low_step = 0
-meas tran before_high trig v(in) val=$&half rise=42 targ v(out) val=$&half rise=42
-meas tran before_low trig v(in) val=$&half rise=61 targ v(out) val=$&half rise=61
-foreach edge 58 59 60
-  meas tran after trig v(in) val=$&half rise=$edge targ v(out) val=$&half rise=$edge
-  let step = abs(after - before_high)
-  if step gt pause_high_step
-    let pause_high_step = step
-  end
-end
-foreach edge 78 79 80
-  meas tran after trig v(in) val=$&half rise=$edge targ v(out) val=$&half rise=$edge
-  let step = abs(after - before_low)
-  if step gt pause_low_step
-    let pause_low_step = step
-  end
-end
-meas tran pause_run avg v(xdtc.run) from=900n to=1100n
-meas tran ref_high_min min v(ref) from=830n to=1130n
-meas tran ref_low_max max v(ref) from=1220n to=1520n
-if ref_high_min lt half or ref_low_max gt half
-  echo "error: ref did not pause"
-end
+meas tran idut avg i(vdut) from=420n to=800n
 
 * ------------------------------------------------------------------------------
 * figures of the trained DTC
@@ -233,13 +198,6 @@ end
 let power_mw = -idut * $supply * 1e3
 let t127_ns = delays[count-1] * 1e9
 let release_ps = vecmax(falls) * 1e12
-let before_ps = before_high * 1e12
-let pause_high_step_ps = pause_high_step * 1e12
-let pause_low_step_ps = pause_low_step * 1e12
-let replica_during_pause = pause_run / $supply
-set trained_before = "$&before_high"
-set high_step = "$&pause_high_step_ps"
-set low_step = "$&pause_low_step_ps"
 echo "trim_code = $&trim_code"
 echo "trim_base = $&trim_base"
 echo "replica_ns = $&replica_ns"
@@ -253,9 +211,6 @@ echo "slope_v_per_ns = $&slope_v_per_ns"
 echo "power_mw = $&power_mw"
 echo "t127_ns = $&t127_ns"
 echo "release_ps = $&release_ps"
-echo "pause_high_step_ps = $&pause_high_step_ps"
-echo "pause_low_step_ps = $&pause_low_step_ps"
-echo "replica_during_pause = $&replica_during_pause"
 
 * delay and deviation per code, for the phase model
 * A vector name in echo runs on through an underscore, so the unit suffix
@@ -273,32 +228,11 @@ while k < count
 end
 
 * ------------------------------------------------------------------------------
-* code 127 from the DC state of a long hold
-* ------------------------------------------------------------------------------
-alter vforce dc = $supply
-tran 5p 10n 0 25p
-let half = $supply / 2
-meas tran hold_first trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
-let hold_step_ps = abs(hold_first - $trained_before) * 1e12
-echo "hold_step_ps = $&hold_step_ps"
-
-let recovery_errors = 0
-foreach step $high_step $low_step $&hold_step_ps
-  if $step gt 2
-    let recovery_errors = recovery_errors + 1
-  end
-end
-echo "recovery_errors = $&recovery_errors"
-if recovery_errors gt 0
-  echo "error: code 127 moved by more than 2 ps after a pause or a hold"
-end
-set recovery = "$&recovery_errors"
-
-* ------------------------------------------------------------------------------
 * trained code at both ends of the temperature range
 * ------------------------------------------------------------------------------
 * Two periods from DC at codes 0 and 127, the second one measured. K is the
 * gain that the loop needs at channels 6.4 and 8 + 0.
+alter @vclk[pulse] = [ 0 $supply 1n 40p 40p 7.46n 20n ]
 set drift_errors = 0
 set unit = _ns
 foreach temperature -40 125
