@@ -125,10 +125,20 @@ resume
 * ------------------------------------------------------------------------------
 * replica at the trained code
 * ------------------------------------------------------------------------------
+* The trip counts where it reaches the flop's input, so that a trip time
+* past late_window_ns reads late, as the time loop assumes. The path from
+* the trip inverter through the hold mux is timed in the first trial whose
+* replica tripped within its period.
+meas tran judge_fall when v(xdtc.judge)=$&half fall=1 td=30n
+let judge_from = judge_fall - 3n
+meas tran path_trip when v(xdtc.rtrip)=$&half rise=1 td=$&judge_from
+let late_path = judge_fall - path_trip
 meas tran run_start when v(xdtc.run)=$&half rise=1 td=430n
 let before_run = run_start - 2n
 meas tran replica_start when v(ref)=$&half rise=1 td=$&before_run
-meas tran replica_trip when v(xdtc.rtrip)=$&half rise=1 td=$&run_start
+meas tran rtrip_rise when v(xdtc.rtrip)=$&half rise=1 td=$&run_start
+let replica_trip = rtrip_rise + late_path
+let late_path_ps = late_path * 1e12
 let after_start = replica_start + 1n
 meas tran judge_edge when v(ref)=$&half rise=1 td=$&after_start
 let replica_ns = (replica_trip - replica_start) * 1e9
@@ -203,6 +213,7 @@ echo "trim_base = $&trim_base"
 echo "replica_ns = $&replica_ns"
 echo "late_window_ns = $&late_window_ns"
 echo "late_trained = $&late_trained"
+echo "late_path_ps = $&late_path_ps"
 echo "t0_ps = $&t0_ps"
 echo "lsb_ps = $&lsb_ps"
 echo "range_ns = $&range_ns"

@@ -44,7 +44,7 @@ set model_stages {
     lf_check    lf_check.sp     {r1_kohm c1_pf c2_pf}
     osc         osc.sp          {cover_low_mhz cover_high_mhz overlap_min_pct}
     dtc         dtc.sp          {lsb_ps inl_lsb range_ns t0_ps
-                                 trim_code trim_base replica_ns late_window_ns recovery_errors drift_errors
+                                 trim_code trim_base replica_ns late_window_ns drift_errors
                                  inl_code_0_lsb inl_code_1_lsb inl_code_2_lsb inl_code_3_lsb
                                  inl_code_4_lsb inl_code_8_lsb inl_code_15_lsb inl_code_16_lsb
                                  inl_code_31_lsb inl_code_32_lsb inl_code_48_lsb inl_code_63_lsb

@@ -78,9 +78,12 @@ xmnd   nbias nbias nds  vss  sg13_lv_nmos w=4u   l=0.5u ng=8 as=1.36p ad=1.36p p
 xrnd   nds   vss   vss  rppd w=1u l=38.4u          $ 10 kohm
 xcnb   vss   nbias cap_cmim w=25.8u l=25.8u        $ 1.0 pF, plus plate on vss
 
-* The replica's gate has its own diode, so the replica's switching never
-* reaches the ramp sink's gate.
-xmpc   ncopy pbias vdd  vdd  sg13_lv_pmos w=3.5u l=2u  ng=1 as=1.19p ad=1.19p ps=7.68u  pd=7.68u   $ one eighth of xmpn
+* The replica's gate has a mirror and a diode of its own. A reference that
+* stopped high in a run let the replica collapse, and through a shared pbias
+* that moved code 127 by 1.3 ps at tt.
+xmref2 pcopy ibias vss  vss  sg13_lv_nmos w=1u  l=1u  ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ matches xmref
+xmpd2  pcopy pcopy vdd  vdd  sg13_lv_pmos w=8u  l=2u  ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  $ matches xmpd
+xmpc   ncopy pcopy vdd  vdd  sg13_lv_pmos w=3.5u l=2u  ng=1 as=1.19p ad=1.19p ps=7.68u  pd=7.68u   $ one eighth of xmpn
 xmcd   ncopy ncopy cds  vss  sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ one sink unit
 xrcd   cds   vss   vss  rppd w=1u l=307.7u         $ 80 kohm
 xccp   vss   ncopy cap_cmim w=14.1u l=14.1u        $ 0.3 pF
@@ -191,6 +194,7 @@ cwtrip trip  vss 2f
 cwout  out   vss 5f
 cwnb   nbias vss 5f
 cwncp  ncopy vss 2f
+cwpcp  pcopy vss 2f
 cwtr4  tr4   vss 4f
 cwtr3  tr3   vss 3f
 cwtr2  tr2   vss 2f
