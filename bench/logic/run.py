@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from fulcrum.harness import read_results, run_cases  # noqa: E402
 from bench.logic.cases import CASE_WEIGHTS, CASES, LISTED_MISSES  # noqa: E402
+from bench.logic.gate_share import report as gate_report  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "logic_params_tt.json"
 
@@ -81,10 +82,11 @@ def main():
     print(f"failures = {failures}")
     print(f"listed_misses = {listed}")
     print(f"logic_cpu_s = {cpu:.0f}")
+    gate_status = gate_report(folder, args.jobs)
     if missing:
         print(f"logic: no result for {', '.join(missing)} (see {folder}/run*/cocotb.log)", file=sys.stderr)
         return 1
-    return 0
+    return gate_status
 
 
 if __name__ == "__main__":
