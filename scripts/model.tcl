@@ -23,9 +23,15 @@ source [file join $model_root scripts stage_cache.tcl]
 # priority through the stage cache. A figure written a|b may appear under
 # either name.
 set model_stages {
-    cp_tran     cp_tran.sp      {lock_point_030_ps lock_point_040_ps lock_point_050_ps lock_point_060_ps
-                                 lock_point_070_ps lock_point_080_ps lock_point_090_ps
-                                 qcycle_030_fc qcycle_060_fc qcycle_090_fc cvctrl_ff}
+    cp_tran     cp_tran.sp      {lock_point_code0_030_ps lock_point_code0_060_ps lock_point_code0_090_ps
+                                 lock_point_code1_030_ps lock_point_code1_060_ps lock_point_code1_090_ps
+                                 lock_point_code2_030_ps lock_point_code2_060_ps lock_point_code2_090_ps
+                                 lock_point_code3_030_ps lock_point_code3_060_ps lock_point_code3_090_ps
+                                 lock_point_code4_030_ps lock_point_code4_060_ps lock_point_code4_090_ps
+                                 lock_point_code5_030_ps lock_point_code5_060_ps lock_point_code5_090_ps
+                                 lock_point_code6_030_ps lock_point_code6_060_ps lock_point_code6_090_ps
+                                 lock_point_code7_030_ps lock_point_code7_060_ps lock_point_code7_090_ps
+                                 cvctrl_ff}
     fbdiv_count fbdiv_count.sp  {delay_ps}
     dtc_memory  dtc_memory.sp   {memory_spread_ps}
     pfd         pfd.sp          {reset_pulse_ns wide_threshold_ns lim_cap_ns}
