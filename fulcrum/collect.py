@@ -95,18 +95,28 @@ def pump_currents(figures, side):
 
 
 def lock_points(figures):
-    """[[vctrl, s], ...] from lock_point_<vvv>_ps, vvv in hundredths of a volt."""
-    points = []
-    for name, value in figures.items():
-        match = re.fullmatch(r"lock_point_(\d{3})_ps", name)
+    """{code: [[vctrl, s], ...]} from lock_point_code<c>_<vvv>_ps, vvv in hundredths of a volt."""
+    tables = {}
+    for name in figures:
+        match = re.fullmatch(r"lock_point_code(\d)_(\d{3})_ps", name)
         if match:
-            points.append([int(match.group(1)) / 100.0, figure(figures, name, "cp_tran") * 1e-12])
-    if not points:
-        raise CollectError("stage cp_tran printed no lock_point_<vvv>_ps (lock_point_030_ps to lock_point_090_ps)")
-    points.sort()
-    if points[0][0] > 0.3 or points[-1][0] < 0.9:
-        raise CollectError("stage cp_tran lock points do not cover vctrl 0.3 to 0.9 V")
-    return points
+            point = [int(match.group(2)) / 100.0, figure(figures, name, "cp_tran") * 1e-12]
+            tables.setdefault(match.group(1), []).append(point)
+    codes = [str(code) for code in range(params.ICP_CODES)]
+    missing = [code for code in codes if code not in tables]
+    if missing:
+        raise CollectError(f"stage cp_tran printed no lock_point_code<c>_<vvv>_ps for icp code(s) "
+                           f"{', '.join(missing)}")
+    volts = sorted({point[0] for table in tables.values() for point in table})
+    for code in codes:
+        tables[code].sort()
+        if tables[code][0][0] > 0.3 or tables[code][-1][0] < 0.9:
+            raise CollectError(f"stage cp_tran lock points of icp code {code} do not cover vctrl 0.3 to 0.9 V")
+        absent = [v for v in volts if v not in [point[0] for point in tables[code]]]
+        if absent:
+            raise CollectError(f"stage cp_tran printed no lock point of icp code {code} at vctrl "
+                               f"{', '.join(f'{v:.2f}' for v in absent)} V, which the other codes have")
+    return {code: tables[code] for code in codes}
 
 
 def dtc_inl_table(figures):
@@ -185,7 +195,7 @@ def collect(folder, corner, vdd, temp, f_ref, noise_path=None, generated_by=None
         "icp_up_a": pump_currents(logs["cp_dc"], "up"),
         "icp_dn_a": pump_currents(logs["cp_dc"], "dn"),
         "pump_leak_a": get("cp_dc", "leak_na", 1e-9),
-        "lock_point_s": lock_points(logs["cp_tran"]),
+        "lock_point_code_s": lock_points(logs["cp_tran"]),
         "r1_ohm": r1,
         "c1_f": get("lf_check", "c1_pf", 1e-12),
         "c2_f": c2,

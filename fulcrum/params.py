@@ -56,7 +56,7 @@ LOCK_POINT = (-5e-9, 5e-9)
 DTC_CODE = (0, 127)
 DTC_INL = (-16.0, 16.0)
 
-KEYS = {"corner", "bands", "icp_up_a", "icp_dn_a", "lock_point_s", "noise"} | set(SCALARS)
+KEYS = {"corner", "bands", "icp_up_a", "icp_dn_a", "lock_point_code_s", "noise"} | set(SCALARS)
 
 OPTIONAL_KEYS = {"dtc_inl_code_lsb"} | set(OPTIONAL_SCALARS)
 
@@ -117,6 +117,20 @@ def _currents(value, where):
     return currents
 
 
+def _lock_points(value, where, vdd):
+    """{code: [[vctrl, s], ...]} with a table for every icp code."""
+    if not isinstance(value, dict):
+        raise ParamsError(f"{where} must be an object of lock-point tables by icp code")
+    names = [str(code) for code in range(ICP_CODES)]
+    missing = [name for name in names if name not in value]
+    if missing:
+        raise ParamsError(f"{where} has no table for icp code(s) {', '.join(missing)}")
+    unknown = sorted(name for name in value if name not in names)
+    if unknown:
+        raise ParamsError(f"{where} names no icp code: {', '.join(unknown)}")
+    return {name: _pairs(value[name], f"{where}[{name}]", (0.0, vdd), LOCK_POINT, 2) for name in names}
+
+
 def validate(params):
     """The checked copy of a parameter dict, or ParamsError naming the first bad key."""
     if not isinstance(params, dict):
@@ -155,7 +169,7 @@ def validate(params):
 
     checked["icp_up_a"] = _currents(params["icp_up_a"], "icp_up_a")
     checked["icp_dn_a"] = _currents(params["icp_dn_a"], "icp_dn_a")
-    checked["lock_point_s"] = _pairs(params["lock_point_s"], "lock_point_s", (0.0, vdd), LOCK_POINT, 1)
+    checked["lock_point_code_s"] = _lock_points(params["lock_point_code_s"], "lock_point_code_s", vdd)
     if "dtc_inl_code_lsb" in params:
         checked["dtc_inl_code_lsb"] = _inl_table(params["dtc_inl_code_lsb"], "dtc_inl_code_lsb")
 

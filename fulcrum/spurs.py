@@ -11,7 +11,7 @@ Reference spur. At lock the pump puts its switch charge q into vctrl once a
 reference period. The loop settles where the PFD skews UP against DN by the
 lock point t_lp, so a current pulse of I_cp t_lp returns the same charge:
 
-    q = I_cp(code 4) * |t_lp|      (the pump bench measures t_lp at code 4)
+    q = I_cp(code) * |t_lp(code)|      (the pump bench measures t_lp at every code)
 
 The two packets are added in magnitude, which bounds the first harmonic
 whatever their timing inside the cycle. An impulse train of charge q at f_ref
@@ -21,9 +21,9 @@ has a first harmonic of 2 q f_ref, so
 
     spur = 20 log10(beta / 2),   beta = delta_f / f_ref
 
-The largest lock point over vctrl is combined with the largest K_vco over every
-channel and band in use (the slope of the band's tuning segment at the
-channel). The loop gain at f_ref is far below one, so the feedback does not
+The largest such charge over vctrl and every icp code is combined with the
+largest K_vco over every channel and band in use (the slope of the band's
+tuning segment at the channel). The loop gain at f_ref is far below one, so the feedback does not
 suppress the ripple.
 
 Fractional spur near an integer channel. With F near 0 or 1 the residue r
@@ -77,7 +77,6 @@ import numpy as np
 from fulcrum import loopmodel
 from fulcrum import params as params_module
 
-LOCK_POINT_CODE = 4
 LMS_HELD_BELOW = 1.0 / 64
 NEAR_INTEGER = 1.0 / 8
 CODE_MAX = 127
@@ -115,8 +114,8 @@ def reference_beta(charge, kvco, r1, c1, c2, f_ref):
 
 def reference_spur(params, channel_grid=None):
     f_ref = params["f_ref_hz"]
-    current = params["icp_up_a"][LOCK_POINT_CODE]
-    charge = max(abs(point[1]) for point in params["lock_point_s"]) * current
+    charge = max(abs(point[1]) * params["icp_up_a"][int(code)]
+                 for code, points in params["lock_point_code_s"].items() for point in points)
     if charge == 0:
         raise SpurError("every lock point is exactly zero, which no pump bench gives")
     grid = loopmodel.channels() if channel_grid is None else channel_grid

@@ -274,16 +274,24 @@ class Pump:
     """Pump currents by icp code, leakage and lock point.
 
     The bench gives the leakage as a magnitude. It is applied as a current
-    out of vctrl unless leak_sign is +1.
+    out of vctrl unless leak_sign is +1. The lock point is the pump bench's
+    table at the icp code in use, linear in vctrl between its points.
     """
 
     def __init__(self, params, leak_sign=-1):
         self.up = list(params["icp_up_a"])
         self.dn = list(params["icp_dn_a"])
         self.leak = leak_sign * params["pump_leak_a"]
-        points = sorted(params["lock_point_s"])
-        self.lock_volts = [v for v, _ in points]
-        self.lock_skews = [s for _, s in points]
+        tables = params.get("lock_point_code_s")
+        if not isinstance(tables, dict):
+            raise TimeLoopError("parameters hold no lock_point_code_s, the pump's lock point at each icp code")
+        self.lock_tables = []
+        for code in range(len(self.up)):
+            points = tables.get(str(code))
+            if not points:
+                raise TimeLoopError(f"lock_point_code_s holds no table for icp code {code}")
+            points = sorted(points)
+            self.lock_tables.append(([v for v, _ in points], [s for _, s in points]))
 
     def current(self, up, dn, icp, enable):
         """Current into vctrl (A)."""
@@ -300,8 +308,11 @@ class Pump:
                 value -= self.dn[icp]
         return value
 
-    def lock_point(self, vctrl):
-        return float(np.interp(vctrl, self.lock_volts, self.lock_skews))
+    def lock_point(self, vctrl, icp):
+        if not 0 <= icp < len(self.lock_tables):
+            raise TimeLoopError(f"icp code {icp} outside 3 bits")
+        volts, skews = self.lock_tables[icp]
+        return float(np.interp(vctrl, volts, skews))
 
 
 # ------------------------------------------------------------------------------
@@ -590,7 +601,7 @@ class TimeLoop:
             delay = self.dtc.delay(self.controls.code, self.count, self.previous_count)
             fb_time = self.time + delay
             self._schedule(fb_time, "fb", data=self.controls.code)
-            lock_point = self.pump.lock_point(self.filter.vctrl)
+            lock_point = self.pump.lock_point(self.filter.vctrl, self.controls.icp)
             self._schedule(max(fb_time + lock_point, self.time), "pfd_fb")
             return Event(self.time, "ckdiv", 1)
 
@@ -615,7 +626,7 @@ class TimeLoop:
             reference = self._nearest_ref(time)
             skew = None if reference is None else time - reference
             if skew is not None and self.offset_to_lock_point:
-                q = self.bbpd.decide(skew + self.pump.lock_point(self.filter.vctrl))
+                q = self.bbpd.decide(skew + self.pump.lock_point(self.filter.vctrl, self.controls.icp))
             else:
                 q = self.bbpd.decide(skew)
             self.fb_edges.append((time, skew, data))

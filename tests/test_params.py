@@ -27,7 +27,8 @@ def typical():
         "icp_up_a": [10e-6 * 1.22**code for code in range(8)],
         "icp_dn_a": [10.1e-6 * 1.22**code for code in range(8)],
         "pump_leak_a": 0.03e-9,
-        "lock_point_s": [[0.3, 2e-12], [0.6, -3e-12], [0.9, -5e-12]],
+        "lock_point_code_s": {str(code): [[0.3, 2e-12 * 1.22**-code], [0.6, -3e-12 * 1.22**-code],
+                                          [0.9, -5e-12 * 1.22**-code]] for code in range(8)},
         "r1_ohm": 16e3, "c1_f": 50e-12, "c2_f": 1.25e-12,
         "dtc_lsb_s": 30e-12, "dtc_inl_lsb": 0.25, "dtc_memory_s": 1.5e-12, "dtc_noise_s_rms": 0.6e-12,
         "bbpd_offset_s": 1e-12, "bbpd_hysteresis_s": -19e-12,
@@ -166,6 +167,32 @@ def test_optional_scalars_are_checked(key, value):
     assert key not in params.validate(data)
 
 
+@pytest.mark.parametrize("edit, named", [
+    (lambda tables: tables.pop("5"), r"icp code\(s\) 5"),                       # a code missing
+    (lambda tables: tables.update({"8": tables["7"]}), "names no icp code: 8"),  # a ninth code
+    (lambda tables: tables["2"].reverse(), r"lock_point_code_s\[2\]"),          # out of order
+    (lambda tables: tables["3"][1].__setitem__(1, -55.0), r"lock_point_code_s\[3\]"),  # ps read as s
+    (lambda tables: tables["4"].__setitem__(slice(1, None), []), r"lock_point_code_s\[4\]"),  # one point
+    (lambda tables: tables["6"][0].__setitem__(1, "2e-12"), r"lock_point_code_s\[6\]"),  # not a number
+])
+def test_bad_lock_point_table_is_refused(edit, named):
+    data = typical()
+    edit(data["lock_point_code_s"])
+    with pytest.raises(ParamsError, match=named):
+        params.validate(data)
+
+
+def test_lock_points_must_be_tables_by_code():
+    data = typical()
+    data["lock_point_code_s"] = [[0.3, 2e-12], [0.9, -5e-12]]
+    with pytest.raises(ParamsError, match="lock_point_code_s"):
+        params.validate(data)
+    data = typical()
+    del data["lock_point_code_s"]
+    with pytest.raises(ParamsError, match="lock_point_code_s"):
+        params.validate(data)
+
+
 def test_missing_and_garbled_files(tmp_path):
     with pytest.raises(ParamsError, match="cannot read"):
         params.load(tmp_path / "absent.json")
@@ -219,7 +246,8 @@ INL_CODES = [(c, 0.0) for c in (0, 1, 2, 3, 4, 8, 15, 16, 31, 32, 48)] + [(63, 0
 LOGS = {
     "cp_dc": "".join(f"icp_up_code{c}_ua = {10 * 1.22**c:.4f}\nicp_dn_code{c}_ua = {10.1 * 1.22**c:.4f}\n"
                      for c in range(8)) + "mismatch_pct = 0.3\nleak_na = 0.0282\n",
-    "cp_tran": "".join(f"lock_point_0{v}0_ps = {p}\n" for v, p in zip(range(3, 10), (2, 1, 0, -1, -2, -3, -4.5)))
+    "cp_tran": "".join(f"lock_point_code{c}_0{v}0_ps = {p * 1.22**-c:.6f}\n"
+                       for c in range(8) for v, p in zip((3, 5, 7, 9), (2, 0, -2, -4.5)))
                + "cvctrl_ff = 102.678\n",
     "lf_check": "r1_kohm = 15.9948\nc1_pf = 50.0381\nc2_pf = 1.12234\n",
     "dtc": "t0_ps = 1498.31\nlsb_ps = 29.9088\nrange_ns = 3.79842\ninl_lsb = -0.241112\n"
@@ -256,8 +284,10 @@ def test_collect_known_values(tmp_path):
     assert result["divider_delay_s"] == pytest.approx((312.68 + 1498.31) * 1e-12)
     assert result["icp_up_a"][4] == pytest.approx(10e-6 * 1.22**4, rel=1e-4)
     assert result["pump_leak_a"] == pytest.approx(0.0282e-9)
-    assert result["lock_point_s"][0] == [0.3, pytest.approx(2e-12)]
-    assert result["lock_point_s"][-1] == [0.9, pytest.approx(-4.5e-12)]
+    assert result["lock_point_code_s"]["0"][0] == [0.3, pytest.approx(2e-12)]
+    assert result["lock_point_code_s"]["0"][-1] == [0.9, pytest.approx(-4.5e-12)]
+    assert result["lock_point_code_s"]["7"][-1] == [0.9, pytest.approx(-4.5e-12 / 1.22**7, rel=1e-5)]
+    assert [v for v, _ in result["lock_point_code_s"]["3"]] == [0.3, 0.5, 0.7, 0.9]
     assert result["bands"]["1"][0] == [0.3, pytest.approx(460e6)]
     assert result["bbpd_hysteresis_s"] == pytest.approx(-19.0295e-12)
     assert result["noise"]["ring"] == {}
@@ -311,7 +341,9 @@ def test_collect_reads_the_short_current_names(tmp_path):
 
 @pytest.mark.parametrize("stage, drop, named", [
     ("dtc_memory", "memory_spread_ps", "memory_spread_ps"),
-    ("cp_tran", "lock_point", "lock_point"),
+    ("cp_tran", "lock_point_code5", r"icp code\(s\) 5"),
+    ("cp_tran", "lock_point_code2_090", "icp code 2 do not cover"),
+    ("cp_tran", "lock_point", "lock_point_code"),
     ("fbdiv_count", "delay_ps", "delay_ps"),
     ("cp_dc", "icp_up_code3_ua", "icp_up_3_ua"),
     ("dtc", "inl_code_48_lsb", "code.s. 48"),
@@ -321,6 +353,23 @@ def test_collect_names_a_missing_figure(tmp_path, stage, drop, named):
     logs = dict(LOGS)
     logs[stage] = "\n".join(line for line in logs[stage].splitlines() if drop not in line) + "\n"
     with pytest.raises(CollectError, match=named):
+        collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+
+
+@pytest.mark.parametrize("garbled", ["lock_point_code3_050_ps = -12.4.1", "lock_point_code3_050_ps = nan",
+                                     "lock_point_code3_050_ps ="])
+def test_collect_refuses_a_garbled_lock_point(tmp_path, garbled):
+    logs = dict(LOGS)
+    lines = [line for line in logs["cp_tran"].splitlines() if not line.startswith("lock_point_code3_050_ps")]
+    logs["cp_tran"] = "\n".join(lines + [garbled]) + "\n"
+    with pytest.raises(CollectError, match="icp code 3 at vctrl 0.50 V"):
+        collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
+
+
+def test_collect_refuses_a_lock_point_with_two_values(tmp_path):
+    logs = dict(LOGS)
+    logs["cp_tran"] += "lock_point_code1_070_ps = -40.0\n"
+    with pytest.raises(CollectError, match="lock_point_code1_070_ps"):
         collect.collect(stage_folder(tmp_path, logs), "tt", 1.2, 25.0, 50e6)
 
 

@@ -23,14 +23,20 @@ def linear_band(f_at_06, slope):
     return [[v, f_at_06 + slope * (v - 0.6)] for v in (0.3, 0.45, 0.6, 0.75, 0.9)]
 
 
+def code_tables(lock_points, code=4):
+    """The given lock points at one icp code, zero at the others."""
+    return {str(c): lock_points if c == code else [[0.3, 0.0], [0.9, 0.0]] for c in range(8)}
+
+
 def synthetic(lock_points, bands=None, inl=0.25):
-    """A bow of inl LSB at the middle code, as a per-code table."""
+    """A bow of inl LSB at the middle code, as a per-code table. A list of
+    lock points is taken as the table of icp code 4."""
     return {
         "f_ref_hz": F_REF, "vdd": 1.2, "r1_ohm": 16e3, "c1_f": C1, "c2_f": C2,
         "bands": bands or {"0": linear_band(720e6, 300e6)},
         "icp_up_a": [10e-6 * 1.22**c for c in range(8)],
         "icp_dn_a": [10e-6 * 1.22**c for c in range(8)],
-        "lock_point_s": lock_points,
+        "lock_point_code_s": lock_points if isinstance(lock_points, dict) else code_tables(lock_points),
         "dtc_lsb_s": 30e-12, "dtc_inl_lsb": inl,
         "dtc_inl_code_lsb": [[code, inl * math.sin(math.pi * code / 127)] for code in range(128)],
     }
@@ -105,6 +111,18 @@ def test_reference_spur_takes_the_largest_lock_point(points):
     assert result["ref_charge_fc"] == pytest.approx(8e-12 * 10e-6 * 1.22**4 * 1e15)
     single = spurs.reference_spur(synthetic([[0.6, 8e-12]]), [7.2])
     assert result["ref_spur_dbc"] == pytest.approx(single["ref_spur_dbc"])
+
+
+@pytest.mark.parametrize("code_0, code_7, expected_fc", [
+    (-60e-12, -20e-12, 20e-12 * 10e-6 * 1.22**7 * 1e15),    # code 7 holds the larger charge
+    (-90e-12, -15e-12, 90e-12 * 10e-6 * 1e15),              # code 0 does
+])
+def test_reference_spur_takes_the_largest_charge_over_codes(code_0, code_7, expected_fc):
+    tables = {str(c): [[0.3, 0.0], [0.9, 0.0]] for c in range(8)}
+    tables["0"] = [[0.3, code_0], [0.9, code_0 / 2]]
+    tables["7"] = [[0.3, code_7 / 2], [0.9, code_7]]
+    result = spurs.reference_spur(synthetic(tables), [7.2])
+    assert result["ref_charge_fc"] == pytest.approx(expected_fc)
 
 
 def test_reference_spur_takes_the_steepest_band_in_both_orders():

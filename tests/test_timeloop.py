@@ -17,6 +17,7 @@ from fulcrum.timeloop import (
     LoopFilter,
     Oscillator,
     Pfd,
+    Pump,
     Reference,
     TimeLoop,
     TimeLoopError,
@@ -465,12 +466,70 @@ def test_results_file(tmp_path):
 def test_bbpd_offset_to_lock_point(params, relative, expected):
     # feedback 15 ps early with the pump's lock point at 20 ps
     values = quiet(params)
-    values["lock_point_s"] = [[0.3, 20e-12], [0.9, 20e-12]]
+    values["lock_point_code_s"] = {str(code): [[0.3, 20e-12], [0.9, 20e-12]] for code in range(8)}
     values["bbpd_offset_s"] = 0.0
     loop = TimeLoop(values, reference=Reference(50e6, first=10e-9), offset_to_lock_point=relative)
     loop._schedule(10e-9 - 15e-12, "fb", data=0)
     event = loop._timed_event()
     assert event.pin == "bbq" and event.value == expected
+
+
+def code_tables(values):
+    """Lock point -60 ps at code 1 and -20 ps at code 4, +10 ps elsewhere, each
+    rising 10 ps from 0.3 to 0.9 V."""
+    skews = {1: -60e-12, 4: -20e-12}
+    return {str(code): [[0.3, skews.get(code, 10e-12)], [0.9, skews.get(code, 10e-12) + 10e-12]]
+            for code in range(8)}
+
+
+@pytest.mark.parametrize("icp, vctrl, expected", [
+    (1, 0.3, -60e-12), (1, 0.6, -55e-12), (4, 0.6, -15e-12), (4, 0.9, -10e-12), (7, 0.45, 12.5e-12),
+    (1, 0.1, -60e-12), (4, 1.0, -10e-12),     # held at the table's ends
+])
+def test_pump_lock_point_by_code(params, icp, vctrl, expected):
+    values = copy.deepcopy(params)
+    values["lock_point_code_s"] = code_tables(values)
+    assert Pump(values).lock_point(vctrl, icp) == pytest.approx(expected)
+
+
+def test_pump_refuses_a_missing_code_and_a_bad_code(params):
+    values = copy.deepcopy(params)
+    values["lock_point_code_s"] = code_tables(values)
+    with pytest.raises(TimeLoopError, match="icp code 9"):
+        Pump(values).lock_point(0.6, 9)
+    del values["lock_point_code_s"]["3"]
+    with pytest.raises(TimeLoopError, match="icp code 3"):
+        Pump(values)
+    del values["lock_point_code_s"]
+    with pytest.raises(TimeLoopError, match="lock_point_code_s"):
+        Pump(values)
+
+
+@pytest.mark.parametrize("icp, expected", [(1, 0), (4, 1)])
+def test_bbpd_offset_counts_from_the_lock_point_of_the_code_in_use(params, icp, expected):
+    # feedback 30 ps late at vctrl 0.6 V: the loop holds it 55 ps late at
+    # code 1 and 15 ps late at code 4, so it is early of the first and late
+    # of the second
+    values = quiet(params)
+    values["lock_point_code_s"] = code_tables(values)
+    values["bbpd_offset_s"] = 0.0
+    loop = TimeLoop(values, reference=Reference(50e6, first=10e-9), offset_to_lock_point=True, vctrl=0.6,
+                    controls=Controls(icp=icp))
+    loop._schedule(10e-9 + 30e-12, "fb", data=0)
+    event = loop._timed_event()
+    assert event.pin == "bbq" and event.value == expected
+
+
+@pytest.mark.parametrize("icp, expected", [(1, -55e-12), (4, -15e-12)])
+def test_pfd_sees_the_feedback_at_the_lock_point_of_the_code_in_use(params, icp, expected):
+    values = quiet(params)
+    values["lock_point_code_s"] = code_tables(values)
+    loop = TimeLoop(values, reference=Reference(50e6, first=10e-9), vctrl=0.6, controls=Controls(icp=icp))
+    loop.queue.clear()
+    loop._phase_event()
+    fb = next(time for time, _, kind, _, _ in loop.queue if kind == "fb")
+    pfd = next(time for time, _, kind, _, _ in loop.queue if kind == "pfd_fb")
+    assert pfd - fb == pytest.approx(expected)
 
 
 def test_figure_part_cut_down():
