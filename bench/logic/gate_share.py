@@ -101,7 +101,8 @@ def report(folder, jobs=1):
         params = parameter_file(corner)
         if not params.exists():
             return corner, None, f"no parameter file {params.relative_to(ROOT)}"
-        run_folder = Path(folder) / f"gate_{corner}"
+        # The simulator runs in a folder of its own, so every path is absolute.
+        run_folder = (Path(folder) / f"gate_{corner}").resolve()
         out = run_folder / "shares.json"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.unlink(missing_ok=True)
