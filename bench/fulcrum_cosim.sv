@@ -58,9 +58,6 @@ module fulcrum_cosim #(
 
     fulcrum_logic logic_top (.*);
 
-    // The DTC's trained code, until the logic drives trim itself
-    assign trim = TRIM;
-
     assign dout   = {bias_enable, pump_enable, pfd_reset, limit, sync, pre, icp, bnd,
                      n, code, m, mld, oe};
     assign status = {trim, lock, ref_lost, reg_read_data};
@@ -86,6 +83,8 @@ module fulcrum_cosim #(
         force logic_top.registers.band_override_enable = 1'b1;
         force logic_top.registers.icp_override         = ICP;
         force logic_top.registers.icp_override_enable  = 1'b1;
+        force logic_top.registers.trim_override        = TRIM;
+        force logic_top.registers.trim_override_enable = 1'b1;
         force logic_top.control.bnd                    = BAND;
         force logic_top.control.icp                    = ICP;
     end
@@ -147,6 +146,8 @@ module fulcrum_cosim #(
             release logic_top.registers.band_override_enable;
             release logic_top.registers.icp_override;
             release logic_top.registers.icp_override_enable;
+            release logic_top.registers.trim_override;
+            release logic_top.registers.trim_override_enable;
             written        <= 1'b1;
             reg_write      <= 1'b1;
             reg_address    <= 4'h0;
