@@ -65,7 +65,7 @@ module fulcrum_cosim #(
     // ------------------------------------------------------------------------
     // configuration held through reset
     // ------------------------------------------------------------------------
-    // The channel, M, the LMS word with the K preset and the band and icp
+    // The channel, M, the LMS word with the K preset and the band, icp and trim
     // overrides are forced into the register block from time 0 and released
     // once its reset is over, so they stand as if written. The sequencer's
     // band and icp are held the same way until the ckdiv reset is over, so
