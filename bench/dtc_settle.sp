@@ -6,7 +6,7 @@ dtc testbench: settling after power-up at a fixed code
 .include ../spice/vcobias.spice
 
 .csparam first = 41n
-.csparam count = 30
+.csparam count = 70
 
 * ------------------------------------------------------------------------------
 * supplies and bias
@@ -46,7 +46,7 @@ cpfd   out    0      15f
 cwire  out    0      10f
 
 .options method=trap
-.tran 5p 640n 0 25p uic
+.tran 5p 1440n 0 25p uic
 
 .control
 run
