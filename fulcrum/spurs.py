@@ -23,8 +23,8 @@ has a first harmonic of 2 q f_ref, so
 
 The largest such charge over vctrl and every icp code is combined with the
 largest K_vco over every channel and band in use (the slope of the band's
-tuning segment at the channel). The loop gain at f_ref is far below one, so the feedback does not
-suppress the ripple.
+tuning segment at the channel). The loop gain at f_ref is far below one, so
+the feedback does not suppress the ripple.
 
 Fractional spur near an integer channel. With F near 0 or 1 the residue r
 ramps once every 1 / F reference periods, and the code K r sweeps every code
