@@ -13,8 +13,8 @@ import cocotb
 
 from bench.logic import control
 
-ROOT = Path(__file__).resolve().parents[2]
-CORNERS = ("tt", "slow", "fast")
+ROOT             = Path(__file__).resolve().parents[2]
+CORNERS          = ("tt", "slow", "fast")
 RESULTS_VARIABLE = "GATE_SHARE_RESULTS"
 
 # The ten-cycle run's channel and the lock channel, each observed for a
@@ -23,7 +23,7 @@ CHANNELS = [
     ("7 + 23/32", 7, 47104),
     ("7 + 31/32", 7, 63488),
 ]
-COLD_RUN = 45e-6
+COLD_RUN  = 45e-6
 TRACK_RUN = 40e-6
 
 
