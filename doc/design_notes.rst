@@ -128,6 +128,22 @@ The three-tap ladder left a 0.19 V step when a vctrl held near 0.9 V was tied at
 The first seven-point charge deck shared its drivers between the pumps, and the slower edges moved the charge at 0.6 V from −0.29 to −0.50 fC. Each pump now has its own buffers. The ladder power first read 7 µW at slow_cold because vctrl floated at the idle reference point, and vctrl is now held at 0.6 V through 1 Ω for that point only.
 
 
+The time loop applied the pump's code-4 lock point at every icp code, while the sequencer picks codes 1 to 3 on the cold-start channels at fast and every code somewhere over the bands. ``bench/cp_tran.sp`` now measures the charge of one cycle and the lock point at every code at vctrl 0.3, 0.6 and 0.9 V, each pump biased by its own vcobias, and the time loop takes the table of the code in use. A first version stepped the code inside one transient, three cycles a code, but the pump's bias rang for more than three reference cycles after each step (±3 to ±10 fC a cycle against a settled 0.8 fC). Every code now starts from its own operating point and its third pulse is measured. A 200 ps maximum step put the charge 0.3 to 0.6 fC off, so the deck keeps 20 ps, and the deck takes about twice the CPU of the code-4 deck.
+
+The following table gives the lock point in ps at vctrl 0.3, 0.6 and 0.9 V (``bench/cp_tran.sp``, schematic).
+
+======  =====================  =====================  =====================
+Code    tt                     slow                   fast
+======  =====================  =====================  =====================
+0       +21.9, +25.5, +3.9     +2.5, +10.2, −6.3      −48.3, −66.3, −69.8
+2       +13.7, +16.0, −0.6     −0.2, +7.8, −6.8       −33.1, −46.0, −48.6
+4       +8.6, +10.6, −3.5      −1.7, +6.8, −6.4       −23.3, −32.7, −35.0
+7       +3.9, +6.2, −6.8       −2.2, +5.8, −2.2       −13.8, −18.7, −22.0
+======  =====================  =====================  =====================
+
+The net charge at 0.6 V is −0.24 to −0.27 fC at tt and +0.74 to +0.83 fC at fast over the eight codes. Its sign flips between the corners, so a fixed cancelling charge that nulls fast would double the error at tt, and the edge charge was not cancelled.
+
+
 3. Phase detector and sampling flip-flop
 ========================================
 
@@ -219,6 +235,27 @@ fast_hot_low    3.794 ns  29.87   0.52     1.61 ps     0.46 mW
 The LSB is in ps and the INL in LSB. The memory spread at fast misses its 2 ps. At the deck's 25 ps step a delay reads up to 3 ps off whenever a ref edge falls within 0.2 ns of ``in``, and the same deck at fast with a 5 ps step reads 0.68 ps (0.83 ps at slow against 3.46 ps at 25 ps, on the previous netlist). The finer step costs about 3.5 times the CPU, so the bench keeps 25 ps and the figure stays listed.
 
 From ramped supplies the DTC misses 50 pulses and settles within 2 ps after 1.44 µs at tt (``bench/dtc_settle.sp``), because the integrator slews from 0 V at about 0.45 V/µs. The servo also raised the bench cost: ``bench/dtc.sp`` now takes 135 to 167 s of CPU against 31 s, because the servo needs a warm-up, and ``bench/dtc_memory.sp`` 232 to 260 s. The DTC noise deck settles the servo in a 700 ns transient and then holds the servo node through a 1 Ω bench resistor for the operating point and ``.noise``, so it leaves out the servo amplifier's own noise and counts the converter and replica noise without the loop's suppression.
+
+
+The analog servo could not hold the DTC's gain through a stopped reference. Its held sample leaked through the off switch, and at the DC end state of a long hold the sink carried 130 µA (tt) against about 305 µA, so the gain was about 2.5 times too high and the top codes did not fire. A reference that stopped high left the servo tracking a ramp that ran down, and code 127 jumped by 368 ps at the return. Holding 2 ps over 100 ms on the held node would need at most 1.5 fA of leakage, against 5 to 7 fA of junction leakage at 125 °C. The servo's state is therefore now a digital code.
+
+The sink is 16 + trim fingers, each of four units (sg13_lv_nmos 0.5/0.5 µm behind 80 kΩ of rppd, about 2.3 µA at tt), switched by series NMOS devices at the buffered trim bits, so a change of trim moves no gate node. A replica ramp has one unit for each finger, switched by the same bits, and discharges 2.52 pF from vdd from one rising edge of ref to the next. A kit flip-flop toggled by ref lets the replica run on alternate periods and reset over the others, and a second flip-flop samples at the judging edge whether the replica has tripped (late = 1 when it has not). The LSB then follows the ratio of the unit capacitor to the replica capacitor and the reference period, within one finger step. The logic trains trim by a binary search on late in reset and freezes it in every other state (section 10).
+
+The following table gives the trained DTC (``bench/dtc.sp``, schematic). The tt column is from the final netlist. Slow and fast come from the same design before the replica got its own mirror, which moved no tt figure by more than 0.01 ps.
+
+==========  =====  ========  ======  =====  ========  =====================  =====================
+Corner      Trim   Range     LSB     INL    Power     K at -40 °C            K at 125 °C
+==========  =====  ========  ======  =====  ========  =====================  =====================
+tt          17     3.977 ns  31.32   0.35   0.59 mW   95.8, 76.6             106.7, 85.3
+slow        22     3.871 ns  30.48   0.29   0.57 mW   89.9, 71.9             102.4, 81.9
+fast        11     4.063 ns  31.99   0.38   0.59 mW   97.7, 78.1             107.0, 85.6
+==========  =====  ========  ======  =====  ========  =====================  =====================
+
+The LSB is in ps and the INL in LSB. K is T_ckp over the LSB at the channels 6.4 and 8 + 0 with trim frozen at the corner's trained code and the DTC run at the other end of the temperature range. It stays within 71.9 to 107.0, inside 8 to 118, so trim needs no tracking in track. Scaled from ibias alone the LSB spread 28.0 to 37.4 ps over the corners, and trained it spreads 30.5 to 32.0 ps.
+
+``bench/dtc_recovery.sp`` trains trim and then checks code 127 after the reference pauses high and low for 300 ns with the replica running through the pause. The first period after the return moved 0.26, 0.44 and 0.09 ps (high) and 0.005, 0.014 and 0.068 ps (low) at tt, slow and fast. With the replica's mirror shared with the ramp's sink, a replica that ran down during a pause collapsed its tail and moved code 127 by 1.3 ps, so the replica now has a mirror of its own from ibias. The same deck started from DC reads code 127 6.06, 7.87 and 5.27 ps long in the first period at tt, slow and fast, 1.3 ps in the second (tt) and within 0.2 ps from the fourth. The ramp's own activity holds nbias about 0.23 mV above its DC level, and code 127 moves about 26 ps per mV. An eight-unit sink diode, 3 pF of decoupling, a 40 kΩ isolation resistor and cascoded trim switches (an ideal-source trial) left 5.3 to 8.0, 4.2, 7.3 and 3.2 ps. In a hold the ring and the counter keep running, so the ramp stays active, but the DC start misses its 2 ps and stays listed. The same effect sets the memory spread of ``bench/dtc_memory.sp`` at 3.14 ps at tt.
+
+Two faults were met on the way. The first trained runs read an LSB of 20 ps, because the fixed ramp capacitor had been cut out with the servo, and it was restored. In the deck's search, ``alter ... dc = $&vdd`` set nothing after the first run, because the node vdd hides the ``.csparam`` of the same name once a plot exists, so every trial read late. The supply is kept in a string variable before the first run.
 
 
 6. Output divider and forwarded-clock buffer
@@ -389,6 +426,15 @@ The settling run keeps the default tolerances. In 400 ns pieces of the settling 
 In the clean-clone ``.ci/run`` of commit 31084e8 the ten-cycle runs took 1,338, 1,172 and 1,620 s of CPU at tt, slow and fast, with no period off its count and codes, and the faults took 150 s against 290 s, but CI still took 48.0 minutes (2,660 s for the rows). The loop benches ended after 37 minutes, and every core was busy until the rows ended: the CPU that the benches recorded came to about 13,400 s, and the 30 duty samples, the oscillator bench and the logic bench to about 6,000 s more, while trial runs took about 1,300 s beside them. The rows' wall time is therefore set by the CPU of all the benches together, not by one run. pytest (about 65 s) now runs beside the sign-off run, and the output-divider deck runs at reltol 2e-3 and chgtol 3e-14: at tt without mismatch that moved every duty by 0.06 % or less and the ckbuf skew by 1 ps, and took 128 s of CPU against 143 s. A free-running window of 8 to 20 ns was tried in place of 10 to 30 ns on the runs of 31084e8: it read the frequency within 0.04 %, but the change between its halves rose from 26 to 404 ppm at fast and from 331 to 862 ppm at slow, so the window stays. In the clean-clone run of commit 7ef72d0 CI took 39.6 minutes (2,373 s: 2,230 s for the rows and 134 s for the faults), with every row figure of the run of 147cf7e unchanged but the duty, whose range over the 30 samples reads 49.02 to 50.71 % against 49.01 to 50.72 %. The loop bench took 31.5, 31.4 and 34.9 minutes at tt, slow and fast, and the last duty sample ended 33.3 minutes into the rows.
 
 
+The loop and model benches shared block-deck runs through a stage cache, so one bench waited on and copied the other's runs, and the model bench ran niced. A clean-clone run of commit 6dc67c5 beside about 1,000 CPU-s of other work passed the model bench's time limit at every corner. The cache is removed, no bench is niced, and each bench writes and runs the decks that it reads in its own run folder, which a development run empties first. A command bench keeps at most three of its own jobs in flight beside the loop bench's long runs. The loop bench runs its oscillator, DTC and bias stages and the block decks of the model's step run, and no noise deck. The step run's DTC is silent, because the settling run that it is compared with is a noiseless transient. With the tt block stages, the step run with the DTC bench's noise and the silent one agreed within 0.08 % of the step.
+
+Without the cache the planted R1 fault would have rerun the whole model bench at every corner. Bandwidth and phase margin therefore come from a bench of their own, ``dynamics`` (``scripts/dynamics.tcl``), which runs the oscillator deck, the pump's DC deck, the filter deck and the pump's output capacitance (the AC part of ``bench/cp_tran.sp`` alone, 107.6 fF at tt in 39 s of CPU against 345 s for the whole deck) and then the loop gain over every channel and band in use. At tt, slow and fast it gave 1.172 to 1.986, 1.286 to 2.197 and 1.046 to 1.673 MHz with 67.6, 66.7 and 64.6°, the figures of the former model bench. With the R1 fault applied to a copy it gave 0.63 to 0.81 MHz and 10.0° at tt. The PFD and divider decks are not run, because the loop gain takes half a reference period of delay and reads no figure of theirs.
+
+The output-divider deck now holds each divisor only for its load and for one period from its first output edge, and a window whose period is not M ck periods within a quarter period fails the run. At tt and fast without mismatch it took 11 % and 7 % less CPU, and the duties moved by at most 0.08 and 0.19 points, which is the period-to-period spread of one period at reltol 2e-3.
+
+``make`` and ``make check`` first run ``make setup``, which stops at once on a missing simulator, tool or kit and then installs ``requirements.txt``. A fresh clone with an empty HOME had run 26.5 minutes of simulation and then failed at the lock plot for want of matplotlib. The development path and a bench under signoff run the same decks with the same options, and ``dynamics`` at tt printed the same figures by both.
+
+
 10. Control logic
 =================
 
@@ -423,6 +469,13 @@ An unmet relock case printed only its time, so a held-vctrl step or a missed ref
 At 6 + 1/2 the residue takes only the values 0 and 1/2, and in track the sign-sign pairs lowered K until K/2 was a whole code, 1.32 and 1.02 LSB below its target at tt (section 11). The pump's lock point holds both edge groups below the bbpd's decision point, and the group at code K/2, spread wider by the requantiser, is late more often, which the pairs read as a gain too high. Track updates are now applied only while the last window of 64 moving edges had 16 to 48 late ones, so a bbpd that sees one side leaves the trained gain alone. A first window of 8 to 56 still let K fall to 110.17. With 16 to 48 the case ended at 110.55 for 111.34 with the 16-edge tap settle below and ends at 111.19 with the 128-edge one, and case ``track_one_sided_bbpd_6_1_2`` holds K within 1 LSB through 100 µs of track.
 
 With the ladder resistance that ``bench/cp_pre.sp`` measures (7.13 kΩ at tt against the 2.4 kΩ assumed before), a tap reaches vctrl with a time constant of about 1.2 µs through the ladder and R1 into C1. After the 16-edge settle the K_vco counts read 14 % low, the sequencer picked icp 3 where the model picks 2, and at 7 + 7/8 with a 19 ps LSB acquire never locked, so case ``dr8_unreachable_7_31_32`` ended in acquire_fail without lms_fail. A settle of 64 edges still read one count low. Each tap now settles 128 edges, the sequencer picks icp 2, the case sets lms_fail within its 120 µs, and cold start takes about 4.8 µs longer (35.10 against 30.30 µs at tt).
+
+The trim search runs on refclk, where late is launched. In the ckdiv domain a trial code reaches the DTC at a ckdiv edge that lags ref, the replica on alternate periods needs up to three reference periods for a clean judgement, and a synchroniser at ckdiv (25 to 36 ns a cycle at N = 9) adds two to three more, which does not fit four reference cycles a bit. late is retimed on the falling edge of refclk, and the decision at the fourth rising edge uses the judgement of the third. Only the request and the done flag cross between the domains. The search starts at 16, keeps a bit while late is high, and ends on the largest code still late. Two check windows follow (code + 1 not late, code late), and a failed check repeats the search, at most three times, before trim_fail is set. A search that ends at 31 still late or at 0 not late also sets trim_fail. A loss of reference restarts the search, and trim stays frozen through hold, restart, start_track and channel writes.
+
+In the first version the search's start condition was decoded from its state alone. When the ckdiv side dropped its request after a search, the register that holds trim took the start code 16 on every ref edge (``tests/cases/trim_train_tb.sv`` read ``held = 16``). The start condition now includes the released search reset. The reset state's ref count also kept adding edges while it waited for the search and could wrap after about 500 edges, and it now saturates at its 50-edge budget.
+
+With the per-code lock point, the cold start at fast converges on all twelve cases with the existing training dither of 0, 1 or 2 LSB (34.86 µs, K within 0.61 LSB, and within 0.83 LSB at three other seeds of the time loop). Wider dithers were tried to span the lock point and the bbpd's hysteresis, and each spread the trained K more than it gained, because the balanced pairs carry more random votes while training still ends after 400 cycles. A uniform dither of 0 to 7 LSB left five of twelve cases more than 1 LSB off. A dither of 0 to 4 LSB met all twelve at the fixed seed but failed one or two cases at each of three other seeds, and with a 32-pair gain average it still failed one. The dither is unchanged. The margin is small, because with every lock point 1.3 times larger two of twelve cases fail.
+
 
 11. Phase-domain model and time loop
 ====================================
@@ -479,6 +532,11 @@ The fractional spur took ±(largest K error) on top of the INL's slope. It now t
 The time loop tied vctrl through a constant 2.4 kΩ. ``bench/cp_pre.sp`` now prints the ladder drop, the R1 drop and the slope of vctrl half a microsecond into each tap step. With R1 and C2 from the filter bench, the ladder and its tree read 7.13 kΩ at tt, 9.44 kΩ at slow and 5.17 kΩ at fast (the larger of the two steps), and the time loop fails without this figure. No bench measures the bbpd's noise, because its bench is a noiseless transient, so the collection assumes 1 ps rms and the time loop uses it unless a case sets its own. The slower tap settling made the sequencer pick another icp code during K_vco, which section 10 describes.
 
 With the bbpd gate in track, the 128-edge tap settle, the measured ladder and the assumed bbpd noise, cold start takes 35.10, 34.92 and 34.86 µs at tt, slow and fast, and relock 4.28, 3.58 and 3.98 µs. Channel 6 + 1/2 ends at K 111.19 for 111.34 and 90.98 for 91.10 at tt. The new stage costs about 20 s of CPU a corner, and the model bench took 159, 165 and 173 s of CPU at tt, slow and fast with every other stage from the cache.
+
+
+The time loop's DTC always returned an edge, so a DTC whose gain was wrong could not slip. An edge that has not fired when reload falls, three ckp periods after the counter's edge, is now lost, as in the counter. The delay counts from the counter's ckp edge and holds the counter's own delay, which also delays the fall of reload, so the model drops an edge somewhat early. With K set for the trained LSB and the DTC at twice that LSB, from lock at 7 + 31/32, 12 edges were lost in 200 cycles at slow and the error reached 42 ns peak to peak. At tt and fast every edge still fired, because t0 plus two ckp periods stays under three, but the error swung by 2.6 ns peak to peak and the loop did not lock. The time loop's DTC scales its LSB and its replica's trip time by (16 + trained code) / (16 + trim), and late is the replica's trip time against the reference period.
+
+The time loop's command line ran the cocotb harness, and the harness imported the logic bench, which imported both back. The cold-start, relock and part commands now live in ``bench/logic/figures.py``, the model package imports nothing from ``bench/``, and ``tests/test_imports.py`` fails on any such import or circle.
 
 
 12. Noise estimate
