@@ -16,7 +16,7 @@ fulcrum-strobe is a fractional-N ring-oscillator clock generator in IHP SG13G2 t
 
 ## Results
 
-The corners are those of the limits file: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads, including route capacitors between the blocks at the core level. Nothing is drawn or extracted yet. A clean-clone `.ci/run` of commit e8624dc was started on an idle 8-core machine, and its sign-off run had not ended when this page was written, 54 minutes after its start, so the figures of the rows that it had reached are given here and the others come from earlier runs. So each figure below names its own run. Runs named "branch" were made on the separate lines of work before they were joined, and the run column says which part of the final design each one lacked.
+The corners are those of the limits file: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads, including route capacitors between the blocks at the core level. Nothing is drawn or extracted yet. A clean-clone `.ci/run` of commit e8624dc was started on an idle 8-core machine, and its sign-off run had not ended when this page was written, 56 minutes after its start, so the figures of the rows that it had reached are given here and the others come from earlier runs. So each figure below names its own run. Runs named "branch" were made on the separate lines of work before they were joined, and the run column says which part of the final design each one lacked.
 
 Model figures come from the phase-domain model fed by block benches of the same corner. The cold-start and relock figures come from its event-driven time loop running the control RTL in Icarus through cocotb. Jitter and phase noise are estimates from `.noise`, the ring's impulse sensitivity (charge kicks in one transient) and DTC quantization, not from a noisy transient. The lock figures come from the settling run (behavioural oscillator and dividers fitted to the oscillator bench at that corner, PFD, pump, filter, DTC, sampling flip-flop and bias on transistors, the modulator and code path of the logic with a fixed K through d_cosim), measured over the last whole modulator periods, at least 64 reference cycles. The ten-cycle run has every block on transistors and the whole control logic in Icarus through d_cosim, started in track by its harness at 7 + 23/32 with trim held at the corner's trained code.
 
@@ -27,15 +27,15 @@ The following table gives every specification row that has a bench.
 | band union, low end (MHz) | ≤ 640 | 442.0 | 310.1 | 570.0 | oscillator bench, clean-clone run of 7ef72d0 (ring, bias and deck unchanged since) |
 | band union, high end (MHz) | ≥ 800 | 1204.6 | 893.9 | 1489.2 | the same |
 | smallest band overlap (%) | ≥ 10 | 80.5 | 75.9 | 85.9 | the same |
-| duty, M = 2 to 7, 10 mismatch samples (%) | 48 to 52 | 49.54 to 50.55 (5 of 10 samples) | not reached | not reached | output divider bench driven by the ring, run of e8624dc |
+| duty, M = 2 to 7, 10 mismatch samples (%) | 48 to 52 | 49.11 to 50.55 (7 of 10 samples) | not reached | not reached | output divider bench driven by the ring, run of e8624dc |
 | lowest closed-loop bandwidth (MHz) | ≥ 0.8 | 1.172 | 1.286 | 1.046 | dynamics bench, run of e8624dc |
 | highest closed-loop bandwidth (MHz) | ≤ 3.2 | 1.986 | 2.197 | 1.673 | dynamics bench, run of e8624dc |
 | lowest phase margin (°) | ≥ 50 | 67.6 | 66.7 | 64.6 | dynamics bench, run of e8624dc |
-| random jitter, 10 kHz to 25 MHz, worst channel and band (ps rms) | ≤ 15 (stretch 12), slow | 9.75 | 10.26 | 11.14 | model bench estimate, run of 7ef72d0 (tt, slow) and fast branch run with the lock point per code, both with the DTC's analog servo |
-| reference spur (dBc) | ≤ −30 | −65.4 | −66.1 | −53.4 | model, tt and fast branch runs with the lock point per code (largest charge over the codes), slow from the run of 7ef72d0 |
-| fractional spur near an integer channel (dBc) | ≤ −35, stretch | −37.1 | −35.9 | −34.6 | model estimate, tt and slow from the run of 7ef72d0, fast branch run with the lock point per code; fast not met |
-| cold start with LMS converged (µs) | ≤ 40 | 35.10 | 34.92 | 34.86 | time loop with the RTL: tt branch run with trim training on typed-in trim figures, slow and fast branch runs with the lock point per code and the DTC's analog servo |
-| relock after outages of 1 µs to 100 ms (µs) | ≤ 5 | 4.28 | 3.58 | 3.90 | time loop with the RTL: tt branch run with trim frozen on typed-in trim figures, slow and fast branch runs with the lock point per code and the DTC's analog servo |
+| random jitter, 10 kHz to 25 MHz, worst channel and band (ps rms) | ≤ 15 (stretch 12), slow | 10.52 | 11.46 | 11.45 | model bench estimate, run of e8624dc |
+| reference spur (dBc) | ≤ −30 | −65.3 | −67.0 | −53.4 | model bench, run of e8624dc |
+| fractional spur near an integer channel (dBc) | ≤ −35, stretch | −30.3 | −36.4 | −31.1 | model bench estimate, run of e8624dc; tt and fast not met |
+| cold start with LMS converged (µs) | ≤ 40 | 35.08 | 34.92 | 34.82 | model bench, run of e8624dc |
+| relock after outages of 1 µs to 100 ms (µs) | ≤ 5 | 4.34 | 3.60 | 3.96 | model bench, run of e8624dc |
 | phase error at the PFD (ps) | ≤ 100 | 55.7 | not reached | not reached | tt from `make loop CORNER=tt` on commit ec99720 (the same decks and blocks as e8624dc) where the run of e8624dc had not ended; settling run at 7 + 31/32 or ten-cycle run |
 | mean frequency error (ppm) | ≤ 100 | 15.5 | not reached | not reached | tt from `make loop CORNER=tt` on commit ec99720 (the same decks and blocks as e8624dc) where the run of e8624dc had not ended; settling run at 7 + 31/32 or ten-cycle run |
 | model against settling run on a 0.5 ns phase step (%) | ≤ 20 | 2.11 | not reached | not reached | tt from `make loop CORNER=tt` on commit ec99720 (the same decks and blocks as e8624dc) where the run of e8624dc had not ended; settling run at 7 + 31/32 or ten-cycle run |
@@ -58,13 +58,13 @@ No bench shares results with another and nothing keeps a cache. Each command ben
 | bench | run | CPU per corner (tt, slow, fast) or sample (s) | wall per corner or sample (s) |
 |---|---|---|---|
 | dynamics | run of e8624dc | 351, 339, 382 | 607, 564, 727 |
-| model, block and noise decks before the time loop | run of e8624dc | 3007, 2958, 3035 | not ended when written |
+| model | run of e8624dc | 3346, 3288, 3372 | 3313, 3296, 3318 |
 | loop, stages before the settling and ten-cycle runs | run of e8624dc | 2807, 2709, 2898 | not ended when written |
 | loop, whole bench at tt | `make loop CORNER=tt` on ec99720, beside other work | 6,049 (settling run 2,025, ten-cycle run 1,872, step-run stages 1,466) | 2,391 |
-| odiv, per mismatch sample | run of e8624dc | no CPU record | 777 (mean of 5 samples at tt, from the run folders' file times) |
+| odiv, per mismatch sample | run of e8624dc | no CPU record | 712 (mean of 7 samples at tt, from the run folders' file times) |
 | logic, no corners | `make logic-bench` on b543ee2 | 1,628 (105 cases, the reset test and the track-gate share) | 264 |
 
-The sum of the benches of a sign-off run with its faults is estimated at about 40,000 CPU-s on this loaded machine from these figures, against the 18,000 s budget before the layout, and the clean-clone run that was started on an idle 8-core machine had not finished its rows after 54 minutes. Both the 45-minute bound and the CPU budget are therefore missed and stand in `signoff/pending`. Each bench's time limit in `signoff/fulcrum.toml` is at least twice its wall time at one corner on a loaded machine, with room for the full load of a sign-off run. On a 2-core machine, where CI's 120 minutes hold 14,400 CPU-s, the same run would not finish in time.
+The sum of the benches of a sign-off run with its faults is estimated at about 40,000 CPU-s on this loaded machine from these figures, against the 18,000 s budget before the layout, and the clean-clone run that was started on an idle 8-core machine had not finished its rows after 56 minutes. Both the 45-minute bound and the CPU budget are therefore missed and stand in `signoff/pending`. Each bench's time limit in `signoff/fulcrum.toml` is at least twice its wall time at one corner on a loaded machine, with room for the full load of a sign-off run. On a 2-core machine, where CI's 120 minutes hold 14,400 CPU-s, the same run would not finish in time.
 
 The lock transient of the settling run at tt (schematic blocks, behavioural oscillator) is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt (oscillator bench, schematic) in `doc/plots/ring_tuning_tt.png`, both made by `make plots` from the loop bench of the sign-off run of commit 2024f65, before the DTC's trim. They were not remade. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
 
