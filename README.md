@@ -43,7 +43,7 @@ The following table gives every specification row that has a bench.
 | logic bench failures (cases, none listed as a miss) | 0 | 0 of 105 | | | logic bench on commit b543ee2 (logic and parameter files equal to e8624dc), `make logic-bench` |
 | unknown outputs after reset | 0 | 0 | | | Icarus reset test, the same run |
 
-The DTC holds its gain in a 5-bit digital trim, the number of sink fingers in its ramp and in a replica ramp, and no analog node keeps its state. The logic trains trim by a binary search on the DTC's late flag in reset and freezes it in every other state. `bench/dtc.sp` trained trim to 17, 22 and 11 at tt, slow and fast, for a range of 3.977, 3.871 and 4.063 ns and an INL of 0.35, 0.29 and 0.38 LSB (schematic, branch runs of the final netlist at tt and of the netlist before the replica's own mirror at slow and fast). With trim frozen at the corner's code, K at the channels 6.4 and 8 + 0 stays within 71.9 to 107.0 at both ends of −40 to 125 °C, so trim does not follow drift in track. After 300 ns pauses of the reference, high or low, code 127 moved by at most 0.44 ps in the first period at any corner (`bench/dtc_recovery.sp` on commit e8624dc's tree, made by `make bench`, not part of the sign-off run). A start from the DC state reads it 6.06, 7.87 and 5.27 ps long in the first period, against 2 ps, and the memory spread reads 3.14 ps at tt. Both stand in `signoff/pending`.
+The DTC holds its gain in a 5-bit digital trim, the number of sink fingers in its ramp and in a replica ramp, and no analog node keeps its state. The logic trains trim by a binary search on the DTC's late flag in reset and freezes it in every other state. `bench/dtc.sp` trained trim to 17, 22 and 11 at tt, slow and fast, for a range of 3.977, 3.871 and 4.063 ns and an INL of 0.35, 0.29 and 0.38 LSB (schematic, branch runs of the final netlist at tt and of the netlist before the replica's own mirror at slow and fast). With trim frozen at the corner's code, K at the channels 6.4 and 8 + 0 stays within 71.9 to 107.0 at both ends of −40 to 125 °C, so trim does not follow drift in track. After 300 ns pauses of the reference, high or low, code 127 moved by at most 0.44 ps in the first period at any corner (`bench/dtc_recovery.sp` on commit ec99720, whose DTC and deck equal those of e8624dc, run by `tclsh scripts/run_deck.tcl` as `make bench` does, not part of the sign-off run). A start from the DC state reads it 6.06, 7.87 and 5.27 ps long in the first period, against 2 ps, and the memory spread reads 3.14 ps at tt. Both stand in `signoff/pending`.
 
 The ten-cycle run lasts about 20 reference cycles, while a track update of LMS needs a window of 64 moving edges with 16 to 48 late decisions, so K keeps its preset value for the whole run. On the logic bench's parameter files the track update gate is open for 0.0 % of track time at tt, slow and fast at 7 + 31/32, because the pump's lock point holds the feedback edges on one side of the bbpd's decision point, and K keeps its trained value while the loop tracks. This stands in `signoff/pending`.
 
