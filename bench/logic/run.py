@@ -79,14 +79,16 @@ def main():
         elif not outcome[name] or name in LISTED_MISSES:
             failures += 1
         print(f"# case {name}: {state}{took}")
+    # A track-gate share that could not be measured counts as a failure, so
+    # the bench still prints its figure when a planted fault breaks track.
+    failures += gate_report(folder, args.jobs)
     print(f"failures = {failures}")
     print(f"listed_misses = {listed}")
     print(f"logic_cpu_s = {cpu:.0f}")
-    gate_status = gate_report(folder, args.jobs)
     if missing:
         print(f"logic: no result for {', '.join(missing)} (see {folder}/run*/cocotb.log)", file=sys.stderr)
         return 1
-    return gate_status
+    return 0
 
 
 if __name__ == "__main__":
