@@ -435,6 +435,11 @@ The output-divider deck now holds each divisor only for its load and for one per
 ``make`` and ``make check`` first run ``make setup``, which stops at once on a missing simulator, tool or kit and then installs ``requirements.txt``. A fresh clone with an empty HOME had run 26.5 minutes of simulation and then failed at the lock plot for want of matplotlib. The development path and a bench under signoff run the same decks with the same options, and ``dynamics`` at tt printed the same figures by both.
 
 
+In the first clean-clone run with the trim DTC (commit e8624dc) the loop bench failed at slow, because the settling run read a DTC drift of 3.30 ps against its 3 ps check at the logic start of 200 ns. In 280 ns pieces of the settling decks of that run, with the logic held in reset, the DTC delay at code 0 moved by up to 4.3 ps (slow), 1.5 ps (fast) and 0.2 ps (tt) in the cycle where a reference edge fell within 0.5 ns of its trip, near 53, 123 and 193 ns at every corner. The falling edge of the reference disturbs it as much as the rising one, because the replica's flip-flops and their reference buffers switch at both. The settling run's logic now starts at 115 ns and its release at 180 ns, so the drift check reads the four edges between the first two passes. The settling decks of that run, rerun to 600 ns with those two times (schematic, about 450 s of CPU each), read 0.95, 2.15 and 1.24 ps over the three cycles before the logic start at tt, slow and fast, no feedback edge reached the PFD unpaired, and the PFD was released at 192.4, 192.7 and 192.3 ns. In lock the rising edge of the reference falls on the trip every cycle, so its effect is a constant offset that the lock point takes up.
+
+In the same run the planted logic fault (the DTC code one modulator cycle out of step) raised 100 failures, but the track-gate share then found no track cycle at any corner and ended the logic bench with exit status 1, so signoff read no figure and the fault counted as not caught. A share that cannot be measured now counts as one failure of the logic bench, and the bench prints its figure.
+
+
 10. Control logic
 =================
 

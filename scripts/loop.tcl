@@ -33,13 +33,14 @@ if {[lindex $argv 0] eq "--model-stages"} {
 set channels        {lock {7 63488} moving {7 47104}}
 set ref_hz          50e6
 set phase_error_s   0.5e-9
-# Before the logic starts, the reload edges of the free-running core sweep
-# past the reference, and the DTC delay moves by up to 4 ps in a cycle while
-# a reference edge falls near a reload edge. The settling run's logic starts
-# at 200 ns, between two such passes at every corner, so the drift check
-# sees the DTC's own settling and not the sweep.
-set logic_start_s   200e-9
-set release_s       265e-9
+# Before the logic starts, the feedback edges of the free-running core sweep
+# past both edges of the reference, and the DTC delay moves by up to 4.3 ps
+# in a cycle where a reference edge falls within 0.5 ns of its trip. Those
+# passes fall near 53, 123 and 193 ns at every corner, so the settling run's
+# logic starts at 115 ns and the drift check sees the four edges between the
+# first two passes, the DTC's own settling and not the sweep.
+set logic_start_s   115e-9
+set release_s       180e-9
 set settle_s        2.6e-6
 set full_s          3e-6
 set short_cycles    10
