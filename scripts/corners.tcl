@@ -2,9 +2,13 @@
 # corners.tcl  process, supply and temperature corners
 # ==============================================================================
 
+# The supply is written as signoff writes it. With 1.20 in place of 1.2 in
+# its .ic and alter lines, the loop bench's free-running deck at tt gave a
+# waveform that parted from the sign-off run's, so ngspice does not read the
+# two texts alike, and make printed other figures than the sign-off run.
 # name      process  res  cap  hbt  vdd   temp
 set ::corner_table {
-    tt      tt       typ  typ  typ  1.20   25
+    tt      tt       typ  typ  typ  1.2    25
     slow    ss       wcs  wcs  wcs  1.14  125
     fast    ff       bcs  bcs  bcs  1.26  -40
     slow_cold ss     wcs  wcs  wcs  1.14  -40
