@@ -16,7 +16,7 @@ fulcrum-strobe is a fractional-N ring-oscillator clock generator in IHP SG13G2 t
 
 ## Results
 
-The corners are those of the limits file: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads, including route capacitors between the blocks at the core level. Nothing is drawn or extracted yet. Every figure below comes from the clean-clone `.ci/run` of commit f67ff5e on an idle 8-core machine with an empty HOME, which ended SIGNOFF OPEN, with every failing item in `signoff/pending`, and with all 497 pytest tests passed, after 6,559 s. Later commits change only this page, the plots, the reasons in the pending list and the time limits of the loop and model benches.
+The corners are those of the limits file: tt (1.20 V, 25 °C), slow (ss, 1.14 V, 125 °C, wcs passives) and fast (ff, 1.26 V, −40 °C, bcs passives). Every block is the schematic with junction areas and estimated wire loads, including route capacitors between the blocks at the core level. Nothing is drawn or extracted yet. Every figure below comes from the clean-clone `.ci/run` of commit f67ff5e on an idle 8-core machine with an empty HOME, which ended SIGNOFF OPEN, with every failing item in `signoff/pending`, and with all 497 pytest tests passed, after 6,559 s. Later commits change only this page, the plots, the reasons in the pending list, the time limits of the loop and model benches, and the text of the tt supply on the development path, which signoff does not use.
 
 Model figures come from the phase-domain model fed by block benches of the same corner. The cold-start and relock figures come from its event-driven time loop running the control RTL in Icarus through cocotb. Jitter and phase noise are estimates from `.noise`, the ring's impulse sensitivity (charge kicks in one transient) and DTC quantization, not from a noisy transient. The lock figures come from the settling run (behavioural oscillator and dividers fitted to the oscillator bench at that corner, PFD, pump, filter, DTC, sampling flip-flop and bias on transistors, the modulator and code path of the logic with a fixed K through d_cosim), measured over the last whole modulator periods, at least 64 reference cycles. The ten-cycle run has every block on transistors and the whole control logic in Icarus through d_cosim, started in track by its harness at 7 + 23/32 with trim held at the corner's trained code.
 
@@ -76,7 +76,7 @@ The timed benches took 36,135 CPU-s in all, and the fault phase's copies 3,003 m
 
 The lock transient of the settling run at tt (schematic blocks, behavioural oscillator) is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt (oscillator bench, schematic) in `doc/plots/ring_tuning_tt.png`, both made by `make plots` from the loop bench of the run of f67ff5e. The phase noise by source at slow (model bench estimate) is in `doc/plots/phase_noise_slow.png`, made by `make noise-plot` from the model bench of the same run. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
 
-@MAKE@
+`make` on a fresh clone with an empty HOME (commit cc8f562, the loop bench at tt by its development path) ran to its end in 2,553 s of wall time and 6,652 CPU-s on an otherwise idle machine, and printed every one of its 56 figures other than CPU and wall time exactly as the loop bench of the sign-off run of f67ff5e at tt printed them: 45.97 ps, 7.26 ppm, 2.33 % agreement and no transistor error. The two commits run the same loop decks under signoff. Before cc8f562 the development path wrote the tt supply as 1.20, and the same comparison on f67ff5e gave 46.95 ps, 11.19 ppm and 2.27 % (`doc/design_notes.rst`, section 9).
 
 ## Set-up and use
 
