@@ -439,7 +439,7 @@ In the first clean-clone run with the trim DTC (commit e8624dc) the loop bench f
 
 In the same run the planted logic fault (the DTC code one modulator cycle out of step) raised 100 failures, but the track-gate share then found no track cycle at any corner and ended the logic bench with exit status 1, so signoff read no figure and the fault counted as not caught. A share that cannot be measured now counts as one failure of the logic bench, and the bench prints its figure.
 
-On a fresh clone with an empty HOME, ``make`` (the loop bench at tt, commit f67ff5e) ran to its end but printed other figures than the loop bench of the clean-clone sign-off run of the same commit: 46.95 against 45.97 ps, 11.19 against 7.26 ppm and 2.27 against 2.33 % agreement, and free_change_ppm 189.3252 against 189.3262. The decks of the two runs differed only in the supply's text, 1.20 from ``scripts/corners.tcl`` against 1.2 from signoff, in the header and in the ``.ic`` and ``alter`` lines. The free-running deck of the development run, rerun with the sign-off run's header and cells, gave the development run's waveform to the byte, and with 1.2 in its ``.ic`` and ``alter`` lines as well it gave the sign-off run's, so ngspice does not read the two texts alike, and a loop run's lock figures move with a difference that small. The tt supply in ``scripts/corners.tcl`` is now written 1.2. On a fresh clone of the next commit (cc8f562), ``make`` printed every one of its 56 figures other than CPU and wall time exactly as the sign-off run of f67ff5e printed them at tt. ``tests/cases/logic_params_tt.json`` was made by ``make params`` before the change, as its ``_commit`` field says, and was not remade.
+On a fresh clone with an empty HOME, ``make`` (the loop bench at tt, commit f67ff5e) ran to its end but printed other figures than the loop bench of the clean-clone sign-off run of the same commit: 46.95 against 45.97 ps, 11.19 against 7.26 ppm and 2.27 against 2.33 % agreement, and free_change_ppm 189.3252 against 189.3262. The decks of the two runs differed only in the supply's text, 1.20 from ``scripts/corners.tcl`` against 1.2 from signoff, in the header and in the ``.ic`` and ``alter`` lines. The free-running deck of the development run, rerun with the sign-off run's header and cells, gave the development run's waveform to the byte, and with 1.2 in its ``.ic`` and ``alter`` lines as well it gave the sign-off run's, so ngspice does not read the two texts alike, and a loop run's lock figures move with a difference that small. The tt supply in ``scripts/corners.tcl`` is now written 1.2. On a fresh clone of the next commit (cc8f562), ``make`` printed every one of its 55 figures other than CPU and wall time exactly as the sign-off run of f67ff5e printed them at tt. ``tests/cases/logic_params_tt.json`` was made by ``make params`` before the change, as its ``_commit`` field says, and was not remade.
 
 
 10. Control logic

@@ -76,7 +76,7 @@ The timed benches took 36,135 CPU-s in all, and the fault phase's copies 3,003 m
 
 The lock transient of the settling run at tt (schematic blocks, behavioural oscillator) is in `doc/plots/loop_lock_tt.png`, and the ring's tuning curves at tt (oscillator bench, schematic) in `doc/plots/ring_tuning_tt.png`, both made by `make plots` from the loop bench of the run of f67ff5e. The phase noise by source at slow (model bench estimate) is in `doc/plots/phase_noise_slow.png`, made by `make noise-plot` from the model bench of the same run. A whole 3 µs run with every block on transistors (`make loop-full`) took 65 to 220 ms of CPU a time point in trial pieces, so it needs several hours a corner, and it has not been run to its end.
 
-`make` on a fresh clone with an empty HOME (commit cc8f562, the loop bench at tt by its development path) ran to its end in 2,553 s of wall time and 6,652 CPU-s on an otherwise idle machine, and printed every one of its 56 figures other than CPU and wall time exactly as the loop bench of the sign-off run of f67ff5e at tt printed them: 45.97 ps, 7.26 ppm, 2.33 % agreement and no transistor error. The two commits run the same loop decks under signoff. Before cc8f562 the development path wrote the tt supply as 1.20, and the same comparison on f67ff5e gave 46.95 ps, 11.19 ppm and 2.27 % (`doc/design_notes.rst`, section 9).
+`make` on a fresh clone with an empty HOME (commit cc8f562, the loop bench at tt by its development path) ran to its end in 2,553 s of wall time and 6,652 CPU-s on an otherwise idle machine, and printed every one of its 55 figures other than CPU and wall time exactly as the loop bench of the sign-off run of f67ff5e at tt printed them: 45.97 ps, 7.26 ppm, 2.33 % agreement and no transistor error. The two commits run the same loop decks under signoff. Before cc8f562 the development path wrote the tt supply as 1.20, and the same comparison on f67ff5e gave 46.95 ps, 11.19 ppm and 2.27 % (`doc/design_notes.rst`, section 9).
 
 ## Set-up and use
 
