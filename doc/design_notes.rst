@@ -441,6 +441,8 @@ In the same run the planted logic fault (the DTC code one modulator cycle out of
 
 On a fresh clone with an empty HOME, ``make`` (the loop bench at tt, commit f67ff5e) ran to its end but printed other figures than the loop bench of the clean-clone sign-off run of the same commit: 46.95 against 45.97 ps, 11.19 against 7.26 ppm and 2.27 against 2.33 % agreement, and free_change_ppm 189.3252 against 189.3262. The decks of the two runs differed only in the supply's text, 1.20 from ``scripts/corners.tcl`` against 1.2 from signoff, in the header and in the ``.ic`` and ``alter`` lines. The free-running deck of the development run, rerun with the sign-off run's header and cells, gave the development run's waveform to the byte, and with 1.2 in its ``.ic`` and ``alter`` lines as well it gave the sign-off run's, so ngspice does not read the two texts alike, and a loop run's lock figures move with a difference that small. The tt supply in ``scripts/corners.tcl`` is now written 1.2. On a fresh clone of the next commit (cc8f562), ``make`` printed every one of its 55 figures other than CPU and wall time exactly as the sign-off run of f67ff5e printed them at tt. ``tests/cases/logic_params_tt.json`` was made by ``make params`` before the change, as its ``_commit`` field says, and was not remade.
 
+The run of f67ff5e had time limits of 115 minutes for the loop bench and 90 for the model bench, while those benches took up to 6,144 and 3,484 s of wall time in it, so neither limit was twice the wall time and a slower machine would have timed them out. The limits are now 210 and 120 minutes, each at least twice the measured wall time; the loop bench's lies past CI's two hours.
+
 
 10. Control logic
 =================

@@ -47,7 +47,7 @@ The DTC holds its gain in a 5-bit digital trim, the number of sink fingers in it
 
 The ten-cycle run lasts about 20 reference cycles, while a track update of LMS needs a window of 64 moving edges with 16 to 48 late decisions, so K keeps its preset value for the whole run. In the logic bench of the run of f67ff5e the track update gate was open for 0.0 % of track time at tt, slow and fast at 7 + 31/32, because the pump's lock point holds the feedback edges on one side of the bbpd's decision point, and K keeps its trained value while the loop tracks. This stands in `signoff/pending`.
 
-The time loop takes the pump's lock point at the icp code in use from `bench/cp_tran.sp`, which measures all eight codes at vctrl 0.3, 0.6 and 0.9 V. At fast it reads −13.8 to −69.8 ps. The existing training dither of 0 to 2 LSB converges there, while wider dithers spread the trained K by more than 1 LSB within the 400-cycle training (`doc/design_notes.rst`, section 10). The time loop drops a feedback edge whose delay passes the reload's high time, as the counter does, so a DTC whose gain is wrong slips in the model. It assumes 1 ps rms of bbpd noise, because no bench measures it.
+The time loop takes the pump's lock point at the icp code in use from `bench/cp_tran.sp`, which measures all eight codes at vctrl 0.3, 0.6 and 0.9 V. At fast it reads −13.8 to −69.8 ps (schematic, the model bench's pump deck in the run of f67ff5e). The existing training dither of 0 to 2 LSB converges there, while wider dithers spread the trained K by more than 1 LSB within the 400-cycle training (`doc/design_notes.rst`, section 10). The time loop drops a feedback edge whose delay passes the reload's high time, as the counter does, so a DTC whose gain is wrong slips in the model. It assumes 1 ps rms of bbpd noise, because no bench measures it.
 
 Every transistor run starts at full supply with every preset node (bias, DTC, pump, PFD in reset) held at its DC value for the first 2 ns. The settling run's logic leaves reset at 115 ns and its PFD is released near 192 ns, and the loop bench checks that the DTC's delay at code 0 moves by at most 3 ps a cycle before the logic starts (0.95, 2.15 and 1.24 ps at tt, slow and fast). The loop bench judges the free-running core against the oscillator bench at the same band and vctrl itself and prints whether it is within 0.5 %. In the run of f67ff5e it read +0.62 %, +1.32 % and +0.30 % at tt, slow and fast, so tt and slow miss the bound, which stands in `signoff/pending`. About 0.4 % of that is the oscillator bench's table, which times each level 1.5 ns after its vctrl step while the ring still creeps for hundreds of nanoseconds, and the rest is not explained.
 
