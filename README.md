@@ -34,7 +34,7 @@ The following table gives every specification row that has a bench.
 | random jitter, 10 kHz to 25 MHz, worst channel and band (ps rms) | ≤ 15 (stretch 12), slow | 10.52 | 11.46 | 11.45 | model bench estimate, run of f67ff5e |
 | reference spur (dBc) | ≤ −30 | −65.3 | −67.0 | −53.4 | model bench, run of f67ff5e |
 | fractional spur near an integer channel (dBc) | ≤ −35, stretch | −30.3 | −36.4 | −31.1 | model bench estimate, run of f67ff5e |
-| cold start with LMS converged (µs) | ≤ 40 | 35.08 | 34.92 | 34.82 | model bench, run of f67ff5e |
+| cold start with LMS converged, from rst_n release to the later of the lock port's last rise and the first poll after which K stays within 1 LSB of T_ckp / LSB (µs) | ≤ 40 | 35.08 | 34.92 | 34.82 | model bench, run of f67ff5e |
 | relock after outages of 1 µs to 100 ms (µs) | ≤ 5 | 4.34 | 3.60 | 3.96 | model bench, run of f67ff5e |
 | phase error at the PFD (ps) | ≤ 100 | 46.0 | 41.4 | 43.2 | loop bench, settling run at 7 + 31/32, run of f67ff5e |
 | mean frequency error (ppm) | ≤ 100 | 7.3 | 7.6 | 16.0 | loop bench, settling run at 7 + 31/32, run of f67ff5e |
